@@ -1,0 +1,58 @@
+namespace eval ::ronotasizer::fdota {
+    variable ports {vdd vss inp inn outp outn vcm ibias}
+
+    # name type group drain gate source body
+    variable devices {
+        M0   nmos tail    tail  ibias vss  vss
+        M1   nmos in      f1    inp   tail vss
+        M2   nmos in      f2    inn   tail vss
+        M3A  pmos src     f1    vpb   vdd  vdd
+        M4A  pmos src     f2    vpb   vdd  vdd
+        M3B  pmos srcctl  f1    cmc   vdd  vdd
+        M4B  pmos srcctl  f2    cmc   vdd  vdd
+        M5   pmos pcas    outn  vpc   f1   vdd
+        M6   pmos pcas    outp  vpc   f2   vdd
+        M7   nmos ncas    outn  vnc   s1   vss
+        M8   nmos ncas    outp  vnc   s2   vss
+        M9   nmos sink    s1    nb    vss  vss
+        M10  nmos sink    s2    nb    vss  vss
+        M11  nmos cmfb    cmo   outp  ct1  vss
+        M12  nmos cmfb    cmc   vcm   ct1  vss
+        M13  nmos cmfb    cmo   outn  ct2  vss
+        M14  nmos cmfb    cmc   vcm   ct2  vss
+        M15  nmos cmtail  ct1   ibias vss  vss
+        M16  nmos cmtail  ct2   ibias vss  vss
+        M17  pmos cmload  cmc   cmc   vdd  vdd
+        M18  pmos cmload  cmo   cmo   vdd  vdd
+        MB1  nmos bias    ibias ibias vss  vss
+        MB2  nmos bias    vpb   ibias vss  vss
+        MB3  pmos bias    vpb   vpb   vdd  vdd
+        MB4  pmos bias    nb    vpb   vdd  vdd
+        MB5  nmos bias    nb    nb    vss  vss
+        MB6  nmos bias    vpc   ibias vss  vss
+        MB7  pmos bias    py    vpc   vdd  vdd
+        MB8  pmos bias    vpc   vpc   py   vdd
+        MB9  pmos bias    vnc   vpb   vdd  vdd
+        MB10 nmos bias    nx    vnc   vss  vss
+        MB11 nmos bias    vnc   vnc   nx   vss
+    }
+}
+
+proc ::ronotasizer::fdota::device_names {} {
+    variable devices
+    set names {}
+    foreach {name type group d g s b} $devices {
+        lappend names $name
+    }
+    return $names
+}
+
+proc ::ronotasizer::fdota::device {name} {
+    variable devices
+    foreach {n type group d g s b} $devices {
+        if {$n eq $name} {
+            return [dict create name $n type $type group $group d $d g $g s $s b $b]
+        }
+    }
+    error "fdota has no device '$name'"
+}

@@ -1,0 +1,50 @@
+namespace eval ::ronotasizer::kit {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+}
+
+proc ::ronotasizer::kit::names {} {
+    variable root
+    set names {}
+    foreach path [lsort [glob -nocomplain -directory [file join $root kits] *.tcl]] {
+        lappend names [file rootname [file tail $path]]
+    }
+    return $names
+}
+
+proc ::ronotasizer::kit::load {name} {
+    variable root
+    set path [file join $root kits $name.tcl]
+    if {$name ni [names]} {
+        error "unknown kit '$name': the kits are [join [names] {, }]" {} [list RONOTASIZER KIT $name]
+    }
+    set kit [uplevel #0 [list source $path]]
+    foreach key {name signoff_kit vdd finger_width devices} {
+        if {![dict exists $kit $key]} {
+            error "kit description $path has no '$key'"
+        }
+    }
+    return $kit
+}
+
+# resolve the kit of a limits file through its signoff name
+proc ::ronotasizer::kit::by_signoff_name {signoff_name} {
+    foreach name [names] {
+        set kit [load $name]
+        if {[dict get $kit signoff_kit] eq $signoff_name} {
+            return $kit
+        }
+    }
+    set served {}
+    foreach name [names] {
+        lappend served [dict get [load $name] signoff_kit]
+    }
+    error "no kit description serves the signoff kit '$signoff_name': the descriptions serve [join $served {, }]"
+}
+
+# expand $PDK_ROOT in a path of the kit description
+proc ::ronotasizer::kit::path {text} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    return [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $text]
+}

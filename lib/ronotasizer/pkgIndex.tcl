@@ -1,0 +1,6 @@
+package ifneeded ronotasizer 0.1 [list apply {{dir} {
+    foreach part {kit fdota sizing} {
+        source [file join $dir $part.tcl]
+    }
+    package provide ronotasizer 0.1
+}} $dir]
