@@ -12,20 +12,58 @@ dict create \
         corners {tt tt ss ss ff ff}
     } \
     devices {
-        nmos {model sky130_fd_pr__nfet_01v8 symbol sky130_fd_pr/nfet_01v8.sym generator sky130::sky130_fd_pr__nfet_01v8 body vss}
-        pmos {model sky130_fd_pr__pfet_01v8 symbol sky130_fd_pr/pfet_01v8.sym generator sky130::sky130_fd_pr__pfet_01v8 body vdd}
+        nmos {
+            model sky130_fd_pr__nfet_01v8 symbol sky130_fd_pr/nfet_01v8.sym generator sky130::sky130_fd_pr__nfet_01v8
+            terminals {d D g G s S b B} properties {L @l W @w nf @nf mult 1}
+        }
+        pmos {
+            model sky130_fd_pr__pfet_01v8 symbol sky130_fd_pr/pfet_01v8.sym generator sky130::sky130_fd_pr__pfet_01v8
+            terminals {d D g G s S b B} properties {L @l W @w nf @nf mult 1}
+        }
+        res {
+            model sky130_fd_pr__res_xhigh_po_0p35 symbol sky130_fd_pr/res_xhigh_po_0p35.sym generator sky130::sky130_fd_pr__res_xhigh_po_0p35
+            terminals {d P g M b B} properties {L @l mult 1} width 0.35
+        }
     } \
     xschem {
         rc {$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc}
+        library {$PDK_ROOT/sky130A/libs.tech/xschem}
     } \
     magic {
         rc {$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc}
         tech sky130A
+        parameters {guard 0 topc 0 botc 1 m 1}
     } \
     layers {
-        metal1 metal1 metal2 metal2 metal3 metal3
-        via1 via1 via2 via2 contact locali licon viali
-        poly poly ndiff ndiff pdiff pdiff
-        nwell nwell ptap psubdiff ntap nsubdiff
-        psubcont psubdiffcont nsubcont nsubdiffcont
+        li locali mcon viali m1 metal1 via1 via1 m2 metal2 via2 via2 m3 metal3
+        nwell nwell ptap psubdiff ntap nsubdiff ptapcont psubdiffcont ntapcont nsubdiffcont
+        channel {nmos nmos pmos pmos} diffusion {nmos ndiff pmos pdiff}
+    } \
+    rules {
+        track_pitch 0.42
+        track_width 0.26
+        track_extension 0.2
+        track_gap 0.2
+        stub_width 0.17
+        strip_width 0.23
+        via1_size 0.26
+        via2_size 0.28
+        via_extension 0.05
+        spine_pitch 0.68
+        spine_width 0.38
+        gate_to_contact 0.145
+        diffusion_end 0.29
+        gate_contact {nmos 0.275 pmos 0.32}
+        gate_contact_extent 0.165
+        gate_extension 0.13
+        unit_space 0.28
+        row_space 0.25
+        tap_width 0.29
+        tap_contact 0.17
+        tap_metal 0.23
+        ring_clearance 0.3
+        ring_space 0.3
+        well_enclosure 0.18
+        well_space 0.3
+        tap_distance 15
     }

@@ -5,36 +5,42 @@ dict create \
     ibias 1e-6 \
     vcm_fraction 0.5 \
     devices {
-        M0   {l 2  nf 8}
-        M1   {l 12 nf 16}
-        M2   {l 12 nf 16}
-        M3A  {l 20 nf 8}
-        M4A  {l 20 nf 8}
-        M3B  {l 4  nf 1}
-        M4B  {l 4  nf 1}
-        M5   {l 1  nf 2}
-        M6   {l 1  nf 2}
-        M7   {l 1  nf 2}
-        M8   {l 1  nf 2}
-        M9   {l 20 nf 3}
-        M10  {l 20 nf 3}
-        M11  {l 1  nf 1}
-        M12  {l 1  nf 1}
-        M13  {l 1  nf 1}
-        M14  {l 1  nf 1}
-        M15  {l 2  nf 1}
-        M16  {l 2  nf 1}
-        M17  {l 4  nf 1}
-        M18  {l 4  nf 1}
-        MB1  {l 2  nf 1}
-        MB2  {l 2  nf 1}
-        MB3  {l 20 nf 1}
-        MB4  {l 20 nf 1}
-        MB5  {l 20 nf 1}
-        MB6  {l 2  nf 1}
-        MB7  {l 20 nf 1}
-        MB8  {l 1  nf 1}
-        MB9  {l 20 nf 2}
-        MB10 {l 20 nf 1}
-        MB11 {l 1  nf 1}
+        M0   {l 8   nf 16}
+        M1   {l 4   nf 32}
+        M2   {l 4   nf 32}
+        M3A  {l 16  nf 6}
+        M4A  {l 16  nf 6}
+        M3B  {l 4   nf 4}
+        M4B  {l 4   nf 4}
+        M5   {l 0.5 nf 2}
+        M6   {l 0.5 nf 2}
+        M7   {l 1   nf 1}
+        M8   {l 1   nf 1}
+        M9   {l 20  nf 2}
+        M10  {l 20  nf 2}
+        M11  {l 1   nf 1}
+        M12  {l 1   nf 1}
+        M13  {l 1   nf 1}
+        M14  {l 1   nf 1}
+        R1   {l 17.5}
+        R2   {l 17.5}
+        M15A {l 8   nf 1}
+        M15B {l 8   nf 1}
+        M16A {l 8   nf 1}
+        M16B {l 8   nf 1}
+        M17  {l 4   nf 2}
+        M18  {l 4   nf 2}
+        MB1  {l 8   nf 1}
+        MB2  {l 8   nf 1}
+        MB3  {l 16  nf 1}
+        MB4  {l 16  nf 1}
+        MB5  {l 20  nf 1}
+        MB6  {l 8   nf 2}
+        MB7  {l 20  nf 1}
+        MB8  {l 1   nf 1}
+        MB9  {l 16  nf 3}
+        MB10 {l 20  nf 1}
+        MB11 {l 1   nf 1}
+        MC1  {l 4   nf 18}
+        MC2  {l 4   nf 18}
     }

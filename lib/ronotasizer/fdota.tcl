@@ -1,7 +1,8 @@
 namespace eval ::ronotasizer::fdota {
     variable ports {vdd vss inp inn outp outn vcm ibias}
 
-    # name type group drain gate source body
+    # name type group drain gate source body; a resistor has its ends in the drain and gate
+    # columns and no source
     variable devices {
         M0   nmos tail    tail  ibias vss  vss
         M1   nmos in      f1    inp   tail vss
@@ -16,12 +17,16 @@ namespace eval ::ronotasizer::fdota {
         M8   nmos ncas    outp  vnc   s2   vss
         M9   nmos sink    s1    nb    vss  vss
         M10  nmos sink    s2    nb    vss  vss
-        M11  nmos cmfb    cmo   outp  ct1  vss
-        M12  nmos cmfb    cmc   vcm   ct1  vss
-        M13  nmos cmfb    cmo   outn  ct2  vss
-        M14  nmos cmfb    cmc   vcm   ct2  vss
-        M15  nmos cmtail  ct1   ibias vss  vss
-        M16  nmos cmtail  ct2   ibias vss  vss
+        M11  nmos cmfb    cmo   outp  ca1  vss
+        M12  nmos cmfb    cmc   vcm   ca2  vss
+        M13  nmos cmfb    cmo   outn  cb1  vss
+        M14  nmos cmfb    cmc   vcm   cb2  vss
+        R1   res  cmdeg   ca1   ca2   -    vss
+        R2   res  cmdeg   cb1   cb2   -    vss
+        M15A nmos cmtail  ca1   ibias vss  vss
+        M15B nmos cmtail  ca2   ibias vss  vss
+        M16A nmos cmtail  cb1   ibias vss  vss
+        M16B nmos cmtail  cb2   ibias vss  vss
         M17  pmos cmload  cmc   cmc   vdd  vdd
         M18  pmos cmload  cmo   cmo   vdd  vdd
         MB1  nmos bias    ibias ibias vss  vss
@@ -35,6 +40,8 @@ namespace eval ::ronotasizer::fdota {
         MB9  pmos bias    vnc   vpb   vdd  vdd
         MB10 nmos bias    nx    vnc   vss  vss
         MB11 nmos bias    vnc   vnc   nx   vss
+        MC1  nmos comp    vss   outn  vss  vss
+        MC2  nmos comp    vss   outp  vss  vss
     }
 }
 
@@ -55,4 +62,8 @@ proc ::ronotasizer::fdota::device {name} {
         }
     }
     error "fdota has no device '$name'"
+}
+
+proc ::ronotasizer::fdota::is_transistor {name} {
+    return [expr {[dict get [device $name] type] in {nmos pmos}}]
 }

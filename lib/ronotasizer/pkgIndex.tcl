@@ -1,5 +1,5 @@
 package ifneeded ronotasizer 0.1 [list apply {{dir} {
-    foreach part {kit fdota sizing} {
+    foreach part {kit fdota sizing schematic} {
         source [file join $dir $part.tcl]
     }
     package provide ronotasizer 0.1

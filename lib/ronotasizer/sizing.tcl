@@ -56,12 +56,22 @@ proc ::ronotasizer::sizing::check {sizing kit path} {
             error "sizing dictionary $path has no entry for device $name"
         }
         set entry [dict get $devices $name]
-        foreach key {l nf} {
-            if {[catch {dict get $entry $key} value]} {
+        if {[catch {dict size $entry}]} {
+            error "sizing dictionary $path: the entry of device $name is not a dictionary"
+        }
+        set keys [expr {[::ronotasizer::fdota::is_transistor $name] ? {l nf} : {l}}]
+        foreach key $keys {
+            if {![dict exists $entry $key]} {
                 error "sizing dictionary $path: device $name has no '$key'"
             }
         }
         set l [dict get $entry l]
+        if {![::ronotasizer::fdota::is_transistor $name]} {
+            if {![string is double -strict $l] || $l <= 0} {
+                error "sizing dictionary $path: resistor $name has l = '$l', which is not a positive length"
+            }
+            continue
+        }
         set nf [dict get $entry nf]
         if {![string is double -strict $l] || $l < $lmin || $l > $lmax} {
             error "sizing dictionary $path: device $name has l = '$l', outside the kit's $lmin to $lmax um"
@@ -78,14 +88,20 @@ proc ::ronotasizer::sizing::check {sizing kit path} {
 }
 
 proc ::ronotasizer::sizing::width {sizing kit name} {
-    set entry [dict get $sizing devices $name]
-    return [expr {[dict get $entry nf] * [dict get $kit finger_width]}]
+    if {![::ronotasizer::fdota::is_transistor $name]} {
+        set type [dict get [::ronotasizer::fdota::device $name] type]
+        return [dict get $kit devices $type width]
+    }
+    return [expr {[dict get $sizing devices $name nf] * [dict get $kit finger_width]}]
 }
 
-# sum of W*L over the devices of the schematic, dummies excluded
+# sum of W*L over the transistors of the schematic, dummies excluded
 proc ::ronotasizer::sizing::gate_area {sizing kit} {
     set area 0.0
     foreach name [::ronotasizer::fdota::device_names] {
+        if {![::ronotasizer::fdota::is_transistor $name]} {
+            continue
+        }
         set l [dict get $sizing devices $name l]
         set area [expr {$area + [width $sizing $kit $name] * $l}]
     }
