@@ -1,0 +1,122 @@
+Design review findings
+======================
+
+This table carries every finding of the design review of the plan into the project's terms. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it now. A finding whose test belongs to a part that is not built yet (the tables, the noise model, the sizer, SG13G2) says so, and that part stays on signoff/pending.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - PMOS CMFB pairs with their gates at vcm leave no room for the NMOS input pair at ss, -40 C, 1.62 V.
+     - serious
+     - The CMFB pairs M11 to M14 are NMOS with PMOS diode loads M17 and M18. The vcm-side diode M17 drives the controlled sources M3B and M4B.
+     - cm_error over the three locked corners in ``signoff run``. The cold crossing is run outside CI (runs/crossings_sky130.md).
+   * - DR-2
+     - A CMFB that drives the long noise-sized sinks puts a pole near 1.3 MHz inside a loop that crosses near 2.4 MHz.
+     - serious
+     - Each PMOS source is split into a long fixed part (M3A, M4A, L = 16 um) and a short controlled part (M3B, M4B, L = 4 um).
+     - The project row cm_phase_margin (bench cmloop, at least 60 degrees) at every corner. The sizer's cm_loop row is not built yet.
+   * - DR-3
+     - The sizer's grid of candidates passes its bound by orders of magnitude.
+     - serious
+     - Not built yet. The sizer is a later part.
+     - The tests of the bound belong to the sizer, which is on signoff/pending (ronotasizer:sizer:*).
+   * - DR-4
+     - A swap_kit_tables fault whose build re-runs sizing is counted by signoff as no catch.
+     - serious
+     - Not built yet. The fault needs the tables and the sizer.
+     - The fault entry belongs to the tables and the sizer, which are on signoff/pending.
+   * - DR-5
+     - A wildcard pending row hides a met row that regresses.
+     - serious
+     - signoff/pending names exact items of fdota_sky130, never a wildcard item.
+     - signoff fails a pending row under which nothing fails, on every CI run.
+   * - DR-6
+     - The start-up bench cannot start through the 1 GH and 1 F loop.
+     - serious for the project's row
+     - The startup bench closes the loop through 10 MOhm resistors, ramps vdd, vcm and ibias from 0 in 10 us, and passes only when the output common mode is within 20 mV of vcm and the input pair's VGS is within 10 mV of its operating point.
+     - The project rows startup and settle at every corner.
+   * - DR-7
+     - The locked SG13G2 table names the kit ihp-sg13g2 while the plan says sg13g2.
+     - serious
+     - Each kit description states the signoff kit it serves, and ``::ronotasizer::kit::by_signoff_name`` resolves a limits file's kit through it.
+     - tests/sizing.test (the sky130 name resolves, nokit is refused). The SG13G2 description is a later part.
+   * - DR-8
+     - Models depend on finger width at equal total width, so mirrors of unlike finger width are off by 25 to 60 %.
+     - serious
+     - kits/sky130.tcl fixes a finger width of 4 um. Every device is a whole number of such fingers in the sizing, the schematic and the layout. A pfet_01v8 of 2 um fingers fails BSIM's parameter check (negative Vsat) at 125 C and at -40 C for L from 2 to 20 um, which also rules out that width.
+     - tests/schematic.test checks that every netlisted W is nf times 4 um. The table comparison with a multi-finger device belongs to the tables.
+   * - DR-9
+     - Two drain voltages cannot predict gds of devices held just above saturation.
+     - serious
+     - Not built yet. The tables sweep VDS in 50 mV steps.
+     - The tables' tests, on signoff/pending (ronotasizer:tables:*).
+   * - DR-10
+     - The noise budget did not close at ss_hot with the planned sizes.
+     - serious
+     - The first cut is sized at ss_hot with all six signal-path devices (doc/fdota_sky130.rst, section Noise).
+     - The noise row at every corner in ``signoff run``, and runs/sizing_sky130/run.sh for the figures of the calculation.
+   * - DR-11
+     - The area stretch row is missed on both kits.
+     - minor
+     - None to the design, since the row gates nothing. The first cut has more gate area than the plan's budget (see the datasheet).
+     - The area row is printed by ``signoff run`` as a stretch row.
+
+Findings of the second review
+-----------------------------
+
+Both cases were read against the plan. The first was simulated on the schematic at the five table corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R2-1
+     - Undegenerated CMFB pairs near weak inversion steer fully at about 130 mV, so with the outputs apart the common-mode loop gain collapses. With the outputs held 0.2 V apart the first cut's common-mode error was 10 to 37 mV, against 20 mV, although every bench at zero differential output passed.
+     - serious
+     - The differential output range is stated as plus and minus 0.2 V. Each CMFB pair has split tails (M15A, M15B, M16A, M16B) and a 100 kOhm xhigh_po degeneration resistor (R1, R2) between its sources, and the controlled sources carry 4 uA so that the loop keeps its transconductance.
+     - The project rows cm_error_swing and gain_swing (bench swing, vdiff at minus and plus 0.2 V) at every corner.
+   * - R2-2
+     - A staged search that fixes the input pair before the sources and sinks can return a block far above the least area.
+     - serious for the area goal
+     - Not built yet. The sizer's description takes the input pair's size and the branch currents as variables of its branch-and-bound search, and uses the first stage only to discard choices and to bound the area.
+     - On signoff/pending as ronotasizer:sizer:staged_search until the sizer exists.
+
+Findings of the first cut
+-------------------------
+
+These came up while the first cut was sized and simulated on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - FC-1
+     - The input pair that the noise budget asks for (about 500 um2 per device) has about 0.74 pF of drain-gate transcapacitance at ss_hot. Its feed-forward current makes a right-half-plane zero near the unity-gain frequency whenever the load is 1 pF, whatever the current, and the phase margin was 2 to 14 degrees.
+     - serious
+     - Two NMOS capacitors MC1 and MC2 (about 2 pF each) load the outputs, and the tail current is raised to 16 uA so that the unity-gain frequency stays above 5 MHz at ss_hot.
+     - The phase_margin and ugbw rows at every corner.
+   * - FC-2
+     - ngspice without the kit's ``ngbehavior=hsa`` reads W and nf of a multi-finger device differently, and the common-mode error of the same netlist changed from 615 to 118 mV.
+     - serious for every run outside signoff
+     - Every run folder of the project gets a .spiceinit with the kit's settings.
+     - runs/sizing_sky130/run.sh writes it. signoff runs with its own settings.
