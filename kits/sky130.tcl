@@ -21,7 +21,7 @@ dict create \
             terminals {d D g G s S b B} properties {L @l W @w nf @nf mult 1}
         }
         res {
-            model sky130_fd_pr__res_xhigh_po_0p35 symbol sky130_fd_pr/res_xhigh_po_0p35.sym generator sky130::sky130_fd_pr__res_xhigh_po_0p35
+            model sky130_fd_pr__res_high_po_0p35 symbol sky130_fd_pr/res_high_po_0p35.sym generator sky130::sky130_fd_pr__res_high_po_0p35
             terminals {d P g M b B} properties {L @l mult 1} width 0.35
         }
     } \
@@ -32,12 +32,17 @@ dict create \
     magic {
         rc {$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc}
         tech sky130A
-        parameters {guard 0 topc 0 botc 1 m 1}
+        parameters {
+            nmos {guard 0 topc 0 botc 1 m 1}
+            pmos {guard 0 topc 0 botc 1 m 1}
+            res {guard 0 m 1}
+        }
     } \
     layers {
         li locali mcon viali m1 metal1 via1 via1 m2 metal2 via2 via2 m3 metal3
         nwell nwell ptap psubdiff ntap nsubdiff ptapcont psubdiffcont ntapcont nsubdiffcont
         channel {nmos nmos pmos pmos} diffusion {nmos ndiff pmos pdiff}
+        resistor xpolyres resistor_contact xpolycontact
     } \
     rules {
         track_pitch 0.42
@@ -56,6 +61,9 @@ dict create \
         gate_contact {nmos 0.275 pmos 0.32}
         gate_contact_extent 0.165
         gate_extension 0.13
+        resistor_contact 2.16
+        resistor_trim 0.08
+        resistor_space 0.55
         unit_space 0.28
         row_space 0.25
         tap_width 0.29
@@ -64,6 +72,7 @@ dict create \
         ring_clearance 0.3
         ring_space 0.3
         well_enclosure 0.18
+        tap_implant 0.125
         well_space 0.3
         tap_distance 15
     }

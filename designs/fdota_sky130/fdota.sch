@@ -97,11 +97,11 @@ C {lab_pin.sym} 740 1370 0 1 {name=l65 lab=cmc}
 C {lab_pin.sym} 700 1400 0 0 {name=l66 lab=vcm}
 C {lab_pin.sym} 740 1430 0 1 {name=l67 lab=cb2}
 C {lab_pin.sym} 740 1400 0 1 {name=l68 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 1600 0 0 {name=R1 L=17.5 mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1600 0 0 {name=R1 L=109 mult=1}
 C {lab_pin.sym} 0 1570 0 1 {name=l69 lab=ca1}
 C {lab_pin.sym} 0 1630 0 1 {name=l70 lab=ca2}
 C {lab_pin.sym} -20 1600 0 0 {name=l71 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 240 1600 0 0 {name=R2 L=17.5 mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 240 1600 0 0 {name=R2 L=109 mult=1}
 C {lab_pin.sym} 240 1570 0 1 {name=l72 lab=cb1}
 C {lab_pin.sym} 240 1630 0 1 {name=l73 lab=cb2}
 C {lab_pin.sym} 220 1600 0 0 {name=l74 lab=vss}

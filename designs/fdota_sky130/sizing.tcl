@@ -22,8 +22,8 @@ dict create \
         M12  {l 1   nf 1}
         M13  {l 1   nf 1}
         M14  {l 1   nf 1}
-        R1   {l 17.5}
-        R2   {l 17.5}
+        R1   {l 109}
+        R2   {l 109}
         M15A {l 8   nf 1}
         M15B {l 8   nf 1}
         M16A {l 8   nf 1}
