@@ -18,10 +18,10 @@ dict create \
         M8   {l 1   nf 1}
         M9   {l 20  nf 2}
         M10  {l 20  nf 2}
-        M11  {l 1   nf 1}
-        M12  {l 1   nf 1}
-        M13  {l 1   nf 1}
-        M14  {l 1   nf 1}
+        M11  {l 1   nf 2}
+        M12  {l 1   nf 2}
+        M13  {l 1   nf 2}
+        M14  {l 1   nf 2}
         R1   {l 109}
         R2   {l 109}
         M15A {l 8   nf 1}
@@ -35,12 +35,12 @@ dict create \
         MB3  {l 16  nf 1}
         MB4  {l 16  nf 1}
         MB5  {l 20  nf 1}
-        MB6  {l 8   nf 2}
-        MB7  {l 20  nf 1}
+        MB6  {l 4   nf 1}
+        MB7  {l 14  nf 1}
         MB8  {l 1   nf 1}
         MB9  {l 16  nf 3}
         MB10 {l 20  nf 1}
         MB11 {l 1   nf 1}
-        MC1  {l 4   nf 18}
-        MC2  {l 4   nf 18}
+        MC1  {l 4   nf 20}
+        MC2  {l 4   nf 20}
     }
