@@ -6,6 +6,7 @@ set here [file dirname [file normalize [info script]]]
 set tmpdir [file join $here .. build tests]
 file mkdir $tmpdir
 set report [file join $tmpdir all.out]
+file delete $report
 configure -testdir $here -tmpdir $tmpdir -singleproc 1 -outfile $report
 foreach {option value} $argv {
     configure $option $value

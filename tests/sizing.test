@@ -110,7 +110,7 @@ test sizing-2.10 {a sizing of another kit is refused} -body {
 } -returnCodes error -match glob -result {*is for kit 'nokit', not 'sky130'}
 
 test sizing-2.11 {a device that fdota does not have is refused} -body {
-    set text [string map {"MC2  \{l 4   nf 18\}" "MC2  \{l 4   nf 18\}\n        MX9  \{l 4 nf 1\}"} [slurp $committed]]
+    regsub -line {^(\s+devices \{)$} [slurp $committed] "\\1\n        MX9 {l 4 nf 1}" text
     set path [file join $work extra.tcl]
     set channel [open $path w]
     puts $channel $text

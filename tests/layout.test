@@ -1,0 +1,285 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set kit [::ronotasizer::kit::load sky130]
+set sizing [::ronotasizer::sizing::load [::ronotasizer::sizing::default_path sky130] $kit]
+set rules [::ronotasizer::layout::rules $kit]
+set work [makeDirectory layout_runs]
+
+proc device_fingers {plan} {
+    set fingers {}
+    foreach row [dict get $plan rows] {
+        foreach unit [dict get $row units] {
+            dict incr fingers [dict get $unit device] [dict get $unit nf]
+        }
+    }
+    return $fingers
+}
+
+proc with_path {path script} {
+    set saved $::env(PATH)
+    set ::env(PATH) $path
+    array unset ::auto_execs
+    try {
+        uplevel 1 $script
+    } finally {
+        set ::env(PATH) $saved
+        array unset ::auto_execs
+    }
+}
+
+# a stand-in for Magic that prints a fixed log
+proc fake_magic {name lines} {
+    set folder [makeDirectory $name $::work]
+    set path [file join $folder magic]
+    set channel [open $path w]
+    puts $channel "#!/bin/sh"
+    foreach line $lines {
+        puts $channel "echo '$line'"
+    }
+    close $channel
+    file attributes $path -permissions 0755
+    return $folder
+}
+
+# input pair
+
+test layout-1.1 {the pair is ABBA over BAAB in units of nf/4 with a dummy at each end} -body {
+    ::ronotasizer::layout::pair_rows M1 M2 16
+} -result {{{dummy 1} {M1 4} {M2 4} {M2 4} {M1 4} {dummy 1}} {{dummy 1} {M2 4} {M1 4} {M1 4} {M2 4} {dummy 1}}}
+
+test layout-1.2 {a pair finger count that is no multiple of 4 is refused} -body {
+    ::ronotasizer::layout::pair_rows M1 M2 18
+} -returnCodes error -match glob -result {input pair M1/M2 has nf = 18, which is not a multiple of 4*}
+
+test layout-1.3 {the placement refuses a sizing whose pair cannot form the array} -body {
+    set odd $sizing
+    dict set odd devices M1 nf 10
+    dict set odd devices M2 nf 10
+    ::ronotasizer::layout::plan $odd $kit
+} -returnCodes error -match glob -result {*nf = 10, which is not a multiple of 4*}
+
+test layout-1.4 {every pair row holds both devices equally and its dummies sit on the body net} -body {
+    lassign [::ronotasizer::layout::pair_devices $sizing] a b
+    set body [dict get $a b]
+    set faults {}
+    foreach units [::ronotasizer::layout::pair_units $sizing] {
+        set count {}
+        foreach unit $units {
+            dict incr count [dict get $unit device] [dict get $unit nf]
+        }
+        if {[dict get $count [dict get $a name]] != [dict get $a nf] / 2 || [dict get $count [dict get $b name]] != [dict get $b nf] / 2} {
+            lappend faults "unequal row $count"
+        }
+        foreach unit [lsearch -all -inline -index 1 $units dummy] {
+            if {[list [dict get $unit d] [dict get $unit g] [dict get $unit s]] ne [list $body $body $body]} {
+                lappend faults "dummy on [dict get $unit d] [dict get $unit g] [dict get $unit s]"
+            }
+        }
+        if {[dict get $count dummy] != 2} {
+            lappend faults "[dict get $count dummy] dummies"
+        }
+    }
+    set faults
+} -result {}
+
+# interdigitated mirrors
+
+test layout-2.1 {two equal devices interleave into a common-centroid sequence} -body {
+    ::ronotasizer::layout::interdigitate {A 4 B 4}
+} -result {A B A B B A B A}
+
+test layout-2.2 {odd finger counts meet in the centre and every finger is placed once} -body {
+    set sequence [::ronotasizer::layout::interdigitate {M9 3 M10 3 MB5 1}]
+    list $sequence [llength [lsearch -all $sequence M9]] [llength [lsearch -all $sequence M10]] [lsearch $sequence MB5]
+} -result {{M9 M10 M9 MB5 M10 M10 M9} 3 3 3}
+
+test layout-2.3 {each transistor outside the pair is in one cluster, with all of its type, gate net and length} -body {
+    set faults {}
+    set cluster_of {}
+    foreach cluster [::ronotasizer::layout::clusters $sizing] {
+        foreach name [dict get $cluster devices] {
+            set device [::ronotasizer::layout::device_entry $sizing $name]
+            if {[list [dict get $device type] [dict get $device l]] ne [list [dict get $cluster type] [dict get $cluster l]]} {
+                lappend faults "$name differs from its cluster"
+            }
+            if {[dict exists $cluster_of $name]} {
+                lappend faults "$name in two clusters"
+            }
+            dict set cluster_of $name [dict get $cluster devices]
+        }
+    }
+    foreach a [::ronotasizer::fdota::device_names] {
+        set first [::ronotasizer::layout::device_entry $sizing $a]
+        if {[dict get $first group] eq "in"} {
+            if {[dict exists $cluster_of $a]} {
+                lappend faults "$a of the pair in a cluster"
+            }
+            continue
+        }
+        if {![dict exists $cluster_of $a]} {
+            lappend faults "$a in no cluster"
+            continue
+        }
+        if {![::ronotasizer::fdota::is_transistor $a]} {
+            continue
+        }
+        foreach b [::ronotasizer::fdota::device_names] {
+            set second [::ronotasizer::layout::device_entry $sizing $b]
+            if {[dict get $second group] ne "in" && [::ronotasizer::fdota::is_transistor $b]
+                    && [dict get $first type] eq [dict get $second type] && [dict get $first g] eq [dict get $second g]
+                    && [dict get $first l] == [dict get $second l] && $b ni [dict get $cluster_of $a]} {
+                lappend faults "$a and $b apart"
+            }
+        }
+    }
+    set faults
+} -result {}
+
+test layout-2.4 {a device given a length of its own leaves its mirror} -body {
+    foreach cluster [::ronotasizer::layout::clusters $sizing] {
+        if {[llength [dict get $cluster devices]] > 2} {
+            break
+        }
+    }
+    set moved [lindex [dict get $cluster devices] end]
+    set rest [lrange [dict get $cluster devices] 0 end-1]
+    set changed $sizing
+    dict set changed devices $moved l [expr {[tcl::mathfunc::max {*}[lmap name [::ronotasizer::fdota::device_names] {
+        dict get $sizing devices $name l
+    }]] + 1}]
+    set found {}
+    set kept {}
+    foreach other [::ronotasizer::layout::clusters $changed] {
+        if {$moved in [dict get $other devices]} {
+            set found [dict get $other devices]
+        }
+        if {[lindex $rest 0] in [dict get $other devices]} {
+            set kept [dict get $other devices]
+        }
+    }
+    list [expr {$found eq [list $moved]}] [expr {$kept eq $rest}]
+} -result {1 1}
+
+test layout-2.5 {resistors lie in the rows whose body net is theirs} -body {
+    set plan [::ronotasizer::layout::plan $sizing $kit]
+    set faults {}
+    foreach row [dict get $plan rows] {
+        foreach unit [dict get $row units] {
+            if {[dict get $unit type] ni {nmos pmos}} {
+                set body [dict get [::ronotasizer::fdota::device [dict get $unit device]] b]
+                if {$body ne [dict get $row supply]} {
+                    lappend faults "[dict get $unit device] on $body in [dict get $row name]"
+                }
+            }
+        }
+    }
+    set faults
+} -result {}
+
+# placement
+
+test layout-3.1 {a device longer than a row is split into units across rows} -body {
+    set unit [dict create device MX type nmos l 1000 nf 10 d a g b s c]
+    set capacity [::ronotasizer::layout::unit_width $rules 1000 4]
+    lmap row [::ronotasizer::layout::pack $rules [list [list $unit]] $capacity] {
+        lmap unit $row {dict get $unit nf}
+    }
+} -result {4 4 2}
+
+test layout-3.2 {the units of every device add up to its finger count} -body {
+    set plan [::ronotasizer::layout::plan $sizing $kit]
+    set fingers [device_fingers $plan]
+    set wrong {}
+    foreach name [::ronotasizer::fdota::device_names] {
+        set entry [dict get $sizing devices $name]
+        if {[dict get $fingers $name] != ([dict exists $entry nf] ? [dict get $entry nf] : 1)} {
+            lappend wrong $name
+        }
+    }
+    list $wrong [dict get $fingers dummy]
+} -result {{} 4}
+
+test layout-3.3 {units of a row neither overlap nor leave their ring} -body {
+    set plan [::ronotasizer::layout::plan $sizing $kit]
+    set faults {}
+    foreach row [dict get $plan rows] {
+        foreach ring [dict get $plan rings] {
+            if {[dict get $row name] in [dict get $ring rows]} {
+                lassign [dict get $ring box] x0 y0 x1 y1
+            }
+        }
+        set edge [expr {$x0 + [::ronotasizer::layout::ring_margin $rules]}]
+        foreach unit [dict get $row units] {
+            set left [dict get $unit x]
+            if {$left < $edge} {
+                lappend faults "[dict get $row name] [dict get $unit device] at $left"
+            }
+            set edge [expr {$left + [::ronotasizer::layout::unit_length $rules $unit] + [dict get $rules unit_space]}]
+        }
+        if {$edge - [dict get $rules unit_space] > $x1 - [::ronotasizer::layout::ring_margin $rules]} {
+            lappend faults "[dict get $row name] ends at $edge"
+        }
+    }
+    set faults
+} -result {}
+
+test layout-3.4 {mirrored nets get neighbouring spines of one length} -body {
+    set plan [::ronotasizer::layout::plan $sizing $kit]
+    set spines [dict get $plan spines]
+    lmap pair {{f1 f2} {outn outp}} {
+        lassign $pair a b
+        list [expr {abs([dict get $spines $a x] - [dict get $spines $b x]) == [dict get $rules spine_pitch]}] \
+            [expr {[dict get $spines $a y0] == [dict get $spines $b y0] && [dict get $spines $a y1] == [dict get $spines $b y1]}]
+    }
+} -result {{1 1} {1 1}}
+
+test layout-3.5 {the size lines come from the placement} -body {
+    set plan [::ronotasizer::layout::plan $sizing $kit]
+    set lines [::ronotasizer::layout::size_lines $plan]
+    list [regexp {^width_um = [0-9]+\.[0-9]{3}$} [lindex $lines 0]] \
+        [regexp {^height_um = [0-9]+\.[0-9]{3}$} [lindex $lines 1]] \
+        [expr {abs([lindex $lines 2 2] - [lindex $lines 0 2] * [lindex $lines 1 2]) < 0.01}]
+} -result {1 1 1}
+
+# Magic run
+
+test layout-4.1 {the build fails when Magic is not on PATH} -body {
+    with_path [makeDirectory empty $work] {
+        ::ronotasizer::layout::build sky130 [file join $work missing]
+    }
+} -returnCodes error -result {magic is not on PATH: the layout of fdota needs Magic}
+
+test layout-4.2 {the build fails when Magic reports DRC errors} -body {
+    set folder [fake_magic drc {
+        {cell_box_nm = 0 0 10 10} {plan_box_nm = 0 0 10 10} {drc_count = 2}
+        {drc_error = Metal2 spacing < 0.14um (met2.2) (2)}
+        {width_um = 0.010} {height_um = 0.010} {area_um2 = 0.00}
+    }]
+    with_path $folder {
+        ::ronotasizer::layout::build sky130 [file join $work drc]
+    }
+} -returnCodes error -match glob -result {Magic full DRC finds 2 errors in fdota: Metal2 spacing < 0.14um (met2.2) (2) (log *)}
+
+test layout-4.3 {the build fails when Magic ends without a DRC count} -body {
+    set folder [fake_magic silent {{cell_box_nm = 0 0 10 10}}]
+    with_path $folder {
+        ::ronotasizer::layout::build sky130 [file join $work silent]
+    }
+} -returnCodes error -match glob -result {Magic ended without printing drc_count for fdota*}
+
+test layout-4.4 {Magic draws the placement with no full DRC error and labels the ports in order} -body {
+    set output [file join $work build]
+    set lines [::ronotasizer::layout::build sky130 $output]
+    set plan [::ronotasizer::layout::plan $sizing $kit]
+    set channel [open [file join $output fdota.mag] r]
+    set text [read $channel]
+    close $channel
+    set ports [lmap {match name index} [regexp -all -inline {rlabel \S+ [-0-9 ]+ (\S+)\nport (\d+)} $text] {
+        list $index $name
+    }]
+    list [expr {$lines eq [::ronotasizer::layout::size_lines $plan]}] \
+        [file exists [file join $output fdota.gds]] \
+        [lmap item [lsort -integer -index 0 $ports] {lindex $item 1}]
+} -result {1 1 {vdd vss inp inn outp outn vcm ibias}}
+
+cleanupTests
