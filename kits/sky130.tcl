@@ -41,8 +41,8 @@ dict create \
     layers {
         li locali mcon viali m1 metal1 via1 via1 m2 metal2 via2 via2 m3 metal3
         nwell nwell ptap psubdiff ntap nsubdiff ptapcont psubdiffcont ntapcont nsubdiffcont
-        channel {nmos nmos pmos pmos} diffusion {nmos ndiff pmos pdiff}
-        resistor xpolyres resistor_contact xpolycontact
+        poly poly channel {nmos nmos pmos pmos} diffusion {nmos ndiff pmos pdiff}
+        resistor ppolyres resistor_contact xpolycontact
     } \
     rules {
         track_pitch 0.42
@@ -63,7 +63,11 @@ dict create \
         gate_extension 0.13
         resistor_contact 2.16
         resistor_trim 0.08
-        resistor_space 0.55
+        resistor_pitch 0.83
+        resistor_clearance 0.7
+        resistor_segment 2.0
+        resistor_margin 0.5
+        resistor_lane 0.2
         unit_space 0.28
         row_space 0.25
         tap_width 0.29

@@ -176,6 +176,13 @@ test layout-2.5 {resistors lie in the rows whose body net is theirs} -body {
     set faults
 } -result {}
 
+test layout-2.6 {a resistor folds into an odd number of series segments that add up to its length} -body {
+    lmap length {109000 7000 1000} {
+        set segments [::ronotasizer::layout::resistor_segments $rules $length]
+        list $segments [expr {[::tcl::mathop::+ {*}$segments] == $length}]
+    }
+} -result {{{21800 21800 21800 21800 21800} 1} {{2330 2340 2330} 1} {1000 1}}
+
 # placement
 
 test layout-3.1 {a device longer than a row is split into units across rows} -body {
@@ -280,6 +287,6 @@ test layout-4.4 {Magic draws the placement with no full DRC error and labels the
     list [expr {$lines eq [::ronotasizer::layout::size_lines $plan]}] \
         [file exists [file join $output fdota.gds]] \
         [lmap item [lsort -integer -index 0 $ports] {lindex $item 1}]
-} -result {1 1 {vdd vss inp inn outp outn vcm ibias}}
+} -result [list 1 1 $::ronotasizer::fdota::ports]
 
 cleanupTests

@@ -1,0 +1,1024 @@
+namespace eval ::ronotasizer::layout {}
+
+# plan lengths are whole nanometres so that sums of rule values stay exact
+proc ::ronotasizer::layout::nm {um} {
+    return [expr {int(round($um * 1000.0))}]
+}
+
+proc ::ronotasizer::layout::um {nm} {
+    return [format %.3f [expr {$nm / 1000.0}]]
+}
+
+proc ::ronotasizer::layout::rules {kit} {
+    if {![dict exists $kit rules]} {
+        error "kit description [dict get $kit name] has no layout rules"
+    }
+    set rules {}
+    dict for {key value} [dict get $kit rules] {
+        if {[llength $value] > 1} {
+            dict for {type length} $value {
+                dict set rules $key $type [nm $length]
+            }
+        } else {
+            dict set rules $key [nm $value]
+        }
+    }
+    dict set rules finger_width [nm [dict get $kit finger_width]]
+    if {[dict exists $kit devices res width]} {
+        dict set rules resistor_width [nm [dict get $kit devices res width]]
+    }
+    return $rules
+}
+
+# unit geometry
+
+proc ::ronotasizer::layout::unit_width {rules l nf} {
+    set step [expr {$l + 2 * [dict get $rules gate_to_contact]}]
+    return [expr {$nf * $step - 2 * [dict get $rules gate_to_contact] + 2 * [dict get $rules diffusion_end]}]
+}
+
+# band of a row, from its diffusion edge, that keeps a resistor clear of the
+# poly of the rows around it
+proc ::ronotasizer::layout::resistor_band {rules} {
+    set inset [expr {[dict get $rules resistor_clearance] - [dict get $rules row_space]}]
+    set contact [tcl::mathfunc::min {*}[dict values [dict get $rules gate_contact]]]
+    set bottom [expr {$inset - $contact - [dict get $rules gate_contact_extent]}]
+    set top [expr {[dict get $rules finger_width] + [dict get $rules gate_extension] - $inset}]
+    return [list $bottom $top]
+}
+
+# a resistor is folded into an odd number of straight segments in series,
+# stacked across its row, as many as the band holds while no segment gets
+# shorter than the minimum; the middle one takes the rest of the length
+proc ::ronotasizer::layout::resistor_segments {rules l} {
+    lassign [resistor_band $rules] bottom top
+    set most [expr {($top - $bottom - [dict get $rules resistor_width]) / [dict get $rules resistor_pitch] + 1}]
+    set count [expr {$most % 2 ? $most : $most - 1}]
+    while {$count > 1 && $l / $count < [dict get $rules resistor_segment]} {
+        incr count -2
+    }
+    set base [expr {($l / $count / 10) * 10}]
+    set lengths [lrepeat $count $base]
+    lset lengths [expr {$count / 2}] [expr {$l - ($count - 1) * $base}]
+    return $lengths
+}
+
+# segment centres above the row's diffusion edge, from the bottom
+proc ::ronotasizer::layout::resistor_offsets {rules count} {
+    set pitch [dict get $rules resistor_pitch]
+    lassign [resistor_band $rules] bottom top
+    set centre [expr {($bottom + $top) / 2}]
+    return [lmap j [lsearch -all [lrepeat $count x] x] {expr {$centre + (2 * $j - ($count - 1)) * $pitch / 2}}]
+}
+
+# the margin at each end holds the metal lane that leads the free end out
+proc ::ronotasizer::layout::unit_length {rules unit} {
+    if {[dict get $unit type] eq "res"} {
+        set longest [tcl::mathfunc::max {*}[resistor_segments $rules [dict get $unit l]]]
+        return [expr {$longest - 2 * [dict get $rules resistor_trim] \
+            + 2 * [dict get $rules resistor_contact] + 2 * [dict get $rules resistor_margin]}]
+    }
+    return [unit_width $rules [dict get $unit l] [dict get $unit nf]]
+}
+
+proc ::ronotasizer::layout::row_height {rules type} {
+    return [expr {[dict get $rules gate_contact $type] + [dict get $rules gate_contact_extent] \
+        + [dict get $rules finger_width] + [dict get $rules gate_extension]}]
+}
+
+# strips alternate source and drain, starting with a source on the left; a
+# resistor has its free ends on the lanes, the bottom segment's on the left
+# and the top one's on the right, each with its height across the row
+proc ::ronotasizer::layout::unit_terminals {rules unit} {
+    if {[dict get $unit type] eq "res"} {
+        set offsets [resistor_offsets $rules [llength [resistor_segments $rules [dict get $unit l]]]]
+        set left [expr {[dict get $unit x] + [dict get $rules resistor_lane]}]
+        set right [expr {[dict get $unit x] + [unit_length $rules $unit] - [dict get $rules resistor_lane]}]
+        return [list [list end $left [dict get $unit d] [lindex $offsets 0]] [list end $right [dict get $unit g] [lindex $offsets end]]]
+    }
+    set step [expr {[dict get $unit l] + 2 * [dict get $rules gate_to_contact]}]
+    set first_strip [expr {[dict get $unit x] + [dict get $rules diffusion_end] - [dict get $rules gate_to_contact]}]
+    set first_gate [expr {[dict get $unit x] + [dict get $rules diffusion_end] + [dict get $unit l] / 2}]
+    set terminals {}
+    for {set j 0} {$j <= [dict get $unit nf]} {incr j} {
+        set net [dict get $unit [expr {$j % 2 ? "d" : "s"}]]
+        lappend terminals [list strip [expr {$first_strip + $j * $step}] $net]
+    }
+    for {set i 0} {$i < [dict get $unit nf]} {incr i} {
+        lappend terminals [list gate [expr {$first_gate + $i * $step}] [dict get $unit g]]
+    }
+    return $terminals
+}
+
+# the largest finger count of one unit that fits into a given length
+proc ::ronotasizer::layout::fingers_within {rules l length} {
+    set step [expr {$l + 2 * [dict get $rules gate_to_contact]}]
+    set fixed [expr {2 * [dict get $rules diffusion_end] - 2 * [dict get $rules gate_to_contact]}]
+    return [expr {max(0, ($length - $fixed) / $step)}]
+}
+
+# input pair
+
+proc ::ronotasizer::layout::pair_rows {first second nf} {
+    if {![string is integer -strict $nf] || $nf < 4 || $nf % 4 != 0} {
+        error "input pair $first/$second has nf = $nf, which is not a multiple of 4: the ABBA over BAAB array needs four units of nf/4 fingers in each row"
+    }
+    set fingers [expr {$nf / 4}]
+    set rows {}
+    foreach order [list [list $first $second $second $first] [list $second $first $first $second]] {
+        set row [list {dummy 1}]
+        foreach device $order {
+            lappend row [list $device $fingers]
+        }
+        lappend row {dummy 1}
+        lappend rows $row
+    }
+    return $rows
+}
+
+# interdigitated mirrors
+
+# one-finger units, spread evenly over one half and mirrored into the other;
+# the odd fingers fill the centre from both ends inwards
+proc ::ronotasizer::layout::interdigitate {counts} {
+    set half {}
+    set placed {}
+    set total 0
+    dict for {device count} $counts {
+        if {![string is integer -strict $count] || $count < 1} {
+            error "device $device has $count fingers, which is not a positive whole number"
+        }
+        dict set half $device [expr {$count / 2}]
+        dict set placed $device 0
+        incr total [expr {$count / 2}]
+    }
+    set sequence {}
+    for {set k 0} {$k < $total} {incr k} {
+        set best {}
+        set best_deficit -1.0
+        dict for {device share} $half {
+            if {[dict get $placed $device] >= $share} {
+                continue
+            }
+            set deficit [expr {double($k + 1) * $share / $total - [dict get $placed $device]}]
+            if {$deficit > $best_deficit + 1e-9} {
+                set best $device
+                set best_deficit $deficit
+            }
+        }
+        lappend sequence $best
+        dict incr placed $best
+    }
+
+    set odd {}
+    dict for {device count} $counts {
+        if {$count % 2} {
+            lappend odd $device
+        }
+    }
+    set left {}
+    set right {}
+    foreach device $odd {
+        if {[llength $left] <= [llength $right]} {
+            lappend left $device
+        } else {
+            set right [linsert $right 0 $device]
+        }
+    }
+    return [concat $sequence $left $right [lreverse $sequence]]
+}
+
+proc ::ronotasizer::layout::device_entry {sizing name} {
+    set device [::ronotasizer::fdota::device $name]
+    set entry [dict get $sizing devices $name]
+    dict set device l [nm [dict get $entry l]]
+    dict set device nf [expr {[dict exists $entry nf] ? [dict get $entry nf] : 1}]
+    return $device
+}
+
+# the one body net of all devices of a type
+proc ::ronotasizer::layout::body_net {type} {
+    set nets {}
+    foreach name [::ronotasizer::fdota::device_names] {
+        set device [::ronotasizer::fdota::device $name]
+        if {[dict get $device type] eq $type && [dict get $device b] ni $nets} {
+            lappend nets [dict get $device b]
+        }
+    }
+    if {[llength $nets] != 1} {
+        error "the $type devices of fdota have the body nets {$nets}, the layout needs one"
+    }
+    return [lindex $nets 0]
+}
+
+# devices that share type, gate net and length form one cluster; the two
+# halves of a mirrored group of one type and length join one cluster even
+# where their gates differ, so that both are interdigitated alike
+proc ::ronotasizer::layout::clusters {sizing} {
+    set keys {}
+    set members {}
+    set key_of {}
+    foreach name [::ronotasizer::fdota::device_names] {
+        set device [device_entry $sizing $name]
+        if {[dict get $device group] eq "in"} {
+            continue
+        }
+        set key [list [dict get $device type] [dict get $device g] [dict get $device l]]
+        if {![::ronotasizer::fdota::is_transistor $name]} {
+            lappend key $name
+        }
+        if {$key ni $keys} {
+            lappend keys $key
+        }
+        dict lappend members $key $device
+        dict set key_of $name $key
+    }
+    foreach pair [mirrored_devices] {
+        lassign $pair a b
+        if {![dict exists $key_of $a] || ![dict exists $key_of $b]} {
+            continue
+        }
+        set kept [dict get $key_of $a]
+        set merged [dict get $key_of $b]
+        if {$kept eq $merged || [lindex $kept 0] ne [lindex $merged 0] || [lindex $kept 2] != [lindex $merged 2]
+                || [llength $kept] > 3 || [llength $merged] > 3} {
+            continue
+        }
+        foreach device [dict get $members $merged] {
+            dict lappend members $kept $device
+            dict set key_of [dict get $device name] $kept
+        }
+        dict unset members $merged
+        set keys [lsearch -all -inline -not -exact $keys $merged]
+    }
+
+    set clusters {}
+    foreach key $keys {
+        lassign $key type gate l
+        set devices [dict get $members $key]
+        set units {}
+        if {[llength $devices] == 1} {
+            lappend units [unit_of [lindex $devices 0] [dict get [lindex $devices 0] nf]]
+        } else {
+            set counts {}
+            set by_name {}
+            foreach device $devices {
+                dict set counts [dict get $device name] [dict get $device nf]
+                dict set by_name [dict get $device name] $device
+            }
+            foreach name [interdigitate $counts] {
+                lappend units [unit_of [dict get $by_name $name] 1]
+            }
+        }
+        lappend clusters [dict create type $type l $l \
+            gates [lsort -unique [lmap device $devices {dict get $device g}]] \
+            devices [lmap device $devices {dict get $device name}] units $units]
+    }
+    return $clusters
+}
+
+# the two devices of every group that has two
+proc ::ronotasizer::layout::mirrored_devices {} {
+    set groups {}
+    foreach name [::ronotasizer::fdota::device_names] {
+        dict lappend groups [dict get [::ronotasizer::fdota::device $name] group] $name
+    }
+    set pairs {}
+    dict for {group names} $groups {
+        if {[llength $names] == 2} {
+            lappend pairs $names
+        }
+    }
+    return $pairs
+}
+
+proc ::ronotasizer::layout::unit_of {device nf} {
+    return [dict create device [dict get $device name] type [dict get $device type] \
+        l [dict get $device l] nf $nf d [dict get $device d] g [dict get $device g] s [dict get $device s]]
+}
+
+proc ::ronotasizer::layout::dummy_of {device} {
+    set net [dict get $device b]
+    return [dict create device dummy type [dict get $device type] l [dict get $device l] nf 1 \
+        d $net g $net s $net]
+}
+
+proc ::ronotasizer::layout::sequence_length {rules units} {
+    set length 0
+    foreach unit $units {
+        if {$length > 0} {
+            incr length [dict get $rules unit_space]
+        }
+        incr length [unit_length $rules $unit]
+    }
+    return $length
+}
+
+proc ::ronotasizer::layout::cluster_nets {cluster supply} {
+    set nets {}
+    foreach unit [dict get $cluster units] {
+        foreach key {d g s} {
+            set net [dict get $unit $key]
+            if {$net ne $supply && $net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    return $nets
+}
+
+# clusters in a chain where each one shares the most nets with the one before,
+# starting from the longest, so that wired clusters end up side by side
+proc ::ronotasizer::layout::chain {rules clusters supply} {
+    set remaining {}
+    foreach cluster $clusters {
+        lappend remaining [list [sequence_length $rules [dict get $cluster units]] [cluster_nets $cluster $supply] $cluster]
+    }
+    set first [lindex [lsort -integer -decreasing -index 0 $remaining] 0]
+    set remaining [lsearch -all -inline -not -exact $remaining $first]
+    set order [list [lindex $first 2]]
+    set last [lindex $first 1]
+    set placed $last
+    while {[llength $remaining] > 0} {
+        set best {}
+        set best_score -1
+        foreach item $remaining {
+            set nets [lindex $item 1]
+            set near 0
+            set far 0
+            foreach net $nets {
+                incr near [expr {$net in $last}]
+                incr far [expr {$net in $placed}]
+            }
+            set score [expr {100 * $near + $far}]
+            if {$score > $best_score} {
+                set best $item
+                set best_score $score
+            }
+        }
+        lappend order [lindex $best 2]
+        set last [lindex $best 1]
+        lappend placed {*}$last
+        set remaining [lsearch -all -inline -not -exact $remaining $best]
+    }
+    return $order
+}
+
+proc ::ronotasizer::layout::chained_units {rules clusters supply} {
+    return [lmap cluster [chain $rules $clusters $supply] {dict get $cluster units}]
+}
+
+# rows of one device type, filled with the clusters in chain order; a unit of
+# several fingers is split at the end of a row, and the next row carries on
+# from there; a row that the next unit does not fill takes the first later
+# clusters that fit into it whole
+proc ::ronotasizer::layout::pack {rules clusters capacity} {
+    set space [dict get $rules unit_space]
+    set rows {}
+    set row {}
+    set used 0
+    set queue {}
+    set waiting $clusters
+    while {[llength $queue] > 0 || [llength $waiting] > 0} {
+        if {[llength $queue] == 0} {
+            set waiting [lassign $waiting queue]
+            continue
+        }
+        set unit [lindex $queue 0]
+        set gap [expr {[llength $row] > 0 ? $space : 0}]
+        set width [unit_length $rules $unit]
+        if {$used + $gap + $width <= $capacity} {
+            lappend row $unit
+            incr used [expr {$gap + $width}]
+            set queue [lrange $queue 1 end]
+            continue
+        }
+        set fit 0
+        if {[dict get $unit type] ne "res"} {
+            set fit [fingers_within $rules [dict get $unit l] [expr {$capacity - $used - $gap}]]
+        }
+        if {$fit > 0 && $fit < [dict get $unit nf]} {
+            set head $unit
+            dict set head nf $fit
+            dict incr unit nf [expr {-$fit}]
+            lappend row $head
+            lset queue 0 $unit
+        } elseif {[llength $row] == 0} {
+            error "a finger of [dict get $unit device] is longer than a row of [um $capacity] um"
+        } else {
+            for {set i 0} {$i < [llength $waiting]} {incr i} {
+                set later [lindex $waiting $i]
+                set length [sequence_length $rules $later]
+                if {$used + $space + $length <= $capacity} {
+                    lappend row {*}$later
+                    incr used [expr {$space + $length}]
+                    set waiting [lreplace $waiting $i $i]
+                    incr i -1
+                }
+            }
+        }
+        lappend rows $row
+        set row {}
+        set used 0
+    }
+    if {[llength $row] > 0} {
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc ::ronotasizer::layout::ring_margin {rules} {
+    return [expr {[dict get $rules tap_width] + [dict get $rules ring_clearance]}]
+}
+
+# input pair
+
+proc ::ronotasizer::layout::pair_devices {sizing} {
+    set names {}
+    foreach name [::ronotasizer::fdota::device_names] {
+        if {[dict get [::ronotasizer::fdota::device $name] group] eq "in"} {
+            lappend names $name
+        }
+    }
+    if {[llength $names] != 2} {
+        error "fdota has [llength $names] devices in group 'in', the input pair array needs two"
+    }
+    lassign $names first second
+    set a [device_entry $sizing $first]
+    set b [device_entry $sizing $second]
+    foreach key {type nf l} {
+        if {[dict get $a $key] ne [dict get $b $key]} {
+            error "input pair $first/$second differs in $key: [dict get $a $key] and [dict get $b $key]"
+        }
+    }
+    return [list $a $b]
+}
+
+proc ::ronotasizer::layout::pair_units {sizing} {
+    lassign [pair_devices $sizing] a b
+    set rows {}
+    foreach row [pair_rows [dict get $a name] [dict get $b name] [dict get $a nf]] {
+        set units {}
+        foreach item $row {
+            lassign $item name fingers
+            switch -- $name {
+                dummy { lappend units [dummy_of $a] }
+                default {
+                    set device [expr {$name eq [dict get $a name] ? $a : $b}]
+                    lappend units [unit_of $device $fingers]
+                }
+            }
+        }
+        lappend rows $units
+    }
+    return $rows
+}
+
+# resistors go into the rows whose body net is theirs
+proc ::ronotasizer::layout::region_clusters {sizing} {
+    set by_type {nmos {} pmos {}}
+    foreach cluster [clusters $sizing] {
+        set type [dict get $cluster type]
+        if {$type ni {nmos pmos}} {
+            set body [body_net $type]
+            set type [expr {$body eq [body_net nmos] ? "nmos" : "pmos"}]
+            if {$body ne [body_net $type]} {
+                error "the $type devices of fdota sit on $body, which no row of transistors has as its body"
+            }
+        }
+        dict lappend by_type $type $cluster
+    }
+    return $by_type
+}
+
+# placement
+
+# block width on an even grid so that its centre is on the grid too
+proc ::ronotasizer::layout::outline_width {rules sections capacity} {
+    set inner $capacity
+    foreach units [dict get $sections pair] {
+        set inner [expr {max($inner, [sequence_length $rules $units])}]
+    }
+    set width [expr {$inner + 2 * ([ring_margin $rules] + [dict get $rules well_enclosure])}]
+    return [expr {(($width + 9) / 10) * 10}]
+}
+
+# rows from the bottom: n rows, the pair, p rows; the rows of each type run
+# in a snake so that a wrapped cluster goes on above where it stopped
+proc ::ronotasizer::layout::arrange {rules sections capacity} {
+    set margin [ring_margin $rules]
+    set enclosure [dict get $rules well_enclosure]
+    set width [outline_width $rules $sections $capacity]
+    set x0 $enclosure
+    set x1 [expr {$width - $enclosure}]
+    set tap_centre [expr {[dict get $rules tap_width] / 2}]
+    set sides [list [expr {$x0 + $tap_centre}] [expr {$x1 - $tap_centre}]]
+
+    set rows {}
+    foreach section {nmos pair pmos} {
+        set type [expr {$section eq "pmos" ? "pmos" : "nmos"}]
+        set turn 0
+        foreach units [dict get $sections $section] {
+            set free [expr {$x1 - $x0 - 2 * $margin - [sequence_length $rules $units]}]
+            if {$section eq "pair"} {
+                set x [expr {$x0 + $margin + ($free / 10) * 5}]
+            } elseif {[incr turn] % 2 == 0} {
+                set x [expr {$x0 + $margin + $free}]
+                set units [lreverse $units]
+            } else {
+                set x [expr {$x0 + $margin}]
+            }
+            set placed {}
+            foreach unit $units {
+                dict set unit x $x
+                lappend placed $unit
+                incr x [expr {[unit_length $rules $unit] + [dict get $rules unit_space]}]
+            }
+            lappend rows [dict create name $section[llength $rows] index [llength $rows] section $section \
+                type $type units $placed supply [body_net $type] sides $sides]
+        }
+    }
+    return [dict create width $width rows $rows]
+}
+
+# height of a row above its diffusion edge, tracks beyond the diffusion included
+proc ::ronotasizer::layout::row_top {rules row} {
+    set top [expr {[dict get $rules finger_width] + [dict get $rules gate_extension]}]
+    set highest 0
+    dict for {net track} [dict get $row tracks] {
+        set highest [expr {max($highest, [dict get $track index])}]
+    }
+    set metal [expr {[track_offset $rules $highest] + [dict get $rules via1_size] / 2 + [dict get $rules via_extension]}]
+    return [expr {max($top, $metal)}]
+}
+
+# rows stacked into tap rings no taller than twice the tap distance; the
+# implant that Magic grows round the bottom ring stays inside the outline
+proc ::ronotasizer::layout::stack {rules rows width} {
+    set margin [ring_margin $rules]
+    set enclosure [dict get $rules well_enclosure]
+    set reach [expr {2 * ([dict get $rules tap_distance] - [dict get $rules ring_clearance])}]
+    set x0 $enclosure
+    set x1 [expr {$width - $enclosure}]
+    set rings {}
+    set well {}
+    set placed {}
+    set y [dict get $rules tap_implant]
+    set started 0
+    foreach section {nmos pair pmos} {
+        set members {}
+        foreach row $rows {
+            if {[dict get $row section] eq $section} {
+                lappend members $row
+            }
+        }
+        if {[llength $members] == 0} {
+            continue
+        }
+        if {$section eq "pmos"} {
+            set well_bottom [expr {$started ? $y + [dict get $rules well_space] : 0}]
+            set y [expr {$well_bottom + $enclosure}]
+        } elseif {$started} {
+            incr y [dict get $rules ring_space]
+        }
+        set started 1
+        set ring_bottom $y
+        set ring_rows {}
+        set bottom [expr {$y + $margin}]
+        foreach row $members {
+            set type [dict get $row type]
+            set y0 [expr {$bottom + [dict get $rules gate_contact $type] + [dict get $rules gate_contact_extent]}]
+            set top [expr {$y0 + [row_top $rules $row]}]
+            if {[llength $ring_rows] > 0 && $top - $ring_bottom - [dict get $rules tap_width] > $reach} {
+                set ring_top [expr {$previous_top + $margin}]
+                lappend rings [dict create section $section type $type net [dict get $row supply] \
+                    box [list $x0 $ring_bottom $x1 $ring_top] rows $ring_rows]
+                set ring_bottom [expr {$ring_top + [dict get $rules ring_space]}]
+                set ring_rows {}
+                set bottom [expr {$ring_bottom + $margin}]
+                set y0 [expr {$bottom + [dict get $rules gate_contact $type] + [dict get $rules gate_contact_extent]}]
+                set top [expr {$y0 + [row_top $rules $row]}]
+            }
+            dict set row y $y0
+            lappend placed $row
+            lappend ring_rows [dict get $row name]
+            set previous_top $top
+            set bottom [expr {$top + [dict get $rules row_space]}]
+        }
+        set y [expr {$previous_top + $margin}]
+        lappend rings [dict create section $section type [dict get [lindex $members 0] type] \
+            net [dict get [lindex $members 0] supply] box [list $x0 $ring_bottom $x1 $y] rows $ring_rows]
+        if {$section eq "pmos"} {
+            set well [list 0 $well_bottom $width [expr {$y + $enclosure}]]
+            incr y $enclosure
+        }
+    }
+    return [dict create rows $placed rings $rings well $well height $y]
+}
+
+proc ::ronotasizer::layout::sections {rules sizing} {
+    set by_type [region_clusters $sizing]
+    set sections [dict create pair [pair_units $sizing]]
+    foreach type {nmos pmos} {
+        dict set sections $type [chained_units $rules [dict get $by_type $type] [body_net $type]]
+    }
+    return $sections
+}
+
+proc ::ronotasizer::layout::plan_at {rules sections capacity} {
+    set rows [dict create pair [dict get $sections pair]]
+    foreach type {nmos pmos} {
+        dict set rows $type [pack $rules [dict get $sections $type] $capacity]
+    }
+    set arranged [arrange $rules $rows $capacity]
+    set width [dict get $arranged width]
+    set rows [dict get $arranged rows]
+    set spines [spines $rules $rows $width]
+    set rows [tracks $rules $rows $spines]
+    set stacked [stack $rules $rows $width]
+    set rows [dict get $stacked rows]
+    set height [dict get $stacked height]
+    set side [expr {[llength [dict get $stacked well]] > 0 ? 0 : [dict get $rules well_enclosure]}]
+    set drawn [list $side [dict get $rules tap_implant] [expr {$width - $side}] $height]
+    return [dict create width $width height $height area [expr {wide($width) * $height}] capacity $capacity drawn $drawn \
+        rows $rows rings [dict get $stacked rings] well [dict get $stacked well] \
+        spines [spine_extents $rules $rows $spines]]
+}
+
+# outline of a packing before routing, which can only make it taller
+proc ::ronotasizer::layout::least_area {rules sections capacity} {
+    set width [outline_width $rules $sections $capacity]
+    set rows {}
+    foreach section {nmos pair pmos} {
+        set type [expr {$section eq "pmos" ? "pmos" : "nmos"}]
+        set packed [expr {$section eq "pair" ? [dict get $sections pair] : [pack $rules [dict get $sections $type] $capacity]}]
+        foreach units $packed {
+            lappend rows [dict create name $section[llength $rows] section $section type $type \
+                supply [body_net $type] tracks {}]
+        }
+    }
+    return [expr {wide($width) * [dict get [stack $rules $rows $width] height]}]
+}
+
+# the row length of least area, searched from the longest unit up to all
+# units of a type in one row, in steps of 1 um or a quarter percent
+proc ::ronotasizer::layout::plan {sizing kit} {
+    set rules [rules $kit]
+    set sections [sections $rules $sizing]
+    set shortest 0
+    foreach units [dict get $sections pair] {
+        set shortest [expr {max($shortest, [sequence_length $rules $units])}]
+    }
+    set longest $shortest
+    foreach type {nmos pmos} {
+        set units [concat {*}[dict get $sections $type]]
+        foreach unit $units {
+            set shortest [expr {max($shortest, [unit_length $rules [dict replace $unit nf 1]])}]
+        }
+        set longest [expr {max($longest, [sequence_length $rules $units])}]
+    }
+    set candidates {}
+    for {set capacity $shortest} {$capacity <= $longest} {incr capacity [expr {max(1000, $capacity / 400)}]} {
+        lappend candidates [list [least_area $rules $sections $capacity] $capacity]
+    }
+    lappend candidates [list [least_area $rules $sections $longest] $longest]
+    set best {}
+    foreach candidate [lsort -integer -index 0 [lsort -integer -index 1 $candidates]] {
+        lassign $candidate bound capacity
+        if {$best ne "" && $bound >= [dict get $best area]} {
+            break
+        }
+        set plan [plan_at $rules $sections $capacity]
+        if {$best eq "" || [dict get $plan area] < [dict get $best area]} {
+            set best $plan
+        }
+    }
+    return $best
+}
+
+# routing
+
+proc ::ronotasizer::layout::row_terminals {rules row} {
+    set terminals {}
+    foreach unit [dict get $row units] {
+        foreach terminal [unit_terminals $rules $unit] {
+            lappend terminals $terminal
+        }
+    }
+    return $terminals
+}
+
+proc ::ronotasizer::layout::row_extents {rules row} {
+    set extents {}
+    foreach terminal [row_terminals $rules $row] {
+        lassign $terminal kind x net
+        if {[dict exists $extents $net]} {
+            lassign [dict get $extents $net] low high
+            dict set extents $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            dict set extents $net [list $x $x]
+        }
+    }
+    lassign [dict get $row sides] left right
+    dict set extents [dict get $row supply] [list $left $right]
+    return $extents
+}
+
+# mirrored net pairs are the nets in which the two devices of a mirrored group differ
+proc ::ronotasizer::layout::mirrored_nets {} {
+    set pairs {}
+    set seen {}
+    foreach pair [mirrored_devices] {
+        lassign $pair first second
+        foreach key {d g s} {
+            set a [dict get [::ronotasizer::fdota::device $first] $key]
+            set b [dict get [::ronotasizer::fdota::device $second] $key]
+            if {$a ne $b && $a ni $seen && $b ni $seen} {
+                lappend pairs [list $a $b]
+                lappend seen $a $b
+            }
+        }
+    }
+    return $pairs
+}
+
+proc ::ronotasizer::layout::slot_free {taken slot low high} {
+    foreach item $taken {
+        lassign $item other other_low other_high
+        if {$other == $slot && $low <= $other_high && $other_low <= $high} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# a net in more than one row gets a vertical metal 3 spine on a slot of the
+# spine pitch, counted from the block centre, near the middle of its
+# terminals; the two nets of a mirrored pair take neighbouring slots
+proc ::ronotasizer::layout::spines {rules rows width} {
+    set pitch [dict get $rules spine_pitch]
+    set centre [expr {$width / 2}]
+    set limit [expr {($centre - [ring_margin $rules] - [dict get $rules well_enclosure]) / $pitch}]
+    set spans {}
+    foreach row $rows {
+        set extents [row_extents $rules $row]
+        dict for {net extent} $extents {
+            dict lappend spans $net [list [dict get $row name] [dict get $row index] $extent]
+        }
+    }
+    set wanted {}
+    dict for {net items} $spans {
+        if {[llength $items] < 2} {
+            continue
+        }
+        set low [lindex [lindex $items 0] 2 0]
+        set high [lindex [lindex $items 0] 2 1]
+        set bottom [lindex [lindex $items 0] 1]
+        set top $bottom
+        foreach item $items {
+            lassign $item name index extent
+            set low [expr {max($low, [lindex $extent 0])}]
+            set high [expr {min($high, [lindex $extent 1])}]
+            set bottom [expr {min($bottom, $index)}]
+            set top [expr {max($top, $index)}]
+        }
+        set preferred [expr {int(round(double(($low + $high) / 2 - $centre) / $pitch))}]
+        set preferred [expr {max(-$limit, min($limit, $preferred))}]
+        dict set wanted $net [dict create slot $preferred bottom $bottom top $top \
+            rows [lmap item $items {lindex $item 0}]]
+    }
+
+    set taken {}
+    set spines {}
+    foreach pair [mirrored_nets] {
+        lassign $pair a b
+        if {![dict exists $wanted $a] || ![dict exists $wanted $b]} {
+            continue
+        }
+        if {[dict get $wanted $a slot] > [dict get $wanted $b slot]} {
+            lassign [list $b $a] a b
+        }
+        set slot [expr {int(floor(([dict get $wanted $a slot] + [dict get $wanted $b slot]) / 2.0))}]
+        set low [expr {min([dict get $wanted $a bottom], [dict get $wanted $b bottom])}]
+        set high [expr {max([dict get $wanted $a top], [dict get $wanted $b top])}]
+        set found 0
+        for {set offset 0} {$offset <= 2 * $limit && !$found} {incr offset} {
+            foreach candidate [list [expr {$slot + $offset}] [expr {$slot - $offset}]] {
+                if {abs($candidate) <= $limit && abs($candidate + 1) <= $limit
+                        && [slot_free $taken $candidate $low $high] && [slot_free $taken [expr {$candidate + 1}] $low $high]} {
+                    set found 1
+                    break
+                }
+            }
+        }
+        if {!$found} {
+            error "no two free spine slots side by side for $a and $b"
+        }
+        foreach net [list $a $b] mate [list $b $a] slot [list $candidate [expr {$candidate + 1}]] {
+            lappend taken [list $slot $low $high]
+            dict set spines $net [dict create x [expr {$centre + $slot * $pitch}] rows [dict get $wanted $net rows] mate $mate]
+        }
+        dict unset wanted $a
+        dict unset wanted $b
+    }
+
+    set order [lsort -integer -decreasing -index 0 [lmap net [dict keys $wanted] {
+        list [expr {[dict get $wanted $net top] - [dict get $wanted $net bottom]}] $net
+    }]]
+    foreach item $order {
+        set net [lindex $item 1]
+        set low [dict get $wanted $net bottom]
+        set high [dict get $wanted $net top]
+        set slot [dict get $wanted $net slot]
+        set found 0
+        for {set offset 0} {$offset <= 2 * $limit} {incr offset} {
+            foreach candidate [list [expr {$slot + $offset}] [expr {$slot - $offset}]] {
+                if {abs($candidate) <= $limit && [slot_free $taken $candidate $low $high]} {
+                    set found 1
+                    break
+                }
+            }
+            if {$found} {
+                break
+            }
+        }
+        if {!$found} {
+            error "no free spine slot for $net"
+        }
+        lappend taken [list $candidate $low $high]
+        dict set spines $net [dict create x [expr {$centre + $candidate * $pitch}] rows [dict get $wanted $net rows]]
+    }
+    return $spines
+}
+
+proc ::ronotasizer::layout::track_count {rules} {
+    set band [expr {[dict get $rules finger_width] - [dict get $rules via1_size] - 2 * [dict get $rules via_extension]}]
+    return [expr {$band / [dict get $rules track_pitch] + 1}]
+}
+
+# track centre above the diffusion edge; indices past the diffusion lie in
+# the channel above the row
+proc ::ronotasizer::layout::track_offset {rules index} {
+    set count [track_count $rules]
+    return [expr {[dict get $rules finger_width] / 2 + (2 * $index - ($count - 1)) * [dict get $rules track_pitch] / 2}]
+}
+
+# one horizontal metal 2 track per net and row, shared along the row where
+# the nets do not overlap (left-edge assignment)
+proc ::ronotasizer::layout::tracks {rules rows spines} {
+    set extension [dict get $rules track_extension]
+    set result {}
+    foreach row $rows {
+        set intervals {}
+        dict for {net extent} [row_extents $rules $row] {
+            lassign $extent low high
+            if {[dict exists $spines $net] && [dict get $row name] in [dict get $spines $net rows]} {
+                set x [dict get $spines $net x]
+                set low [expr {min($low, $x)}]
+                set high [expr {max($high, $x)}]
+            }
+            lappend intervals [list [expr {$low - $extension}] [expr {$high + $extension}] $net]
+        }
+        set ends {}
+        set tracks {}
+        foreach interval [lsort -integer -index 0 $intervals] {
+            lassign $interval low high net
+            set index -1
+            for {set k 0} {$k < [llength $ends]} {incr k} {
+                if {[lindex $ends $k] + [dict get $rules track_gap] <= $low} {
+                    set index $k
+                    break
+                }
+            }
+            if {$index < 0} {
+                set index [llength $ends]
+                lappend ends $high
+            } else {
+                lset ends $index $high
+            }
+            dict set tracks $net [dict create index $index x0 $low x1 $high]
+        }
+        dict set row tracks $tracks
+        lappend result $row
+    }
+    return $result
+}
+
+proc ::ronotasizer::layout::track_y {rules row net} {
+    return [expr {[dict get $row y] + [track_offset $rules [dict get $row tracks $net index]]}]
+}
+
+proc ::ronotasizer::layout::spine_extents {rules rows spines} {
+    set extension [dict get $rules track_extension]
+    dict for {net spine} $spines {
+        set ys {}
+        foreach row $rows {
+            if {[dict get $row name] in [dict get $spine rows]} {
+                lappend ys [track_y $rules $row $net]
+            }
+        }
+        dict set spines $net y0 [expr {[tcl::mathfunc::min {*}$ys] - $extension}]
+        dict set spines $net y1 [expr {[tcl::mathfunc::max {*}$ys] + $extension}]
+    }
+    # mirrored spines run over the same length
+    dict for {net spine} $spines {
+        if {[dict exists $spine mate]} {
+            set mate [dict get $spines [dict get $spine mate]]
+            dict set spines $net y0 [expr {min([dict get $spine y0], [dict get $mate y0])}]
+            dict set spines $net y1 [expr {max([dict get $spine y1], [dict get $mate y1])}]
+        }
+    }
+    return $spines
+}
+
+proc ::ronotasizer::layout::size_lines {plan} {
+    return [list \
+        "width_um = [um [dict get $plan width]]" \
+        "height_um = [um [dict get $plan height]]" \
+        [format "area_um2 = %.2f" [expr {[dict get $plan area] / 1.0e6}]]]
+}
+
+# Magic run
+
+# draws the layout in Magic, in a run folder of its own under OUTPUT, and
+# returns the size lines; fails on any Magic full DRC error
+proc ::ronotasizer::layout::build {kit_name {output ""} {sizing_path ""}} {
+    set kit [::ronotasizer::kit::load $kit_name]
+    set root $::ronotasizer::kit::root
+    if {$output eq ""} {
+        set output [file join $root build $kit_name]
+    }
+    if {$sizing_path eq ""} {
+        set sizing_path [::ronotasizer::sizing::default_path $kit_name]
+    }
+    set sizing [::ronotasizer::sizing::load $sizing_path $kit]
+    set cell [dict get $sizing cell]
+    set magic [auto_execok magic]
+    if {$magic eq ""} {
+        error "magic is not on PATH: the layout of $cell needs Magic"
+    }
+    set rc [::ronotasizer::kit::path [dict get $kit magic rc]]
+    if {![file readable $rc]} {
+        error "Magic rc file $rc of kit $kit_name is missing"
+    }
+
+    set output [file normalize $output]
+    file mkdir $output
+    foreach stale [glob -nocomplain -directory $output $cell.mag ${cell}_*.mag $cell.gds] {
+        file delete $stale
+    }
+    set run [file join $output layout]
+    file delete -force $run
+    file mkdir $run
+    set driver [file join $run run.tcl]
+    set channel [open $driver w]
+    puts $channel [list set library [lmap path $::auto_path {file normalize $path}]]
+    puts $channel [list set kit_name $kit_name]
+    puts $channel [list set sizing_path [file normalize $sizing_path]]
+    puts $channel [list set output $output]
+    puts $channel [list source [file join $root layout fdota.tcl]]
+    close $channel
+
+    set log [file join $run magic.log]
+    if {[catch {exec {*}$magic -dnull -noconsole -rcfile $rc $driver < /dev/null >& $log} message] && ![file exists $log]} {
+        error "Magic did not start: $message"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    return [check_log $text $log $cell]
+}
+
+proc ::ronotasizer::layout::check_log {text log cell} {
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp {^(\w+) = (.*)$} $line -> key value]} {
+            dict lappend values $key $value
+        }
+    }
+    if {[dict exists $values layout_error]} {
+        error "Magic could not draw $cell: [lindex [dict get $values layout_error] 0] (log $log)"
+    }
+    foreach key {drc_count cell_box_nm plan_box_nm width_um height_um area_um2} {
+        if {![dict exists $values $key]} {
+            error "Magic ended without printing $key for $cell (log $log)"
+        }
+    }
+    set count [lindex [dict get $values drc_count] 0]
+    if {![string is integer -strict $count]} {
+        error "Magic printed the DRC count '$count' for $cell, which is not a number (log $log)"
+    }
+    if {$count != 0} {
+        set kinds {}
+        if {[dict exists $values drc_error]} {
+            set kinds [join [dict get $values drc_error] "; "]
+        }
+        error "Magic full DRC finds $count errors in $cell: $kinds (log $log)"
+    }
+    if {[dict get $values cell_box_nm] ne [dict get $values plan_box_nm]} {
+        error "$cell is drawn over [dict get $values cell_box_nm] nm but placed over [dict get $values plan_box_nm] nm (log $log)"
+    }
+    return [lmap key {width_um height_um area_um2} {
+        format "%s = %s" $key [lindex [dict get $values $key] 0]
+    }]
+}
