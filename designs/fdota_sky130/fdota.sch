@@ -27,12 +27,12 @@ C {lab_pin.sym} 260 170 0 1 {name=l9 lab=f2}
 C {lab_pin.sym} 220 200 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 260 230 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 260 200 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M3A L=16 W=24 nf=6 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M3A L=16 W=32 nf=8 mult=1}
 C {lab_pin.sym} 20 430 0 1 {name=l13 lab=f1}
 C {lab_pin.sym} -20 400 0 0 {name=l14 lab=vpb}
 C {lab_pin.sym} 20 370 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 20 400 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 240 400 0 0 {name=M4A L=16 W=24 nf=6 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 240 400 0 0 {name=M4A L=16 W=32 nf=8 mult=1}
 C {lab_pin.sym} 260 430 0 1 {name=l17 lab=f2}
 C {lab_pin.sym} 220 400 0 0 {name=l18 lab=vpb}
 C {lab_pin.sym} 260 370 0 1 {name=l19 lab=vdd}
@@ -47,32 +47,32 @@ C {lab_pin.sym} 260 630 0 1 {name=l25 lab=f2}
 C {lab_pin.sym} 220 600 0 0 {name=l26 lab=cmc}
 C {lab_pin.sym} 260 570 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 260 600 0 1 {name=l28 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M5 L=0.5 W=8 nf=2 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M5 L=0.5 W=16 nf=4 mult=1}
 C {lab_pin.sym} 20 830 0 1 {name=l29 lab=outn}
 C {lab_pin.sym} -20 800 0 0 {name=l30 lab=vpc}
 C {lab_pin.sym} 20 770 0 1 {name=l31 lab=f1}
 C {lab_pin.sym} 20 800 0 1 {name=l32 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 240 800 0 0 {name=M6 L=0.5 W=8 nf=2 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 240 800 0 0 {name=M6 L=0.5 W=16 nf=4 mult=1}
 C {lab_pin.sym} 260 830 0 1 {name=l33 lab=outp}
 C {lab_pin.sym} 220 800 0 0 {name=l34 lab=vpc}
 C {lab_pin.sym} 260 770 0 1 {name=l35 lab=f2}
 C {lab_pin.sym} 260 800 0 1 {name=l36 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M7 L=1 W=4 nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M7 L=1 W=8 nf=2 mult=1}
 C {lab_pin.sym} 20 970 0 1 {name=l37 lab=outn}
 C {lab_pin.sym} -20 1000 0 0 {name=l38 lab=vnc}
 C {lab_pin.sym} 20 1030 0 1 {name=l39 lab=s1}
 C {lab_pin.sym} 20 1000 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 240 1000 0 0 {name=M8 L=1 W=4 nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 240 1000 0 0 {name=M8 L=1 W=8 nf=2 mult=1}
 C {lab_pin.sym} 260 970 0 1 {name=l41 lab=outp}
 C {lab_pin.sym} 220 1000 0 0 {name=l42 lab=vnc}
 C {lab_pin.sym} 260 1030 0 1 {name=l43 lab=s2}
 C {lab_pin.sym} 260 1000 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M9 L=20 W=8 nf=2 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M9 L=20 W=16 nf=4 mult=1}
 C {lab_pin.sym} 20 1170 0 1 {name=l45 lab=s1}
 C {lab_pin.sym} -20 1200 0 0 {name=l46 lab=nb}
 C {lab_pin.sym} 20 1230 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 20 1200 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 240 1200 0 0 {name=M10 L=20 W=8 nf=2 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 240 1200 0 0 {name=M10 L=20 W=16 nf=4 mult=1}
 C {lab_pin.sym} 260 1170 0 1 {name=l49 lab=s2}
 C {lab_pin.sym} 220 1200 0 0 {name=l50 lab=nb}
 C {lab_pin.sym} 260 1230 0 1 {name=l51 lab=vss}
@@ -190,12 +190,12 @@ C {lab_pin.sym} 2420 2170 0 1 {name=l139 lab=vnc}
 C {lab_pin.sym} 2380 2200 0 0 {name=l140 lab=vnc}
 C {lab_pin.sym} 2420 2230 0 1 {name=l141 lab=nx}
 C {lab_pin.sym} 2420 2200 0 1 {name=l142 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MC1 L=4 W=80 nf=20 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MC1 L=4 W=88 nf=22 mult=1}
 C {lab_pin.sym} 20 2370 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} -20 2400 0 0 {name=l144 lab=outn}
 C {lab_pin.sym} 20 2430 0 1 {name=l145 lab=vss}
 C {lab_pin.sym} 20 2400 0 1 {name=l146 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 240 2400 0 0 {name=MC2 L=4 W=80 nf=20 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 240 2400 0 0 {name=MC2 L=4 W=88 nf=22 mult=1}
 C {lab_pin.sym} 260 2370 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 220 2400 0 0 {name=l148 lab=outp}
 C {lab_pin.sym} 260 2430 0 1 {name=l149 lab=vss}

@@ -8,16 +8,16 @@ dict create \
         M0   {l 8   nf 16}
         M1   {l 4   nf 32}
         M2   {l 4   nf 32}
-        M3A  {l 16  nf 6}
-        M4A  {l 16  nf 6}
+        M3A  {l 16  nf 8}
+        M4A  {l 16  nf 8}
         M3B  {l 4   nf 4}
         M4B  {l 4   nf 4}
-        M5   {l 0.5 nf 2}
-        M6   {l 0.5 nf 2}
-        M7   {l 1   nf 1}
-        M8   {l 1   nf 1}
-        M9   {l 20  nf 2}
-        M10  {l 20  nf 2}
+        M5   {l 0.5 nf 4}
+        M6   {l 0.5 nf 4}
+        M7   {l 1   nf 2}
+        M8   {l 1   nf 2}
+        M9   {l 20  nf 4}
+        M10  {l 20  nf 4}
         M11  {l 1   nf 2}
         M12  {l 1   nf 2}
         M13  {l 1   nf 2}
@@ -41,6 +41,6 @@ dict create \
         MB9  {l 16  nf 3}
         MB10 {l 20  nf 1}
         MB11 {l 1   nf 1}
-        MC1  {l 4   nf 20}
-        MC2  {l 4   nf 20}
+        MC1  {l 4   nf 22}
+        MC2  {l 4   nf 22}
     }
