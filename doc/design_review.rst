@@ -88,7 +88,7 @@ Both cases were read against the plan. The first was simulated on the schematic 
    * - R2-1
      - Undegenerated CMFB pairs near weak inversion steer fully at about 130 mV, so with the outputs apart the common-mode loop gain collapses. With the outputs held 0.2 V apart the first cut's common-mode error was 10 to 37 mV, against 20 mV, although every bench at zero differential output passed.
      - serious
-     - The differential output range is stated as plus and minus 0.2 V. Each CMFB pair has split tails (M15A, M15B, M16A, M16B) and a 100 kOhm high_po degeneration resistor (R1, R2) between its sources, and the controlled sources carry 4 uA so that the loop keeps its transconductance.
+     - The differential output range is stated as plus and minus 0.2 V. Each CMFB pair has split tails (M15A, M15B, M16A, M16B) and a 100 kOhm high_po degeneration resistor (R1, R2) between its sources, and the controlled sources carry 4 uA so that the loop keeps its transconductance. The full-steering point is about 0.21 V per output, twice the stated range.
      - The project rows cm_error_swing and gain_swing (bench swing, vdiff at minus and plus 0.2 V) at every corner.
    * - R2-2
      - A staged search that fixes the input pair before the sources and sinks can return a block far above the least area.
@@ -111,15 +111,15 @@ These came up while the first cut was sized and simulated on the schematic.
      - fix
      - covered by
    * - FC-1
-     - The input pair that the noise budget asks for (about 500 um2 per device) has about 0.74 pF of drain-gate transcapacitance at ss_hot. Its feed-forward current makes a right-half-plane zero near the unity-gain frequency whenever the load is 1 pF, whatever the current, and the phase margin was 2 to 14 degrees.
+     - The input pair that the noise budget asks for (about 500 um2 per device) has about 0.74 pF of drain-gate transcapacitance at ss_hot. Its feed-forward current makes a right-half-plane zero near the unity-gain frequency whenever the load is 1 pF, whatever the current. Trials of the schematic without output capacitors, whose runs are not kept, gave 2 to 14 degrees of phase margin.
      - serious
-     - Two NMOS capacitors MC1 and MC2 (about 2 pF each) load the outputs, and the tail current is raised to 16 uA so that the unity-gain frequency stays above 5 MHz at ss_hot.
+     - Two NMOS capacitors MC1 and MC2 (about 2.5 pF each) load the outputs, the tail current is raised to 16 uA so that the unity-gain frequency stays above 5 MHz at ss_hot, and the folding current is 4 uA for a faster folding node.
      - The phase_margin and ugbw rows at every corner.
    * - FC-2
      - The xhigh_po resistor model has a voltage coefficient that turns its resistance negative above about 100 V across it. With a 100 kOhm xhigh_po between the CMFB sources, one mismatch sample of 20 at ff_cold converged, after gmin stepping, to a state with 322 V on one source node, 915 mV of common-mode error and 194 uA from the supply.
      - serious
      - R1 and R2 are high_po resistors (109 um at 0.35 um, about 100 kOhm), whose model is linear.
-     - cm_error_mismatch over 20 samples in ``signoff run``. The same sample of the crossings at ss_cold and ff_cold_high_rc was rerun with signoff sim and stayed in the intended state.
+     - cm_error_mismatch over 20 samples in ``signoff run``. The 20 samples at ff_cold, and at the crossings ss_cold and ff_cold_high_rc, were rerun on the schematic with signoff sim after the change, and every sample stayed in the intended state.
    * - FC-3
      - ngspice without the kit's ``ngbehavior=hsa`` reads W and nf of a multi-finger device differently, and the common-mode error of the same netlist changed from 615 to 118 mV.
      - serious for every run outside signoff

@@ -9,18 +9,19 @@ library="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 
 # name type corner temperature vdd current L nf
 groups="
-in       nfet ss 125 1.62 8u  4  32
-tail     nfet ss 125 1.62 16u 8  16
-src      pfet ss 125 1.62 6u  16 6
-srcctl   pfet ss 125 1.62 4u  4  4
-pcas     pfet ss 125 1.62 2u  0.5 2
-ncas     nfet ss 125 1.62 2u  1  1
-sink     nfet ss 125 1.62 2u  20 2
-cmfb     nfet ss 125 1.62 1u  1  1
-cmfb_cold nfet ss -40 1.62 1u  1  1
-in_cold  nfet ss -40 1.62 8u  4  32
-tail_cold nfet ss -40 1.62 16u 8  16
-comp     nfet ss 125 1.62 1n  4  18
+in        nfet ss 125 1.62 8u  4   32
+tail      nfet ss 125 1.62 16u 8   16
+src       pfet ss 125 1.62 8u  16  8
+srcctl    pfet ss 125 1.62 4u  4   4
+pcas      pfet ss 125 1.62 4u  0.5 4
+ncas      nfet ss 125 1.62 4u  1   2
+sink      nfet ss 125 1.62 4u  20  4
+cmfb      nfet ss 125 1.62 1u  1   2
+cmload    pfet ss 125 1.62 2u  4   2
+comp      nfet ss 125 1.62 1n  4   22
+in_cold   nfet ss -40 1.62 8u  4   32
+tail_cold nfet ss -40 1.62 16u 8   16
+cmfb_cold nfet ss -40 1.62 1u  1   2
 "
 
 echo "# written by runs/sizing_sky130/run.sh; one ngspice run per device group, figures at the listed corner"
