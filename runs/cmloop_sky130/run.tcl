@@ -1,7 +1,4 @@
 #!/usr/bin/env tclsh
-# Breaks the common-mode loop of the netlisted cmloop bench at the CMFB output (the gates
-# of M3B and M4B) and measures it with Middlebrook's voltage and current injection, beside
-# the bench's own closed-loop figure, at tt.
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 set deck [file join $root build sky130 tb_cmloop.spice]
 if {![file readable $deck]} {

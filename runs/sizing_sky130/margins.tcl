@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# Runs the netlisted op bench at one corner and prints, for every transistor of fdota, its
-# drain current and how far its VDS lies above VDSAT (the headroom row of the plan).
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 lassign $argv corner temperature vdd
 if {$vdd eq ""} {

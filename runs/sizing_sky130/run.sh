@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# Runs each device group of the first-cut sizing at one corner and prints the figures
-# that the SKY130 datasheet's hand calculation uses.
 set -eu
 here=$(cd "$(dirname "$0")" && pwd)
 work=$(mktemp -d)
