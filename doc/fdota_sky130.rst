@@ -318,5 +318,5 @@ Weaknesses
 
 - The phase margin is 5 degrees above its limit at ff_cold and the unity-gain frequency 15 % above its limit at ss_hot. Both depend on the folding-node wiring, where f1 has 28 fF to f2 and 37 fF to inp in the extraction.
 - The layout of the two halves follows the interdigitation and is not a mirror image, so the folding nodes do not see equal wiring.
-- CI extracts capacitance only. One run with wire resistance outside CI met every row, with the worst values within 0.1 % of these (runs/rc_extraction_sky130.md), but it takes 34 times as long, so CI does not repeat it.
+- CI extracts capacitance only. One run with wire resistance outside CI met every row, with the worst gain, unity-gain frequency, phase margin, noise and supply current within 0.1 % of these (runs/rc_extraction_sky130.md), but it takes 34 times as long, so CI does not repeat it.
 - MB6 keeps only 15 mV above VDSAT at the cold crossing.
