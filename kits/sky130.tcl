@@ -10,6 +10,7 @@ dict create \
     models {
         library {$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice}
         corners {tt tt ss ss ff ff}
+        init {{set ngbehavior=hsa} {set ng_nomodcheck}}
     } \
     devices {
         nmos {

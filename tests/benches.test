@@ -9,13 +9,6 @@ set pi 3.141592653589793
 # the stand-in's own current.
 set reference 1e-6
 
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc spill {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text

@@ -7,13 +7,6 @@ set schdir [file join $work sch]
 set builddir [file join $work build]
 file delete -force $schdir $builddir
 
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # transistors of the fdota subcircuit by name
 proc fdota_devices {text} {
     regsub -all {\n\+} $text { } text

@@ -5,13 +5,6 @@ set committed [::ronotasizer::sizing::default_path sky130]
 set cases [file join $root tests cases]
 set work [makeDirectory sizing]
 
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # the committed sizing with one device entry replaced
 proc variant {name entry} {
     global committed work

@@ -1,5 +1,8 @@
 #!/usr/bin/env tclsh
 set root [file normalize [file join [file dirname [info script]] .. ..]]
+lappend auto_path [file join $root lib]
+package require ronotasizer
+set kit [::ronotasizer::kit::load sky130]
 set deck [file join $root build sky130 tb_cmloop.spice]
 if {![file readable $deck]} {
     error "$deck is missing: run make schematic first"
@@ -9,10 +12,7 @@ set text [read $channel]
 close $channel
 
 proc run_ngspice {folder name text} {
-    file mkdir $folder
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $channel
+    ::ronotasizer::kit::spiceinit $::kit $folder
     set channel [open [file join $folder $name] w]
     puts -nonewline $channel $text
     close $channel

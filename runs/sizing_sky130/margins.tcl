@@ -1,5 +1,7 @@
 #!/usr/bin/env tclsh
 set root [file normalize [file join [file dirname [info script]] .. ..]]
+lappend auto_path [file join $root lib]
+package require ronotasizer
 lassign $argv corner temperature vdd
 if {$vdd eq ""} {
     puts stderr "usage: margins.tcl PROCESS TEMPERATURE VDD   (e.g. ss -40 1.62)"
@@ -22,10 +24,7 @@ regsub {\.control.*?\.endc} $text ".control\nop\nshow m : id vds vdsat\n.endc" t
 
 set folder [file join $root build runs margins_${corner}_${temperature}_$vdd]
 file delete -force $folder
-file mkdir $folder
-set channel [open [file join $folder .spiceinit] w]
-puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-close $channel
+::ronotasizer::kit::spiceinit [::ronotasizer::kit::load sky130] $folder
 set channel [open [file join $folder op.spice] w]
 puts -nonewline $channel $text
 close $channel

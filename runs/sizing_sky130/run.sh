@@ -4,6 +4,9 @@ here=$(cd "$(dirname "$0")" && pwd)
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 library="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+init=$(tclsh <<< "lappend auto_path {$here/../../lib}; package require ronotasizer
+puts [join [dict get [::ronotasizer::kit::load sky130] models init] \\n]")
+[ -n "$init" ] || { echo "the sky130 kit description gives no ngspice settings" >&2; exit 1; }
 
 # name type corner temperature vdd current L nf
 groups="
@@ -28,7 +31,7 @@ echo "$groups" | while read -r name type corner temp vdd current l nf; do
     [ -n "$name" ] || continue
     folder="$work/$name"
     mkdir -p "$folder"
-    printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$folder/.spiceinit"
+    printf '%s\nset num_threads=1\n' "$init" > "$folder/.spiceinit"
     w=$(awk "BEGIN{print 4*$nf}")
     device="m.xm.msky130_fd_pr__${type}_01v8"
     if [ "$type" = nfet ]; then
