@@ -1,7 +1,10 @@
 KIT ?= sky130
+KITS := sky130 sg13g2
 BUILD := build/$(KIT)
+TABLES := $(shell bin/ronotasizer tables $(KITS))
+PLOTS ?= doc/tables
 
-.PHONY: all schematic layout designs test signoff clean
+.PHONY: all schematic layout designs tables plots test signoff clean
 
 all: schematic layout
 
@@ -15,7 +18,21 @@ layout:
 designs:
 	bin/ronotasizer schematic $(KIT)
 
-test:
+# one ngspice run for each kit, device and corner; run with -j
+tables: $(TABLES)
+
+define kit_tables
+build/tables/$(1)/%.tsv: kits/$(1).tcl lib/ronotasizer/characterise.tcl lib/ronotasizer/kit.tcl
+	bin/ronotasizer characterise $(1) $$(firstword $$(subst _, ,$$*)) $$(patsubst $$(firstword $$(subst _, ,$$*))_%,%,$$*) > /dev/null
+endef
+$(foreach kit,$(KITS),$(eval $(call kit_tables,$(kit))))
+
+# the table plots of the reference manual
+plots: tables
+	bin/ronotasizer plot sky130 -out $(PLOTS)
+	bin/ronotasizer plot sg13g2 -out $(PLOTS)
+
+test: tables
 	tclsh tests/all.tcl
 
 signoff: all

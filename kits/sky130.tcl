@@ -12,12 +12,28 @@ dict create \
         corners {tt tt ss ss ff ff}
         init {{set ngbehavior=hsa} {set ng_nomodcheck}}
     } \
+    characterisation {
+        supply_max 1.98
+        instance {X@name @drain @gate 0 0 @model l=@l w=@width nf=@count ad={int((@count+1)/2)*@finger*0.29} as={int((@count+2)/2)*@finger*0.29} pd={2*int((@count+1)/2)*(@finger+0.29)} ps={2*int((@count+2)/2)*(@finger+0.29)} nrd={0.29/@width} nrs={0.29/@width}}
+        vector {@m.x@name.m@model[@quantity]}
+        quantities {id id gm gm gds gds cgg cgg cgso cgso cgdo cgdo cgbo cgbo cdd cdd cdg cdg capbd capbd}
+        columns {
+            cgg {$cgg + $cgso + $cgdo + $cgbo}
+            cdd {$cdd + $cgdo}
+            cdg {$cgdo - $cdg}
+            cjd {$capbd}
+        }
+        noise_vector {onoise.m.x@name.m@model.@source}
+        noise {flicker 1overf thermal id}
+    } \
     devices {
         nmos {
+            polarity 1
             model sky130_fd_pr__nfet_01v8 symbol sky130_fd_pr/nfet_01v8.sym generator sky130::sky130_fd_pr__nfet_01v8
             terminals {d D g G s S b B} properties {L @l W @w nf @nf mult 1}
         }
         pmos {
+            polarity -1
             model sky130_fd_pr__pfet_01v8 symbol sky130_fd_pr/pfet_01v8.sym generator sky130::sky130_fd_pr__pfet_01v8
             terminals {d D g G s S b B} properties {L @l W @w nf @nf mult 1}
         }

@@ -28,7 +28,7 @@ proc run_tool {args} {
 # kit names
 test sizing-1.1 {an unknown kit stops the tool with the names of the kits that exist} -body {
     run_tool area nokit
-} -result {1 {ronotasizer: unknown kit 'nokit': the kits are sky130}}
+} -result {1 {ronotasizer: unknown kit 'nokit': the kits are sg13g2, sky130}}
 
 test sizing-1.2 {an unknown kit stops the schematic command too} -body {
     run_tool schematic nokit
@@ -38,9 +38,10 @@ test sizing-1.3 {a signoff kit name that no description serves is refused} -body
     ::ronotasizer::kit::by_signoff_name nokit
 } -returnCodes error -match glob -result {no kit description serves the signoff kit 'nokit'*}
 
-test sizing-1.4 {the signoff name of the locked table resolves to the sky130 description} -body {
-    dict get [::ronotasizer::kit::by_signoff_name sky130] name
-} -result sky130
+test sizing-1.4 {the signoff names of the locked tables resolve to their descriptions} -body {
+    list [dict get [::ronotasizer::kit::by_signoff_name sky130] name] \
+        [dict get [::ronotasizer::kit::by_signoff_name ihp-sg13g2] name]
+} -result {sky130 sg13g2}
 
 # loading
 test sizing-2.1 {the committed sizing loads and checks} -body {

@@ -52,7 +52,11 @@ proc ::ronotasizer::kit::path {text} {
 # The kit's ngspice settings go into a .spiceinit in each run folder, because the netlist
 # means something else without them (SKY130 reads W and nf of a fingered device otherwise).
 proc ::ronotasizer::kit::spiceinit {kit folder} {
-    set lines [list {*}[dict get $kit models init] {set num_threads=1}]
+    set lines {}
+    foreach line [dict get $kit models init] {
+        lappend lines [path $line]
+    }
+    lappend lines {set num_threads=1}
     file mkdir $folder
     set channel [open [file join $folder .spiceinit] w]
     puts $channel [join $lines \n]

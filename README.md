@@ -2,7 +2,7 @@
 
 ronotasizer is a Tcl tool that takes the specification table of a fully differential OTA with common-mode feedback and returns its schematic, testbenches and layout. The block, `fdota`, is a folded cascode with an NMOS input pair and a differential-difference CMFB. It is drawn for SKY130 (nfet_01v8, pfet_01v8 at 1.8 V), and SG13G2 (sg13_lv_nmos, sg13_lv_pmos at 1.2 V) follows. The tool writes the xschem schematic and testbenches from a sizing dictionary, has xschem netlist them in batch mode, and draws the layout with the kit's Magic device generators.
 
-The gm/ID tables, the noise model and the sizer that will choose the sizes for least gate area are later parts. Until then the SKY130 sizes are a first cut from a hand calculation, described in the SKY130 datasheet (doc/fdota_sky130.rst).
+`ronotasizer characterise` builds the gm/ID tables of both kits from ngspice sweeps (doc/tables.rst). The noise model and the sizer that will choose the sizes for least gate area from those tables are later parts. Until then the SKY130 sizes are a first cut from a hand calculation, described in the SKY130 datasheet (doc/fdota_sky130.rst).
 
 ## Setting up and running
 
@@ -11,10 +11,13 @@ On a machine with the tools below and the kits under `PDK_ROOT`, these two comma
     make
     make test
 
-`make` writes the schematics and netlists into build/sky130/ and the layout into build/sky130/fdota.gds. `make test` runs the tcltest suites and ends with a line `N passed, N failed`. `.ci/run` does both, then runs the sign-off and prints the pending list.
+`make` writes the schematics and netlists into build/sky130/ and the layout into build/sky130/fdota.gds. `make test` builds the device tables where they are missing or older than the characteriser, runs the tcltest suites and ends with a line `N passed, N failed`. Run it with `-j` to build the tables in parallel. `.ci/run` builds the tables, the block and the table plots, runs the tests and the sign-off, and prints the pending list.
 
 | command | what it does |
 |---|---|
+| `bin/ronotasizer characterise KIT ?DEVICE CORNER?` | writes the device tables of a kit, or one of them, into build/tables/KIT/ |
+| `make -j tables` | builds the tables of both kits, one ngspice run each |
+| `make plots` | rewrites the committed table plots in doc/tables/ |
 | `bin/ronotasizer schematic sky130` | writes designs/fdota_sky130/*.sch and netlists them into build/sky130/ |
 | `bin/ronotasizer layout sky130` | runs the Magic generators and writes build/sky130/fdota.gds |
 | `bin/ronotasizer area sky130` | prints the total gate area of the sizing dictionary |
@@ -25,7 +28,7 @@ On a machine with the tools below and the kits under `PDK_ROOT`, these two comma
 
 The project needs the installed command `signoff`, which judges the built block against the locked specification: DRC, LVS and extraction of the layout, and every row of the table at each corner and over mismatch on the extracted netlist. Its last line decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason, and nothing listed there is signed off.
 
-The limits files in signoff/ are copies of the lead's lock and are never edited here. They are refreshed from the shared lock with
+The limits files in signoff/ are copies of the locked specification and are never edited here. They are refreshed from it with
 
     rsync -rl --exclude pending ../shared/lock/ .
 
@@ -33,4 +36,4 @@ and `signoff lock` compares them.
 
 ## Requirements
 
-Tcl 8.6 with tcllib, ngspice, xschem, Magic, Netgen, KLayout, Python 3 and `signoff`, with sky130A under `PDK_ROOT`. `.ci/run` installs tcllib with apt-get where it is missing and stops when any of the others is missing.
+Tcl 8.6 with tcllib, ngspice, xschem, Magic, Netgen, KLayout, Python 3 and `signoff`, with sky130A and ihp-sg13g2 under `PDK_ROOT`. `.ci/run` installs tcllib with apt-get where it is missing and stops when any of the others is missing.
