@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table carries every finding of the design review of the plan into the project's terms. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it now. A finding whose test belongs to a part that is not built yet (the tables, the noise model, the sizer, SG13G2) says so, and that part stays on signoff/pending.
+This table carries every finding of the design review of the plan into the project's terms. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it now. A finding whose test belongs to a part that is not built yet (the sizer, the SG13G2 block) says so, and that part stays on signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -33,8 +33,8 @@ Findings of the first review
    * - DR-4
      - A swap_kit_tables fault whose build re-runs sizing is counted by signoff as no catch.
      - serious
-     - Not built yet. The fault needs the tables and the sizer.
-     - The fault entry belongs to the tables and the sizer, which are on signoff/pending.
+     - Not built yet. The fault needs the sizer. The loader's refusal of a table whose header names another kit, which the fault is to trip, is in place.
+     - tests/tables.test (a table of sg13g2 is refused for sky130). The fault entry belongs to the sizer, which is on signoff/pending.
    * - DR-5
      - A wildcard pending row hides a met row that regresses.
      - serious
@@ -49,17 +49,17 @@ Findings of the first review
      - The locked SG13G2 table names the kit ihp-sg13g2 while the plan says sg13g2.
      - serious
      - Each kit description states the signoff kit it serves, and ``::ronotasizer::kit::by_signoff_name`` resolves a limits file's kit through it.
-     - tests/sizing.test (the sky130 name resolves, nokit is refused). The SG13G2 description is a later part.
+     - tests/sizing.test (the names sky130 and ihp-sg13g2 resolve to kits/sky130.tcl and kits/sg13g2.tcl, nokit is refused). kits/sg13g2.tcl holds only what the characteriser needs so far.
    * - DR-8
      - Models depend on finger width at equal total width, so mirrors of unlike finger width are off by 25 to 60 %.
      - serious
      - kits/sky130.tcl fixes a finger width of 4 um. Every device is a whole number of such fingers in the sizing, the schematic and the layout. A pfet_01v8 of 2 um fingers fails BSIM's parameter check (negative Vsat) at 125 C and at -40 C for L from 2 to 20 um, which also rules out that width.
-     - tests/schematic.test checks that every netlisted W is nf times 4 um. The table comparison with a multi-finger device belongs to the tables.
+     - tests/schematic.test checks that every netlisted W is nf times 4 um. The tables are swept on a row of eight fingers of the unit width (4 um on SKY130, 2 um on SG13G2), and tests/characterise.test compares ID, gm and gds of each kit and device with a device of four fingers within 2 %.
    * - DR-9
      - Two drain voltages cannot predict gds of devices held just above saturation.
      - serious
-     - Not built yet. The tables sweep VDS in 50 mV steps.
-     - The tables' tests, on signoff/pending (ronotasizer:tables:*).
+     - The tables sweep VDS from 0.05 V in 50 mV steps to the highest supply of the corners, and the lookup interpolates in VDS.
+     - tests/characterise.test (gds at one point per kit and device within 2 %) and tests/tables.test (interpolation between VDS nodes, bounds just past and just inside). The sizer's use of each device's own VDS belongs to the sizer.
    * - DR-10
      - The noise budget did not close at ss_hot with the planned sizes.
      - serious

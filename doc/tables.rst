@@ -94,6 +94,9 @@ Columns
    * - cjd
      - F
      - drain junction capacitance per finger
+   * - ig
+     - A
+     - gate current per finger, magnitude, for the shot noise at the OTA's input
    * - flicker_wl
      - V^2 um^2/Hz
      - input-referred flicker noise density at 1 kHz times W L of the swept row
@@ -159,6 +162,9 @@ tests/tables.test holds the loader's tests on the small table: each bound just p
    * - gamma
      - the same noise run at 100 MHz
      - 10 %
+   * - ig
+     - DC current of the gate source in the operating point run
+     - 2 %, or both below 1 fA
    * - ft
      - gm / (2 pi cgg) of the same row
      - 0.01 %
@@ -169,6 +175,8 @@ Limits of the tables
 --------------------
 
 Every row has its source at the body. The cascodes, the CMFB pairs and the input pair of fdota sit above their body, and their threshold rises with it. The tables do not describe that, so the sizer has to account for the body effect of those devices on its own.
+
+The SKY130 models leave gate leakage out, so ig is zero in every SKY130 table. The SG13G2 models give about 2 pA per finger for sg13_lv_nmos at L = 0.5 um, VGS = 0.5 V and tt.
 
 The SKY130 thermal noise model gives nfet_01v8 a gamma of about 2 in moderate inversion at lengths from 1 to 4 um, three times the long-channel value of 2/3, and pfet_01v8 about 0.8. The tables keep the model's figures.
 

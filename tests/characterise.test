@@ -81,7 +81,7 @@ proc bench {kit_name} {
             lappend prints [string map [list @name op$device @quantity $quantity] [dict get $check vector]]
         }
     }
-    lappend lines .control op "print [join $prints]"
+    lappend lines .control op "print [join $prints]" "print i(vgnmos) i(vgpmos)"
     set omega "(2*pi*$frequency)"
     lappend lines "alter vgnmos ac = 1" "alter vgpmos ac = 1" "ac lin 1 $frequency $frequency"
     foreach device {nmos pmos} {
@@ -130,6 +130,7 @@ proc bench {kit_name} {
         foreach name {cgg cdg cdrain flicker thermal} {
             dict set figures $device $name [dict get $values ${name}_$device]
         }
+        dict set figures $device ig [expr {abs([dict get $values i(vg$device)])}]
     }
     return $figures
 }
@@ -221,6 +222,22 @@ foreach kit_name {sky130 sg13g2} {
             set residual [expr {$flicker * $::flicker_frequency / $::thermal_frequency}]
             set simulated [dict get $figures $kit_name $device thermal]
             departures [list thermal [expr {$thermal + $residual}] $simulated] 0.10
+        } -result {}
+    }
+}
+
+# Gate leakage is left out of the SKY130 models, so there both figures must be below 1 fA.
+foreach kit_name {sky130 sg13g2} {
+    foreach device {nmos pmos} {
+        test characterise-8.$kit_name.$device "the $kit_name $device table gives the DC gate current of four fingers within 2 %" -body {
+            set check [dict get $checks $kit_name $device]
+            set row [table_row $kit_name $device [dict get $check l] [dict get $check vgs] [dict get $check vds]]
+            set table [expr {$fingers * [dict get $row ig]}]
+            set simulated [dict get $figures $kit_name $device ig]
+            if {$table < 1e-15 && $simulated < 1e-15} {
+                return {}
+            }
+            departures [list ig $table $simulated] 0.02
         } -result {}
     }
 }

@@ -2,7 +2,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set committed [file join $root tests cases table_sky130_nmos.tsv]
 set work [makeDirectory tables]
-set columns {l vgs vds id gm_id gm_gds ft cgg cdd cdg cjd flicker_wl gamma}
+set columns {l vgs vds id gm_id gm_gds ft cgg cdd cdg cjd ig flicker_wl gamma}
 set table [::ronotasizer::tables::load $committed sky130 nmos]
 
 # the test table with the first match of a pattern replaced
@@ -91,7 +91,7 @@ test tables-2.4 {nan, inf and a garbled number each fail with their line} -body 
 
 test tables-2.5 {a row with a field too many fails} -body {
     ::ronotasizer::tables::load [variant long_row {^(1\t0\.2\t0\.1\t.*)$} "\\1\t0.7"] sky130 nmos
-} -returnCodes error -match glob -result {*line 227 has 14 fields, not 13}
+} -returnCodes error -match glob -result {*line 227 has 15 fields, not 14}
 
 test tables-2.6 {a table of sg13g2 is refused for sky130} -body {
     ::ronotasizer::tables::load [variant sg13g2 {kit=sky130} kit=sg13g2] sky130 nmos

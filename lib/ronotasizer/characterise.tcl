@@ -226,7 +226,7 @@ proc ::ronotasizer::characterise::derive {kit device} {
     set spec [dict get $kit characterisation]
     set names [dict keys [dict get $spec quantities]]
     set body "list"
-    foreach column {cgg cdd cdg cjd} {
+    foreach column {cgg cdd cdg cjd ig} {
         append body " \[expr {[dict get $spec columns $column]}\]"
     }
     return [list $names $body]
@@ -388,9 +388,9 @@ proc ::ronotasizer::characterise::table {kit device corner} {
                 }
                 set id [expr {abs($quantity(id))}]
                 set gm $quantity(gm)
-                set capacitances {}
+                set per_finger {}
                 foreach value [{*}$derived {*}$values] {
-                    lappend capacitances [expr {$value / $fingers}]
+                    lappend per_finger [expr {$value / $fingers}]
                 }
 
                 lassign [bracket [dict get $grid noise_vgs] $vgs] vgs_index vgs_fraction
@@ -407,10 +407,10 @@ proc ::ronotasizer::characterise::table {kit device corner} {
                     lappend blended [expr {$low + ($high - $low) * $vds_fraction}]
                 }
 
-                lappend lines [format "%s\t%.3f\t%.3f\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g" \
+                lappend lines [format "%s\t%.3f\t%.3f\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g" \
                     $l [expr {$vgs / 1000.0}] [expr {$vds / 1000.0}] [expr {$id / $fingers}] \
                     [expr {$gm / $id}] [expr {$gm / $quantity(gds)}] \
-                    [expr {$gm / (2 * $pi * [lindex $capacitances 0] * $fingers)}] {*}$capacitances {*}$blended]
+                    [expr {$gm / (2 * $pi * [lindex $per_finger 0] * $fingers)}] {*}$per_finger {*}$blended]
                 incr k
             }
             incr j

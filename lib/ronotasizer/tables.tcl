@@ -1,5 +1,5 @@
 namespace eval ::ronotasizer::tables {
-    variable columns {l vgs vds id gm_id gm_gds ft cgg cdd cdg cjd flicker_wl gamma}
+    variable columns {l vgs vds id gm_id gm_gds ft cgg cdd cdg cjd ig flicker_wl gamma}
 }
 
 proc ::ronotasizer::tables::path {kit_name device corner} {

@@ -19,7 +19,14 @@ foreach kit_name {sky130 sg13g2} {
         lappend pairs noise_1k [expr {$flicker + $thermal}] [dict get $figures $kit_name $device flicker]
         set residual [expr {$flicker * $flicker_frequency / $thermal_frequency}]
         lappend pairs noise_100m [expr {$thermal + $residual}] [dict get $figures $kit_name $device thermal]
+        set check [dict get $checks $kit_name $device]
+        set row [table_row $kit_name $device [dict get $check l] [dict get $check vgs] [dict get $check vds]]
+        lappend pairs ig [expr {$fingers * [dict get $row ig]}] [dict get $figures $kit_name $device ig]
         foreach {name table simulated} $pairs {
+            if {$simulated == 0} {
+                puts [format "%-7s %-6s %-10s %12.5g %12.5g %8s" $kit_name $device $name $table $simulated -]
+                continue
+            }
             puts [format "%-7s %-6s %-10s %12.5g %12.5g %7.2f%%" $kit_name $device $name $table $simulated \
                 [expr {100.0 * ($table - $simulated) / $simulated}]]
         }
