@@ -96,6 +96,44 @@ Both cases were read against the plan. The first was simulated on the schematic 
      - Not built yet. The sizer's description takes the input pair's size and the branch currents as variables of its branch-and-bound search, and uses the first stage only to discard choices and to bound the area.
      - On signoff/pending as ronotasizer:sizer:staged_search until the sizer exists.
 
+Findings of the review after the first block
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-12
+     - The planned tables have no Cdg, so the sizer cannot see the input pair's right-half-plane zero, and BSIM4 reports the drain junction apart from Cdd.
+     - serious
+     - Every table row holds cdg, the magnitude of dQd/dVg with overlap, and cjd, the drain junction, per finger of a row of eight fingers (doc/tables.rst). The sizer's phase-margin model that uses them is not built yet.
+     - tests/characterise.test compares cgg and cdg with the AC gate and drain currents of a four-finger device within 3 %, and cdd plus cjd with its drain-driven AC current within 10 %, for each kit and device.
+   * - DR-13
+     - The budget without output capacitors cannot meet the phase margin.
+     - serious
+     - The first cut keeps MC1 and MC2. The sizer's choice between MOS capacitors and MiM capacitors is not built yet.
+     - The phase_margin row at every corner in ``signoff run``. The sizer's part is on signoff/pending (ronotasizer:sizer:*).
+   * - DR-14
+     - The candidate bound does not fit CI, and an unmeetable table runs to it.
+     - serious
+     - Not built yet. The search is a later part.
+     - On signoff/pending (ronotasizer:sizer:*).
+   * - DR-15
+     - halve_gm never reaches the prediction comparison when the check sizes afresh.
+     - serious
+     - ``ronotasizer check-prediction`` runs the predictor on the fixed sizing tests/cases/prediction_sky130.tcl and simulates that sizing's schematic at tt. The fault halve_gm is a [[fault]] entry of signoff/fdota_sky130.toml with that check as its command.
+     - tests/prediction.test (each tolerance just inside and just past in both senses, and the check on the fixed sizing), and the faults check of ``signoff run`` in CI.
+   * - DR-16
+     - The vcm window ignores the output range.
+     - minor
+     - Not built yet. The headroom model and the phase margin on the swing bench belong to the sizer.
+     - On signoff/pending (ronotasizer:sizer:*).
+
 Findings of the first cut
 -------------------------
 

@@ -1,7 +1,74 @@
 Sizer
 =====
 
-The sizer is not built yet. The SKY130 sizes are a first cut from the hand calculation in the SKY130 datasheet, and signoff/pending carries the sizer's rows. This page holds the rules that its design must keep, beyond the plan's section Sizing.
+The sizer's search is not built yet. The SKY130 sizes are a first cut from the hand calculation in the SKY130 datasheet, and signoff/pending carries the sizer's rows. The predictor, which gives the figures of a sizing from the device tables without simulation, is built and checked, and the search will call it. This page describes the predictor and holds the rules that the search must keep, beyond the plan's section Sizing.
+
+Predictor
+---------
+
+``::ronotasizer::predict::figures KIT SIZING CORNER VDD CLOAD`` takes a sizing dictionary, the length and finger count of every device with ibias and the vcm fraction, and returns the input pair's gm, the differential gain, the unity-gain frequency and the input-referred noise at 1 kHz, with the operating point it found. It uses only the tables of the corner (doc/tables.rst).
+
+The operating point comes from the tables alone. The diode MB1 at ibias sets the gate voltage of the NMOS mirrors. vpb, nb, vpc and vnc follow from their branches, each settled by fixed-point passes. The stacks of the cascode bias, a triode device under a diode, are solved by bisection on the lower device's VDS. The signal path is then settled in one loop over the tail node, the folding node and the sink drains, with the inputs and outputs at vcm. The common-mode loop is taken to set the controlled sources M3B and M4B to the current that the folding node needs, which is the tail's half plus the sink's current less the fixed source's. A loop that has not settled within 60 passes, or a fixed source that carries more than the folding node takes, is an error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - model
+   * - gm_in
+     - gm of M1 at its current and VDS
+   * - gain_db
+     - gm_in times the parallel output resistance of the PMOS cascode M5 over M1, M3A and M3B, and of the NMOS cascode M7 over M9
+   * - ugbw_mhz
+     - gm_in over 2 pi times the output load: cload, the gate capacitance of MC1 at vcm, the drain capacitances of M5 and M7 with their junctions, and the gate capacitance of the CMFB input M11
+   * - vn_1k_nv
+     - the noise model of doc/noise_model.rst at the predicted operating points
+
+The tables hold no body effect, so the input pair, the cascodes and the upper devices of the bias stacks are taken without it. In the check below this puts the predicted tail node 64 mV above the simulated one, the folding node 53 mV below, the sinks' drains 40 mV above and vpc 42 mV above, while the branch currents agree within 1.2 % and ibias, vpb, nb and cmc within 1 mV. The simulated figures are those of an operating point of the netlisted op bench at tt, run outside CI on this commit.
+
+Prediction check
+----------------
+
+``ronotasizer check-prediction KIT SIZING`` runs the predictor at tt on a sizing, writes and netlists that sizing's schematic and benches under build/prediction/KIT/, runs the op, ac and noise benches with ngspice, and compares.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tolerance
+   * - gm of the input pair
+     - 10 %
+   * - gain
+     - 3 dB
+   * - unity-gain frequency
+     - 20 %
+   * - noise at 1 kHz
+     - 20 %
+
+Each figure outside its tolerance prints a line that names it, and the command exits 1. The check is run on tests/cases/prediction_sky130.tcl, a copy of the first cut kept apart from designs/, so it never reads the committed design and sizes nothing. On that sizing it gives the figures below (tests/prediction.test, this commit).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - predicted
+     - simulated
+   * - gm_in
+     - 170.8 uS
+     - 173.5 uS
+   * - gain_db
+     - 82.97 dB
+     - 81.41 dB
+   * - ugbw_mhz
+     - 7.383 MHz
+     - 7.512 MHz
+   * - vn_1k_nv
+     - 68.77 nV/rtHz
+     - 68.14 nV/rtHz
+
+The fault halve_gm, a patch under tests/faults/ that makes the table lookup return half the gm, is a [[fault]] entry of signoff/fdota_sky130.toml whose command is this check on that sizing. With the patch the check reports gm 50.8 % off, the gain 10.3 dB off and the unity-gain frequency 50.9 % off.
+
+The predictor covers the rows of the prediction check only. The phase margin, the common-mode error, the supply current, headroom, the common-mode loop and the swing rows have no model yet, and neither has any corner but tt been compared.
 
 Search
 ------

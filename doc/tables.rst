@@ -118,9 +118,9 @@ A table of 64,000 rows is about 8 MB. The tables are not committed. tests/cases/
 Lookup
 ------
 
-``::ronotasizer::tables::load PATH KIT DEVICE`` reads a table and refuses a table whose header names another kit or device than the one asked for, naming both. It also refuses a missing file, a missing, extra or misplaced column, a field that is not a finite number, a row of the wrong length and a grid that is not full or not in order, each with the file and line.
+``::ronotasizer::tables::load PATH KIT DEVICE`` reads a table and refuses a table whose header names another kit or device than the one asked for, naming both. It also refuses a missing file, a missing, extra or misplaced column, a field that is not a finite number, a row of the wrong length and a grid that is not full or not in order, each with the file and line. ``::ronotasizer::tables::kit_table KIT DEVICE CORNER`` loads the built table of a kit description and also refuses one whose header names another corner or another unit finger width than the description's.
 
-``::ronotasizer::tables::lookup TABLE L GM_ID VDS`` returns every column and the derived gm and gds per finger, interpolated linearly in gm/ID, L and VDS. At each grid node around the query it finds the VGS at which gm/ID equals the query on the branch from the maximum of gm/ID to the highest VGS, and interpolates the node's columns there. The nodes are then combined bilinearly in L and VDS. A query outside the grid in L or VDS, or outside the branch's range of gm/ID at any of the nodes, is an error naming the quantity and the range. The lookup never extrapolates.
+``::ronotasizer::tables::lookup TABLE L GM_ID VDS`` returns every column and the derived gm and gds per finger, interpolated linearly in gm/ID, L and VDS. At each grid node around the query it finds the VGS at which gm/ID equals the query on the branch from the maximum of gm/ID to the highest VGS, and interpolates the node's columns there. The nodes are then combined bilinearly in L and VDS. A query outside the grid in L or VDS, or outside the branch's range of gm/ID at any of the nodes, is an error naming the quantity and the range, and so is a crossing whose gm/gds is not positive. The lookup never extrapolates.
 
 Below the maximum of gm/ID, leakage dominates and gm falls towards zero, and near VGS = 0 it can turn negative. The lookup never uses those rows. Where the noise grid meets a point without positive gm, the noise columns take the values of the next noise point above it in VGS, so the table holds no meaningless division there.
 

@@ -43,7 +43,7 @@ set thermal_frequency 1e8
 
 # one row of a built table at tt
 proc table_row {kit_name device l vgs vds} {
-    set table [::ronotasizer::tables::load [::ronotasizer::tables::path $kit_name $device tt] $kit_name $device]
+    set table [::ronotasizer::tables::kit_table [::ronotasizer::kit::load $kit_name] $device tt]
     set node [::ronotasizer::tables::node $table $l $vds]
     set index [lsearch -exact -real [dict get $node vgs] $vgs]
     if {$index < 0} {
@@ -102,19 +102,7 @@ proc bench {kit_name} {
     }
     lappend lines .endc .end
 
-    set folder [file join $::work $kit_name]
-    file delete -force $folder
-    ::ronotasizer::kit::spiceinit $kit $folder
-    set channel [open [file join $folder bench.spice] w]
-    puts $channel [join $lines \n]
-    close $channel
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b bench.spice 2>@1} output]
-    cd $here
-    if {$status} {
-        error "ngspice failed on the $kit_name check bench: $output"
-    }
+    set output [::ronotasizer::kit::simulate $kit [file join $::work $kit_name] bench.spice [join $lines \n]]
 
     set values {}
     foreach {line name value} [regexp -all -inline -line {^(\S+) = (\S+)$} $output] {

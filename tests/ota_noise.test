@@ -14,21 +14,7 @@ proc run_tool {args} {
 proc simulated_noise {} {
     global root kit work
     set deck [file join $root build sky130 tb_noise.spice]
-    if {![file readable $deck]} {
-        error "$deck is missing: run make schematic first"
-    }
-    set folder [file join $work bench]
-    file delete -force $folder
-    ::ronotasizer::kit::spiceinit $kit $folder
-    file copy $deck [file join $folder tb_noise.spice]
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b tb_noise.spice 2>@1} output]
-    cd $here
-    if {$status || ![regexp -line {^vn_1k_nv = (\S+)$} $output -> value]} {
-        error "the noise bench printed no vn_1k_nv: $output"
-    }
-    return $value
+    dict get [::ronotasizer::predict::run_bench $kit $deck [file join $work bench] vn_1k_nv] vn_1k_nv
 }
 
 set prediction [::ronotasizer::noise::design_prediction sky130 [file join $work predicted]]

@@ -195,4 +195,79 @@ test tables-5.2 {an L off the grid is refused by node} -body {
     ::ronotasizer::tables::node $table 1.5 0.1
 } -returnCodes error -match glob -result {L 1.5 um is not a length of table *, whose lengths are 0.5, 1, 2 um}
 
+# lookups at a gate voltage and at a current
+test tables-7.1 {at a grid VGS the gate lookup returns the row, and halfway it returns the mean} -body {
+    set exact [::ronotasizer::tables::at_vgs $table 1 0.3 0.1]
+    set between [::ronotasizer::tables::at_vgs $table 1 0.305 0.1]
+    list [differing $exact [row 1 0.3 0.1] 1e-12] \
+        [differing $between [blend 0.5 [row 1 0.3 0.1] 0.5 [row 1 0.31 0.1]] 1e-9]
+} -result {{} {}}
+
+test tables-7.2 {VGS just past the table's top or below zero fails and the top passes} -body {
+    set past [catch {::ronotasizer::tables::at_vgs $table 1 0.501 0.1} message]
+    set below [catch {::ronotasizer::tables::at_vgs $table 1 -0.001 0.1}]
+    set top [catch {::ronotasizer::tables::at_vgs $table 1 0.5 0.1}]
+    list $past $message $below $top
+} -match glob -result {1 {VGS 0.501 V is outside 0 to 0.5 V of table *} 1 0}
+
+test tables-7.3 {at a row's current the current lookup returns that row's VGS} -body {
+    set id [lindex [row 2 0.25 0.15] 3]
+    format %.6f [dict get [::ronotasizer::tables::at_current $table 2 $id 0.15] vgs]
+} -result 0.250000
+
+test tables-7.4 {between two rows the current lookup is linear in the logarithm of the current} -body {
+    set low [lindex [row 0.5 0.2 0.05] 3]
+    set high [lindex [row 0.5 0.21 0.05] 3]
+    set middle [expr {sqrt($low * $high)}]
+    format %.6f [dict get [::ronotasizer::tables::at_current $table 0.5 $middle 0.05] vgs]
+} -result 0.205000
+
+test tables-7.5 {a current just past the table's range either way fails, and zero fails} -body {
+    set lowest [lindex [row 1 0 0.1] 3]
+    set highest [lindex [row 1 0.5 0.1] 3]
+    list [catch {::ronotasizer::tables::at_current $table 1 [expr {$lowest * 0.999}] 0.1}] \
+        [catch {::ronotasizer::tables::at_current $table 1 [expr {$highest * 1.001}] 0.1}] \
+        [catch {::ronotasizer::tables::at_current $table 1 $highest 0.1}] \
+        [catch {::ronotasizer::tables::at_current $table 1 0 0.1} message] $message
+} -match glob -result {1 1 0 1 {ID 0 A is not a positive current*}}
+
+# tables of a kit description
+test tables-6.1 {a built table filed under another corner is refused} -setup {
+    set kit [dict create name testkit finger_width 4]
+    set folder [file join $root build tables testkit]
+    file mkdir $folder
+    file copy -force [variant testkit {kit=sky130} {kit=testkit}] [file join $folder nmos_ss_hot.tsv]
+} -body {
+    ::ronotasizer::tables::kit_table $kit nmos ss_hot
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {table *nmos_ss_hot.tsv is for corner 'tt', not 'ss_hot'}
+
+test tables-6.2 {a built table of another unit finger width is refused} -setup {
+    set kit [dict create name testkit finger_width 2]
+    set folder [file join $root build tables testkit]
+    file mkdir $folder
+    file copy -force [variant testkit {kit=sky130} {kit=testkit}] [file join $folder nmos_tt.tsv]
+} -body {
+    ::ronotasizer::tables::kit_table $kit nmos tt
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {table *nmos_tt.tsv has fingers of 4 um, but the kit description's unit finger width is 2 um}
+
+test tables-6.3 {a built table of the right corner and width loads} -setup {
+    set kit [dict create name testkit finger_width 4.0]
+    set folder [file join $root build tables testkit]
+    file mkdir $folder
+    file copy -force [variant testkit {kit=sky130} {kit=testkit}] [file join $folder nmos_tt.tsv]
+} -body {
+    dict get [::ronotasizer::tables::kit_table $kit nmos tt] header corner
+} -cleanup {
+    file delete -force $folder
+} -result tt
+
+test tables-6.4 {a crossing whose gm/gds is not positive is refused} -body {
+    set path [variant zero_gain {^(1\t0\.3\t0\.1\t[^\t]+\t[^\t]+\t)[^\t]+} {\1-5}]
+    ::ronotasizer::tables::lookup [::ronotasizer::tables::load $path sky130 nmos] 1 [lindex [row 1 0.3 0.1] 4] 0.1
+} -returnCodes error -match glob -result {gm/gds is -5.0 at L = 1 um*so gds cannot be formed}
+
 cleanupTests

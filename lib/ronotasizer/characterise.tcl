@@ -208,17 +208,9 @@ proc ::ronotasizer::characterise::read_file {path} {
 }
 
 proc ::ronotasizer::characterise::simulate {kit device corner folder} {
-    file delete -force $folder
-    ::ronotasizer::kit::spiceinit $kit $folder
-    write_file [file join $folder deck.spice] [deck $kit $device $corner]
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b deck.spice >& ngspice.out} message]
-    cd $here
-    if {$status} {
-        error "ngspice failed for $device at $corner (see [file join $folder ngspice.out]): $message"
-    }
-    return [read_file [file join $folder ngspice.out]]
+    set output [::ronotasizer::kit::simulate $kit $folder deck.spice [deck $kit $device $corner]]
+    write_file [file join $folder ngspice.out] $output
+    return $output
 }
 
 # columns of one sweep row, from the saved quantities of one transistor
@@ -422,6 +414,9 @@ proc ::ronotasizer::characterise::table {kit device corner} {
     file mkdir [file dirname $path]
     write_file $path.part [join $lines \n]
     file rename -force $path.part $path
+
+    # the sweep output is ten times the table and no longer needed
+    file delete [file join $folder sweep.txt]
     return $path
 }
 
@@ -438,8 +433,7 @@ proc ::ronotasizer::characterise::plots {kit folder} {
     set currents {}
     set gains {}
     foreach device $devices {
-        set path [::ronotasizer::tables::path $kit_name $device tt]
-        set table [::ronotasizer::tables::load $path $kit_name $device]
+        set table [::ronotasizer::tables::kit_table $kit $device tt]
         foreach l $shown colour $colours {
             set node [::ronotasizer::tables::node $table $l $vds]
             set ratios [dict get $node gm_id]

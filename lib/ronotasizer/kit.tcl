@@ -62,3 +62,20 @@ proc ::ronotasizer::kit::spiceinit {kit folder} {
     puts $channel [join $lines \n]
     close $channel
 }
+
+# one ngspice run in a fresh run folder with the kit's settings, and what it printed
+proc ::ronotasizer::kit::simulate {kit folder name text} {
+    file delete -force $folder
+    spiceinit $kit $folder
+    set channel [open [file join $folder $name] w]
+    puts $channel $text
+    close $channel
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $name 2>@1} output]
+    cd $here
+    if {$status} {
+        error "ngspice failed on $name in $folder: $output"
+    }
+    return $output
+}

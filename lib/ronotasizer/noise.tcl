@@ -98,18 +98,7 @@ proc ::ronotasizer::noise::operating_point {kit deck folder} {
         error "the op bench $deck has no control block"
     }
 
-    file delete -force $folder
-    ::ronotasizer::kit::spiceinit $kit $folder
-    set channel [open [file join $folder op.spice] w]
-    puts $channel $text
-    close $channel
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b op.spice 2>@1} output]
-    cd $here
-    if {$status} {
-        error "ngspice failed on the op bench in $folder: $output"
-    }
+    set output [::ronotasizer::kit::simulate $kit $folder op.spice $text]
 
     set printed {}
     foreach {line vector value} [regexp -all -inline -line {^(\S+) = (\S+)$} $output] {
@@ -130,12 +119,10 @@ proc ::ronotasizer::noise::predict {kit sizing points corner} {
     variable halves
     variable boltzmann
     variable charge
-    set kit_name [dict get $kit name]
     set kelvin [expr {[dict get [::ronotasizer::characterise::corner $corner] temp] + 273.15}]
     set tables {}
     foreach type {nmos pmos} {
-        dict set tables $type [::ronotasizer::tables::load \
-            [::ronotasizer::tables::path $kit_name $type $corner] $kit_name $type]
+        dict set tables $type [::ronotasizer::tables::kit_table $kit $type $corner]
     }
 
     set devices {}

@@ -8,6 +8,21 @@ proc ::ronotasizer::tables::path {kit_name device corner} {
     return [file join $::ronotasizer::kit::root build tables $kit_name ${device}_$corner.tsv]
 }
 
+# the built table of a kit description, held to its corner and unit finger width as well
+proc ::ronotasizer::tables::kit_table {kit device corner} {
+    set path [path [dict get $kit name] $device $corner]
+    set table [load $path [dict get $kit name] $device]
+    set header [dict get $table header]
+    if {[dict get $header corner] ne $corner} {
+        error "table $path is for corner '[dict get $header corner]', not '$corner'"
+    }
+    if {[dict get $header finger_width] != [dict get $kit finger_width]} {
+        error "table $path has fingers of [dict get $header finger_width] um, but the kit description's\
+            unit finger width is [dict get $kit finger_width] um"
+    }
+    return $table
+}
+
 # A table keeps each row as its line of text and splits only the rows that a lookup uses,
 # since split rows take about 85 MB per table of 64,000 rows. For each node it keeps the
 # falling branch of gm/ID as {first index, maximum, minimum, values}.
@@ -236,36 +251,116 @@ proc ::ronotasizer::tables::crossing {table i j gm_id} {
     }
 }
 
-proc ::ronotasizer::tables::lookup {table l gm_id vds} {
+# bilinear in L and VDS of the rows that a node command gives
+proc ::ronotasizer::tables::blend {table l vds command} {
     variable columns
     set path [dict get $table path]
     check_number $path L $l
-    check_number $path gm/ID $gm_id
     check_number $path VDS $vds
     check_range $path L $l [dict get $table lengths] um
     check_range $path VDS $vds [dict get $table vds] V
 
-    # bilinear in L and VDS
     set sums [lrepeat [llength $columns] 0.0]
     foreach {i l_weight} [bracket [dict get $table lengths] $l] {
         foreach {j vds_weight} [bracket [dict get $table vds] $vds] {
             set weight [expr {$l_weight * $vds_weight}]
-            set values [crossing $table $i $j $gm_id]
+            set values [{*}$command $table $i $j]
             set sums [lmap sum $sums value $values {expr {$sum + $weight * $value}}]
         }
     }
-
-    # query echoed, gm and gds added
     set result [dict create]
     foreach name $columns sum $sums {
         dict set result $name $sum
     }
     dict set result l $l
     dict set result vds $vds
-    dict set result gm_id $gm_id
-    dict set result gm [expr {$gm_id * [dict get $result id]}]
+    return $result
+}
+
+# gm and gds of a looked-up row
+proc ::ronotasizer::tables::conductances {table result} {
+    if {[dict get $result gm_gds] <= 0} {
+        error "gm/gds is [dict get $result gm_gds] at L = [dict get $result l] um,\
+            VGS = [dict get $result vgs] V, VDS = [dict get $result vds] V of table [dict get $table path],\
+            so gds cannot be formed"
+    }
+    dict set result gm [expr {[dict get $result gm_id] * [dict get $result id]}]
     dict set result gds [expr {[dict get $result gm] / [dict get $result gm_gds]}]
     return $result
+}
+
+proc ::ronotasizer::tables::lookup {table l gm_id vds} {
+    check_number [dict get $table path] gm/ID $gm_id
+    set result [blend $table $l $vds [list apply {{gm_id table i j} {
+        ::ronotasizer::tables::crossing $table $i $j $gm_id
+    }} $gm_id]]
+    dict set result gm_id $gm_id
+    conductances $table $result
+}
+
+# a row at a gate voltage, linear in VGS between the grid rows
+proc ::ronotasizer::tables::gate_row {vgs table i j} {
+    set values [dict get $table vgs]
+    if {$vgs < [lindex $values 0] || $vgs > [lindex $values end]} {
+        error "VGS $vgs V is outside [lindex $values 0] to [lindex $values end] V of table [dict get $table path]"
+    }
+    set first [first_row $table $i $j]
+    set k [lsearch -bisect -real $values $vgs]
+    if {$k == [llength $values] - 1} {
+        return [split_row $table [expr {$first + $k}]]
+    }
+    set fraction [expr {($vgs - [lindex $values $k]) / ([lindex $values $k+1] - [lindex $values $k])}]
+    set lower [split_row $table [expr {$first + $k}]]
+    set upper [split_row $table [expr {$first + $k + 1}]]
+    return [lmap a $lower b $upper {expr {(1.0 - $fraction) * $a + $fraction * $b}}]
+}
+
+# The drain current grows about exponentially with VGS below threshold, so the fraction
+# between two rows is taken on its logarithm.
+proc ::ronotasizer::tables::current_row {id table i j} {
+    variable columns
+    set column [lsearch -exact $columns id]
+    set first [first_row $table $i $j]
+    set count [llength [dict get $table vgs]]
+    set previous [lindex [split_row $table $first] $column]
+    if {$id < $previous} {
+        set l [lindex [dict get $table lengths] $i]
+        set vds [lindex [dict get $table vds] $j]
+        error "ID $id A is below the table's $previous A at L = $l um, VDS = $vds V of table [dict get $table path]"
+    }
+    for {set k 1} {$k < $count} {incr k} {
+        set row [split_row $table [expr {$first + $k}]]
+        set value [lindex $row $column]
+        if {$value >= $id} {
+            if {$value <= $previous} {
+                error "ID does not rise with VGS at row [expr {$first + $k + 3}] of table [dict get $table path]"
+            }
+            set fraction [expr {log($id / $previous) / log($value / $previous)}]
+            set lower [split_row $table [expr {$first + $k - 1}]]
+            return [lmap a $lower b $row {expr {(1.0 - $fraction) * $a + $fraction * $b}}]
+        }
+        set previous $value
+    }
+    set l [lindex [dict get $table lengths] $i]
+    set vds [lindex [dict get $table vds] $j]
+    error "ID $id A is above the table's $previous A at L = $l um, VDS = $vds V of table [dict get $table path]"
+}
+
+proc ::ronotasizer::tables::at_vgs {table l vgs vds} {
+    check_number [dict get $table path] VGS $vgs
+    set result [blend $table $l $vds [list ::ronotasizer::tables::gate_row $vgs]]
+    dict set result vgs $vgs
+    conductances $table $result
+}
+
+proc ::ronotasizer::tables::at_current {table l id vds} {
+    check_number [dict get $table path] ID $id
+    if {$id <= 0} {
+        error "ID $id A is not a positive current (table [dict get $table path])"
+    }
+    set result [blend $table $l $vds [list ::ronotasizer::tables::current_row $id]]
+    dict set result id $id
+    conductances $table $result
 }
 
 proc ::ronotasizer::tables::grid {table} {

@@ -20,14 +20,7 @@ set ota [::ronotasizer::noise::ota_at $prediction 1e3]
 set predicted [expr {sqrt([dict get $ota voltage]) * 1e9}]
 
 # the same figure from ngspice on the noise bench
-set folder [file join $work bench]
-file delete -force $folder
-::ronotasizer::kit::spiceinit $kit $folder
-file copy $deck [file join $folder tb_noise.spice]
-cd $folder
-if {[catch {exec ngspice -b tb_noise.spice 2>@1} output] || ![regexp -line {^vn_1k_nv = (\S+)$} $output -> simulated]} {
-    error "the noise bench printed no vn_1k_nv: $output"
-}
+set simulated [dict get [::ronotasizer::predict::run_bench $kit $deck [file join $work bench] vn_1k_nv] vn_1k_nv]
 puts [format "voltage noise at 1 kHz: predicted %.2f nV/rtHz, ngspice %.2f nV/rtHz, error %+.1f %%" \
     $predicted $simulated [expr {100 * ($predicted - $simulated) / $simulated}]]
 puts [format "current noise: %.4g A^2/Hz" [dict get $prediction current]]

@@ -2,7 +2,7 @@
 
 ronotasizer is a Tcl tool that takes the specification table of a fully differential OTA with common-mode feedback and returns its schematic, testbenches and layout. The block, `fdota`, is a folded cascode with an NMOS input pair and a differential-difference CMFB. It is drawn for SKY130 (nfet_01v8, pfet_01v8 at 1.8 V), and SG13G2 (sg13_lv_nmos, sg13_lv_pmos at 1.2 V) follows. The tool writes the xschem schematic and testbenches from a sizing dictionary, has xschem netlist them in batch mode, and draws the layout with the kit's Magic device generators.
 
-`ronotasizer characterise` builds the gm/ID tables of both kits from ngspice sweeps (doc/tables.rst), and `ronotasizer noise` splits the input-referred current noise of a transimpedance stage around fdota as section 5.4.1 of *Electrochemical noise limits of femtoampere-sensing, CMOS-integrated transimpedance amplifiers* does, with the OTA's noise predicted from those tables (doc/noise_model.rst). The sizer that will choose the sizes for least gate area is a later part. Until then the SKY130 sizes are a first cut from a hand calculation, described in the SKY130 datasheet (doc/fdota_sky130.rst).
+`ronotasizer characterise` builds the gm/ID tables of both kits from ngspice sweeps (doc/tables.rst), and `ronotasizer noise` splits the input-referred current noise of a transimpedance stage around fdota as section 5.4.1 of *Electrochemical noise limits of femtoampere-sensing, CMOS-integrated transimpedance amplifiers* does, with the OTA's noise predicted from those tables (doc/noise_model.rst). The predictor that gives the figures of a sizing from those tables is checked against ngspice, and the search that will choose the sizes for least gate area is a later part. Until then the SKY130 sizes are a first cut from a hand calculation, described in the SKY130 datasheet (doc/fdota_sky130.rst).
 
 ## Setting up and running
 
@@ -19,6 +19,7 @@ On a machine with the tools below and the kits under `PDK_ROOT`, these two comma
 | `make -j tables` | builds the tables of both kits, one ngspice run each |
 | `make plots` | rewrites the committed table plots in doc/tables/ |
 | `bin/ronotasizer noise sky130 -rf 72.4e9 -cf 453e-15 -cin 1e-11` | prints the noise split of a transimpedance stage around the committed block and writes its spectrum into build/noise/sky130/ |
+| `bin/ronotasizer check-prediction sky130 tests/cases/prediction_sky130.tcl` | compares the predictor's figures of a sizing with ngspice on its schematic at tt (doc/sizer.rst) |
 | `bin/ronotasizer schematic sky130` | writes designs/fdota_sky130/*.sch and netlists them into build/sky130/ |
 | `bin/ronotasizer layout sky130` | runs the Magic generators and writes build/sky130/fdota.gds |
 | `bin/ronotasizer area sky130` | prints the total gate area of the sizing dictionary |
