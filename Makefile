@@ -3,8 +3,9 @@ KITS := sky130 sg13g2
 BUILD := build/$(KIT)
 TABLES := $(shell bin/ronotasizer tables $(KITS))
 PLOTS ?= doc/tables
+DATASHEET ?= doc/fdota_$(KIT)
 
-.PHONY: all schematic layout designs tables plots test signoff clean
+.PHONY: all schematic layout designs tables plots extracted compare test signoff clean
 
 all: schematic layout
 
@@ -31,6 +32,15 @@ $(foreach kit,$(KITS),$(eval $(call kit_tables,$(kit))))
 plots: tables
 	bin/ronotasizer plot sky130 -out $(PLOTS)
 	bin/ronotasizer plot sg13g2 -out $(PLOTS)
+
+# AC and noise of the extracted layout at tt, for the datasheet
+extracted: all
+	signoff extract signoff/fdota_$(KIT).toml
+	bin/ronotasizer extracted $(KIT) -out $(DATASHEET)
+
+# predicted figures against those of the last sign-off
+compare:
+	bin/ronotasizer compare $(KIT)
 
 test: tables
 	tclsh tests/all.tcl

@@ -211,6 +211,17 @@ The limits of the project's rows are chosen as follows. The common-mode loop nee
 
 The same benches also ran at the four corner crossings, all met (runs/crossings_sky130.md).
 
+Response of the extracted layout
+--------------------------------
+
+``make extracted`` has ``signoff extract`` extract the layout, with capacitance only as in the sign-off, and runs the project's ac and noise benches on that netlist at tt with sweeps of their own, 1 Hz to 1 GHz and 1 Hz to 10 MHz (``bin/ronotasizer extracted sky130``). The plots below are its output at this commit, and CI builds them again for the sign-off's rebuilt check. The tables behind them are written to build/compare/sky130/.
+
+.. image:: fdota_sky130/bode_gain.svg
+.. image:: fdota_sky130/bode_phase.svg
+.. image:: fdota_sky130/noise.svg
+
+The gain at 10 Hz is 81.41 dB, as in the sign-off's table. The input-referred noise is flicker noise up to about 100 kHz, with 68.1 nV/rtHz at 1 kHz and 32.5 nV/rtHz at 10 kHz, and levels at 21.2 nV/rtHz at 10 MHz.
+
 Benches
 -------
 

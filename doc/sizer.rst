@@ -68,7 +68,42 @@ Each figure outside its tolerance prints a line that names it, and the command e
 
 The fault halve_gm, a patch under tests/faults/ that makes the table lookup return half the gm, is a [[fault]] entry of signoff/fdota_sky130.toml whose command is this check on that sizing. With the patch the check reports gm 50.8 % off, the gain 10.3 dB off and the unity-gain frequency 50.9 % off.
 
-The predictor covers the rows of the prediction check only. The phase margin, the common-mode error, the supply current, headroom, the common-mode loop and the swing rows have no model yet, and neither has any corner but tt been compared.
+Beyond the prediction check the predictor also gives the phase margin, from the folding-node pole, the pole at the sinks' drains and the right-half-plane zero of the input pair, and the supply current, the sum of every branch from vdd. The common-mode error, headroom, the common-mode loop and the swing rows have no model yet.
+
+Comparison with the sign-off
+----------------------------
+
+``ronotasizer compare KIT`` runs the predictor on the committed sizing at every corner of the kit's limits file and sets its figures beside those of the last ``signoff run`` (build/signoff/fdota_KIT/spec/values.csv), with their ratio. CI runs it after the sign-off. The table below is runs/compare_sky130/compare.tsv, from ``signoff run signoff/fdota_sky130.toml`` and ``make compare`` on this commit. The measured figures are those of the extracted layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - tt
+     - ss_hot
+     - ff_cold
+   * - gain (dB)
+     - 82.97 / 81.41
+     - 79.52 / 78.84
+     - 83.45 / 82.14
+   * - ugbw (MHz)
+     - 7.38 / 7.08
+     - 5.97 / 5.75
+     - 8.68 / 8.26
+   * - phase_margin (deg)
+     - 64.23 / 66.15
+     - 66.38 / 67.30
+     - 61.26 / 65.17
+   * - noise (nV/rtHz)
+     - 68.77 / 68.14
+     - 79.56 / 78.47
+     - 62.65 / 62.53
+   * - supply_current (uA)
+     - 35.30 / 35.09
+     - 35.31 / 35.09
+     - 35.30 / 35.04
+
+Each cell is predicted / measured. The predictor leaves out the layout's wiring, so it reads the unity-gain frequency 4 to 5 % high. Its phase margin is 1 to 4 degrees low, most at ff_cold, where the folding-node and cascode poles sit closest to the unity-gain frequency. The common-mode error is printed without a prediction.
 
 Search
 ------

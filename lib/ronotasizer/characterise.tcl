@@ -197,9 +197,9 @@ proc ::ronotasizer::characterise::write_file {path text} {
     close $channel
 }
 
-proc ::ronotasizer::characterise::read_file {path} {
+proc ::ronotasizer::characterise::read_file {path {what ""}} {
     if {![file readable $path]} {
-        error "$path is missing"
+        error [string trimleft "$what $path is missing"]
     }
     set channel [open $path r]
     set text [read $channel]

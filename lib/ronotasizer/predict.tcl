@@ -133,7 +133,21 @@ proc ::ronotasizer::predict::operating_point {state} {
     }
     set controlled [at_current $state M3B $controlled_current [expr {$vdd - $f1}]]
 
-    dict create vdd $vdd vcm $vcm ib $ib vpb $vpb nb $nb vpc $vpc vnc $vnc tail $tail f1 $f1 s1 $s1 \
+    # CMFB tails under the pairs, whose gates sit at vcm
+    set cmfb_current [current $state M15A $ib 0.3]
+    set ca [settle ca 0.3 {
+        set cmfb_current [current $state M15A $ib $value]
+        expr {$vcm - [dict get [at_current $state M11 $cmfb_current [expr {$vdd / 2.0}]] vgs]}
+    }]
+    set cmfb_current [current $state M15A $ib $ca]
+
+    # every branch from vdd, the reference included
+    set supply [expr {$ibias + [current $state MB2 $ib $vpb] + [current $state MB4 $vsg_pb [expr {$vdd - $nb}]] \
+        + [current $state MB6 $ib $vpc] + [current $state MB9 $vsg_pb [expr {$vdd - $vnc}]] \
+        + 2 * ($fixed_current + $controlled_current) + 4 * $cmfb_current}]
+
+    dict create vdd $vdd vcm $vcm ib $ib vpb $vpb nb $nb vpc $vpc vnc $vnc tail $tail f1 $f1 s1 $s1 ca $ca \
+        supply $supply \
         cmc [expr {$vdd - [dict get $controlled vgs]}] \
         rows [dict create \
             M1 $input \
@@ -143,7 +157,7 @@ proc ::ronotasizer::predict::operating_point {state} {
             M7 [at_current $state M7 $sink_current [expr {$vcm - $s1}]] \
             M9 [at_vgs $state M9 $nb $s1]] \
         currents [dict create tail $tail_current fold $sink_current fixed $fixed_current \
-            controlled $controlled_current]
+            controlled $controlled_current cmfb $cmfb_current]
 }
 
 # total of a per-finger column over a device's fingers
@@ -181,8 +195,31 @@ proc ::ronotasizer::predict::figures {kit sizing corner vdd cload} {
         set row [dict get $rows $name]
         set load [expr {$load + [whole $state $name $row cdd] + [whole $state $name $row cjd]}]
     }
-    set cmfb [at_current $state M11 [current $state M15A [dict get $point ib] 0.2] 0.5]
+    set cmfb [at_current $state M11 [dict get $point currents cmfb] [expr {$vdd / 2.0}]]
     set load [expr {$load + [whole $state M11 $cmfb cgg]}]
+    set ugbw [expr {$gm_in / (2 * acos(-1) * $load)}]
+
+    # Phase lag of the folding node, of the sink's drain under the NMOS cascode and of the
+    # input pair's right-half-plane zero at gm_in / Cdg. The cascode's source side is taken
+    # as its gate capacitance and one junction.
+    set fold 0.0
+    foreach name {M1 M3A M3B} {
+        set row [dict get $rows $name]
+        set fold [expr {$fold + [whole $state $name $row cdd] + [whole $state $name $row cjd]}]
+    }
+    set row [dict get $rows M5]
+    set fold [expr {$fold + [whole $state M5 $row cgg] + [whole $state M5 $row cjd]}]
+    set row [dict get $rows M9]
+    set sink_node [expr {[whole $state M9 $row cdd] + [whole $state M9 $row cjd]}]
+    set row [dict get $rows M7]
+    set sink_node [expr {$sink_node + [whole $state M7 $row cgg] + [whole $state M7 $row cjd]}]
+    set two_pi [expr {2 * acos(-1)}]
+    set poles [list [expr {[dict get $g M5 gm] / ($two_pi * $fold)}] [expr {[dict get $g M7 gm] / ($two_pi * $sink_node)}]]
+    set zero [expr {$gm_in / ($two_pi * [whole $state M1 [dict get $rows M1] cdg])}]
+    set margin 90.0
+    foreach frequency [list {*}$poles $zero] {
+        set margin [expr {$margin - atan($ugbw / $frequency) * 180 / acos(-1)}]
+    }
 
     # noise from the same rows, as the noise model refers it
     set points {}
@@ -197,8 +234,11 @@ proc ::ronotasizer::predict::figures {kit sizing corner vdd cload} {
     dict create \
         gm_in $gm_in \
         gain_db [expr {20 * log10($gm_in * $output)}] \
-        ugbw_mhz [expr {$gm_in / (2 * acos(-1) * $load) / 1e6}] \
+        ugbw_mhz [expr {$ugbw / 1e6}] \
+        pm_deg $margin \
         vn_1k_nv [expr {sqrt($density) * 1e9}] \
+        idd_ua [expr {[dict get $point supply] * 1e6}] \
+        folding_pole $poles zero $zero \
         output_resistance $output load $load operating_point $point
 }
 
@@ -295,4 +335,68 @@ proc ::ronotasizer::predict::check {kit_name sizing_path folder} {
         [run_bench $kit [file join $netlists tb_ac.spice] [file join $folder ac] {gain_db ugbw_mhz}] \
         [run_bench $kit [file join $netlists tb_noise.spice] [file join $folder noise] vn_1k_nv]]
     return [dict create predicted $predicted simulated $simulated failures [compare $predicted $simulated]]
+}
+
+# predictor figure of each specification figure it has a model for
+namespace eval ::ronotasizer::predict {
+    variable models {ac.gain_db gain_db ac.ugbw_mhz ugbw_mhz ac.pm_deg pm_deg noise.vn_1k_nv vn_1k_nv op.idd_ua idd_ua}
+}
+
+# signoff's figures of each row and corner, from the values.csv of its last run
+proc ::ronotasizer::predict::measured {path} {
+    if {![file readable $path]} {
+        error "$path is missing: run signoff first"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path does not begin with the columns row,where,value,unit,netlist"
+    }
+    set values {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            error "$path line $number has [llength $fields] fields, not 5"
+        }
+        lassign $fields row where value unit netlist
+        if {![::ronotasizer::tables::finite $value]} {
+            error "$path line $number has the value '$value', which is not a number"
+        }
+        dict set values $row $where [dict create value $value unit $unit netlist $netlist]
+    }
+    return $values
+}
+
+# predicted against measured, for every plain row at every corner of a limits file
+proc ::ronotasizer::predict::comparison {limits sizing measured} {
+    variable models
+    set kit [dict get $limits kit]
+    set predicted {}
+    dict for {corner settings} [dict get $limits corners] {
+        dict set predicted $corner [figures $kit $sizing [dict get $settings table] \
+            [dict get $settings vdd] [dict get $settings cload]]
+    }
+    set lines {}
+    dict for {row spec} [dict get $limits rows] {
+        if {[dict exists $spec samples] || [dict exists $spec stretch]} {
+            continue
+        }
+        set figure [dict get $spec figure]
+        dict for {corner settings} [dict get $limits corners] {
+            if {![dict exists $measured $row $corner]} {
+                error "signoff's figures hold no $row at $corner"
+            }
+            set value [dict get $measured $row $corner value]
+            if {![dict exists $models $figure]} {
+                lappend lines [list $row $corner - $value - [dict get $measured $row $corner netlist]]
+                continue
+            }
+            set model [dict get $predicted $corner [dict get $models $figure]]
+            lappend lines [list $row $corner $model $value [expr {$model / $value}] [dict get $measured $row $corner netlist]]
+        }
+    }
+    return $lines
 }

@@ -11,7 +11,7 @@ On a machine with the tools below and the kits under `PDK_ROOT`, these two comma
     make
     make test
 
-`make` writes the schematics and netlists into build/sky130/ and the layout into build/sky130/fdota.gds. `make test` builds the device tables where they are missing or older than the characteriser, runs the tcltest suites and ends with a line `N passed, N failed`. Run it with `-j` to build the tables in parallel. `.ci/run` builds the tables, the block and the table plots, runs the tests and the sign-off, and prints the pending list.
+`make` writes the schematics and netlists into build/sky130/ and the layout into build/sky130/fdota.gds. `make test` builds the device tables where they are missing or older than the characteriser, runs the tcltest suites and ends with a line `N passed, N failed`. Run it with `-j` to build the tables in parallel. `.ci/run` builds the tables, the block and the plots, runs the tests, the sign-off and the comparison of predicted and signed-off figures, and prints the pending list.
 
 | command | what it does |
 |---|---|
@@ -20,6 +20,8 @@ On a machine with the tools below and the kits under `PDK_ROOT`, these two comma
 | `make plots` | rewrites the committed table plots in doc/tables/ |
 | `bin/ronotasizer noise sky130 -rf 72.4e9 -cf 453e-15 -cin 1e-11` | prints the noise split of a transimpedance stage around the committed block and writes its spectrum into build/noise/sky130/ |
 | `bin/ronotasizer check-prediction sky130 tests/cases/prediction_sky130.tcl` | compares the predictor's figures of a sizing with ngspice on its schematic at tt (doc/sizer.rst) |
+| `make extracted` | extracts the layout with `signoff extract` and writes the Bode and noise plots of the datasheet into doc/fdota_sky130/ |
+| `make compare` | sets the predictor's figures of the committed sizing beside those of the last sign-off |
 | `bin/ronotasizer schematic sky130` | writes designs/fdota_sky130/*.sch and netlists them into build/sky130/ |
 | `bin/ronotasizer layout sky130` | runs the Magic generators and writes build/sky130/fdota.gds |
 | `bin/ronotasizer area sky130` | prints the total gate area of the sizing dictionary |
