@@ -10,6 +10,8 @@ Predictor
 
 The operating point comes from the tables alone. The diode MB1 at ibias sets the gate voltage of the NMOS mirrors. vpb, nb, vpc and vnc follow from their branches, each settled by fixed-point passes. The stacks of the cascode bias, a triode device under a diode, are solved by bisection on the lower device's VDS. The signal path is then settled in one loop over the tail node, the folding node and the sink drains, with the inputs and outputs at vcm. The common-mode loop is taken to set the controlled sources M3B and M4B to the current that the folding node needs, which is the tail's half plus the sink's current less the fixed source's. A loop that has not settled within 60 passes, or a fixed source that carries more than the folding node takes, is an error.
 
+Devices whose source sits above their body (the input pair, both cascodes, the CMFB pairs and the diodes of the cascode bias stacks) take the rise in VGS that the body tables give at their current and source-body voltage. Their other figures are those without body bias at the same current.
+
 .. list-table::
    :header-rows: 1
 
@@ -19,12 +21,18 @@ The operating point comes from the tables alone. The diode MB1 at ibias sets the
      - gm of M1 at its current and VDS
    * - gain_db
      - gm_in times the parallel output resistance of the PMOS cascode M5 over M1, M3A and M3B, and of the NMOS cascode M7 over M9
+   * - pm_deg
+     - 90 degrees less the phase of the folding-node pole, gm of M5 over the capacitance at f1, and of the input pair's right-half-plane zero at gm_in / Cdg
+   * - idd_ua
+     - the sum of every branch from vdd, the reference included
+   * - margins
+     - VDS less VDSAT of every device that must stay saturated, with the PMOS cascode's output at vcm plus, and the NMOS cascode's output and the CMFB gate at vcm less, a given swing
    * - ugbw_mhz
      - gm_in over 2 pi times the output load: cload, the gate capacitance of MC1 at vcm, the drain capacitances of M5 and M7 with their junctions, and the gate capacitance of the CMFB input M11
    * - vn_1k_nv
      - the noise model of doc/noise_model.rst at the predicted operating points
 
-The tables hold no body effect, so the input pair, the cascodes and the upper devices of the bias stacks are taken without it. In the check below this puts the predicted tail node 64 mV above the simulated one, the folding node 53 mV below, the sinks' drains 40 mV above and vpc 42 mV above, while the branch currents agree within 1.2 % and ibias, vpb, nb and cmc within 1 mV. The simulated figures are those of an operating point of the netlisted op bench at tt, run outside CI on this commit.
+runs/headroom_sky130/report.txt sets the predicted margins of the first cut beside those that runs/sizing_sky130/margins.tcl simulates on the op bench, at tt and at the cold crossing (ss, -40 C, 1.62 V). They agree within 8 mV, the CMFB tail M15A at the cold crossing being the farthest. Without the body tables the tail node came out 64 mV high and vpc 42 mV high. With them, the run that still left vpc 30 mV high showed that the loader weighed a whole-number length between two whole-number table lengths as the lower one (MB7's 14 um between 12 and 16 um), which is mended and tested.
 
 Prediction check
 ----------------
@@ -45,7 +53,7 @@ Prediction check
    * - noise at 1 kHz
      - 20 %
 
-Each figure outside its tolerance prints a line that names it, and the command exits 1. The check is run on tests/cases/prediction_sky130.tcl, a copy of the first cut kept apart from designs/, so it never reads the committed design and sizes nothing. On that sizing it gives the figures below (tests/prediction.test, this commit).
+Each figure outside its tolerance prints a line that names it, and the command exits 1. The check is run on tests/cases/prediction_sky130.tcl, a copy of the first cut kept apart from designs/, so it never reads the committed design and sizes nothing. On that sizing it gives the figures below, as ``bin/ronotasizer check-prediction sky130 tests/cases/prediction_sky130.tcl`` printed them on this commit.
 
 .. list-table::
    :header-rows: 1
@@ -54,21 +62,23 @@ Each figure outside its tolerance prints a line that names it, and the command e
      - predicted
      - simulated
    * - gm_in
-     - 170.8 uS
+     - 169.9 uS
      - 173.5 uS
    * - gain_db
-     - 82.97 dB
+     - 79.74 dB
      - 81.41 dB
    * - ugbw_mhz
-     - 7.383 MHz
+     - 7.346 MHz
      - 7.512 MHz
    * - vn_1k_nv
-     - 68.77 nV/rtHz
+     - 68.62 nV/rtHz
      - 68.14 nV/rtHz
 
-The fault halve_gm, a patch under tests/faults/ that makes the table lookup return half the gm, is a [[fault]] entry of signoff/fdota_sky130.toml whose command is this check on that sizing. With the patch the check reports gm 50.8 % off, the gain 10.3 dB off and the unity-gain frequency 50.9 % off.
+The gain is the least certain figure. M3A and M9 sit 60 to 100 mV above their saturation voltage, where gm/gds changes by a factor of two or three over 25 mV of VDS, so a small error in a node voltage moves the predicted gain by decibels.
 
-Beyond the prediction check the predictor also gives the phase margin, from the folding-node pole, the pole at the sinks' drains and the right-half-plane zero of the input pair, and the supply current, the sum of every branch from vdd. The common-mode error, headroom, the common-mode loop and the swing rows have no model yet.
+The fault halve_gm, a patch under tests/faults/ that makes the table lookup return half the gm, is a [[fault]] entry of signoff/fdota_sky130.toml whose command is this check on that sizing. With the patch the check reports gm 51.0 % off, the gain 13.5 dB off and the unity-gain frequency 51.1 % off, in a copy of this commit run outside signoff.
+
+Beyond the prediction check the predictor also gives the phase margin, the supply current and the headroom margins. The common-mode error, the common-mode loop and the swing rows have no model yet.
 
 Comparison with the sign-off
 ----------------------------
@@ -83,27 +93,27 @@ Comparison with the sign-off
      - ss_hot
      - ff_cold
    * - gain (dB)
-     - 82.97 / 81.41
-     - 79.52 / 78.84
-     - 83.45 / 82.14
+     - 79.74 / 81.41
+     - 77.84 / 78.84
+     - 79.88 / 82.14
    * - ugbw (MHz)
-     - 7.38 / 7.08
-     - 5.97 / 5.75
-     - 8.68 / 8.26
+     - 7.35 / 7.08
+     - 5.93 / 5.75
+     - 8.64 / 8.26
    * - phase_margin (deg)
-     - 64.23 / 66.15
-     - 66.38 / 67.30
-     - 61.26 / 65.17
+     - 68.82 / 66.15
+     - 70.21 / 67.30
+     - 67.10 / 65.17
    * - noise (nV/rtHz)
-     - 68.77 / 68.14
-     - 79.56 / 78.47
-     - 62.65 / 62.53
+     - 68.62 / 68.14
+     - 79.42 / 78.47
+     - 62.46 / 62.53
    * - supply_current (uA)
-     - 35.30 / 35.09
-     - 35.31 / 35.09
-     - 35.30 / 35.04
+     - 35.17 / 35.09
+     - 35.12 / 35.09
+     - 35.16 / 35.04
 
-Each cell is predicted / measured. The predictor leaves out the layout's wiring, so it reads the unity-gain frequency 4 to 5 % high. Its phase margin is 1 to 4 degrees low, most at ff_cold, where the folding-node and cascode poles sit closest to the unity-gain frequency. The common-mode error is printed without a prediction.
+Each cell is predicted / measured. The predictor leaves out the layout's wiring, so it reads the unity-gain frequency 3 to 5 % high and the phase margin 2 to 3 degrees high. The schematic's phase margin at tt is 70.8 degrees, above the prediction. The gain is 1 to 2.3 dB low. The common-mode error is printed without a prediction.
 
 Search
 ------

@@ -97,6 +97,9 @@ Columns
    * - ig
      - A
      - gate current per finger, magnitude, for the shot noise at the OTA's input
+   * - vdsat
+     - V
+     - saturation voltage as the model reports it, magnitude
    * - flicker_wl
      - V^2 um^2/Hz
      - input-referred flicker noise density at 1 kHz times W L of the swept row
@@ -107,6 +110,11 @@ Columns
 cdg is not Cgd. It is the drain's charge response to the gate, which carries the input pair's feed-forward current and sets its right-half-plane zero at gm / cdg. cjd is kept apart from cdd because BSIM4 and PSP report the junction apart from the intrinsic charges. The drain's self-capacitance at a node is cdd plus cjd. The models name these quantities differently and with different signs, so the kit description holds the expressions that form each column from the model's operating-point values.
 
 The flicker density is referred to the gate by the row's own gm, so dividing flicker_wl by W L of a device gives that device's input-referred flicker density at 1 kHz. gamma counts all thermal noise of the channel that reaches the drain with the gate held. On SG13G2 that is PSP's channel noise and the drain part of its induced gate noise.
+
+Body tables
+-----------
+
+Every table row has the source at the body. The same ngspice run also sweeps a second set of rows with the body moved away from the source by 0 to 0.6 V in 0.1 V steps, the drain at the grid's VDS nearest half the nominal supply and VGS on the table's grid. build/tables/KIT/DEVICE_CORNER_body.tsv holds the drain current per finger of those rows, with the columns l, vsb, vgs and id. ``::ronotasizer::tables::body_shift BODY L ID VSB`` gives the rise in VGS that a source-body voltage asks at a current, interpolated linearly in L and VSB and by the logarithm of the current between rows. It refuses a query outside the table, like the lookup.
 
 Files
 -----
@@ -139,7 +147,7 @@ At gm/ID = 15 1/V, VDS = 0.6 V and tt, sg13_lv_nmos has 20 nV/rtHz of flicker no
 Checks
 ------
 
-tests/tables.test holds the loader's tests on the small table: each bound just past and just inside, the refused tables, and interpolation at and between grid points. tests/characterise.test compares the built tables at tt with separate ngspice runs on the kit models, for each kit and device, at one bias point each.
+tests/tables.test holds the loader's tests on the small tables: each bound just past and just inside, the refused tables, and interpolation at and between grid points. tests/characterise.test compares the built tables at tt with separate ngspice runs on the kit models, for each kit and device, at one bias point each.
 
 .. list-table::
    :header-rows: 1
@@ -165,16 +173,22 @@ tests/tables.test holds the loader's tests on the small table: each bound just p
    * - ig
      - DC current of the gate source in the operating point run
      - 2 %, or both below 1 fA
+   * - vdsat
+     - the saturation voltage of the four-finger device in the operating point run
+     - 2 %
+   * - body table id at VSB = 0.3 V
+     - drain current of a four-finger device with its body 0.3 V past its source
+     - 2 %
    * - ft
      - gm / (2 pi cgg) of the same row
      - 0.01 %
 
-The four-finger device differs from the swept row of eight, so the SG13G2 fringe capacitance, which the kit divides by the finger count, leaves 4.1 % in the drain capacitance of sg13_lv_nmos and 2.4 % in its cdg. Every other figure agrees within 1.7 %. runs/tables_check/report.txt lists each figure against its second simulation, written by runs/tables_check/run.tcl from the benches of the test file.
+The four-finger device differs from the swept row of eight, so the SG13G2 fringe capacitance, which the kit divides by the finger count, leaves 4.1 % in the drain capacitance of sg13_lv_nmos and 2.4 % in its cdg. Every other figure agrees within 1.7 %, and id, gm, gds, vdsat, ig and the body table's current agree within 0.3 %. runs/tables_check/report.txt lists each figure against its second simulation, written by runs/tables_check/run.tcl from the benches of the test file.
 
 Limits of the tables
 --------------------
 
-Every row has its source at the body. The cascodes, the CMFB pairs and the input pair of fdota sit above their body, and their threshold rises with it. The tables do not describe that, so the sizer has to account for the body effect of those devices on its own.
+Every row of the main tables has its source at the body. The body tables give only the rise in VGS at a source-body voltage, at one drain voltage, so the predictor takes gm, the capacitances and the noise of a device above its body from the rows without body bias at the same current.
 
 The SKY130 models leave gate leakage out, so ig is zero in every SKY130 table. The SG13G2 models give about 2 pA per finger for sg13_lv_nmos at L = 0.5 um, VGS = 0.5 V and tt.
 

@@ -16,15 +16,16 @@ dict create \
     } \
     characterisation {
         supply_max 1.32
-        instance {X@name @drain @gate 0 0 @model w=@widthu l=@lu ng=@count}
+        instance {X@name @drain @gate 0 @body @model w=@widthu l=@lu ng=@count}
         vector {@n.x@name.n@model[@quantity]}
-        quantities {id ide gm gm gds gds cgg cgg cgsol cgsol cgdol cgdol cdd cdd cdg cdg cjd cjd ig ige}
+        quantities {id ide gm gm gds gds cgg cgg cgsol cgsol cgdol cgdol cdd cdd cdg cdg cjd cjd ig ige vdsat vdss}
         columns {
             cgg {$cgg + $cgsol + $cgdol}
             cdd {$cdd + $cgdol}
             cdg {$cdg + $cgdol}
             cjd {$cjd}
             ig {abs($ig)}
+            vdsat {abs($vdsat)}
         }
         noise_vector {onoise_n.x@name.n@model@source}
         noise {flicker _flicker thermal {_idid _igig}}

@@ -14,11 +14,11 @@ dict create \
     } \
     characterisation {
         supply_max 1.98
-        instance {X@name @drain @gate 0 0 @model l=@l w=@width nf=@count ad={int((@count+1)/2)*@finger*0.29} as={int((@count+2)/2)*@finger*0.29} pd={2*int((@count+1)/2)*(@finger+0.29)} ps={2*int((@count+2)/2)*(@finger+0.29)} nrd={0.29/@width} nrs={0.29/@width}}
+        instance {X@name @drain @gate 0 @body @model l=@l w=@width nf=@count ad={int((@count+1)/2)*@finger*0.29} as={int((@count+2)/2)*@finger*0.29} pd={2*int((@count+1)/2)*(@finger+0.29)} ps={2*int((@count+2)/2)*(@finger+0.29)} nrd={0.29/@width} nrs={0.29/@width}}
         vector {@m.x@name.m@model[@quantity]}
         quantities {
             id id gm gm gds gds cgg cgg cgso cgso cgdo cgdo cgbo cgbo cdd cdd cdg cdg capbd capbd
-            igs igs igd igd igb igb igcs igcs igcd igcd
+            igs igs igd igd igb igb igcs igcs igcd igcd vdsat vdsat
         }
         columns {
             cgg {$cgg + $cgso + $cgdo + $cgbo}
@@ -26,6 +26,7 @@ dict create \
             cdg {$cgdo - $cdg}
             cjd {$capbd}
             ig {abs($igs + $igd + $igb + $igcs + $igcd)}
+            vdsat {abs($vdsat)}
         }
         noise_vector {onoise.m.x@name.m@model.@source}
         noise {flicker 1overf thermal id}

@@ -12,13 +12,13 @@ set checks {
             l 1 vgs 0.6 vds 0.9
             instance {sky130_fd_pr__nfet_01v8 l=1 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.018125 nrs=0.018125}
             vector {@m.x@name.msky130_fd_pr__nfet_01v8[@quantity]}
-            quantities {id id gm gm gds gds}
+            quantities {id id gm gm gds gds vdsat vdsat}
         }
         pmos {
             l 1 vgs 1.2 vds 0.9
             instance {sky130_fd_pr__pfet_01v8 l=1 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.018125 nrs=0.018125}
             vector {@m.x@name.msky130_fd_pr__pfet_01v8[@quantity]}
-            quantities {id id gm gm gds gds}
+            quantities {id id gm gm gds gds vdsat vdsat}
         }
     }
     sg13g2 {
@@ -26,13 +26,13 @@ set checks {
             l 0.5 vgs 0.5 vds 0.6
             instance {sg13_lv_nmos w=8u l=0.5u ng=4}
             vector {@n.x@name.nsg13_lv_nmos[@quantity]}
-            quantities {id ide gm gm gds gds}
+            quantities {id ide gm gm gds gds vdsat vdss}
         }
         pmos {
             l 0.5 vgs 0.6 vds 0.6
             instance {sg13_lv_pmos w=8u l=0.5u ng=4}
             vector {@n.x@name.nsg13_lv_pmos[@quantity]}
-            quantities {id ide gm gm gds gds}
+            quantities {id ide gm gm gds gds vdsat vdss}
         }
     }
 }
@@ -73,6 +73,12 @@ proc bench {kit_name} {
         set vds [expr {$sign * [dict get $check vds]}]
         lappend lines "vg$device g$device 0 dc $vgs ac 0" "vd$device d$device 0 dc $vds ac 0"
         lappend lines "xop$device d$device g$device 0 0 [dict get $check instance]"
+        set half [expr {[::ronotasizer::characterise::body_drain $kit] / 1000.0}]
+        lappend lines "vbody$device b$device 0 dc [expr {-$sign * 0.3}]" "vdbody$device db$device 0 dc [expr {$sign * $half}]"
+        lappend lines "vgbody$device gb$device 0 dc $vgs"
+        lappend lines "xbody$device db$device gb$device 0 b$device [dict get $check instance]"
+        set id_quantity [lindex [dict get $check quantities] 1]
+        lappend prints [string map [list @name body$device @quantity $id_quantity] [dict get $check vector]]
         lappend lines "vgn$device gn$device 0 dc $vgs ac 1" "vf$device f$device 0 dc $vds"
         lappend lines "lf$device f$device dn$device 1e9" "rl$device dn$device l$device 1e4 noisy=0"
         lappend lines "cl$device l$device 0 1"
@@ -119,6 +125,10 @@ proc bench {kit_name} {
             dict set figures $device $name [dict get $values ${name}_$device]
         }
         dict set figures $device ig [expr {abs([dict get $values i(vg$device)])}]
+        set id_quantity [lindex [dict get $checks $kit_name $device quantities] 1]
+        set vector [string tolower [string map [list @name body$device @quantity $id_quantity] \
+            [dict get $checks $kit_name $device vector]]]
+        dict set figures $device body_id [expr {abs([dict get $values $vector])}]
     }
     return $figures
 }
@@ -148,7 +158,8 @@ proc compare {kit_name device figures} {
         gds [expr {$fingers * $gm / [dict get $row gm_gds]}] [dict get $simulated gds] \
         cgg [expr {$fingers * [dict get $row cgg]}] [dict get $simulated cgg] \
         cdg [expr {$fingers * [dict get $row cdg]}] [dict get $simulated cdg] \
-        cdrain [expr {$fingers * ([dict get $row cdd] + [dict get $row cjd])}] [dict get $simulated cdrain]]
+        cdrain [expr {$fingers * ([dict get $row cdd] + [dict get $row cjd])}] [dict get $simulated cdrain] \
+        vdsat [dict get $row vdsat] [expr {abs([dict get $simulated vdsat])}]]
 }
 
 # input-referred flicker and thermal densities that the row predicts for the check device
@@ -210,6 +221,32 @@ foreach kit_name {sky130 sg13g2} {
             set residual [expr {$flicker * $::flicker_frequency / $::thermal_frequency}]
             set simulated [dict get $figures $kit_name $device thermal]
             departures [list thermal [expr {$thermal + $residual}] $simulated] 0.10
+        } -result {}
+    }
+}
+
+# saturation voltage
+foreach kit_name {sky130 sg13g2} {
+    foreach device {nmos pmos} {
+        test characterise-9.$kit_name.$device "the $kit_name $device table gives the saturation voltage of four fingers within 2 %" -body {
+            departures [lrange [compare $kit_name $device [dict get $figures $kit_name]] 18 20] 0.02
+        } -result {}
+    }
+}
+
+# body sweep
+foreach kit_name {sky130 sg13g2} {
+    foreach device {nmos pmos} {
+        test characterise-10.$kit_name.$device "the $kit_name $device body table gives the current of four fingers with the body 0.3 V past the source within 2 %" -body {
+            set check [dict get $checks $kit_name $device]
+            set body [::ronotasizer::tables::load_body [::ronotasizer::tables::body_path $kit_name $device tt] $kit_name $device]
+            set curve [dict get $body curves [list [dict get $check l] 0.300]]
+            set index [lsearch -exact -real [lmap {vgs id} $curve {set vgs}] [dict get $check vgs]]
+            if {$index < 0} {
+                error "the body table has no row at VGS = [dict get $check vgs] V"
+            }
+            set table [expr {$fingers * [lindex $curve [expr {2 * $index + 1}]]}]
+            departures [list body_id $table [dict get $figures $kit_name $device body_id]] 0.02
         } -result {}
     }
 }

@@ -2,7 +2,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set committed [file join $root tests cases table_sky130_nmos.tsv]
 set work [makeDirectory tables]
-set columns {l vgs vds id gm_id gm_gds ft cgg cdd cdg cjd ig flicker_wl gamma}
+set columns {l vgs vds id gm_id gm_gds ft cgg cdd cdg cjd ig vdsat flicker_wl gamma}
 set table [::ronotasizer::tables::load $committed sky130 nmos]
 
 # the test table with the first match of a pattern replaced
@@ -91,7 +91,7 @@ test tables-2.4 {nan, inf and a garbled number each fail with their line} -body 
 
 test tables-2.5 {a row with a field too many fails} -body {
     ::ronotasizer::tables::load [variant long_row {^(1\t0\.2\t0\.1\t.*)$} "\\1\t0.7"] sky130 nmos
-} -returnCodes error -match glob -result {*line 227 has 15 fields, not 14}
+} -returnCodes error -match glob -result {*line 227 has 16 fields, not 15}
 
 test tables-2.6 {a table of sg13g2 is refused for sky130} -body {
     ::ronotasizer::tables::load [variant sg13g2 {kit=sky130} kit=sg13g2] sky130 nmos
@@ -195,6 +195,10 @@ test tables-5.2 {an L off the grid is refused by node} -body {
     ::ronotasizer::tables::node $table 1.5 0.1
 } -returnCodes error -match glob -result {L 1.5 um is not a length of table *, whose lengths are 0.5, 1, 2 um}
 
+test tables-4.7 {a whole-number length between two whole-number nodes is weighed as a fraction} -body {
+    list [::ronotasizer::tables::bracket {8 12 16 20} 14] [::ronotasizer::tables::bracket {8 12 16 20} 13.0]
+} -result {{1 0.5 2 0.5} {1 0.75 2 0.25}}
+
 # lookups at a gate voltage and at a current
 test tables-7.1 {at a grid VGS the gate lookup returns the row, and halfway it returns the mean} -body {
     set exact [::ronotasizer::tables::at_vgs $table 1 0.3 0.1]
@@ -230,6 +234,37 @@ test tables-7.5 {a current just past the table's range either way fails, and zer
         [catch {::ronotasizer::tables::at_current $table 1 $highest 0.1}] \
         [catch {::ronotasizer::tables::at_current $table 1 0 0.1} message] $message
 } -match glob -result {1 1 0 1 {ID 0 A is not a positive current*}}
+
+# body tables
+set body_path [file join $root tests cases table_sky130_nmos_body.tsv]
+set body [::ronotasizer::tables::load_body $body_path sky130 nmos]
+
+test tables-8.1 {the body shift is zero at zero VSB, the formula's 10 mV at 0.1 V and 5 mV halfway} -body {
+    lmap vsb {0 0.1 0.05 0.2} {format %.5f [::ronotasizer::tables::body_shift $body 1.5 1e-8 $vsb]}
+} -result {0.00000 0.01000 0.00500 0.02000}
+
+test tables-8.2 {VSB just past the body table's top, an L outside it and a current outside a curve fail} -body {
+    list [catch {::ronotasizer::tables::body_shift $body 1 1e-8 0.201}] \
+        [catch {::ronotasizer::tables::body_shift $body 2.01 1e-8 0.1}] \
+        [catch {::ronotasizer::tables::body_shift $body 1 1e-3 0.1} message] $message \
+        [catch {::ronotasizer::tables::body_shift $body 1 0 0.1}]
+} -match glob -result {1 1 1 {ID 1e-3 A is outside the body curve at L = 1 um, VSB = 0.000 V*} 1}
+
+test tables-8.3 {a missing body table, one of another kit, garbled numbers and a missing curve each fail} -body {
+    set missing [catch {::ronotasizer::tables::load_body [file join $work absent_body.tsv] sky130 nmos} first]
+    set other [catch {::ronotasizer::tables::load_body $body_path sg13g2 nmos} second]
+    set text [slurp $body_path]
+    set path [file join $work garbled_body.tsv]
+    set channel [open $path w]
+    puts -nonewline $channel [regsub -line {^(1\t0\.100\t0\.250\t)\S+$} $text {\1nan}]
+    close $channel
+    set garbled [catch {::ronotasizer::tables::load_body $path sky130 nmos} third]
+    set channel [open $path w]
+    puts -nonewline $channel [regsub -all -line {^2\t0\.200\t.*\n} $text {}]
+    close $channel
+    set curve [catch {::ronotasizer::tables::load_body $path sky130 nmos} fourth]
+    list $missing $first $other $second $garbled $third $curve $fourth
+} -match glob -result {1 {body table * is missing} 1 {body table * is for kit 'sky130' device 'nmos', not kit 'sg13g2' device 'nmos'} 1 {*line * has 'nan', which is not a finite number} 1 {*has no curve at L = 2 um, VSB = 0.200 V}}
 
 # tables of a kit description
 test tables-6.1 {a built table filed under another corner is refused} -setup {

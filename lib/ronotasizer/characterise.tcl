@@ -14,6 +14,9 @@ namespace eval ::ronotasizer::characterise {
     # Each table row is one finger of a device of this many fingers, as the schematic writes
     # it, so that shared drains and the kit's per-device fringe terms are those of a real row.
     variable fingers 8
+
+    # source-body voltages of the body sweep, in millivolts
+    variable body_steps {0 100 200 300 400 500 600}
     variable boltzmann 1.380649e-23
 }
 
@@ -110,6 +113,29 @@ proc ::ronotasizer::characterise::vectors {kit device} {
     return $vectors
 }
 
+# drain current of each length's row in the body sweep
+proc ::ronotasizer::characterise::body_vectors {kit device} {
+    set spec [dict get $kit characterisation]
+    set vectors {}
+    for {set i 1} {$i <= [llength [dict get $kit lengths]]} {incr i} {
+        lappend vectors [substitute [dict get $spec vector] [list name b$i \
+            model [dict get $kit devices $device model] quantity [dict get $spec quantities id]]]
+    }
+    return $vectors
+}
+
+# drain voltage of the body sweep, the grid's VDS nearest half the nominal supply
+proc ::ronotasizer::characterise::body_drain {kit} {
+    set half [expr {[dict get $kit vdd] * 500}]
+    set best ""
+    foreach v [dict get [grid $kit] vds] {
+        if {$best eq "" || abs($v - $half) < abs($best - $half)} {
+            set best $v
+        }
+    }
+    return $best
+}
+
 # flicker and thermal drain-current noise vectors of each length
 proc ::ronotasizer::characterise::noise_vectors {kit device} {
     set spec [dict get $kit characterisation]
@@ -137,9 +163,11 @@ proc ::ronotasizer::characterise::printed_noise {kit device} {
     return $names
 }
 
-# a row of fingers for each length in parallel, drains on one ammeter for the noise output
+# A row of fingers for each length in parallel, drains on one ammeter for the noise output,
+# and a second set with its body on a source of its own for the body sweep.
 proc ::ronotasizer::characterise::deck {kit device corner} {
     variable fingers
+    variable body_steps
     set spec [dict get $kit characterisation]
     set model [dict get $kit devices $device model]
     set sign [dict get $kit devices $device polarity]
@@ -151,12 +179,15 @@ proc ::ronotasizer::characterise::deck {kit device corner} {
     lappend lines ".lib [::ronotasizer::kit::path [dict get $kit models library]] $section"
     lappend lines ".temp [dict get [corner $corner] temp]"
     lappend lines "vg g 0 dc 0 ac 1" "vd d 0 dc [expr {$sign * 0.05}]" "vm d drain 0" "hsense out 0 vm 1"
+    lappend lines "vb bulk 0 dc 0" [format "vdb bodydrain 0 dc %.3f" [expr {$sign * [body_drain $kit] / 1000.0}]]
     set index 0
     foreach l [dict get $kit lengths] {
         incr index
+        set geometry [list model $model l $l finger $width count $fingers width [expr {$fingers * $width}]]
         lappend lines [substitute [dict get $spec instance] [list \
-            name [instance_name $index] drain drain gate g model $model l $l \
-            finger $width count $fingers width [expr {$fingers * $width}]]]
+            name [instance_name $index] drain drain gate g body 0 {*}$geometry]]
+        lappend lines [substitute [dict get $spec instance] [list \
+            name b$index drain bodydrain gate g body bulk {*}$geometry]]
     }
 
     set volts [dict create]
@@ -172,7 +203,16 @@ proc ::ronotasizer::characterise::deck {kit device corner} {
         [expr {$sign * [lindex [dict get $volts vgs] end]}] $step \
         [expr {$sign * [lindex [dict get $volts vds] 0]}] \
         [expr {$sign * [lindex [dict get $volts vds] end]}] $vds_step]
-    lappend lines "set wr_singlescale" "wrdata sweep.txt [join $vectors]" "destroy all"
+    lappend lines "set wr_singlescale" "wrdata sweep.txt [join $vectors]" "destroy all" "delete all"
+
+    # body below the source by the body steps, drain at half the supply
+    set body [body_vectors $kit $device]
+    lappend lines "save [join $body]"
+    lappend lines [format "dc vg 0 %.3f %s vb 0 %.3f %.3f" \
+        [expr {$sign * [lindex [dict get $volts vgs] end]}] $step \
+        [expr {-$sign * [lindex $body_steps end] / 1000.0}] \
+        [expr {-$sign * ([lindex $body_steps 1] - [lindex $body_steps 0]) / 1000.0}]]
+    lappend lines "wrdata body.txt [join $body]" "destroy all"
 
     # The sweep's save list would also hold for the noise runs and drop their contributions,
     # so it is deleted first.
@@ -213,12 +253,13 @@ proc ::ronotasizer::characterise::simulate {kit device corner folder} {
     return $output
 }
 
-# columns of one sweep row, from the saved quantities of one transistor
+# columns of one sweep row, from the saved quantities of one transistor: the charges and
+# the gate current of the whole row, then its saturation voltage
 proc ::ronotasizer::characterise::derive {kit device} {
     set spec [dict get $kit characterisation]
     set names [dict keys [dict get $spec quantities]]
     set body "list"
-    foreach column {cgg cdd cdg cjd ig} {
+    foreach column {cgg cdd cdg cjd ig vdsat} {
         append body " \[expr {[dict get $spec columns $column]}\]"
     }
     return [list $names $body]
@@ -380,10 +421,12 @@ proc ::ronotasizer::characterise::table {kit device corner} {
                 }
                 set id [expr {abs($quantity(id))}]
                 set gm $quantity(gm)
+                set derived_values [{*}$derived {*}$values]
                 set per_finger {}
-                foreach value [{*}$derived {*}$values] {
+                foreach value [lrange $derived_values 0 end-1] {
                     lappend per_finger [expr {$value / $fingers}]
                 }
+                lappend per_finger [lindex $derived_values end]
 
                 lassign [bracket [dict get $grid noise_vgs] $vgs] vgs_index vgs_fraction
                 set vgs_low [lindex [dict get $grid noise_vgs] $vgs_index]
@@ -399,7 +442,7 @@ proc ::ronotasizer::characterise::table {kit device corner} {
                     lappend blended [expr {$low + ($high - $low) * $vds_fraction}]
                 }
 
-                lappend lines [format "%s\t%.3f\t%.3f\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g" \
+                lappend lines [format "%s\t%.3f\t%.3f\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g" \
                     $l [expr {$vgs / 1000.0}] [expr {$vds / 1000.0}] [expr {$id / $fingers}] \
                     [expr {$gm / $id}] [expr {$gm / $quantity(gds)}] \
                     [expr {$gm / (2 * $pi * [lindex $per_finger 0] * $fingers)}] {*}$per_finger {*}$blended]
@@ -415,8 +458,36 @@ proc ::ronotasizer::characterise::table {kit device corner} {
     write_file $path.part [join $lines \n]
     file rename -force $path.part $path
 
-    # the sweep output is ten times the table and no longer needed
-    file delete [file join $folder sweep.txt]
+    # body sweep: gate voltage inner, source-body voltage outer, each length side by side
+    variable body_steps
+    set rows [sweep_rows [file join $folder body.txt] [llength $lengths]]
+    if {[llength $rows] != $vgs_count * [llength $body_steps]} {
+        error "the body sweep of $device at $corner has [llength $rows] points, not [expr {$vgs_count * [llength $body_steps]}]"
+    }
+    set body_header [format "%s vds=%.3f" [string map {"ronotasizer characterise:" "ronotasizer characterise, body sweep:"} $header] \
+        [expr {[body_drain $kit] / 1000.0}]]
+    set lines [list $body_header [join {l vsb vgs id} \t]]
+    set n 0
+    foreach l $lengths {
+        set j 0
+        foreach vsb $body_steps {
+            set k 0
+            foreach vgs [dict get $grid vgs] {
+                set id [lindex $rows [expr {$j * $vgs_count + $k}] $n]
+                lappend lines [format "%s\t%.3f\t%.3f\t%.6g" $l [expr {$vsb / 1000.0}] [expr {$vgs / 1000.0}] \
+                    [expr {abs($id) / $fingers}]]
+                incr k
+            }
+            incr j
+        }
+        incr n
+    }
+    set body_path [::ronotasizer::tables::body_path [dict get $kit name] $device $corner]
+    write_file $body_path.part [join $lines \n]
+    file rename -force $body_path.part $body_path
+
+    # the sweep outputs are ten times the tables and no longer needed
+    file delete [file join $folder sweep.txt] [file join $folder body.txt]
     return $path
 }
 

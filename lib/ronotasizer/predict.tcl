@@ -22,11 +22,19 @@ proc ::ronotasizer::predict::current {state name vgs vds} {
     expr {[dict get [entry $state $name] nf] * [dict get [at_vgs $state $name $vgs $vds] id]}
 }
 
-# row of a device that carries a current at a drain voltage
-proc ::ronotasizer::predict::at_current {state name current vds} {
+# Row of a device that carries a current at a drain voltage. A source above the body raises
+# VGS by the body table's shift, while the other columns stay those without body bias.
+proc ::ronotasizer::predict::at_current {state name current vds {vsb 0}} {
     set entry [entry $state $name]
-    ::ronotasizer::tables::at_current [table $state $name] [dict get $entry l] \
-        [expr {double($current) / [dict get $entry nf]}] $vds
+    set per_finger [expr {double($current) / [dict get $entry nf]}]
+    set row [::ronotasizer::tables::at_current [table $state $name] [dict get $entry l] $per_finger $vds]
+    if {$vsb > 0} {
+        set body [dict get $state bodies [dict get [::ronotasizer::fdota::device $name] type]]
+        dict set row vgs [expr {[dict get $row vgs] + [::ronotasizer::tables::body_shift $body \
+            [dict get $entry l] $per_finger $vsb]}]
+        dict set row vsb $vsb
+    }
+    return $row
 }
 
 # Fixed point of a one-voltage loop, counted in passes. The body runs in the caller's frame
@@ -47,9 +55,9 @@ proc ::ronotasizer::predict::settle {what start body} {
 }
 
 # gate voltage of a diode-connected device that carries a current
-proc ::ronotasizer::predict::diode {state name current} {
+proc ::ronotasizer::predict::diode {state name current {vsb 0}} {
     settle $name 0.5 {
-        dict get [at_current $state $name $current $value] vgs
+        dict get [at_current $state $name $current $value $vsb] vgs
     }
 }
 
@@ -91,15 +99,20 @@ proc ::ronotasizer::predict::operating_point {state} {
     set nb [settle nb 0.5 {
         diode $state MB5 [current $state MB4 $vsg_pb [expr {$vdd - $value}]]
     }]
+    # The diodes of the cascode stacks sit on the triode devices' drains, above their body.
+    set lower 0.0
     set vpc [settle vpc $half {
         set current [current $state MB6 $ib $value]
-        set diode_vsg [diode $state MB8 $current]
-        expr {$vdd - [stacked $state MB7 $current $diode_vsg] - $diode_vsg}
+        set diode_vsg [diode $state MB8 $current $lower]
+        set lower [stacked $state MB7 $current $diode_vsg]
+        expr {$vdd - $lower - $diode_vsg}
     }]
+    set lower 0.0
     set vnc [settle vnc $half {
         set current [current $state MB9 $vsg_pb [expr {$vdd - $value}]]
-        set diode_vgs [diode $state MB11 $current]
-        expr {[stacked $state MB10 $current $diode_vgs] + $diode_vgs}
+        set diode_vgs [diode $state MB11 $current $lower]
+        set lower [stacked $state MB10 $current $diode_vgs]
+        expr {$lower + $diode_vgs}
     }]
 
     # signal path; the loop over the folding node also settles the tail and the sinks
@@ -108,11 +121,12 @@ proc ::ronotasizer::predict::operating_point {state} {
     set s1 0.3
     for {set pass 0} {$pass < $::ronotasizer::predict::passes} {incr pass} {
         set tail_current [current $state M0 $ib $tail]
-        set input [at_current $state M1 [expr {$tail_current / 2}] [expr {$f1 - $tail}]]
+        set input [at_current $state M1 [expr {$tail_current / 2}] [expr {$f1 - $tail}] $tail]
         set next_tail [expr {$vcm - [dict get $input vgs]}]
         set sink_current [current $state M9 $nb $s1]
-        set next_s1 [expr {$vnc - [dict get [at_current $state M7 $sink_current [expr {$vcm - $s1}]] vgs]}]
-        set next_f1 [expr {$vpc + [dict get [at_current $state M5 $sink_current [expr {$f1 - $vcm}]] vgs]}]
+        set next_s1 [expr {$vnc - [dict get [at_current $state M7 $sink_current [expr {$vcm - $s1}] $s1] vgs]}]
+        set next_f1 [expr {$vpc + [dict get [at_current $state M5 $sink_current [expr {$f1 - $vcm}] \
+            [expr {$vdd - $f1}]] vgs]}]
         set change [expr {max(abs($next_tail - $tail), abs($next_s1 - $s1), abs($next_f1 - $f1))}]
         set tail $next_tail
         set s1 $next_s1
@@ -137,7 +151,7 @@ proc ::ronotasizer::predict::operating_point {state} {
     set cmfb_current [current $state M15A $ib 0.3]
     set ca [settle ca 0.3 {
         set cmfb_current [current $state M15A $ib $value]
-        expr {$vcm - [dict get [at_current $state M11 $cmfb_current [expr {$vdd / 2.0}]] vgs]}
+        expr {$vcm - [dict get [at_current $state M11 $cmfb_current [expr {$vdd / 2.0}] $value] vgs]}
     }]
     set cmfb_current [current $state M15A $ib $ca]
 
@@ -150,14 +164,35 @@ proc ::ronotasizer::predict::operating_point {state} {
         supply $supply \
         cmc [expr {$vdd - [dict get $controlled vgs]}] \
         rows [dict create \
+            M0 [at_vgs $state M0 $ib $tail] \
             M1 $input \
             M3A [at_vgs $state M3A $vsg_pb [expr {$vdd - $f1}]] \
             M3B $controlled \
-            M5 [at_current $state M5 $sink_current [expr {$f1 - $vcm}]] \
-            M7 [at_current $state M7 $sink_current [expr {$vcm - $s1}]] \
-            M9 [at_vgs $state M9 $nb $s1]] \
+            M5 [at_current $state M5 $sink_current [expr {$f1 - $vcm}] [expr {$vdd - $f1}]] \
+            M7 [at_current $state M7 $sink_current [expr {$vcm - $s1}] $s1] \
+            M9 [at_vgs $state M9 $nb $s1] \
+            M15A [at_vgs $state M15A $ib $ca] \
+            MB2 [at_vgs $state MB2 $ib $vpb] \
+            MB4 [at_vgs $state MB4 $vsg_pb [expr {$vdd - $nb}]] \
+            MB6 [at_vgs $state MB6 $ib $vpc] \
+            MB9 [at_vgs $state MB9 $vsg_pb [expr {$vdd - $vnc}]]] \
         currents [dict create tail $tail_current fold $sink_current fixed $fixed_current \
             controlled $controlled_current cmfb $cmfb_current]
+}
+
+# VDS less the saturation voltage of each device that must stay saturated, with each output
+# at the end of its range where that is worse: swing above vcm for the PMOS cascode, below
+# it for the NMOS cascode and the CMFB pair's gate
+proc ::ronotasizer::predict::margins {point swing} {
+    set margins {}
+    dict for {name row} [dict get $point rows] {
+        set margin [expr {[dict get $row vds] - [dict get $row vdsat]}]
+        if {$name in {M5 M7 M15A}} {
+            set margin [expr {$margin - $swing}]
+        }
+        dict set margins $name $margin
+    }
+    return $margins
 }
 
 # total of a per-finger column over a device's fingers
@@ -167,9 +202,11 @@ proc ::ronotasizer::predict::whole {state name row column} {
 
 # gm of the input pair, differential gain, unity-gain frequency and noise at 1 kHz
 proc ::ronotasizer::predict::figures {kit sizing corner vdd cload} {
-    set state [dict create kit $kit sizing $sizing vdd $vdd tables {}]
+    set state [dict create kit $kit sizing $sizing vdd $vdd tables {} bodies {}]
     foreach type {nmos pmos} {
         dict set state tables $type [::ronotasizer::tables::kit_table $kit $type $corner]
+        dict set state bodies $type [::ronotasizer::tables::load_body \
+            [::ronotasizer::tables::body_path [dict get $kit name] $type $corner] [dict get $kit name] $type]
     }
     set point [operating_point $state]
     set rows [dict get $point rows]
@@ -199,9 +236,9 @@ proc ::ronotasizer::predict::figures {kit sizing corner vdd cload} {
     set load [expr {$load + [whole $state M11 $cmfb cgg]}]
     set ugbw [expr {$gm_in / (2 * acos(-1) * $load)}]
 
-    # Phase lag of the folding node, of the sink's drain under the NMOS cascode and of the
-    # input pair's right-half-plane zero at gm_in / Cdg. The cascode's source side is taken
-    # as its gate capacitance and one junction.
+    # Phase lag of the folding node and of the input pair's right-half-plane zero at
+    # gm_in / Cdg. The cascode's source side is taken as its gate capacitance and one junction.
+    # The sinks' drains carry no signal current, so their node adds no pole to the path.
     set fold 0.0
     foreach name {M1 M3A M3B} {
         set row [dict get $rows $name]
@@ -209,12 +246,8 @@ proc ::ronotasizer::predict::figures {kit sizing corner vdd cload} {
     }
     set row [dict get $rows M5]
     set fold [expr {$fold + [whole $state M5 $row cgg] + [whole $state M5 $row cjd]}]
-    set row [dict get $rows M9]
-    set sink_node [expr {[whole $state M9 $row cdd] + [whole $state M9 $row cjd]}]
-    set row [dict get $rows M7]
-    set sink_node [expr {$sink_node + [whole $state M7 $row cgg] + [whole $state M7 $row cjd]}]
     set two_pi [expr {2 * acos(-1)}]
-    set poles [list [expr {[dict get $g M5 gm] / ($two_pi * $fold)}] [expr {[dict get $g M7 gm] / ($two_pi * $sink_node)}]]
+    set poles [list [expr {[dict get $g M5 gm] / ($two_pi * $fold)}]]
     set zero [expr {$gm_in / ($two_pi * [whole $state M1 [dict get $rows M1] cdg])}]
     set margin 90.0
     foreach frequency [list {*}$poles $zero] {
@@ -238,6 +271,7 @@ proc ::ronotasizer::predict::figures {kit sizing corner vdd cload} {
         pm_deg $margin \
         vn_1k_nv [expr {sqrt($density) * 1e9}] \
         idd_ua [expr {[dict get $point supply] * 1e6}] \
+        margins [margins $point 0] \
         folding_pole $poles zero $zero \
         output_resistance $output load $load operating_point $point
 }

@@ -1,11 +1,98 @@
 namespace eval ::ronotasizer::tables {
-    variable columns {l vgs vds id gm_id gm_gds ft cgg cdd cdg cjd ig flicker_wl gamma}
+    variable columns {l vgs vds id gm_id gm_gds ft cgg cdd cdg cjd ig vdsat flicker_wl gamma}
 }
 
 proc ::ronotasizer::tables::path {kit_name device corner} {
     ::ronotasizer::characterise::check_device $device
     ::ronotasizer::characterise::corner $corner
     return [file join $::ronotasizer::kit::root build tables $kit_name ${device}_$corner.tsv]
+}
+
+proc ::ronotasizer::tables::body_path {kit_name device corner} {
+    return [file rootname [path $kit_name $device $corner]]_body.tsv
+}
+
+# The body table gives the drain current per finger against VGS at a few source-body
+# voltages, with the drain at half the supply, for the gate voltage that a raised source
+# needs.
+proc ::ronotasizer::tables::load_body {path kit_name device} {
+    if {![file readable $path]} {
+        error "body table $path is missing"
+    }
+    set channel [open $path r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    set header [header $path [lindex $lines 0]]
+    if {[dict get $header kit] ne $kit_name || [dict get $header device] ne $device} {
+        error "body table $path is for kit '[dict get $header kit]' device '[dict get $header device]',\
+            not kit '$kit_name' device '$device'"
+    }
+    if {[lindex $lines 1] ne "l\tvsb\tvgs\tid"} {
+        error "body table $path has the columns '[lindex $lines 1]', not 'l vsb vgs id'"
+    }
+    set curves {}
+    set number 2
+    foreach line [lrange $lines 2 end] {
+        incr number
+        set row [split $line \t]
+        if {[llength $row] != 4} {
+            error "body table $path line $number has [llength $row] fields, not 4"
+        }
+        foreach value $row {
+            if {![finite $value]} {
+                error "body table $path line $number has '$value', which is not a finite number"
+            }
+        }
+        lassign $row l vsb vgs id
+        dict lappend curves [list $l $vsb] $vgs $id
+    }
+    set lengths [lsort -real -unique [lmap key [dict keys $curves] {lindex $key 0}]]
+    set steps [lsort -real -unique [lmap key [dict keys $curves] {lindex $key 1}]]
+    foreach l $lengths {
+        foreach vsb $steps {
+            if {![dict exists $curves [list $l $vsb]]} {
+                error "body table $path has no curve at L = $l um, VSB = $vsb V"
+            }
+        }
+    }
+    return [dict create path $path header $header lengths $lengths steps $steps curves $curves]
+}
+
+# gate voltage of one body curve at a current, by the logarithm of the current
+proc ::ronotasizer::tables::body_vgs {body l vsb id} {
+    set previous_vgs ""
+    foreach {vgs current} [dict get $body curves [list $l $vsb]] {
+        if {$current >= $id && $previous_vgs ne "" && $current > $previous_id} {
+            set fraction [expr {log($id / $previous_id) / log($current / $previous_id)}]
+            return [expr {$previous_vgs + $fraction * ($vgs - $previous_vgs)}]
+        }
+        set previous_vgs $vgs
+        set previous_id $current
+    }
+    error "ID $id A is outside the body curve at L = $l um, VSB = $vsb V of body table [dict get $body path]"
+}
+
+# rise in VGS that a source-body voltage asks at a current, linear in L and VSB
+proc ::ronotasizer::tables::body_shift {body l id vsb} {
+    set path [dict get $body path]
+    check_number $path L $l
+    check_number $path ID $id
+    check_number $path VSB $vsb
+    check_range $path L $l [dict get $body lengths] um
+    check_range $path VSB $vsb [dict get $body steps] V
+    if {$id <= 0} {
+        error "ID $id A is not a positive current (body table $path)"
+    }
+    set shift 0.0
+    foreach {i l_weight} [bracket [dict get $body lengths] $l] {
+        set length [lindex [dict get $body lengths] $i]
+        set base [body_vgs $body $length 0.000 $id]
+        foreach {j vsb_weight} [bracket [dict get $body steps] $vsb] {
+            set step [lindex [dict get $body steps] $j]
+            set shift [expr {$shift + $l_weight * $vsb_weight * ([body_vgs $body $length $step $id] - $base)}]
+        }
+    }
+    return $shift
 }
 
 # the built table of a kit description, held to its corner and unit finger width as well
@@ -220,7 +307,7 @@ proc ::ronotasizer::tables::bracket {values value} {
         return [list $lower 1.0]
     }
     set above [lindex $values $lower+1]
-    set weight [expr {($value - $below) / ($above - $below)}]
+    set weight [expr {double($value - $below) / ($above - $below)}]
     return [list $lower [expr {1.0 - $weight}] [expr {$lower + 1}] $weight]
 }
 

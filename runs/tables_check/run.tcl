@@ -22,6 +22,11 @@ foreach kit_name {sky130 sg13g2} {
         set check [dict get $checks $kit_name $device]
         set row [table_row $kit_name $device [dict get $check l] [dict get $check vgs] [dict get $check vds]]
         lappend pairs ig [expr {$fingers * [dict get $row ig]}] [dict get $figures $kit_name $device ig]
+        set body [::ronotasizer::tables::load_body [::ronotasizer::tables::body_path $kit_name $device tt] $kit_name $device]
+        set curve [dict get $body curves [list [dict get $check l] 0.300]]
+        set index [lsearch -exact -real [lmap {vgs id} $curve {set vgs}] [dict get $check vgs]]
+        lappend pairs body_id [expr {$fingers * [lindex $curve [expr {2 * $index + 1}]]}] \
+            [dict get $figures $kit_name $device body_id]
         foreach {name table simulated} $pairs {
             if {$simulated == 0} {
                 puts [format "%-7s %-6s %-10s %12.5g %12.5g %8s" $kit_name $device $name $table $simulated -]
