@@ -325,12 +325,7 @@ proc ::ronotasizer::predict::spice_number {text} {
 
 # one netlisted bench in its own run folder, and the value of each printed figure
 proc ::ronotasizer::predict::run_bench {kit deck folder figures} {
-    if {![file readable $deck]} {
-        error "the bench $deck is missing"
-    }
-    set channel [open $deck r]
-    set text [read $channel]
-    close $channel
+    set text [::ronotasizer::characterise::read_file $deck "the bench"]
     set output [::ronotasizer::kit::simulate $kit $folder [file tail $deck] $text]
     set values {}
     foreach figure $figures {
@@ -355,9 +350,7 @@ proc ::ronotasizer::predict::check {kit_name sizing_path folder} {
     ::ronotasizer::schematic::netlist $kit_name $schematics $netlists
 
     # the bench's own supply and load
-    set channel [open [file join $netlists tb_ac.spice] r]
-    set text [read $channel]
-    close $channel
+    set text [::ronotasizer::characterise::read_file [file join $netlists tb_ac.spice] "the ac bench"]
     if {![regexp -line {^\.param vdd=(\S+) cload=(\S+)$} $text -> vdd cload]} {
         error "the ac bench of $netlists gives no vdd and cload"
     }

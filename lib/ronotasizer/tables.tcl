@@ -16,17 +16,7 @@ proc ::ronotasizer::tables::body_path {kit_name device corner} {
 # voltages, with the drain at half the supply, for the gate voltage that a raised source
 # needs.
 proc ::ronotasizer::tables::load_body {path kit_name device} {
-    if {![file readable $path]} {
-        error "body table $path is missing"
-    }
-    set channel [open $path r]
-    set lines [split [string trimright [read $channel] \n] \n]
-    close $channel
-    set header [header $path [lindex $lines 0]]
-    if {[dict get $header kit] ne $kit_name || [dict get $header device] ne $device} {
-        error "body table $path is for kit '[dict get $header kit]' device '[dict get $header device]',\
-            not kit '$kit_name' device '$device'"
-    }
+    lassign [identified_lines $path "body table" $kit_name $device] header lines
     if {[lindex $lines 1] ne "l\tvsb\tvgs\tid"} {
         error "body table $path has the columns '[lindex $lines 1]', not 'l vsb vgs id'"
     }
@@ -113,10 +103,10 @@ proc ::ronotasizer::tables::kit_table {kit device corner} {
 # A table keeps each row as its line of text and splits only the rows that a lookup uses,
 # since split rows take about 85 MB per table of 64,000 rows. For each node it keeps the
 # falling branch of gm/ID as {first index, maximum, minimum, values}.
-proc ::ronotasizer::tables::load {path kit_name device} {
-    variable columns
+# the lines of a table whose header names the kit and device asked for
+proc ::ronotasizer::tables::identified_lines {path kind kit_name device} {
     if {![file readable $path]} {
-        error "table $path is missing"
+        error "$kind $path is missing"
     }
     set channel [open $path r]
     set lines [split [string trimright [read $channel] \n] \n]
@@ -124,9 +114,15 @@ proc ::ronotasizer::tables::load {path kit_name device} {
 
     set header [header $path [lindex $lines 0]]
     if {[dict get $header kit] ne $kit_name || [dict get $header device] ne $device} {
-        error "table $path is for kit '[dict get $header kit]' device '[dict get $header device]',\
+        error "$kind $path is for kit '[dict get $header kit]' device '[dict get $header device]',\
             not kit '$kit_name' device '$device'"
     }
+    return [list $header $lines]
+}
+
+proc ::ronotasizer::tables::load {path kit_name device} {
+    variable columns
+    lassign [identified_lines $path table $kit_name $device] header lines
 
     # columns by name and order
     set names [split [lindex $lines 1] \t]
