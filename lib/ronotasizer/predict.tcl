@@ -2,6 +2,13 @@ namespace eval ::ronotasizer::predict {
     # iterations of each bias loop, and the change in volts at which it has settled
     variable passes 60
     variable settled 1e-5
+
+    # the prediction check's tolerances, relative except the gain's
+    variable tolerances {gm_in {0.10 relative} gain_db {3 dB} ugbw_mhz {0.20 relative} vn_1k_nv {0.20 relative}}
+    variable names {gm_in {gm of the input pair} gain_db gain ugbw_mhz {unity-gain frequency} vn_1k_nv {noise at 1 kHz}}
+
+    # predictor figure of each specification figure that it has a model for
+    variable models {ac.gain_db gain_db ac.ugbw_mhz ugbw_mhz ac.pm_deg pm_deg noise.vn_1k_nv vn_1k_nv op.idd_ua idd_ua}
 }
 
 proc ::ronotasizer::predict::table {state name} {
@@ -85,6 +92,8 @@ proc ::ronotasizer::predict::stacked {state name current diode_vgs} {
 
 # DC operating point of fdota from the tables, outputs and inputs at vcm
 proc ::ronotasizer::predict::operating_point {state} {
+    variable passes
+    variable settled
     set vdd [dict get $state vdd]
     set vcm [expr {$vdd * [dict get $state sizing vcm_fraction]}]
     set ibias [dict get $state sizing ibias]
@@ -119,7 +128,7 @@ proc ::ronotasizer::predict::operating_point {state} {
     set f1 [expr {$vdd - 0.3}]
     set tail 0.3
     set s1 0.3
-    for {set pass 0} {$pass < $::ronotasizer::predict::passes} {incr pass} {
+    for {set pass 0} {$pass < $passes} {incr pass} {
         set tail_current [current $state M0 $ib $tail]
         set input [at_current $state M1 [expr {$tail_current / 2}] [expr {$f1 - $tail}] $tail]
         set next_tail [expr {$vcm - [dict get $input vgs]}]
@@ -131,12 +140,12 @@ proc ::ronotasizer::predict::operating_point {state} {
         set tail $next_tail
         set s1 $next_s1
         set f1 $next_f1
-        if {$change < $::ronotasizer::predict::settled} {
+        if {$change < $settled} {
             break
         }
     }
-    if {$change >= $::ronotasizer::predict::settled} {
-        error "the bias of the signal path did not settle within $::ronotasizer::predict::passes passes"
+    if {$change >= $settled} {
+        error "the bias of the signal path did not settle within $passes passes"
     }
 
     # The common-mode loop sets the controlled sources to what the folding node needs.
@@ -148,7 +157,6 @@ proc ::ronotasizer::predict::operating_point {state} {
     set controlled [at_current $state M3B $controlled_current [expr {$vdd - $f1}]]
 
     # CMFB tails under the pairs, whose gates sit at vcm
-    set cmfb_current [current $state M15A $ib 0.3]
     set ca [settle ca 0.3 {
         set cmfb_current [current $state M15A $ib $value]
         expr {$vcm - [dict get [at_current $state M11 $cmfb_current [expr {$vdd / 2.0}] $value] vgs]}
@@ -200,7 +208,7 @@ proc ::ronotasizer::predict::whole {state name row column} {
     expr {[dict get [entry $state $name] nf] * [dict get $row $column]}
 }
 
-# gm of the input pair, differential gain, unity-gain frequency and noise at 1 kHz
+# figures of a sizing at a table corner, with the operating point behind them
 proc ::ronotasizer::predict::figures {kit sizing corner vdd cload} {
     set state [dict create kit $kit sizing $sizing vdd $vdd tables {} bodies {}]
     foreach type {nmos pmos} {
@@ -234,7 +242,8 @@ proc ::ronotasizer::predict::figures {kit sizing corner vdd cload} {
     }
     set cmfb [at_current $state M11 [dict get $point currents cmfb] [expr {$vdd / 2.0}]]
     set load [expr {$load + [whole $state M11 $cmfb cgg]}]
-    set ugbw [expr {$gm_in / (2 * acos(-1) * $load)}]
+    set two_pi [expr {2 * acos(-1)}]
+    set ugbw [expr {$gm_in / ($two_pi * $load)}]
 
     # Phase lag of the folding node and of the input pair's right-half-plane zero at
     # gm_in / Cdg. The cascode's source side is taken as its gate capacitance and one junction.
@@ -246,13 +255,9 @@ proc ::ronotasizer::predict::figures {kit sizing corner vdd cload} {
     }
     set row [dict get $rows M5]
     set fold [expr {$fold + [whole $state M5 $row cgg] + [whole $state M5 $row cjd]}]
-    set two_pi [expr {2 * acos(-1)}]
-    set poles [list [expr {[dict get $g M5 gm] / ($two_pi * $fold)}]]
+    set pole [expr {[dict get $g M5 gm] / ($two_pi * $fold)}]
     set zero [expr {$gm_in / ($two_pi * [whole $state M1 [dict get $rows M1] cdg])}]
-    set margin 90.0
-    foreach frequency [list {*}$poles $zero] {
-        set margin [expr {$margin - atan($ugbw / $frequency) * 180 / acos(-1)}]
-    }
+    set margin [expr {90 - (atan($ugbw / $pole) + atan($ugbw / $zero)) * 360 / $two_pi}]
 
     # noise from the same rows, as the noise model refers it
     set points {}
@@ -272,15 +277,10 @@ proc ::ronotasizer::predict::figures {kit sizing corner vdd cload} {
         vn_1k_nv [expr {sqrt($density) * 1e9}] \
         idd_ua [expr {[dict get $point supply] * 1e6}] \
         margins [margins $point 0] \
-        folding_pole $poles zero $zero \
+        folding_pole $pole zero $zero \
         output_resistance $output load $load operating_point $point
 }
 
-# the prediction check's tolerances: relative, except the gain in dB
-namespace eval ::ronotasizer::predict {
-    variable tolerances {gm_in {0.10 relative} gain_db {3 dB} ugbw_mhz {0.20 relative} vn_1k_nv {0.20 relative}}
-    variable names {gm_in {gm of the input pair} gain_db gain ugbw_mhz {unity-gain frequency} vn_1k_nv {noise at 1 kHz}}
-}
 
 # figures outside their tolerance, each as a sentence
 proc ::ronotasizer::predict::compare {predicted simulated} {
@@ -364,10 +364,6 @@ proc ::ronotasizer::predict::check {kit_name sizing_path folder} {
     return [dict create predicted $predicted simulated $simulated failures [compare $predicted $simulated]]
 }
 
-# predictor figure of each specification figure it has a model for
-namespace eval ::ronotasizer::predict {
-    variable models {ac.gain_db gain_db ac.ugbw_mhz ugbw_mhz ac.pm_deg pm_deg noise.vn_1k_nv vn_1k_nv op.idd_ua idd_ua}
-}
 
 # signoff's figures of each row and corner, from the values.csv of its last run
 proc ::ronotasizer::predict::measured {path} {
