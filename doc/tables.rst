@@ -121,7 +121,7 @@ Files
 
 A table is build/tables/KIT/DEVICE_CORNER.tsv, for example build/tables/sky130/nmos_ss_hot.tsv. Its first line names the generator and, as key=value words, the kit, device, model, corner, process, temperature, unit finger width and the finger count of the swept row. The second line names the columns, tab separated, in the order above. Rows follow by length, then VDS, then VGS, all ascending, on a full grid. Numbers have six significant digits.
 
-A table of 64,000 rows is about 8 MB. The tables are not committed. tests/cases/table_sky130_nmos.tsv is a small table written from a formula for the loader's tests, and its first line says so.
+A SKY130 table has 62,088 rows and about 8 MB, its body table about 0.3 MB. The tables are not committed. tests/cases/table_sky130_nmos.tsv and tests/cases/table_sky130_nmos_body.tsv are small tables written from formulas for the loader's tests, and their first lines say so.
 
 Lookup
 ------
