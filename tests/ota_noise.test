@@ -79,6 +79,6 @@ test ota_noise-3.1 {an op bench without a control block is refused} -body {
     puts $channel "* no control\n.end"
     close $channel
     ::ronotasizer::noise::operating_point $kit $deck [file join $work no_control]
-} -returnCodes error -match glob -result {the op bench * has no control block}
+} -returnCodes error -match glob -result {the bench * has no control block}
 
 cleanupTests

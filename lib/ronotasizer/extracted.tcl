@@ -8,10 +8,7 @@ proc ::ronotasizer::extracted::bench {deck cell control} {
     if {![regsub {(?w)^\.subckt fdota .*?^\.ends$} $text $replacement text]} {
         error "the bench $deck holds no fdota subcircuit to replace"
     }
-    if {![regsub {(?w)^\.control$.*^\.endc$} $text [join [list .control {*}$control .endc] \n] text]} {
-        error "the bench $deck has no control block"
-    }
-    return $text
+    ::ronotasizer::kit::with_control $deck $text $control
 }
 
 proc ::ronotasizer::extracted::columns {path count} {

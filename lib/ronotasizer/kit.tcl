@@ -63,6 +63,15 @@ proc ::ronotasizer::kit::spiceinit {kit folder} {
     close $channel
 }
 
+# a netlisted bench's text with its control block replaced by the given lines
+proc ::ronotasizer::kit::with_control {deck text lines} {
+    set replacement [string map {\\ \\\\ & \\&} [join [list .control {*}$lines .endc] \n]]
+    if {![regsub {(?w)^\.control$.*^\.endc$} $text $replacement text]} {
+        error "the bench $deck has no control block"
+    }
+    return $text
+}
+
 # one ngspice run in a fresh run folder with the kit's settings, and what it printed
 proc ::ronotasizer::kit::simulate {kit folder name text} {
     file delete -force $folder

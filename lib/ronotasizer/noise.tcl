@@ -77,12 +77,7 @@ proc ::ronotasizer::noise::ota_at {prediction frequency} {
 # control block is replaced by one that prints each device's gm, drain current and VDS.
 proc ::ronotasizer::noise::operating_point {kit deck folder} {
     variable halves
-    if {![file readable $deck]} {
-        error "the op bench $deck is missing: run the schematic step first"
-    }
-    set channel [open $deck r]
-    set text [read $channel]
-    close $channel
+    set text [::ronotasizer::characterise::read_file $deck "the op bench"]
     set spec [dict get $kit characterisation]
     set vectors {}
     foreach name [concat {*}$halves] {
@@ -93,10 +88,8 @@ proc ::ronotasizer::noise::operating_point {kit deck folder} {
             lappend vectors $name $quantity [string tolower $vector]
         }
     }
-    set control [list .control op "print [join [lmap {name quantity vector} $vectors {set vector}]]" .endc]
-    if {![regsub {(?w)^\.control$.*^\.endc$} $text [join $control \n] text]} {
-        error "the op bench $deck has no control block"
-    }
+    set text [::ronotasizer::kit::with_control $deck $text \
+        [list op "print [join [lmap {name quantity vector} $vectors {set vector}]]"]]
 
     set output [::ronotasizer::kit::simulate $kit $folder op.spice $text]
 
@@ -114,16 +107,13 @@ proc ::ronotasizer::noise::operating_point {kit deck folder} {
     return $points
 }
 
-# input-referred noise of fdota from the tables at the simulated operating points
-proc ::ronotasizer::noise::predict {kit sizing points corner} {
+# input-referred noise of fdota from the tables of a corner, by device type, at given
+# operating points
+proc ::ronotasizer::noise::predict {kit sizing points corner tables} {
     variable halves
     variable boltzmann
     variable charge
     set kelvin [expr {[dict get [::ronotasizer::characterise::corner $corner] temp] + 273.15}]
-    set tables {}
-    foreach type {nmos pmos} {
-        dict set tables $type [::ronotasizer::tables::kit_table $kit $type $corner]
-    }
 
     set devices {}
     set flicker 0.0
@@ -167,7 +157,11 @@ proc ::ronotasizer::noise::design_prediction {kit_name folder} {
     set sizing [::ronotasizer::sizing::load $path $kit]
     set deck [file join $::ronotasizer::kit::root build $kit_name tb_op.spice]
     set points [operating_point $kit $deck [file join $folder op]]
-    return [predict $kit $sizing $points tt]
+    set tables {}
+    foreach type {nmos pmos} {
+        dict set tables $type [::ronotasizer::tables::kit_table $kit $type tt]
+    }
+    return [predict $kit $sizing $points tt $tables]
 }
 
 # the stage's own inputs, checked before any simulation

@@ -266,7 +266,7 @@ proc ::ronotasizer::predict::figures {kit sizing corner vdd cload} {
         dict set points $name [dict create gm [whole $state $row [dict get $rows $row] gm] \
             id [expr {$fingers * [dict get $rows $row id]}] vds [dict get $rows $row vds]]
     }
-    set noise [::ronotasizer::noise::predict $kit $sizing $points $corner]
+    set noise [::ronotasizer::noise::predict $kit $sizing $points $corner [dict get $state tables]]
     set density [dict get [::ronotasizer::noise::ota_at $noise 1e3] voltage]
 
     dict create \
@@ -370,9 +370,7 @@ proc ::ronotasizer::predict::measured {path} {
     if {![file readable $path]} {
         error "$path is missing: run signoff first"
     }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [split [string trim [::ronotasizer::characterise::read_file $path]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "$path does not begin with the columns row,where,value,unit,netlist"
     }
