@@ -119,7 +119,7 @@ Ports
 Operating conditions
 --------------------
 
-The benches set vcm to half of vdd and supply 1 uA into ibias from vdd. The differential output range is plus and minus 0.2 V, that is, each output within 0.1 V of vcm. Over that range the CMFB pairs stay unsteered and the project rows cm_error_swing and gain_swing hold. Beyond it the degenerated pairs reach full steering near 0.2 V per output, and the cascodes leave saturation first at ss_hot.
+The benches set vcm to half of vdd and supply 1 uA into ibias from vdd. The differential output range is plus and minus 0.2 V, that is, each output within 0.1 V of vcm. Over that range the CMFB pairs stay unsteered and the project rows cm_error_swing, gain_swing and phase_margin_swing hold. Beyond it the degenerated pairs reach full steering near 0.2 V per output, and the cascodes leave saturation first at ss_hot.
 
 Results
 -------
@@ -206,10 +206,18 @@ Over the 20 mismatch samples at tt the gain lies between 81.06 and 81.82 dB and 
      - 78.13
      - 82.07
      - at least 50
+   * - phase_margin_swing (deg)
+     - swing
+     - 66.07
+     - 67.19
+     - 65.13
+     - at least 60
 
-The limits of the project's rows are chosen as follows. The common-mode loop needs the same 60 degrees as the differential loop, because a common-mode step at the inputs of the front end excites it as directly. startup is a pass flag. settle allows 50 us, five times the supply ramp of 10 us, which is short against the millisecond time scale of a femtoampere measurement and long enough to catch a loop that rings or creeps. cm_error_swing and gain_swing carry the specification's own cm_error and gain limits to the ends of the differential output range, as the second review asked.
+The swing rows give the worse of the two ends of the range. The row phase_margin_swing was added after the run of commit ea8204c. Its figures come from ``signoff run signoff/fdota_sky130.toml`` (signoff 1.6c) on the extracted layout at the commit that added the row, whose verdict was SIGNOFF PASS. The cell was the same as at commit ea8204c, and that run gave every other figure of both tables again. At each corner the margin at the ends of the range lies at most 0.11 degrees below that of the phase_margin row.
 
-The same benches also ran at the four corner crossings, all met (runs/crossings_sky130.md).
+The limits of the project's rows are chosen as follows. The common-mode loop needs the same 60 degrees as the differential loop, because a common-mode step at the inputs of the front end excites it as directly. startup is a pass flag. settle allows 50 us, five times the supply ramp of 10 us, which is short against the millisecond time scale of a femtoampere measurement and long enough to catch a loop that rings or creeps. cm_error_swing and gain_swing carry the specification's own cm_error and gain limits to the ends of the differential output range, as the second review asked, and phase_margin_swing carries its phase_margin limit there in the same way.
+
+The rows other than phase_margin_swing also ran at the four corner crossings, all met (runs/crossings_sky130.md).
 
 Response of the extracted layout
 --------------------------------
@@ -249,8 +257,8 @@ Each bench is an xschem testbench written by ``bin/ronotasizer schematic sky130`
      - transient, vdd, vcm and ibias ramped from 0 in 10 us, loop through 10 MOhm
      - startup_ok, settle_us
    * - swing
-     - operating point and AC with the outputs held apart by {vdiff}
-     - cm_error_swing_mv, gain_swing_db
+     - operating point, and AC from 1 Hz to 1 GHz, with the outputs held apart by {vdiff}
+     - cm_error_swing_mv, gain_swing_db at 10 Hz, pm_swing_deg
 
 cmloop does not break the loop, because the loop runs inside the cell and no bench can cut it without an ideal element in the cell. It takes the closed-loop response H from vcm to the output common mode, which is T/(1+T) for the loop gain T since vcm enters the CMFB pairs exactly as the output common mode does, and computes T = H/(1-H). A second simulation checks the method: runs/cmloop_sky130/run.tcl breaks the loop at the gates of M3B and M4B in a copy of the netlisted bench and measures it with Middlebrook's voltage and current injection. At tt on the schematic of commit ea8204c the two give 0.680 and 0.729 MHz of crossover and 78.5 and 78.8 degrees of margin (runs/cmloop_sky130/report.txt). The closed-loop figure is 7 % lower in frequency because the vcm path through the gates of M12 and M14 is not quite the sensing path.
 

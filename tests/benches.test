@@ -317,6 +317,26 @@ foreach {number cm0 vdiff} {1 0.002 0.2 2 0.002 -0.2 3 -0.002 0.2 4 -0.002 -0.2}
     } -result {}
 }
 
+foreach {number vdiff} {5 0.2 6 -0.2} {
+    test benches-6.$number "swing gives the phase margin of two poles at vdiff = $vdiff" -body {
+        set parameters [dict merge $amplifier [list cm1 0.05 vdiff $vdiff]]
+        set figures [printed [run_bench benches-6.$number swing amp $parameters]]
+        dict with parameters {
+            set held [held_output $a0 $vsat $vdiff]
+            set small_signal [expr {$a0 * (1 - ($held / $vsat)**2)}]
+            lassign [two_pole_crossing $small_signal $f1 $f2] unity margin
+        }
+        compare $figures pm_swing_deg $margin [expr {0.01 * $margin}]
+    } -result {}
+}
+
+test benches-6.7 {swing prints no pm_swing_deg for a gain that never reaches unity} -body {
+    set output [run_bench benches-6.7 swing amp [dict merge $amplifier {a0 0.5 vdiff 0.2}]]
+    set figures [printed $output]
+    list [dict exists $figures gain_swing_db] [dict exists $figures pm_swing_deg] \
+        [regexp -line {meas ac ugbw_swing when gain=0 failed} $output]
+} -result {1 0 1}
+
 # failures
 
 test benches-7.1 {a deck whose ngspice run errors is refused with the error} -body {
