@@ -124,7 +124,7 @@ proc ::ronotasizer::draw::place_unit {kit rules row unit instance} {
 
 # the segments of a folded resistor, centred on the unit and stacked across
 # the row, linked in series at alternate ends, with the free ends led out
-# to the lanes at the unit's ends
+# to the lanes at the unit's ends; a flipped unit is drawn mirrored
 proc ::ronotasizer::draw::place_resistor {kit rules row unit instance} {
     variable cells
     set lengths [::ronotasizer::layout::resistor_segments $rules [dict get $unit l]]
@@ -145,16 +145,20 @@ proc ::ronotasizer::draw::place_resistor {kit rules row unit instance} {
     set m1 [dict get $kit layers m1]
     set half [expr {[dict get $rules via1_size] / 2}]
     set reach [expr {[tcl::mathfunc::max {*}$lengths] / 2 - [dict get $rules resistor_trim] + [dict get $rules resistor_contact] / 2}]
+    set side [expr {[dict exists $unit flip] && [dict get $unit flip] ? -1 : 1}]
     for {set j 0} {$j < [llength $offsets] - 1} {incr j} {
-        set end [expr {$j % 2 ? $x - $reach : $x + $reach}]
+        set end [expr {$j % 2 ? $x - $side * $reach : $x + $side * $reach}]
         rectangle $m1 [expr {$end - $half}] [expr {$y + [lindex $offsets $j] - $half}] \
             [expr {$end + $half}] [expr {$y + [lindex $offsets [expr {$j + 1}]] + $half}]
     }
-    lassign [::ronotasizer::layout::unit_terminals $rules $unit] first last
-    rectangle $m1 [expr {[lindex $first 1] - $half}] [expr {$y + [lindex $first 3] - $half}] \
-        [expr {$x - $reach}] [expr {$y + [lindex $first 3] + $half}]
-    rectangle $m1 [expr {$x + $reach}] [expr {$y + [lindex $last 3] - $half}] \
-        [expr {[lindex $last 1] + $half}] [expr {$y + [lindex $last 3] + $half}]
+    foreach terminal [::ronotasizer::layout::unit_terminals $rules $unit] {
+        lassign $terminal kind lane net offset
+        if {$lane < $x} {
+            rectangle $m1 [expr {$lane - $half}] [expr {$y + $offset - $half}] [expr {$x - $reach}] [expr {$y + $offset + $half}]
+        } else {
+            rectangle $m1 [expr {$x + $reach}] [expr {$y + $offset - $half}] [expr {$lane + $half}] [expr {$y + $offset + $half}]
+        }
+    }
 }
 
 proc ::ronotasizer::draw::place_row {kit rules row} {

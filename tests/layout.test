@@ -15,6 +15,65 @@ proc device_fingers {plan} {
     return $fingers
 }
 
+# faults of the mirror image about the block centre: each unit of a mirrored
+# pair needs its mate at the mirror position, within the grid, with the
+# terminals mirrored onto the mirror nets, and each mirrored net pair needs
+# spines at mirror positions over the same length
+proc mirror_faults {plan rules} {
+    set centre [expr {[dict get $plan width] / 2}]
+    set grid [dict get $rules grid]
+    set devices {dummy dummy}
+    foreach pair [::ronotasizer::layout::mirrored_devices] {
+        lassign $pair a b
+        dict set devices $a $b
+        dict set devices $b $a
+    }
+    set nets {}
+    foreach pair [::ronotasizer::layout::mirrored_nets] {
+        lassign $pair a b
+        dict set nets $a $b
+        dict set nets $b $a
+    }
+    set faults {}
+    foreach row [dict get $plan rows] {
+        set units [dict get $row units]
+        foreach unit $units {
+            set device [dict get $unit device]
+            if {![dict exists $devices $device]} {
+                continue
+            }
+            set image [expr {2 * $centre - [dict get $unit x] - [::ronotasizer::layout::unit_length $rules $unit]}]
+            set mates [lmap other $units {
+                expr {[dict get $other device] eq [dict get $devices $device] && [dict get $other nf] == [dict get $unit nf]
+                    && abs([dict get $other x] - $image) <= $grid ? $other : [continue]}
+            }]
+            if {[llength $mates] != 1} {
+                lappend faults "[dict get $row name]: $device at [dict get $unit x] has [llength $mates] mates"
+                continue
+            }
+            set expected [lsort [lmap terminal [::ronotasizer::layout::unit_terminals $rules $unit] {
+                lassign $terminal kind x net
+                list $kind [expr {2 * $centre - $x}] [expr {[dict exists $nets $net] ? [dict get $nets $net] : $net}]
+            }]]
+            set found [lsort [lmap terminal [::ronotasizer::layout::unit_terminals $rules [lindex $mates 0]] {lrange $terminal 0 2}]]
+            if {$found ne $expected} {
+                lappend faults "[dict get $row name]: $device at [dict get $unit x] has terminals that its mate does not mirror"
+            }
+        }
+    }
+    set spines [dict get $plan spines]
+    dict for {a b} $nets {
+        if {![dict exists $spines $a] || ![dict exists $spines $b]} {
+            continue
+        }
+        if {abs([dict get $spines $a x] + [dict get $spines $b x] - 2 * $centre) > $grid
+                || [dict get $spines $a y0] != [dict get $spines $b y0] || [dict get $spines $a y1] != [dict get $spines $b y1]} {
+            lappend faults "spines of $a and $b"
+        }
+    }
+    return $faults
+}
+
 proc with_path {path script} {
     set saved $::env(PATH)
     set ::env(PATH) $path
@@ -43,9 +102,9 @@ proc fake_magic {name lines} {
 
 # input pair
 
-test layout-1.1 {the pair is ABBA over BAAB in units of nf/4 with a dummy at each end} -body {
+test layout-1.1 {the pair is ABAB over BABA in units of nf/4 with a dummy at each end} -body {
     ::ronotasizer::layout::pair_rows M1 M2 16
-} -result {{{dummy 1} {M1 4} {M2 4} {M2 4} {M1 4} {dummy 1}} {{dummy 1} {M2 4} {M1 4} {M1 4} {M2 4} {dummy 1}}}
+} -result {{{dummy 1} {M1 4} {M2 4} {M1 4} {M2 4} {dummy 1}} {{dummy 1} {M2 4} {M1 4} {M2 4} {M1 4} {dummy 1}}}
 
 test layout-1.2 {a pair finger count that is no multiple of 4 is refused} -body {
     ::ronotasizer::layout::pair_rows M1 M2 18
@@ -62,7 +121,12 @@ test layout-1.4 {every pair row holds both devices equally and its dummies sit o
     lassign [::ronotasizer::layout::pair_devices $sizing] a b
     set body [dict get $a b]
     set faults {}
-    foreach units [::ronotasizer::layout::pair_units $sizing] {
+    set plan [::ronotasizer::layout::plan $sizing $kit]
+    foreach row [dict get $plan rows] {
+        if {[dict get $row section] ne "pair"} {
+            continue
+        }
+        set units [dict get $row units]
         set count {}
         foreach unit $units {
             dict incr count [dict get $unit device] [dict get $unit nf]
@@ -230,17 +294,46 @@ test layout-3.3 {units of a row neither overlap nor leave their ring} -body {
     set faults
 } -result {}
 
-test layout-3.4 {mirrored nets get neighbouring spines of one length} -body {
+test layout-3.4 {mirrored nets get spines at mirror slots and of one length} -body {
     set plan [::ronotasizer::layout::plan $sizing $kit]
     set spines [dict get $plan spines]
-    lmap pair {{f1 f2} {outn outp}} {
+    set centre [expr {[dict get $plan width] / 2}]
+    lmap pair {{f1 f2} {outn outp} {s1 s2}} {
         lassign $pair a b
-        list [expr {abs([dict get $spines $a x] - [dict get $spines $b x]) == [dict get $rules spine_pitch]}] \
+        set offset [expr {[dict get $spines $a x] - $centre}]
+        list [expr {$offset != 0 && ($offset / [dict get $rules spine_pitch]) * [dict get $rules spine_pitch] == $offset}] \
+            [expr {[dict get $spines $b x] - $centre == -$offset}] \
             [expr {[dict get $spines $a y0] == [dict get $spines $b y0] && [dict get $spines $a y1] == [dict get $spines $b y1]}]
     }
-} -result {{1 1} {1 1}}
+} -result {{1 1 1} {1 1 1} {1 1 1}}
 
-test layout-3.5 {the size lines come from the placement} -body {
+test layout-3.5 {the two halves of the signal path are mirror images about the centre} -body {
+    set plan [::ronotasizer::layout::plan $sizing $kit]
+    set placed [dict keys [device_fingers $plan]]
+    list [mirror_faults $plan $rules] [lmap name [concat {*}[::ronotasizer::layout::mirrored_devices]] {
+        expr {$name in $placed ? [continue] : $name}
+    }]
+} -result {{} {}}
+
+test layout-3.6 {the halves of another sizing are mirror images too} -body {
+    set other [::ronotasizer::sizing::load [file join $root tests cases layout_sized.tcl] $kit]
+    set plan [::ronotasizer::layout::plan $other $kit]
+    set placed [dict keys [device_fingers $plan]]
+    list [mirror_faults $plan $rules] [lmap name [concat {*}[::ronotasizer::layout::mirrored_devices]] {
+        expr {$name in $placed ? [continue] : $name}
+    }]
+} -result {{} {}}
+
+test layout-3.7 {a flipped unit has the strips of the mirror image} -body {
+    set unit [dict create device MX type nmos l 1000 nf 3 d a g b s c x 0]
+    lmap flip {0 1} {
+        lmap terminal [::ronotasizer::layout::unit_terminals $rules [dict replace $unit flip $flip]] {
+            expr {[lindex $terminal 0] eq "strip" ? [lindex $terminal 2] : [continue]}
+        }
+    }
+} -result {{c a c a} {a c a c}}
+
+test layout-3.8 {the size lines come from the placement} -body {
     set plan [::ronotasizer::layout::plan $sizing $kit]
     set lines [::ronotasizer::layout::size_lines $plan]
     list [regexp {^width_um = [0-9]+\.[0-9]{3}$} [lindex $lines 0]] \
@@ -288,5 +381,12 @@ test layout-4.4 {Magic draws the placement with no full DRC error and labels the
         [file exists [file join $output fdota.gds]] \
         [lmap item [lsort -integer -index 0 $ports] {lindex $item 1}]
 } -result [list 1 1 $::ronotasizer::fdota::ports]
+
+test layout-4.5 {Magic draws another sizing with no full DRC error} -body {
+    set output [file join $work sized]
+    set lines [::ronotasizer::layout::build sky130 $output [file join $root tests cases layout_sized.tcl]]
+    set plan [::ronotasizer::layout::plan [::ronotasizer::sizing::load [file join $root tests cases layout_sized.tcl] $kit] $kit]
+    list [expr {$lines eq [::ronotasizer::layout::size_lines $plan]}] [file exists [file join $output fdota.gds]]
+} -result {1 1}
 
 cleanupTests

@@ -43,6 +43,13 @@ namespace eval ::ronotasizer::fdota {
         MC1  nmos comp    vss   outn  vss  vss
         MC2  nmos comp    vss   outp  vss  vss
     }
+
+    # the devices of the f1 half of the signal path, each with its mirror image
+    # in the f2 half; the CMFB pair that senses outn belongs to the f1 half
+    variable mirrored {
+        M1 M2  M3A M4A  M3B M4B  M5 M6  M7 M8  M9 M10  MC1 MC2
+        M13 M11  M14 M12  R2 R1  M16A M15A  M16B M15B
+    }
 }
 
 proc ::ronotasizer::fdota::device_names {} {

@@ -24,6 +24,10 @@ proc ::ronotasizer::layout::rules {kit} {
         }
     }
     dict set rules finger_width [nm [dict get $kit finger_width]]
+    if {![dict exists $kit grid]} {
+        error "kit description [dict get $kit name] has no grid"
+    }
+    dict set rules grid [nm [dict get $kit grid]]
     if {[dict exists $kit devices res width]} {
         dict set rules resistor_width [nm [dict get $kit devices res width]]
     }
@@ -57,7 +61,8 @@ proc ::ronotasizer::layout::resistor_segments {rules l} {
     while {$count > 1 && $l / $count < [dict get $rules resistor_segment]} {
         incr count -2
     }
-    set base [expr {($l / $count / 10) * 10}]
+    set step [expr {2 * [dict get $rules grid]}]
+    set base [expr {($l / $count / $step) * $step}]
     set lengths [lrepeat $count $base]
     lset lengths [expr {$count / 2}] [expr {$l - ($count - 1) * $base}]
     return $lengths
@@ -88,20 +93,26 @@ proc ::ronotasizer::layout::row_height {rules type} {
 
 # strips alternate source and drain, starting with a source on the left; a
 # resistor has its free ends on the lanes, the bottom segment's on the left
-# and the top one's on the right, each with its height across the row
+# and the top one's on the right, each with its height across the row; a
+# flipped unit is the mirror image of that
 proc ::ronotasizer::layout::unit_terminals {rules unit} {
+    set flip [expr {[dict exists $unit flip] && [dict get $unit flip]}]
     if {[dict get $unit type] eq "res"} {
         set offsets [resistor_offsets $rules [llength [resistor_segments $rules [dict get $unit l]]]]
         set left [expr {[dict get $unit x] + [dict get $rules resistor_lane]}]
         set right [expr {[dict get $unit x] + [unit_length $rules $unit] - [dict get $rules resistor_lane]}]
+        if {$flip} {
+            lassign [list $right $left] left right
+        }
         return [list [list end $left [dict get $unit d] [lindex $offsets 0]] [list end $right [dict get $unit g] [lindex $offsets end]]]
     }
+    set nf [dict get $unit nf]
     set step [expr {[dict get $unit l] + 2 * [dict get $rules gate_to_contact]}]
     set first_strip [expr {[dict get $unit x] + [dict get $rules diffusion_end] - [dict get $rules gate_to_contact]}]
     set first_gate [expr {[dict get $unit x] + [dict get $rules diffusion_end] + [dict get $unit l] / 2}]
     set terminals {}
-    for {set j 0} {$j <= [dict get $unit nf]} {incr j} {
-        set net [dict get $unit [expr {$j % 2 ? "d" : "s"}]]
+    for {set j 0} {$j <= $nf} {incr j} {
+        set net [dict get $unit [expr {($flip ? $nf - $j : $j) % 2 ? "d" : "s"}]]
         lappend terminals [list strip [expr {$first_strip + $j * $step}] $net]
     }
     for {set i 0} {$i < [dict get $unit nf]} {incr i} {
@@ -119,13 +130,15 @@ proc ::ronotasizer::layout::fingers_within {rules l length} {
 
 # input pair
 
+# ABAB over BABA: each row is its own mirror image with the two devices
+# exchanged, and the two rows together have a common centroid
 proc ::ronotasizer::layout::pair_rows {first second nf} {
     if {![string is integer -strict $nf] || $nf < 4 || $nf % 4 != 0} {
-        error "input pair $first/$second has nf = $nf, which is not a multiple of 4: the ABBA over BAAB array needs four units of nf/4 fingers in each row"
+        error "input pair $first/$second has nf = $nf, which is not a multiple of 4: the ABAB over BABA array needs four units of nf/4 fingers in each row"
     }
     set fingers [expr {$nf / 4}]
     set rows {}
-    foreach order [list [list $first $second $second $first] [list $second $first $first $second]] {
+    foreach order [list [list $first $second $first $second] [list $second $first $second $first]] {
         set row [list {dummy 1}]
         foreach device $order {
             lappend row [list $device $fingers]
@@ -138,8 +151,9 @@ proc ::ronotasizer::layout::pair_rows {first second nf} {
 
 # interdigitated mirrors
 
-# one-finger units, spread evenly over one half and mirrored into the other;
-# the odd fingers fill the centre from both ends inwards
+# one-finger units in common-centroid order: spread evenly over the first
+# half of the sequence and repeated backwards in the second; the odd fingers
+# fill the middle from both ends inwards
 proc ::ronotasizer::layout::interdigitate {counts} {
     set half {}
     set placed {}
@@ -212,8 +226,8 @@ proc ::ronotasizer::layout::body_net {type} {
 }
 
 # devices that share type, gate net and length form one cluster; the two
-# halves of a mirrored group of one type and length join one cluster even
-# where their gates differ, so that both are interdigitated alike
+# devices of a mirrored pair of one type and length join one cluster even
+# where their gates differ, so that both halves are drawn alike
 proc ::ronotasizer::layout::clusters {sizing} {
     set keys {}
     set members {}
@@ -240,8 +254,7 @@ proc ::ronotasizer::layout::clusters {sizing} {
         }
         set kept [dict get $key_of $a]
         set merged [dict get $key_of $b]
-        if {$kept eq $merged || [lindex $kept 0] ne [lindex $merged 0] || [lindex $kept 2] != [lindex $merged 2]
-                || [llength $kept] > 3 || [llength $merged] > 3} {
+        if {$kept eq $merged || [lindex $kept 0] ne [lindex $merged 0] || [lindex $kept 2] != [lindex $merged 2]} {
             continue
         }
         foreach device [dict get $members $merged] {
@@ -256,38 +269,17 @@ proc ::ronotasizer::layout::clusters {sizing} {
     foreach key $keys {
         lassign $key type gate l
         set devices [dict get $members $key]
-        set units {}
-        if {[llength $devices] == 1} {
-            lappend units [unit_of [lindex $devices 0] [dict get [lindex $devices 0] nf]]
-        } else {
-            set counts {}
-            set by_name {}
-            foreach device $devices {
-                dict set counts [dict get $device name] [dict get $device nf]
-                dict set by_name [dict get $device name] $device
-            }
-            foreach name [interdigitate $counts] {
-                lappend units [unit_of [dict get $by_name $name] 1]
-            }
-        }
         lappend clusters [dict create type $type l $l \
             gates [lsort -unique [lmap device $devices {dict get $device g}]] \
-            devices [lmap device $devices {dict get $device name}] units $units]
+            devices [lmap device $devices {dict get $device name}] entries $devices]
     }
     return $clusters
 }
 
-# the two devices of every group that has two
 proc ::ronotasizer::layout::mirrored_devices {} {
-    set groups {}
-    foreach name [::ronotasizer::fdota::device_names] {
-        dict lappend groups [dict get [::ronotasizer::fdota::device $name] group] $name
-    }
     set pairs {}
-    dict for {group names} $groups {
-        if {[llength $names] == 2} {
-            lappend pairs $names
-        }
+    foreach {first second} $::ronotasizer::fdota::mirrored {
+        lappend pairs [list $first $second]
     }
     return $pairs
 }
@@ -295,6 +287,78 @@ proc ::ronotasizer::layout::mirrored_devices {} {
 proc ::ronotasizer::layout::unit_of {device nf} {
     return [dict create device [dict get $device name] type [dict get $device type] \
         l [dict get $device l] nf $nf d [dict get $device d] g [dict get $device g] s [dict get $device s]]
+}
+
+# a unit of the left half, with the device that the right half holds at
+# its mirror position
+proc ::ronotasizer::layout::half_unit {device mate nf} {
+    set unit [unit_of $device $nf]
+    dict set unit mate [dict create device [dict get $mate name] d [dict get $mate d] g [dict get $mate g] s [dict get $mate s]]
+    return $unit
+}
+
+# the mirror image of a left unit at the mirror position of x
+proc ::ronotasizer::layout::mate_of {rules unit centre} {
+    set mate [dict merge [dict remove $unit mate] [dict get $unit mate]]
+    dict set mate x [expr {2 * $centre - [dict get $unit x] - [unit_length $rules $unit]}]
+    dict set mate flip 1
+    return $mate
+}
+
+# the left half of a cluster: the first device of each mirrored pair with
+# all its fingers, every other device with half of its fingers, each unit
+# with its mate; an odd finger of a device that is its own mirror image
+# goes to the centre of a row, since any other place breaks the symmetry of
+# its nets
+proc ::ronotasizer::layout::cluster_half {cluster} {
+    set by_name {}
+    set share {}
+    foreach device [dict get $cluster entries] {
+        dict set by_name [dict get $device name] $device
+        dict set share [dict get $device name] [dict get $device nf]
+    }
+    set counts {}
+    set mates {}
+    foreach pair [mirrored_devices] {
+        lassign $pair first second
+        if {[dict exists $by_name $first] && [dict exists $by_name $second]} {
+            set paired [expr {min([dict get $share $first], [dict get $share $second])}]
+            dict set counts $first $paired
+            dict set mates $first $second
+            dict incr share $first [expr {-$paired}]
+            dict incr share $second [expr {-$paired}]
+        }
+    }
+    set centre {}
+    dict for {name count} $share {
+        if {$count / 2 > 0} {
+            dict incr counts $name [expr {$count / 2}]
+            dict set mates $name $name
+        }
+        if {$count % 2} {
+            lappend centre [unit_of [dict get $by_name $name] 1]
+        }
+    }
+
+    set kinds {}
+    dict for {name count} $counts {
+        if {$count > 0} {
+            dict set kinds [list $name [dict get $mates $name]] $count
+        }
+    }
+    set left {}
+    if {[dict size $kinds] == 1} {
+        dict for {kind count} $kinds {
+            lassign $kind name mate
+            lappend left [half_unit [dict get $by_name $name] [dict get $by_name $mate] $count]
+        }
+    } elseif {[dict size $kinds] > 1} {
+        foreach kind [interdigitate $kinds] {
+            lassign $kind name mate
+            lappend left [half_unit [dict get $by_name $name] [dict get $by_name $mate] 1]
+        }
+    }
+    return [dict create units $left centre $centre]
 }
 
 proc ::ronotasizer::layout::dummy_of {device} {
@@ -365,14 +429,18 @@ proc ::ronotasizer::layout::chain {rules clusters supply} {
 }
 
 proc ::ronotasizer::layout::chained_units {rules clusters supply} {
+    if {[llength $clusters] == 0} {
+        return {}
+    }
     return [lmap cluster [chain $rules $clusters $supply] {dict get $cluster units}]
 }
 
-# rows of one device type, filled with the clusters in chain order; a unit of
-# several fingers is split at the end of a row, and the next row carries on
-# from there; a row that the next unit does not fill takes the first later
-# clusters that fit into it whole
-proc ::ronotasizer::layout::pack {rules clusters capacity} {
+# rows of one device type, filled with the clusters in chain order, each row
+# up to its own capacity, the last one repeating; a unit of several fingers
+# is split at the end of a row, and the next row carries on from there; a
+# row that the next unit does not fill takes the first later clusters that
+# fit into it whole
+proc ::ronotasizer::layout::pack {rules clusters capacities} {
     set space [dict get $rules unit_space]
     set rows {}
     set row {}
@@ -384,6 +452,7 @@ proc ::ronotasizer::layout::pack {rules clusters capacity} {
             set waiting [lassign $waiting queue]
             continue
         }
+        set capacity [lindex $capacities [expr {min([llength $rows], [llength $capacities] - 1)}]]
         set unit [lindex $queue 0]
         set gap [expr {[llength $row] > 0 ? $space : 0}]
         set width [unit_length $rules $unit]
@@ -454,22 +523,20 @@ proc ::ronotasizer::layout::pair_devices {sizing} {
     return [list $a $b]
 }
 
+# the left halves of the pair rows, from the centre outwards
 proc ::ronotasizer::layout::pair_units {sizing} {
     lassign [pair_devices $sizing] a b
+    set entries [dict create [dict get $a name] $a [dict get $b name] $b dummy [dummy_of $a]]
+    dict set entries dummy name dummy
     set rows {}
     foreach row [pair_rows [dict get $a name] [dict get $b name] [dict get $a nf]] {
-        set units {}
-        foreach item $row {
-            lassign $item name fingers
-            switch -- $name {
-                dummy { lappend units [dummy_of $a] }
-                default {
-                    set device [expr {$name eq [dict get $a name] ? $a : $b}]
-                    lappend units [unit_of $device $fingers]
-                }
-            }
+        set left {}
+        for {set i [expr {[llength $row] / 2 - 1}]} {$i >= 0} {incr i -1} {
+            lassign [lindex $row $i] name fingers
+            set mate [lindex $row end-$i 0]
+            lappend left [half_unit [dict get $entries $name] [dict get $entries $mate] $fingers]
         }
-        lappend rows $units
+        lappend rows [dict create left $left centre {}]
     }
     return $rows
 }
@@ -493,22 +560,88 @@ proc ::ronotasizer::layout::region_clusters {sizing} {
 
 # placement
 
+# distance from the block centre to the inner end of each half of a row: half
+# the unit space, or half the row's centre units and a unit space, rounded up
+# to the grid so that both halves lie on it
+proc ::ronotasizer::layout::inner_gap {rules centre} {
+    set step [expr {2 * [dict get $rules grid]}]
+    set space [dict get $rules unit_space]
+    if {[llength $centre] == 0} {
+        return [expr {(($space + $step - 1) / $step) * [dict get $rules grid]}]
+    }
+    set length [sequence_length $rules $centre]
+    return [expr {(($length + $step - 1) / $step) * [dict get $rules grid] + $space}]
+}
+
+# the longest piece of a half that pack cannot split
+proc ::ronotasizer::layout::widest_unit {rules halves} {
+    set widest 0
+    foreach units $halves {
+        foreach unit $units {
+            set widest [expr {max($widest, [unit_length $rules [dict replace $unit nf 1]])}]
+        }
+    }
+    return $widest
+}
+
+# half rows of one device type: the left halves packed into rows that leave
+# room for each row's centre units; the centre units start one to a row,
+# longest first, and while there are more of them than rows the two shortest
+# groups share a row, as long as its halves still hold the widest unit
+proc ::ronotasizer::layout::half_rows {rules section capacity} {
+    set halves [dict get $section halves]
+    set widest [widest_unit $rules $halves]
+    set groups [lmap unit [dict get $section centre] {list $unit}]
+    while 1 {
+        set groups [lmap item [lsort -integer -decreasing -index 0 [lmap group $groups {
+            list [sequence_length $rules $group] $group
+        }]] {lindex $item 1}]
+        set capacities [lmap group [concat $groups [list {}]] {expr {$capacity / 2 - [inner_gap $rules $group]}}]
+        set rows [pack $rules $halves $capacities]
+        if {[llength $rows] >= [llength $groups]} {
+            break
+        }
+        if {[llength $groups] > 1} {
+            set merged [concat [lindex $groups end-1] [lindex $groups end]]
+            if {$capacity / 2 - [inner_gap $rules $merged] >= $widest} {
+                set groups [lreplace $groups end-1 end $merged]
+                continue
+            }
+        }
+        while {[llength $rows] < [llength $groups]} {
+            lappend rows {}
+        }
+        break
+    }
+    set result {}
+    foreach row $rows group [lrange $groups 0 [expr {[llength $rows] - 1}]] {
+        lappend result [dict create left $row centre $group]
+    }
+    return $result
+}
+
 # block width on an even grid so that its centre is on the grid too
 proc ::ronotasizer::layout::outline_width {rules sections capacity} {
     set inner $capacity
-    foreach units [dict get $sections pair] {
-        set inner [expr {max($inner, [sequence_length $rules $units])}]
+    foreach half [dict get $sections pair] {
+        set inner [expr {max($inner, 2 * ([sequence_length $rules [dict get $half left]] + [inner_gap $rules [dict get $half centre]]))}]
     }
     set width [expr {$inner + 2 * ([ring_margin $rules] + [dict get $rules well_enclosure])}]
-    return [expr {(($width + 9) / 10) * 10}]
+    set step [expr {2 * [dict get $rules grid]}]
+    return [expr {(($width + $step - 1) / $step) * $step}]
 }
 
-# rows from the bottom: n rows, the pair, p rows; the rows of each type run
-# in a snake so that a wrapped cluster goes on above where it stopped
+# rows from the bottom: n rows, the pair, p rows; each row is its left half,
+# its centre units and the mates of the left half at the mirror positions;
+# the n and p rows run in a snake, filled from the centre outwards and then
+# from the edge inwards, so that a wrapped cluster goes on above where it
+# stopped
 proc ::ronotasizer::layout::arrange {rules sections capacity} {
     set margin [ring_margin $rules]
     set enclosure [dict get $rules well_enclosure]
+    set space [dict get $rules unit_space]
     set width [outline_width $rules $sections $capacity]
+    set centre [expr {$width / 2}]
     set x0 $enclosure
     set x1 [expr {$width - $enclosure}]
     set tap_centre [expr {[dict get $rules tap_width] / 2}]
@@ -518,24 +651,37 @@ proc ::ronotasizer::layout::arrange {rules sections capacity} {
     foreach section {nmos pair pmos} {
         set type [expr {$section eq "pmos" ? "pmos" : "nmos"}]
         set turn 0
-        foreach units [dict get $sections $section] {
-            set free [expr {$x1 - $x0 - 2 * $margin - [sequence_length $rules $units]}]
-            if {$section eq "pair"} {
-                set x [expr {$x0 + $margin + ($free / 10) * 5}]
-            } elseif {[incr turn] % 2 == 0} {
-                set x [expr {$x0 + $margin + $free}]
-                set units [lreverse $units]
+        foreach half [dict get $sections $section] {
+            set gap [inner_gap $rules [dict get $half centre]]
+            set placed {}
+            if {$section eq "pair" || [incr turn] % 2 == 1} {
+                set x [expr {$centre - $gap + $space}]
+                foreach unit [dict get $half left] {
+                    set x [expr {$x - $space - [unit_length $rules $unit]}]
+                    dict set unit x $x
+                    lappend placed $unit
+                }
             } else {
                 set x [expr {$x0 + $margin}]
+                foreach unit [dict get $half left] {
+                    dict set unit x $x
+                    lappend placed $unit
+                    incr x [expr {[unit_length $rules $unit] + $space}]
+                }
             }
-            set placed {}
-            foreach unit $units {
+            set units {}
+            foreach unit $placed {
+                lappend units [dict remove $unit mate] [mate_of $rules $unit $centre]
+            }
+            set x [expr {$centre - $gap + $space}]
+            foreach unit [dict get $half centre] {
                 dict set unit x $x
-                lappend placed $unit
-                incr x [expr {[unit_length $rules $unit] + [dict get $rules unit_space]}]
+                lappend units $unit
+                incr x [expr {[unit_length $rules $unit] + $space}]
             }
+            set units [lmap item [lsort -integer -index 0 [lmap unit $units {list [dict get $unit x] $unit}]] {lindex $item 1}]
             lappend rows [dict create name $section[llength $rows] index [llength $rows] section $section \
-                type $type units $placed supply [body_net $type] sides $sides]
+                type $type units $units supply [body_net $type] sides $sides]
         }
     }
     return [dict create width $width rows $rows]
@@ -616,11 +762,22 @@ proc ::ronotasizer::layout::stack {rules rows width} {
     return [dict create rows $placed rings $rings well $well height $y]
 }
 
+# the left halves of the clusters of each type in chain order, and their
+# centre units
 proc ::ronotasizer::layout::sections {rules sizing} {
     set by_type [region_clusters $sizing]
     set sections [dict create pair [pair_units $sizing]]
     foreach type {nmos pmos} {
-        dict set sections $type [chained_units $rules [dict get $by_type $type] [body_net $type]]
+        set halves {}
+        set centre {}
+        foreach cluster [dict get $by_type $type] {
+            set half [cluster_half $cluster]
+            if {[llength [dict get $half units]] > 0} {
+                lappend halves [dict create units [dict get $half units]]
+            }
+            lappend centre {*}[dict get $half centre]
+        }
+        dict set sections $type [dict create halves [chained_units $rules $halves [body_net $type]] centre $centre]
     }
     return $sections
 }
@@ -628,7 +785,7 @@ proc ::ronotasizer::layout::sections {rules sizing} {
 proc ::ronotasizer::layout::plan_at {rules sections capacity} {
     set rows [dict create pair [dict get $sections pair]]
     foreach type {nmos pmos} {
-        dict set rows $type [pack $rules [dict get $sections $type] $capacity]
+        dict set rows $type [half_rows $rules [dict get $sections $type] $capacity]
     }
     set arranged [arrange $rules $rows $capacity]
     set width [dict get $arranged width]
@@ -651,8 +808,8 @@ proc ::ronotasizer::layout::least_area {rules sections capacity} {
     set rows {}
     foreach section {nmos pair pmos} {
         set type [expr {$section eq "pmos" ? "pmos" : "nmos"}]
-        set packed [expr {$section eq "pair" ? [dict get $sections pair] : [pack $rules [dict get $sections $type] $capacity]}]
-        foreach units $packed {
+        set halves [expr {$section eq "pair" ? [dict get $sections pair] : [half_rows $rules [dict get $sections $type] $capacity]}]
+        foreach half $halves {
             lappend rows [dict create name $section[llength $rows] section $section type $type \
                 supply [body_net $type] tracks {}]
         }
@@ -660,22 +817,27 @@ proc ::ronotasizer::layout::least_area {rules sections capacity} {
     return [expr {wide($width) * [dict get [stack $rules $rows $width] height]}]
 }
 
-# the row length of least area, searched from the longest unit up to all
-# units of a type in one row, in steps of 1 um or a quarter percent
+# the row length of least area, searched from the shortest row that holds
+# the pair and the widest unit of each half beside the longest centre unit,
+# up to all units of a type in one row, in steps of 1 um or a quarter percent
 proc ::ronotasizer::layout::plan {sizing kit} {
     set rules [rules $kit]
     set sections [sections $rules $sizing]
     set shortest 0
-    foreach units [dict get $sections pair] {
-        set shortest [expr {max($shortest, [sequence_length $rules $units])}]
+    foreach half [dict get $sections pair] {
+        set shortest [expr {max($shortest, 2 * ([sequence_length $rules [dict get $half left]] + [inner_gap $rules {}]))}]
     }
     set longest $shortest
     foreach type {nmos pmos} {
-        set units [concat {*}[dict get $sections $type]]
-        foreach unit $units {
-            set shortest [expr {max($shortest, [unit_length $rules [dict replace $unit nf 1]])}]
+        set section [dict get $sections $type]
+        set widest [widest_unit $rules [dict get $section halves]]
+        set least [expr {$widest + [inner_gap $rules {}]}]
+        foreach unit [dict get $section centre] {
+            set least [expr {max($least, $widest + [inner_gap $rules [list $unit]])}]
         }
-        set longest [expr {max($longest, [sequence_length $rules $units])}]
+        set shortest [expr {max($shortest, 2 * $least)}]
+        set units [concat {*}[dict get $section halves]]
+        set longest [expr {max($longest, 2 * ([sequence_length $rules $units] + [inner_gap $rules [dict get $section centre]]))}]
     }
     set candidates {}
     for {set capacity $shortest} {$capacity <= $longest} {incr capacity [expr {max(1000, $capacity / 400)}]} {
@@ -754,7 +916,7 @@ proc ::ronotasizer::layout::slot_free {taken slot low high} {
 
 # a net in more than one row gets a vertical metal 3 spine on a slot of the
 # spine pitch, counted from the block centre, near the middle of its
-# terminals; the two nets of a mirrored pair take neighbouring slots
+# terminals; the two nets of a mirrored pair take mirror slots
 proc ::ronotasizer::layout::spines {rules rows width} {
     set pitch [dict get $rules spine_pitch]
     set centre [expr {$width / 2}]
@@ -798,23 +960,23 @@ proc ::ronotasizer::layout::spines {rules rows width} {
         if {[dict get $wanted $a slot] > [dict get $wanted $b slot]} {
             lassign [list $b $a] a b
         }
-        set slot [expr {int(floor(([dict get $wanted $a slot] + [dict get $wanted $b slot]) / 2.0))}]
+        set reach [expr {max(1, int(round(([dict get $wanted $b slot] - [dict get $wanted $a slot]) / 2.0)))}]
         set low [expr {min([dict get $wanted $a bottom], [dict get $wanted $b bottom])}]
         set high [expr {max([dict get $wanted $a top], [dict get $wanted $b top])}]
         set found 0
-        for {set offset 0} {$offset <= 2 * $limit && !$found} {incr offset} {
-            foreach candidate [list [expr {$slot + $offset}] [expr {$slot - $offset}]] {
-                if {abs($candidate) <= $limit && abs($candidate + 1) <= $limit
-                        && [slot_free $taken $candidate $low $high] && [slot_free $taken [expr {$candidate + 1}] $low $high]} {
+        for {set offset 0} {$offset <= $limit && !$found} {incr offset} {
+            foreach candidate [list [expr {$reach + $offset}] [expr {$reach - $offset}]] {
+                if {$candidate >= 1 && $candidate <= $limit
+                        && [slot_free $taken [expr {-$candidate}] $low $high] && [slot_free $taken $candidate $low $high]} {
                     set found 1
                     break
                 }
             }
         }
         if {!$found} {
-            error "no two free spine slots side by side for $a and $b"
+            error "no two free mirror spine slots for $a and $b"
         }
-        foreach net [list $a $b] mate [list $b $a] slot [list $candidate [expr {$candidate + 1}]] {
+        foreach net [list $a $b] mate [list $b $a] slot [list [expr {-$candidate}] $candidate] {
             lappend taken [list $slot $low $high]
             dict set spines $net [dict create x [expr {$centre + $slot * $pitch}] rows [dict get $wanted $net rows] mate $mate]
         }
@@ -864,9 +1026,17 @@ proc ::ronotasizer::layout::track_offset {rules index} {
 }
 
 # one horizontal metal 2 track per net and row, shared along the row where
-# the nets do not overlap (left-edge assignment)
+# the nets do not overlap, taken in the order of their left ends; a mirrored
+# net shares the lowest free track with its mate where the two do not overlap
 proc ::ronotasizer::layout::tracks {rules rows spines} {
     set extension [dict get $rules track_extension]
+    set gap [dict get $rules track_gap]
+    set mates {}
+    foreach pair [mirrored_nets] {
+        lassign $pair a b
+        dict set mates $a $b
+        dict set mates $b $a
+    }
     set result {}
     foreach row $rows {
         set intervals {}
@@ -877,26 +1047,44 @@ proc ::ronotasizer::layout::tracks {rules rows spines} {
                 set low [expr {min($low, $x)}]
                 set high [expr {max($high, $x)}]
             }
-            lappend intervals [list [expr {$low - $extension}] [expr {$high + $extension}] $net]
+            dict set intervals $net [list [expr {$low - $extension}] [expr {$high + $extension}]]
         }
-        set ends {}
+        set taken {}
         set tracks {}
-        foreach interval [lsort -integer -index 0 $intervals] {
-            lassign $interval low high net
-            set index -1
-            for {set k 0} {$k < [llength $ends]} {incr k} {
-                if {[lindex $ends $k] + [dict get $rules track_gap] <= $low} {
-                    set index $k
+        foreach item [lsort -integer -index 0 [lmap {net interval} $intervals {list [lindex $interval 0] $net}]] {
+            set net [lindex $item 1]
+            if {[dict exists $tracks $net]} {
+                continue
+            }
+            set group [list $net]
+            if {[dict exists $mates $net] && [dict exists $intervals [dict get $mates $net]]} {
+                set mate [dict get $mates $net]
+                lassign [dict get $intervals $net] low high
+                lassign [dict get $intervals $mate] other_low other_high
+                if {$high + $gap <= $other_low || $other_high + $gap <= $low} {
+                    lappend group $mate
+                }
+            }
+            for {set index 0} {1} {incr index} {
+                set free 1
+                foreach member $group {
+                    lassign [dict get $intervals $member] low high
+                    foreach interval [expr {[dict exists $taken $index] ? [dict get $taken $index] : {}}] {
+                        lassign $interval other_low other_high
+                        if {$low < $other_high + $gap && $other_low < $high + $gap} {
+                            set free 0
+                        }
+                    }
+                }
+                if {$free} {
                     break
                 }
             }
-            if {$index < 0} {
-                set index [llength $ends]
-                lappend ends $high
-            } else {
-                lset ends $index $high
+            foreach member $group {
+                lassign [dict get $intervals $member] low high
+                dict lappend taken $index [list $low $high]
+                dict set tracks $member [dict create index $index x0 $low x1 $high]
             }
-            dict set tracks $net [dict create index $index x0 $low x1 $high]
         }
         dict set row tracks $tracks
         lappend result $row

@@ -24,6 +24,7 @@ On a machine with the tools below and the kits under `PDK_ROOT`, these two comma
 | `make compare` | sets the predictor's figures of the committed sizing beside those of the last sign-off |
 | `bin/ronotasizer schematic sky130` | writes designs/fdota_sky130/*.sch and netlists them into build/sky130/ |
 | `bin/ronotasizer layout sky130` | runs the Magic generators and writes build/sky130/fdota.gds |
+| `bin/ronotasizer layout sky130 -out FOLDER -sizing FILE` | draws the layout of another sizing into FOLDER/fdota.gds |
 | `bin/ronotasizer area sky130` | prints the total gate area of the sizing dictionary |
 | `make designs` | rewrites the committed schematics after a change to the sizing |
 | `make signoff` | builds and runs `signoff run signoff/fdota_sky130.toml` |
