@@ -124,7 +124,7 @@ The benches set vcm to half of vdd and supply 1 uA into ibias from vdd. The diff
 Results
 -------
 
-The figures below were measured by ``signoff run signoff/fdota_sky130.toml`` (signoff 1.6c) on the extracted layout of commit ea8204c, whose verdict was SIGNOFF PASS. Extraction is capacitive only, signoff's default for a cell. The limits of the locked rows are in signoff/fdota_sky130.limits.toml, and those of the project's rows in signoff/fdota_sky130.toml.
+The figures below were measured by ``signoff run signoff/fdota_sky130.toml`` (signoff 1.6c) on the extracted layout of commit 692308e, whose verdict was SIGNOFF PASS. Extraction is capacitive only, signoff's default for a cell. The limits of the locked rows are in signoff/fdota_sky130.limits.toml, and those of the project's rows in signoff/fdota_sky130.toml.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -140,14 +140,14 @@ The figures below were measured by ``signoff run signoff/fdota_sky130.toml`` (si
      - 82.14
      - dB
    * - ugbw
-     - 7.08
-     - 5.75
-     - 8.26
+     - 7.31
+     - 5.94
+     - 8.53
      - MHz
    * - phase_margin
-     - 66.15
-     - 67.30
-     - 65.17
+     - 67.14
+     - 68.30
+     - 66.03
      - deg
    * - noise
      - 68.14
@@ -156,7 +156,7 @@ The figures below were measured by ``signoff run signoff/fdota_sky130.toml`` (si
      - nV/rtHz
    * - cm_error
      - 1.96
-     - 2.30
+     - 2.28
      - 2.54
      - mV
    * - supply_current
@@ -165,7 +165,7 @@ The figures below were measured by ``signoff run signoff/fdota_sky130.toml`` (si
      - 35.04
      - uA
 
-Over the 20 mismatch samples at tt the gain lies between 81.06 and 81.82 dB and the common-mode error between 0.48 and 9.90 mV. The area row, a stretch row, is missed: the cell's bounding box is 151.54 um by 52.21 um, 7911.9 um2, against 3000 um2.
+Over the 20 mismatch samples at tt the gain lies between 81.09 and 81.71 dB and the common-mode error between 0.17 and 9.58 mV. The area row, a stretch row, is missed: the cell's bounding box is 153.54 um by 52.21 um, 8016.3 um2, against 3000 um2.
 
 .. list-table:: Rows of the project
    :header-rows: 1
@@ -178,9 +178,9 @@ Over the 20 mismatch samples at tt the gain lies between 81.06 and 81.82 dB and 
      - limit
    * - cm_phase_margin (deg)
      - cmloop
-     - 78.29
-     - 78.16
-     - 78.43
+     - 77.54
+     - 77.35
+     - 77.72
      - at least 60
    * - startup
      - startup
@@ -190,14 +190,14 @@ Over the 20 mismatch samples at tt the gain lies between 81.06 and 81.82 dB and 
      - at least 1
    * - settle (us)
      - startup
-     - 18.61
-     - 21.21
-     - 16.99
+     - 18.64
+     - 21.23
+     - 17.01
      - at most 50
    * - cm_error_swing (mV)
      - swing
      - 1.69
-     - 1.51
+     - 1.49
      - 2.51
      - at most 20
    * - gain_swing (dB)
@@ -209,7 +209,7 @@ Over the 20 mismatch samples at tt the gain lies between 81.06 and 81.82 dB and 
 
 The limits of the project's rows are chosen as follows. The common-mode loop needs the same 60 degrees as the differential loop, because a common-mode step at the inputs of the front end excites it as directly. startup is a pass flag. settle allows 50 us, five times the supply ramp of 10 us, which is short against the millisecond time scale of a femtoampere measurement and long enough to catch a loop that rings or creeps. cm_error_swing and gain_swing carry the specification's own cm_error and gain limits to the ends of the differential output range, as the second review asked.
 
-The same benches also ran at the four corner crossings, all met (runs/crossings_sky130.md).
+The same benches also ran at the four corner crossings on the layout of commit ea8204c, before the halves were mirrored, and met every row (runs/crossings_sky130.md). They have not been run on the mirrored layout.
 
 Response of the extracted layout
 --------------------------------
@@ -220,7 +220,7 @@ Response of the extracted layout
 .. image:: fdota_sky130/bode_phase.svg
 .. image:: fdota_sky130/noise.svg
 
-The gain at 10 Hz is 81.41 dB, as in the sign-off's table. The input-referred noise is flicker noise up to about 100 kHz, with 68.1 nV/rtHz at 1 kHz and 32.5 nV/rtHz at 10 kHz, and levels at 21.2 nV/rtHz at 10 MHz.
+The gain at 10 Hz is 81.41 dB, as in the sign-off's table. The input-referred noise is flicker noise up to about 100 kHz, with 68.1 nV/rtHz at 1 kHz and 32.5 nV/rtHz at 10 kHz, and levels at 21.1 nV/rtHz at 10 MHz.
 
 Benches
 -------
@@ -264,7 +264,7 @@ The first cut is sized at ss_hot, where flicker noise is highest, and checked fo
 Currents
 ~~~~~~~~
 
-The input pair carries 8 uA per side. At ss_hot a device of 32 fingers of 4 um by 4 um gives gm = 136 uS. The output load is 1 pF plus 2.50 pF of MC1 or MC2 at 0.81 V and about 0.2 pF of wiring and drains, about 3.7 pF, so the unity-gain frequency is 136 uS / (2 pi x 3.7 pF) = 5.85 MHz. signoff measured 5.75 MHz. The folding current is 4 uA per side, enough for the PMOS cascode to reach gm = 54 uS. Each source then carries 12 uA, 8 uA in the fixed part and 4 uA in the controlled part.
+The input pair carries 8 uA per side. At ss_hot a device of 32 fingers of 4 um by 4 um gives gm = 136 uS. The output load is 1 pF plus 2.50 pF of MC1 or MC2 at 0.81 V and about 0.2 pF of wiring and drains, about 3.7 pF, so the unity-gain frequency is 136 uS / (2 pi x 3.7 pF) = 5.85 MHz. signoff measured 5.94 MHz. The folding current is 4 uA per side, enough for the PMOS cascode to reach gm = 54 uS. Each source then carries 12 uA, 8 uA in the fixed part and 4 uA in the controlled part.
 
 Noise
 ~~~~~
@@ -300,7 +300,7 @@ The sum is the root of 2 x (49.71^2 + 10.13^2 + 18.58^2 + 16.57^2), 79.9 nV/rtHz
 Phase margin
 ~~~~~~~~~~~~
 
-The input pair's drain-gate transcapacitance is 0.74 pF at ss_hot. Its feed-forward current gives a right-half-plane zero at gm / (2 pi x 0.74 pF) = 29 MHz, whatever the current, so the ratio of unity-gain frequency to zero is the ratio of that capacitance to the output load. With 1 pF alone the zero lies near the unity-gain frequency, and an earlier trial of the schematic without MC1 and MC2, whose runs are not kept, gave 2 to 14 degrees of margin. With 3.7 pF the zero costs about atan(5.75 / 29) = 11 degrees at ss_hot. The folding node holds about 0.3 pF of device and wiring capacitance (the extraction of commit ea8204c gives 137 fF of wiring on f1, of which 28 fF lies to f2 and 37 fF to inp), which puts its pole near 54 uS / (2 pi x 0.3 pF) = 29 MHz and costs another 11 degrees. 90 less these two gives 68 degrees, against 67.3 degrees from signoff at ss_hot.
+The input pair's drain-gate transcapacitance is 0.74 pF at ss_hot. Its feed-forward current gives a right-half-plane zero at gm / (2 pi x 0.74 pF) = 29 MHz, whatever the current, so the ratio of unity-gain frequency to zero is the ratio of that capacitance to the output load. With 1 pF alone the zero lies near the unity-gain frequency, and an earlier trial of the schematic without MC1 and MC2, whose runs are not kept, gave 2 to 14 degrees of margin. With 3.7 pF the zero costs about atan(5.94 / 29) = 12 degrees at ss_hot. The folding node holds about 0.27 pF of device and wiring capacitance (the extraction of commit 692308e gives 111 fF of wiring on f1, of which 36 fF lies to inp and 1.3 fF to f2), which puts its pole near 54 uS / (2 pi x 0.27 pF) = 32 MHz and costs another 11 degrees. 90 less these two gives 67 degrees, against 68.3 degrees from signoff at ss_hot.
 
 Headroom
 ~~~~~~~~
@@ -331,7 +331,7 @@ The printed area, 8016.32 um2, equals the area that signoff's LVS reports for th
 Weaknesses
 ----------
 
-- The phase margin is 5 degrees above its limit at ff_cold and the unity-gain frequency 15 % above its limit at ss_hot. Both depend on the folding-node wiring, where f1 has 28 fF to f2 and 37 fF to inp in the extraction.
+- The phase margin is 6 degrees above its limit at ff_cold and the unity-gain frequency 19 % above its limit at ss_hot. Both depend on the folding-node wiring, where f1 has 36 fF to inp in the extraction.
 - The mirrored sources and sinks, M3A and M4A, M3B and M4B, and M9 and M10, lie in opposite halves. A process gradient across the cell therefore adds to their mismatch, which only the input pair's array cancels.
-- CI extracts capacitance only. One run with wire resistance outside CI met every row, with the worst gain, unity-gain frequency, phase margin, noise and supply current within 0.1 % of these (runs/rc_extraction_sky130.md), but it takes 34 times as long, so CI does not repeat it.
+- CI extracts capacitance only. One run with wire resistance outside CI, on the layout of commit eac8329, met every row, with the worst gain, unity-gain frequency, phase margin, noise and supply current within 0.1 % of those with capacitance only (runs/rc_extraction_sky130.md), but it takes 34 times as long, so CI does not repeat it.
 - MB6 keeps only 15 mV above VDSAT at the cold crossing.

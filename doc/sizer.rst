@@ -97,13 +97,13 @@ Comparison with the sign-off
      - 77.84 / 78.84
      - 79.88 / 82.14
    * - ugbw (MHz)
-     - 7.35 / 7.08
-     - 5.93 / 5.75
-     - 8.64 / 8.26
+     - 7.35 / 7.31
+     - 5.93 / 5.94
+     - 8.64 / 8.53
    * - phase_margin (deg)
-     - 68.82 / 66.15
-     - 70.21 / 67.30
-     - 67.10 / 65.17
+     - 68.82 / 67.14
+     - 70.21 / 68.30
+     - 67.10 / 66.03
    * - noise (nV/rtHz)
      - 68.62 / 68.14
      - 79.42 / 78.47
@@ -113,7 +113,7 @@ Comparison with the sign-off
      - 35.12 / 35.09
      - 35.16 / 35.04
 
-Each cell is predicted / measured. The predictor leaves out the layout's wiring, so it reads the unity-gain frequency 3 to 5 % high and the phase margin 2 to 3 degrees high. The schematic's phase margin at tt is 70.8 degrees, above the prediction. The gain is 1 to 2.3 dB low. The common-mode error is printed without a prediction.
+Each cell is predicted / measured. The predictor leaves out the layout's wiring, so it reads the phase margin 1 to 2 degrees high. The unity-gain frequency agrees within 1.3 %. The schematic's phase margin at tt is 70.8 degrees, above the prediction. The gain is 1 to 2.3 dB low. The common-mode error is printed without a prediction.
 
 Search
 ------
