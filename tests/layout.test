@@ -15,10 +15,32 @@ proc device_fingers {plan} {
     return $fingers
 }
 
-# faults of the mirror image about the block centre: each unit of a mirrored
-# pair needs its mate at the mirror position, within the grid, with the
-# terminals mirrored onto the mirror nets, and each mirrored net pair needs
-# spines at mirror positions over the same length
+proc image_nets {} {
+    set nets {}
+    foreach pair [::ronotasizer::layout::mirrored_nets] {
+        lassign $pair a b
+        dict set nets $a $b
+        dict set nets $b $a
+    }
+    return $nets
+}
+
+# the terminals of a unit mirrored about the block centre onto the image nets
+proc mirrored_terminals {rules unit centre nets} {
+    return [lsort [lmap terminal [::ronotasizer::layout::unit_terminals $rules $unit] {
+        lassign $terminal kind x net
+        list $kind [expr {2 * $centre - $x}] [expr {[dict exists $nets $net] ? [dict get $nets $net] : $net}]
+    }]]
+}
+
+proc terminals {rules unit} {
+    return [lsort [lmap terminal [::ronotasizer::layout::unit_terminals $rules $unit] {lrange $terminal 0 2}]]
+}
+
+# faults of the mirror image about the block centre outside the input pair:
+# each unit of a mirrored pair needs its mate at the mirror position, within
+# the grid, with the terminals mirrored onto the mirror nets, and each
+# mirrored net pair needs spines at mirror positions over the same length
 proc mirror_faults {plan rules} {
     set centre [expr {[dict get $plan width] / 2}]
     set grid [dict get $rules grid]
@@ -28,14 +50,12 @@ proc mirror_faults {plan rules} {
         dict set devices $a $b
         dict set devices $b $a
     }
-    set nets {}
-    foreach pair [::ronotasizer::layout::mirrored_nets] {
-        lassign $pair a b
-        dict set nets $a $b
-        dict set nets $b $a
-    }
+    set nets [image_nets]
     set faults {}
     foreach row [dict get $plan rows] {
+        if {[dict get $row section] eq "pair"} {
+            continue
+        }
         set units [dict get $row units]
         foreach unit $units {
             set device [dict get $unit device]
@@ -51,12 +71,7 @@ proc mirror_faults {plan rules} {
                 lappend faults "[dict get $row name]: $device at [dict get $unit x] has [llength $mates] mates"
                 continue
             }
-            set expected [lsort [lmap terminal [::ronotasizer::layout::unit_terminals $rules $unit] {
-                lassign $terminal kind x net
-                list $kind [expr {2 * $centre - $x}] [expr {[dict exists $nets $net] ? [dict get $nets $net] : $net}]
-            }]]
-            set found [lsort [lmap terminal [::ronotasizer::layout::unit_terminals $rules [lindex $mates 0]] {lrange $terminal 0 2}]]
-            if {$found ne $expected} {
+            if {[terminals $rules [lindex $mates 0]] ne [mirrored_terminals $rules $unit $centre $nets]} {
                 lappend faults "[dict get $row name]: $device at [dict get $unit x] has terminals that its mate does not mirror"
             }
         }
@@ -72,6 +87,63 @@ proc mirror_faults {plan rules} {
         }
     }
     return $faults
+}
+
+# faults of the point symmetry of the input pair: the mirror image of each
+# unit of one pair row about the block centre is a unit of the other row
+# with M1 and M2 exchanged and its terminals on the image nets, and each net
+# of one row has the track index and the mirror extent of its image net's
+# track in the other row
+proc pair_faults {plan rules} {
+    set centre [expr {[dict get $plan width] / 2}]
+    set grid [dict get $rules grid]
+    set nets [image_nets]
+    set devices {dummy dummy}
+    foreach pair [::ronotasizer::layout::mirrored_devices] {
+        lassign $pair a b
+        dict set devices $a $b
+        dict set devices $b $a
+    }
+    set rows [lmap row [dict get $plan rows] {expr {[dict get $row section] eq "pair" ? $row : [continue]}}]
+    if {[llength $rows] != 2} {
+        return [list "[llength $rows] pair rows"]
+    }
+    set faults {}
+    foreach row $rows other [lreverse $rows] {
+        foreach unit [dict get $row units] {
+            set device [dict get $unit device]
+            set image [expr {2 * $centre - [dict get $unit x] - [::ronotasizer::layout::unit_length $rules $unit]}]
+            set mates [lmap candidate [dict get $other units] {
+                expr {[dict get $candidate device] eq [dict get $devices $device] && [dict get $candidate nf] == [dict get $unit nf]
+                    && abs([dict get $candidate x] - $image) <= $grid ? $candidate : [continue]}
+            }]
+            if {[llength $mates] != 1} {
+                lappend faults "[dict get $row name]: $device at [dict get $unit x] has [llength $mates] images"
+            } elseif {[terminals $rules [lindex $mates 0]] ne [mirrored_terminals $rules $unit $centre $nets]} {
+                lappend faults "[dict get $row name]: $device at [dict get $unit x] has terminals that its image does not mirror"
+            }
+        }
+        dict for {net track} [dict get $row tracks] {
+            set image [expr {[dict exists $nets $net] ? [dict get $nets $net] : $net}]
+            if {![dict exists $other tracks $image]} {
+                lappend faults "[dict get $row name]: $net has no image track"
+                continue
+            }
+            set mate [dict get $other tracks $image]
+            if {[dict get $track index] != [dict get $mate index]
+                    || abs([dict get $track x0] + [dict get $mate x1] - 2 * $centre) > $grid
+                    || abs([dict get $track x1] + [dict get $mate x0] - 2 * $centre) > $grid} {
+                lappend faults "[dict get $row name]: track of $net"
+            }
+        }
+    }
+    return $faults
+}
+
+proc pair_sequences {plan} {
+    lmap row [dict get $plan rows] {
+        expr {[dict get $row section] eq "pair" ? [lmap unit [dict get $row units] {dict get $unit device}] : [continue]}
+    }
 }
 
 proc with_path {path script} {
@@ -102,9 +174,9 @@ proc fake_magic {name lines} {
 
 # input pair
 
-test layout-1.1 {the pair is ABAB over BABA in units of nf/4 with a dummy at each end} -body {
+test layout-1.1 {the pair is ABBA over BAAB in units of nf/4 with a dummy at each end} -body {
     ::ronotasizer::layout::pair_rows M1 M2 16
-} -result {{{dummy 1} {M1 4} {M2 4} {M1 4} {M2 4} {dummy 1}} {{dummy 1} {M2 4} {M1 4} {M2 4} {M1 4} {dummy 1}}}
+} -result {{{dummy 1} {M1 4} {M2 4} {M2 4} {M1 4} {dummy 1}} {{dummy 1} {M2 4} {M1 4} {M1 4} {M2 4} {dummy 1}}}
 
 test layout-1.2 {a pair finger count that is no multiple of 4 is refused} -body {
     ::ronotasizer::layout::pair_rows M1 M2 18
@@ -145,6 +217,17 @@ test layout-1.4 {every pair row holds both devices equally and its dummies sit o
     }
     set faults
 } -result {}
+
+test layout-1.5 {the pair rows are ABBA over BAAB, and each row and its tracks are the mirror image of the other with M1 and M2 exchanged} -body {
+    set plan [::ronotasizer::layout::plan $sizing $kit]
+    list [pair_sequences $plan] [pair_faults $plan $rules]
+} -result {{{dummy M1 M2 M2 M1 dummy} {dummy M2 M1 M1 M2 dummy}} {}}
+
+test layout-1.6 {the pair of another sizing has the same point symmetry} -body {
+    set other [::ronotasizer::sizing::load [file join $root tests cases layout_sized.tcl] $kit]
+    set plan [::ronotasizer::layout::plan $other $kit]
+    list [pair_sequences $plan] [pair_faults $plan $rules]
+} -result {{{dummy M1 M2 M2 M1 dummy} {dummy M2 M1 M1 M2 dummy}} {}}
 
 # interdigitated mirrors
 
@@ -307,7 +390,7 @@ test layout-3.4 {mirrored nets get spines at mirror slots and of one length} -bo
     }
 } -result {{1 1 1} {1 1 1} {1 1 1}}
 
-test layout-3.5 {the two halves of the signal path are mirror images about the centre} -body {
+test layout-3.5 {the two halves of the signal path outside the pair are mirror images about the centre} -body {
     set plan [::ronotasizer::layout::plan $sizing $kit]
     set placed [dict keys [device_fingers $plan]]
     list [mirror_faults $plan $rules] [lmap name [concat {*}[::ronotasizer::layout::mirrored_devices]] {

@@ -130,15 +130,15 @@ proc ::ronotasizer::layout::fingers_within {rules l length} {
 
 # input pair
 
-# ABAB over BABA: each row is its own mirror image with the two devices
-# exchanged, and the two rows together have a common centroid
+# ABBA over BAAB: the mirror image of one row about the centre line is the
+# other row with the two devices exchanged
 proc ::ronotasizer::layout::pair_rows {first second nf} {
     if {![string is integer -strict $nf] || $nf < 4 || $nf % 4 != 0} {
-        error "input pair $first/$second has nf = $nf, which is not a multiple of 4: the ABAB over BABA array needs four units of nf/4 fingers in each row"
+        error "input pair $first/$second has nf = $nf, which is not a multiple of 4: the ABBA over BAAB array needs four units of nf/4 fingers in each row"
     }
     set fingers [expr {$nf / 4}]
     set rows {}
-    foreach order [list [list $first $second $first $second] [list $second $first $second $first]] {
+    foreach order [list [list $first $second $second $first] [list $second $first $first $second]] {
         set row [list {dummy 1}]
         foreach device $order {
             lappend row [list $device $fingers]
@@ -1027,7 +1027,10 @@ proc ::ronotasizer::layout::track_offset {rules index} {
 
 # one horizontal metal 2 track per net and row, shared along the row where
 # the nets do not overlap, taken in the order of their left ends; a mirrored
-# net shares the lowest free track with its mate where the two do not overlap
+# net shares the lowest free track with its mate where the two do not
+# overlap; the second row of the input pair puts each net on the track of its
+# image net in the first row, so that the mirror image of the pair's wiring is
+# its wiring with the rows exchanged and f1 and f2 see the same tracks
 proc ::ronotasizer::layout::tracks {rules rows spines} {
     set extension [dict get $rules track_extension]
     set gap [dict get $rules track_gap]
@@ -1037,59 +1040,87 @@ proc ::ronotasizer::layout::tracks {rules rows spines} {
         dict set mates $a $b
         dict set mates $b $a
     }
-    set result {}
+    set intervals {}
+    set groups {}
+    set pair {}
     foreach row $rows {
-        set intervals {}
+        set name [dict get $row name]
+        dict set intervals $name {}
         dict for {net extent} [row_extents $rules $row] {
             lassign $extent low high
-            if {[dict exists $spines $net] && [dict get $row name] in [dict get $spines $net rows]} {
+            if {[dict exists $spines $net] && $name in [dict get $spines $net rows]} {
                 set x [dict get $spines $net x]
                 set low [expr {min($low, $x)}]
                 set high [expr {max($high, $x)}]
             }
-            dict set intervals $net [list [expr {$low - $extension}] [expr {$high + $extension}]]
+            dict set intervals $name $net [list [expr {$low - $extension}] [expr {$high + $extension}]]
         }
-        set taken {}
-        set tracks {}
-        foreach item [lsort -integer -index 0 [lmap {net interval} $intervals {list [lindex $interval 0] $net}]] {
-            set net [lindex $item 1]
-            if {[dict exists $tracks $net]} {
-                continue
-            }
-            set group [list $net]
-            if {[dict exists $mates $net] && [dict exists $intervals [dict get $mates $net]]} {
-                set mate [dict get $mates $net]
-                lassign [dict get $intervals $net] low high
-                lassign [dict get $intervals $mate] other_low other_high
-                if {$high + $gap <= $other_low || $other_high + $gap <= $low} {
-                    lappend group $mate
+        if {[dict get $row section] eq "pair"} {
+            lappend pair $name
+        } else {
+            lappend groups [list $name]
+        }
+    }
+    if {[llength $pair] > 0} {
+        lappend groups $pair
+    }
+
+    set taken {}
+    set tracks {}
+    foreach group $groups {
+        foreach name $group {
+            foreach item [lsort -integer -index 0 [lmap {net interval} [dict get $intervals $name] {list [lindex $interval 0] $net}]] {
+                set net [lindex $item 1]
+                if {[dict exists $tracks $name $net]} {
+                    continue
                 }
-            }
-            for {set index 0} {1} {incr index} {
-                set free 1
-                foreach member $group {
-                    lassign [dict get $intervals $member] low high
-                    foreach interval [expr {[dict exists $taken $index] ? [dict get $taken $index] : {}}] {
-                        lassign $interval other_low other_high
-                        if {$low < $other_high + $gap && $other_low < $high + $gap} {
-                            set free 0
+                set members [list [list $name $net]]
+                if {[dict exists $mates $net] && [dict exists $intervals $name [dict get $mates $net]]} {
+                    set mate [dict get $mates $net]
+                    lassign [dict get $intervals $name $net] low high
+                    lassign [dict get $intervals $name $mate] other_low other_high
+                    if {$high + $gap <= $other_low || $other_high + $gap <= $low} {
+                        lappend members [list $name $mate]
+                    }
+                }
+                if {$name eq [lindex $group 0]} {
+                    foreach other [lrange $group 1 end] {
+                        foreach member $members {
+                            set image [lindex $member 1]
+                            if {[dict exists $mates $image]} {
+                                set image [dict get $mates $image]
+                            }
+                            if {[dict exists $intervals $other $image] && ![dict exists $tracks $other $image]} {
+                                lappend members [list $other $image]
+                            }
                         }
                     }
                 }
-                if {$free} {
-                    break
+                for {set index 0} {1} {incr index} {
+                    set free 1
+                    foreach member $members {
+                        lassign [dict get $intervals {*}$member] low high
+                        set key [list [lindex $member 0] $index]
+                        foreach interval [expr {[dict exists $taken $key] ? [dict get $taken $key] : {}}] {
+                            lassign $interval other_low other_high
+                            if {$low < $other_high + $gap && $other_low < $high + $gap} {
+                                set free 0
+                            }
+                        }
+                    }
+                    if {$free} {
+                        break
+                    }
+                }
+                foreach member $members {
+                    lassign [dict get $intervals {*}$member] low high
+                    dict lappend taken [list [lindex $member 0] $index] [list $low $high]
+                    dict set tracks {*}$member [dict create index $index x0 $low x1 $high]
                 }
             }
-            foreach member $group {
-                lassign [dict get $intervals $member] low high
-                dict lappend taken $index [list $low $high]
-                dict set tracks $member [dict create index $index x0 $low x1 $high]
-            }
         }
-        dict set row tracks $tracks
-        lappend result $row
     }
-    return $result
+    return [lmap row $rows {dict set row tracks [dict get $tracks [dict get $row name]]}]
 }
 
 proc ::ronotasizer::layout::track_y {rules row net} {
