@@ -322,16 +322,16 @@ Layout
 
 ``bin/ronotasizer layout sky130`` draws the cell with the kit's Magic device generators into build/sky130/fdota.gds and prints its size from the same placement model. With ``-out FOLDER -sizing FILE`` it draws another sizing into FOLDER. All PMOS devices share one n-well with n-tap rings to vdd.
 
-The two halves of the signal path are mirror images about the cell's vertical centre line, so that f1 and f2, outn and outp, and s1 and s2 see the same wiring. The f1 half holds M1, M3A, M3B, M5, M7, M9 and MC1, and of the CMFB the side that senses outn: M13, M14, R2, M16A and M16B. The f2 half holds their mirror images. Each unit of a device in one half has a unit of its mirror image at the mirror position in the same row, with source and drain strips and resistor ends mirrored. The two nets of each mirrored pair run on metal 3 spines at mirror positions and share a metal 2 track height in each row where their tracks do not overlap. A device that serves both halves, such as M0, M17, M18 and the bias devices, puts half of its fingers into each half, and an odd finger sits on the centre line. Within a half, a device is interdigitated finger by finger with the other devices of its type, gate net and length, and a device that is alone there is drawn as one unit of all its fingers.
+Outside the input pair, the two halves of the signal path are mirror images about the cell's vertical centre line, so that f1 and f2, outn and outp, and s1 and s2 see the same wiring. The f1 half holds M3A, M3B, M5, M7, M9 and MC1, and of the CMFB the side that senses outn: M13, M14, R2, M16A and M16B. The f2 half holds their mirror images. Each unit of a device in one half has a unit of its mirror image at the mirror position in the same row, with source and drain strips and resistor ends mirrored. The two nets of each mirrored pair run on metal 3 spines at mirror positions and share a metal 2 track height in each row where their tracks do not overlap. A device that serves both halves, such as M0, M17, M18 and the bias devices, puts half of its fingers into each half, and an odd finger sits on the centre line. Within a half, a device is interdigitated finger by finger with the other devices of its type, gate net and length, and a device that is alone there is drawn as one unit of all its fingers.
 
-The input pair is a two-row common-centroid array, ABAB over BABA in units of eight fingers, with a one-finger dummy at each end of each row and its own p-tap guard ring. Each row is its own mirror image with M1 and M2 exchanged. The resistors are folded into five series segments within one row. Wires run on metal 1 and metal 2 within rows and on vertical metal 3 spines between rows, and every port is labelled on metal in the top cell, as are the inner nets tail, f1, f2, s1, s2, cmc and cmo.
+The input pair is a two-row common-centroid array, ABBA over BAAB in units of eight fingers, with a one-finger dummy at each end of each row and its own p-tap guard ring. The array sits on the centre line, and the mirror image of each row is the other row with M1 and M2 exchanged. The wiring has the same symmetry. The spines of f1 and f2 lie at mirror positions, and each net of the upper row runs on the metal 2 track height of its image net in the lower row, so that the drain tracks of M1 in one row are the mirror image of those of M2 in the other. In the extraction of commit 9b5c2ad, f1 carries 110.9 fF of wiring and f2 111.1 fF, 0.2 % apart (SKY130 fdota with wire resistance, section Wiring of the signal nets). The resistors are folded into five series segments within one row. Wires run on metal 1 and metal 2 within rows and on vertical metal 3 spines between rows, and every port is labelled on metal in the top cell, as are the inner nets tail, f1, f2, s1, s2, cmc and cmo.
 
 The printed area, 8016.32 um2, equals the area that signoff's LVS reports for the cell. The drawn area is far above the stretch row, because the gate area is 4912 um2 against the plan's 2700 um2: the output capacitors take 704 um2 and the tail, at L = 8 um for an accurate mirror, 512 um2.
 
 Weaknesses
 ----------
 
-- The phase margin is 6 degrees above its limit at ff_cold and the unity-gain frequency 19 % above its limit at ss_hot. Both depend on the folding-node wiring, where f1 has 36 fF to inp in the extraction.
+- The phase margin is 6 degrees above its limit at ff_cold and the unity-gain frequency 19 % above its limit at ss_hot. Both depend on the folding-node wiring, where f1 has 37 fF to inp in the extraction.
 - The mirrored sources and sinks, M3A and M4A, M3B and M4B, and M9 and M10, lie in opposite halves. A process gradient across the cell therefore adds to their mismatch, which only the input pair's array cancels.
 - CI extracts capacitance only. One run with wire resistance outside CI, on the layout of commit eac8329, met every row, with the worst gain, unity-gain frequency, phase margin, noise and supply current within 0.1 % of those with capacitance only (runs/rc_extraction_sky130.md), but it takes 34 times as long, so CI does not repeat it.
 - MB6 keeps only 15 mV above VDSAT at the cold crossing.

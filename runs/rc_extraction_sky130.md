@@ -19,22 +19,22 @@ Every row was met. The worst value of each row moved by less than 0.1 % in gain,
 | cm_error_swing (mV) | 2.51 | 2.37 | ff_cold |
 | gain_swing (dB) | 78.13 | 78.11 | ss_hot |
 
-## Wiring of the signal nets before and after the mirrored halves
+## Wiring of the signal nets
 
-The wiring capacitance of the signal nets was compared before and after the two halves of the signal path were drawn as mirror images, on commit 51bb5ff (before) and commit 692308e (after). Each commit was built with `make all plots extracted PLOTS=build/doc/tables DATASHEET=build/doc/fdota_sky130`, whose `signoff extract signoff/fdota_sky130.toml` (signoff 1.6c) writes the capacitive extraction build/extracted/fdota.spice. The figure of a net is the sum of the capacitors in that netlist that touch the net or a piece of it named NET__*, from `awk -v net=NET '$1 ~ /^C/ && ($2 == net || $3 == net || index($2, net "__") == 1 || index($3, net "__") == 1) {sum += $4} END {print sum}' build/extracted/fdota.spice`. A capacitive extraction has no such pieces. The phase margins come from `signoff run signoff/fdota_sky130.toml` on the same builds, whose verdict was SIGNOFF PASS on both commits.
+The wiring capacitance of the signal nets was compared on three commits. On commit 51bb5ff the two halves of the signal path were not yet mirror images. Commit 692308e drew them as mirror images about the centre line and made the input pair ABAB over BABA, so that each of its rows was its own mirror image. Commit 9b5c2ad restored the pair to ABBA over BAAB, whose mirror image is the array with its rows exchanged, and gave each net of the pair's upper row the track of its image net in the lower row. Each commit was built with `make all plots extracted PLOTS=build/doc/tables DATASHEET=build/doc/fdota_sky130`, whose `signoff extract signoff/fdota_sky130.toml` (signoff 1.6c) writes the capacitive extraction build/extracted/fdota.spice. The figure of a net is the sum of the capacitors in that netlist that touch the net or a piece of it named NET__*, from `awk -v net=NET '$1 ~ /^C/ && ($2 == net || $3 == net || index($2, net "__") == 1 || index($3, net "__") == 1) {sum += $4} END {print sum}' build/extracted/fdota.spice`. A capacitive extraction has no such pieces. The phase margins come from `signoff run signoff/fdota_sky130.toml` on the same builds, whose verdict was SIGNOFF PASS on all three commits.
 
-| figure | 51bb5ff | 692308e |
-|---|---|---|
-| f1 (fF) | 136.81 | 110.64 |
-| f2 (fF) | 137.68 | 110.92 |
-| outp (fF) | 120.94 | 72.32 |
-| outn (fF) | 143.61 | 72.21 |
-| s1 (fF) | 28.84 | 21.37 |
-| s2 (fF) | 29.67 | 21.49 |
-| f1 to f2 (fF) | 28.31 | 1.33 |
-| phase_margin at tt (deg) | 66.15 | 67.14 |
-| phase_margin at ss_hot (deg) | 67.30 | 68.30 |
-| phase_margin at ff_cold (deg) | 65.17 | 66.03 |
-| drawn area (um2) | 7911.90 | 8016.32 |
+| figure | 51bb5ff | 692308e | 9b5c2ad |
+|---|---|---|---|
+| f1 (fF) | 136.81 | 110.64 | 110.92 |
+| f2 (fF) | 137.68 | 110.92 | 111.13 |
+| outp (fF) | 120.94 | 72.32 | 72.31 |
+| outn (fF) | 143.61 | 72.21 | 72.21 |
+| s1 (fF) | 28.84 | 21.37 | 21.37 |
+| s2 (fF) | 29.67 | 21.49 | 21.49 |
+| f1 to f2 (fF) | 28.31 | 1.33 | 1.25 |
+| phase_margin at tt (deg) | 66.15 | 67.14 | 67.13 |
+| phase_margin at ss_hot (deg) | 67.30 | 68.30 | 68.29 |
+| phase_margin at ff_cold (deg) | 65.17 | 66.03 | 66.02 |
+| drawn area (um2) | 7911.90 | 8016.32 | 8016.32 |
 
-Relative to their mean, f1 and f2 now differ by 0.3 %, outn and outp by 0.2 % and s1 and s2 by 0.6 %, against 0.6 %, 17 % and 2.8 % before. The f1 to f2 figure is the one capacitor between the two nets, which the f1 and f2 figures each include. The drawn area is the size that `bin/ronotasizer layout sky130` prints.
+Relative to their mean, f1 and f2 differ by 0.2 % on commit 9b5c2ad, outn and outp by 0.1 % and s1 and s2 by 0.6 %. On commit 692308e they differed by 0.3 %, 0.2 % and 0.6 %, and on commit 51bb5ff by 0.6 %, 17 % and 2.8 %. The f1 to f2 figure is the one capacitor between the two nets, which the f1 and f2 figures each include. The drawn area is the size that `bin/ronotasizer layout sky130` prints.
