@@ -15,6 +15,137 @@ proc device_fingers {plan} {
     return $fingers
 }
 
+proc image_nets {} {
+    set nets {}
+    foreach pair [::ronotasizer::layout::mirrored_nets] {
+        lassign $pair a b
+        dict set nets $a $b
+        dict set nets $b $a
+    }
+    return $nets
+}
+
+# the terminals of a unit mirrored about the block centre onto the image nets
+proc mirrored_terminals {rules unit centre nets} {
+    return [lsort [lmap terminal [::ronotasizer::layout::unit_terminals $rules $unit] {
+        lassign $terminal kind x net
+        list $kind [expr {2 * $centre - $x}] [expr {[dict exists $nets $net] ? [dict get $nets $net] : $net}]
+    }]]
+}
+
+proc terminals {rules unit} {
+    return [lsort [lmap terminal [::ronotasizer::layout::unit_terminals $rules $unit] {lrange $terminal 0 2}]]
+}
+
+# faults of the mirror image about the block centre outside the input pair:
+# each unit of a mirrored pair needs its mate at the mirror position, within
+# the grid, with the terminals mirrored onto the mirror nets, and each
+# mirrored net pair needs spines at mirror positions over the same length
+proc mirror_faults {plan rules} {
+    set centre [expr {[dict get $plan width] / 2}]
+    set grid [dict get $rules grid]
+    set devices {dummy dummy}
+    foreach pair [::ronotasizer::layout::mirrored_devices] {
+        lassign $pair a b
+        dict set devices $a $b
+        dict set devices $b $a
+    }
+    set nets [image_nets]
+    set faults {}
+    foreach row [dict get $plan rows] {
+        if {[dict get $row section] eq "pair"} {
+            continue
+        }
+        set units [dict get $row units]
+        foreach unit $units {
+            set device [dict get $unit device]
+            if {![dict exists $devices $device]} {
+                continue
+            }
+            set image [expr {2 * $centre - [dict get $unit x] - [::ronotasizer::layout::unit_length $rules $unit]}]
+            set mates [lmap other $units {
+                expr {[dict get $other device] eq [dict get $devices $device] && [dict get $other nf] == [dict get $unit nf]
+                    && abs([dict get $other x] - $image) <= $grid ? $other : [continue]}
+            }]
+            if {[llength $mates] != 1} {
+                lappend faults "[dict get $row name]: $device at [dict get $unit x] has [llength $mates] mates"
+                continue
+            }
+            if {[terminals $rules [lindex $mates 0]] ne [mirrored_terminals $rules $unit $centre $nets]} {
+                lappend faults "[dict get $row name]: $device at [dict get $unit x] has terminals that its mate does not mirror"
+            }
+        }
+    }
+    set spines [dict get $plan spines]
+    dict for {a b} $nets {
+        if {![dict exists $spines $a] || ![dict exists $spines $b]} {
+            continue
+        }
+        if {abs([dict get $spines $a x] + [dict get $spines $b x] - 2 * $centre) > $grid
+                || [dict get $spines $a y0] != [dict get $spines $b y0] || [dict get $spines $a y1] != [dict get $spines $b y1]} {
+            lappend faults "spines of $a and $b"
+        }
+    }
+    return $faults
+}
+
+# faults of the point symmetry of the input pair: the mirror image of each
+# unit of one pair row about the block centre is a unit of the other row
+# with M1 and M2 exchanged and its terminals on the image nets, and each net
+# of one row has the track index and the mirror extent of its image net's
+# track in the other row
+proc pair_faults {plan rules} {
+    set centre [expr {[dict get $plan width] / 2}]
+    set grid [dict get $rules grid]
+    set nets [image_nets]
+    set devices {dummy dummy}
+    foreach pair [::ronotasizer::layout::mirrored_devices] {
+        lassign $pair a b
+        dict set devices $a $b
+        dict set devices $b $a
+    }
+    set rows [lmap row [dict get $plan rows] {expr {[dict get $row section] eq "pair" ? $row : [continue]}}]
+    if {[llength $rows] != 2} {
+        return [list "[llength $rows] pair rows"]
+    }
+    set faults {}
+    foreach row $rows other [lreverse $rows] {
+        foreach unit [dict get $row units] {
+            set device [dict get $unit device]
+            set image [expr {2 * $centre - [dict get $unit x] - [::ronotasizer::layout::unit_length $rules $unit]}]
+            set mates [lmap candidate [dict get $other units] {
+                expr {[dict get $candidate device] eq [dict get $devices $device] && [dict get $candidate nf] == [dict get $unit nf]
+                    && abs([dict get $candidate x] - $image) <= $grid ? $candidate : [continue]}
+            }]
+            if {[llength $mates] != 1} {
+                lappend faults "[dict get $row name]: $device at [dict get $unit x] has [llength $mates] images"
+            } elseif {[terminals $rules [lindex $mates 0]] ne [mirrored_terminals $rules $unit $centre $nets]} {
+                lappend faults "[dict get $row name]: $device at [dict get $unit x] has terminals that its image does not mirror"
+            }
+        }
+        dict for {net track} [dict get $row tracks] {
+            set image [expr {[dict exists $nets $net] ? [dict get $nets $net] : $net}]
+            if {![dict exists $other tracks $image]} {
+                lappend faults "[dict get $row name]: $net has no image track"
+                continue
+            }
+            set mate [dict get $other tracks $image]
+            if {[dict get $track index] != [dict get $mate index]
+                    || abs([dict get $track x0] + [dict get $mate x1] - 2 * $centre) > $grid
+                    || abs([dict get $track x1] + [dict get $mate x0] - 2 * $centre) > $grid} {
+                lappend faults "[dict get $row name]: track of $net"
+            }
+        }
+    }
+    return $faults
+}
+
+proc pair_sequences {plan} {
+    lmap row [dict get $plan rows] {
+        expr {[dict get $row section] eq "pair" ? [lmap unit [dict get $row units] {dict get $unit device}] : [continue]}
+    }
+}
+
 proc with_path {path script} {
     set saved $::env(PATH)
     set ::env(PATH) $path
@@ -62,7 +193,12 @@ test layout-1.4 {every pair row holds both devices equally and its dummies sit o
     lassign [::ronotasizer::layout::pair_devices $sizing] a b
     set body [dict get $a b]
     set faults {}
-    foreach units [::ronotasizer::layout::pair_units $sizing] {
+    set plan [::ronotasizer::layout::plan $sizing $kit]
+    foreach row [dict get $plan rows] {
+        if {[dict get $row section] ne "pair"} {
+            continue
+        }
+        set units [dict get $row units]
         set count {}
         foreach unit $units {
             dict incr count [dict get $unit device] [dict get $unit nf]
@@ -81,6 +217,17 @@ test layout-1.4 {every pair row holds both devices equally and its dummies sit o
     }
     set faults
 } -result {}
+
+test layout-1.5 {the pair rows are ABBA over BAAB, and each row and its tracks are the mirror image of the other with M1 and M2 exchanged} -body {
+    set plan [::ronotasizer::layout::plan $sizing $kit]
+    list [pair_sequences $plan] [pair_faults $plan $rules]
+} -result {{{dummy M1 M2 M2 M1 dummy} {dummy M2 M1 M1 M2 dummy}} {}}
+
+test layout-1.6 {the pair of another sizing has the same point symmetry} -body {
+    set other [::ronotasizer::sizing::load [file join $root tests cases layout_sized.tcl] $kit]
+    set plan [::ronotasizer::layout::plan $other $kit]
+    list [pair_sequences $plan] [pair_faults $plan $rules]
+} -result {{{dummy M1 M2 M2 M1 dummy} {dummy M2 M1 M1 M2 dummy}} {}}
 
 # interdigitated mirrors
 
@@ -230,17 +377,46 @@ test layout-3.3 {units of a row neither overlap nor leave their ring} -body {
     set faults
 } -result {}
 
-test layout-3.4 {mirrored nets get neighbouring spines of one length} -body {
+test layout-3.4 {mirrored nets get spines at mirror slots and of one length} -body {
     set plan [::ronotasizer::layout::plan $sizing $kit]
     set spines [dict get $plan spines]
-    lmap pair {{f1 f2} {outn outp}} {
+    set centre [expr {[dict get $plan width] / 2}]
+    lmap pair {{f1 f2} {outn outp} {s1 s2}} {
         lassign $pair a b
-        list [expr {abs([dict get $spines $a x] - [dict get $spines $b x]) == [dict get $rules spine_pitch]}] \
+        set offset [expr {[dict get $spines $a x] - $centre}]
+        list [expr {$offset != 0 && ($offset / [dict get $rules spine_pitch]) * [dict get $rules spine_pitch] == $offset}] \
+            [expr {[dict get $spines $b x] - $centre == -$offset}] \
             [expr {[dict get $spines $a y0] == [dict get $spines $b y0] && [dict get $spines $a y1] == [dict get $spines $b y1]}]
     }
-} -result {{1 1} {1 1}}
+} -result {{1 1 1} {1 1 1} {1 1 1}}
 
-test layout-3.5 {the size lines come from the placement} -body {
+test layout-3.5 {the two halves of the signal path outside the pair are mirror images about the centre} -body {
+    set plan [::ronotasizer::layout::plan $sizing $kit]
+    set placed [dict keys [device_fingers $plan]]
+    list [mirror_faults $plan $rules] [lmap name [concat {*}[::ronotasizer::layout::mirrored_devices]] {
+        expr {$name in $placed ? [continue] : $name}
+    }]
+} -result {{} {}}
+
+test layout-3.6 {the halves of another sizing are mirror images too} -body {
+    set other [::ronotasizer::sizing::load [file join $root tests cases layout_sized.tcl] $kit]
+    set plan [::ronotasizer::layout::plan $other $kit]
+    set placed [dict keys [device_fingers $plan]]
+    list [mirror_faults $plan $rules] [lmap name [concat {*}[::ronotasizer::layout::mirrored_devices]] {
+        expr {$name in $placed ? [continue] : $name}
+    }]
+} -result {{} {}}
+
+test layout-3.7 {a flipped unit has the strips of the mirror image} -body {
+    set unit [dict create device MX type nmos l 1000 nf 3 d a g b s c x 0]
+    lmap flip {0 1} {
+        lmap terminal [::ronotasizer::layout::unit_terminals $rules [dict replace $unit flip $flip]] {
+            expr {[lindex $terminal 0] eq "strip" ? [lindex $terminal 2] : [continue]}
+        }
+    }
+} -result {{c a c a} {a c a c}}
+
+test layout-3.8 {the size lines come from the placement} -body {
     set plan [::ronotasizer::layout::plan $sizing $kit]
     set lines [::ronotasizer::layout::size_lines $plan]
     list [regexp {^width_um = [0-9]+\.[0-9]{3}$} [lindex $lines 0]] \
@@ -288,5 +464,12 @@ test layout-4.4 {Magic draws the placement with no full DRC error and labels the
         [file exists [file join $output fdota.gds]] \
         [lmap item [lsort -integer -index 0 $ports] {lindex $item 1}]
 } -result [list 1 1 $::ronotasizer::fdota::ports]
+
+test layout-4.5 {Magic draws another sizing with no full DRC error} -body {
+    set output [file join $work sized]
+    set lines [::ronotasizer::layout::build sky130 $output [file join $root tests cases layout_sized.tcl]]
+    set plan [::ronotasizer::layout::plan [::ronotasizer::sizing::load [file join $root tests cases layout_sized.tcl] $kit] $kit]
+    list [expr {$lines eq [::ronotasizer::layout::size_lines $plan]}] [file exists [file join $output fdota.gds]]
+} -result {1 1}
 
 cleanupTests
