@@ -1,3 +1,4 @@
+# The threshold mismatch coefficients A_VT in mV um are measured on single fingers at tt in runs/mismatch_sky130/report.txt.
 dict create \
     name sg13g2 \
     signoff_kit ihp-sg13g2 \
@@ -6,6 +7,7 @@ dict create \
     finger_width 2.0 \
     lengths {0.13 0.25 0.5 1 2 4 6 10} \
     length_max 10 \
+    mismatch {nmos {avt 3.78} pmos {avt 2.15}} \
     models {
         library {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib}
         corners {tt mos_tt ss mos_ss ff mos_ff}

@@ -1,3 +1,4 @@
+# The threshold mismatch coefficients A_VT in mV um are measured on single fingers at tt in runs/mismatch_sky130/report.txt.
 dict create \
     name sky130 \
     signoff_kit sky130 \
@@ -7,6 +8,7 @@ dict create \
     finger_width 4.0 \
     lengths {0.5 1 2 4 8 12 16 20} \
     length_max 20 \
+    mismatch {nmos {avt 3.68} pmos {avt 5.76}} \
     models {
         library {$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice}
         corners {tt tt ss ss ff ff}
