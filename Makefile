@@ -5,7 +5,7 @@ TABLES := $(shell bin/ronotasizer tables $(KITS))
 PLOTS ?= doc/tables
 DATASHEET ?= doc/fdota_$(KIT)
 
-.PHONY: all schematic layout designs tables plots extracted compare test signoff clean
+.PHONY: all sizing schematic layout designs tables plots extracted compare test signoff clean
 
 all: schematic layout
 
@@ -15,8 +15,13 @@ schematic:
 layout:
 	bin/ronotasizer layout $(KIT)
 
-# rewrite the committed schematics from the sizing dictionary
+# size fdota from the locked table, with the guard-band rounds on the extracted layout
+sizing: tables
+	bin/ronotasizer size signoff/fdota_$(KIT).limits.toml -config signoff/fdota_$(KIT).toml -out $(BUILD)/sizer
+
+# rewrite the committed sizing and schematics from the sizer's last run
 designs:
+	cp $(BUILD)/sizer/sizing.tcl $(BUILD)/sizer/predicted.tsv designs/fdota_$(KIT)/
 	bin/ronotasizer schematic $(KIT)
 
 # one ngspice run for each kit, device and corner; run with -j

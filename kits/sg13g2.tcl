@@ -2,6 +2,7 @@
 dict create \
     name sg13g2 \
     signoff_kit ihp-sg13g2 \
+    tables sg13g2 \
     pdk ihp-sg13g2 \
     vdd 1.2 \
     finger_width 2.0 \

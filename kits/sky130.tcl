@@ -1,7 +1,10 @@
 # The threshold mismatch coefficients A_VT in mV um are measured on single fingers at tt in runs/mismatch_sky130/report.txt.
+# The wiring capacitance on each output and folding node is an estimate for the sizer from the first cut, whose
+# unity-gain frequency fell 7 % and phase margin 5 to 6 degrees from its schematic to its extracted layout.
 dict create \
     name sky130 \
     signoff_kit sky130 \
+    tables sky130 \
     pdk sky130A \
     vdd 1.8 \
     grid 0.005 \
@@ -9,6 +12,7 @@ dict create \
     lengths {0.5 1 2 4 8 12 16 20} \
     length_max 20 \
     mismatch {nmos {avt 3.68} pmos {avt 5.76}} \
+    wiring {output 200e-15 fold 150e-15} \
     models {
         library {$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice}
         corners {tt tt ss ss ff ff}
@@ -47,6 +51,7 @@ dict create \
         res {
             model sky130_fd_pr__res_high_po_0p35 symbol sky130_fd_pr/res_high_po_0p35.sym generator sky130::sky130_fd_pr__res_high_po_0p35
             terminals {d P g M b B} properties {L @l mult 1} width 0.35
+            ohms_per_um 1112.41 contact_ohms 589.99
         }
     } \
     xschem {

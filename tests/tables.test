@@ -268,7 +268,7 @@ test tables-8.3 {a missing body table, one of another kit, garbled numbers and a
 
 # tables of a kit description
 test tables-6.1 {a built table filed under another corner is refused} -setup {
-    set kit [dict create name testkit finger_width 4]
+    set kit [dict create name testkit tables testkit finger_width 4]
     set folder [file join $root build tables testkit]
     file mkdir $folder
     file copy -force [variant testkit {kit=sky130} {kit=testkit}] [file join $folder nmos_ss_hot.tsv]
@@ -279,7 +279,7 @@ test tables-6.1 {a built table filed under another corner is refused} -setup {
 } -returnCodes error -match glob -result {table *nmos_ss_hot.tsv is for corner 'tt', not 'ss_hot'}
 
 test tables-6.2 {a built table of another unit finger width is refused} -setup {
-    set kit [dict create name testkit finger_width 2]
+    set kit [dict create name testkit tables testkit finger_width 2]
     set folder [file join $root build tables testkit]
     file mkdir $folder
     file copy -force [variant testkit {kit=sky130} {kit=testkit}] [file join $folder nmos_tt.tsv]
@@ -290,7 +290,7 @@ test tables-6.2 {a built table of another unit finger width is refused} -setup {
 } -returnCodes error -match glob -result {table *nmos_tt.tsv has fingers of 4 um, but the kit description's unit finger width is 2 um}
 
 test tables-6.3 {a built table of the right corner and width loads} -setup {
-    set kit [dict create name testkit finger_width 4.0]
+    set kit [dict create name testkit tables testkit finger_width 4.0]
     set folder [file join $root build tables testkit]
     file mkdir $folder
     file copy -force [variant testkit {kit=sky130} {kit=testkit}] [file join $folder nmos_tt.tsv]

@@ -453,7 +453,7 @@ proc ::ronotasizer::characterise::table {kit device corner} {
         incr n
     }
 
-    set path [::ronotasizer::tables::path [dict get $kit name] $device $corner]
+    set path [::ronotasizer::tables::path [dict get $kit tables] $device $corner]
     file mkdir [file dirname $path]
     write_file $path.part [join $lines \n]
     file rename -force $path.part $path
@@ -482,7 +482,7 @@ proc ::ronotasizer::characterise::table {kit device corner} {
         }
         incr n
     }
-    set body_path [::ronotasizer::tables::body_path [dict get $kit name] $device $corner]
+    set body_path [::ronotasizer::tables::body_path [dict get $kit tables] $device $corner]
     write_file $body_path.part [join $lines \n]
     file rename -force $body_path.part $body_path
 

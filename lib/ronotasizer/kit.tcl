@@ -18,7 +18,7 @@ proc ::ronotasizer::kit::load {name} {
         error "unknown kit '$name': the kits are [join [names] {, }]" {} [list RONOTASIZER KIT $name]
     }
     set kit [uplevel #0 [list source $path]]
-    foreach key {name signoff_kit vdd finger_width devices} {
+    foreach key {name signoff_kit tables vdd finger_width devices} {
         if {![dict exists $kit $key]} {
             error "kit description $path has no '$key'"
         }

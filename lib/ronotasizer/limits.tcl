@@ -84,3 +84,31 @@ proc ::ronotasizer::limits::load {path} {
     }
     return [dict create path $path kit $kit corners $corners rows $rows]
 }
+
+# the project's own rows and benches of a signoff configuration that includes a limits file
+proc ::ronotasizer::limits::project {path limits_path} {
+    set config [read_toml $path]
+    if {![dict exists $config include] || [file normalize [dict get $config include]] ne [file normalize $limits_path]} {
+        error "configuration $path does not include the limits file $limits_path"
+    }
+    set rows {}
+    foreach spec [expr {[dict exists $config spec] ? [dict get $config spec] : {}}] {
+        foreach key {name figure} {
+            if {![dict exists $spec $key]} {
+                error "configuration $path has a spec row without '$key'"
+            }
+        }
+        set row [dict create figure [dict get $spec figure]]
+        foreach bound {min max} {
+            if {[dict exists $spec $bound]} {
+                dict set row $bound [number $path "$bound of [dict get $spec name]" [dict get $spec $bound]]
+            }
+        }
+        if {[dict exists $spec at]} {
+            dict set row at [dict get $spec at]
+        }
+        dict set rows [dict get $spec name] $row
+    }
+    set benches [lmap bench [expr {[dict exists $config bench] ? [dict get $config bench] : {}}] {dict get $bench name}]
+    return [dict create path $path rows $rows benches $benches]
+}

@@ -214,7 +214,7 @@ proc ::ronotasizer::predict::figures {kit sizing corner vdd cload} {
     foreach type {nmos pmos} {
         dict set state tables $type [::ronotasizer::tables::kit_table $kit $type $corner]
         dict set state bodies $type [::ronotasizer::tables::load_body \
-            [::ronotasizer::tables::body_path [dict get $kit name] $type $corner] [dict get $kit name] $type]
+            [::ronotasizer::tables::body_path [dict get $kit tables] $type $corner] [dict get $kit name] $type]
     }
     set point [operating_point $state]
     set rows [dict get $point rows]

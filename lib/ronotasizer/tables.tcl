@@ -2,14 +2,16 @@ namespace eval ::ronotasizer::tables {
     variable columns {l vgs vds id gm_id gm_gds ft cgg cdd cdg cjd ig vdsat flicker_wl gamma}
 }
 
-proc ::ronotasizer::tables::path {kit_name device corner} {
+# The folder is the kit description's 'tables' key, which names the kit's tables apart from
+# the kit, so that the loader's header check is what stands between a kit and another's tables.
+proc ::ronotasizer::tables::path {folder device corner} {
     ::ronotasizer::characterise::check_device $device
     ::ronotasizer::characterise::corner $corner
-    return [file join $::ronotasizer::kit::root build tables $kit_name ${device}_$corner.tsv]
+    return [file join $::ronotasizer::kit::root build tables $folder ${device}_$corner.tsv]
 }
 
-proc ::ronotasizer::tables::body_path {kit_name device corner} {
-    return [file rootname [path $kit_name $device $corner]]_body.tsv
+proc ::ronotasizer::tables::body_path {folder device corner} {
+    return [file rootname [path $folder $device $corner]]_body.tsv
 }
 
 # The body table gives the drain current per finger against VGS at a few source-body
@@ -87,7 +89,7 @@ proc ::ronotasizer::tables::body_shift {body l id vsb} {
 
 # the built table of a kit description, held to its corner and unit finger width as well
 proc ::ronotasizer::tables::kit_table {kit device corner} {
-    set path [path [dict get $kit name] $device $corner]
+    set path [path [dict get $kit tables] $device $corner]
     set table [load $path [dict get $kit name] $device]
     set header [dict get $table header]
     if {[dict get $header corner] ne $corner} {

@@ -25,9 +25,9 @@ gpole vss second pole vss {gpole}
 * About 130 uV/rtHz of common-mode noise on both outputs, which v(outp,outn) rejects.
 rcommon common vss 1meg
 
-* The common mode sits at half of vdd, where the benches put vcm, plus cm0 + cm1*(outp - outn).
-boutp vss outp i = v(vdd)/2 + {cm0} + {cm1}*v(second) + 1000*v(common) + v(second)/2
+* The common mode sits at vcm plus cm0 + cm1*(outp - outn).
+boutp vss outp i = v(vcm) + {cm0} + {cm1}*v(second) + 1000*v(common) + v(second)/2
 goutpload outp vss outp vss 1
-boutn vss outn i = v(vdd)/2 + {cm0} + {cm1}*v(second) + 1000*v(common) - v(second)/2
+boutn vss outn i = v(vcm) + {cm0} + {cm1}*v(second) + 1000*v(common) - v(second)/2
 goutnload outn vss outn vss 1
 .ends

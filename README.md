@@ -2,7 +2,7 @@
 
 ronotasizer is a Tcl tool that takes the specification table of a fully differential OTA with common-mode feedback and returns its schematic, testbenches and layout. The block, `fdota`, is a folded cascode with an NMOS input pair and a differential-difference CMFB. It is drawn for SKY130 (nfet_01v8, pfet_01v8 at 1.8 V), and SG13G2 (sg13_lv_nmos, sg13_lv_pmos at 1.2 V) follows. The tool writes the xschem schematic and testbenches from a sizing dictionary, has xschem netlist them in batch mode, and draws the layout with the kit's Magic device generators.
 
-`ronotasizer characterise` builds the gm/ID tables of both kits from ngspice sweeps (doc/tables.rst), and `ronotasizer noise` splits the input-referred current noise of a transimpedance stage around fdota as section 5.4.1 of *Electrochemical noise limits of femtoampere-sensing, CMOS-integrated transimpedance amplifiers* does, with the OTA's noise predicted from those tables (doc/noise_model.rst). The predictor that gives the figures of a sizing from those tables is checked against ngspice, and the search that will choose the sizes for least gate area is a later part. Until then the SKY130 sizes are a first cut from a hand calculation, described in the SKY130 datasheet (doc/fdota_sky130.rst).
+`ronotasizer characterise` builds the gm/ID tables of both kits from ngspice sweeps (doc/tables.rst), and `ronotasizer noise` splits the input-referred current noise of a transimpedance stage around fdota as section 5.4.1 of *Electrochemical noise limits of femtoampere-sensing, CMOS-integrated transimpedance amplifiers* does, with the OTA's noise predicted from those tables (doc/noise_model.rst). `ronotasizer size` reads a limits table and returns the sizes of fdota with the least total gate area that meets every row of it at every corner (doc/sizer.rst). The committed SKY130 block comes from it, and its datasheet is doc/fdota_sky130.rst.
 
 ## Setting up and running
 
@@ -19,6 +19,8 @@ On a machine with the tools below and the kits under `PDK_ROOT`, these two comma
 | `make -j tables` | builds the tables of both kits, one ngspice run each |
 | `make plots` | rewrites the committed table plots in doc/tables/ |
 | `bin/ronotasizer noise sky130 -rf 72.4e9 -cf 453e-15 -cin 1e-11` | prints the noise split of a transimpedance stage around the committed block and writes its spectrum into build/noise/sky130/ |
+| `make sizing` | sizes fdota from the locked table with `bin/ronotasizer size signoff/fdota_sky130.limits.toml -config signoff/fdota_sky130.toml`, checking each round on the extracted layout, and writes build/sky130/sizer/ |
+| `bin/ronotasizer size LIMITS -stages 1` | reads a limits table and the device tables and runs only the search's first stage, which reports a table out of reach |
 | `bin/ronotasizer check-prediction sky130 tests/cases/prediction_sky130.tcl` | compares the predictor's figures of a sizing with ngspice on its schematic at tt (doc/sizer.rst) |
 | `make extracted` | extracts the layout with `signoff extract` and writes the Bode and noise plots of the datasheet into doc/fdota_sky130/ |
 | `make compare` | sets the predictor's figures of the committed sizing beside those of the last sign-off |
@@ -26,7 +28,7 @@ On a machine with the tools below and the kits under `PDK_ROOT`, these two comma
 | `bin/ronotasizer layout sky130` | runs the Magic generators and writes build/sky130/fdota.gds |
 | `bin/ronotasizer layout sky130 -out FOLDER -sizing FILE` | draws the layout of another sizing into FOLDER/fdota.gds |
 | `bin/ronotasizer area sky130` | prints the total gate area of the sizing dictionary |
-| `make designs` | rewrites the committed schematics after a change to the sizing |
+| `make designs` | copies the sizer's last sizing and predicted figures into designs/fdota_sky130/ and rewrites the committed schematics |
 | `make signoff` | builds and runs `signoff run signoff/fdota_sky130.toml` |
 
 ## Sign-off
