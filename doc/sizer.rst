@@ -1,7 +1,103 @@
 Sizer
 =====
 
-The sizer's search is not built yet. The SKY130 sizes are a first cut from the hand calculation in the SKY130 datasheet, and signoff/pending carries the sizer's rows. The predictor, which gives the figures of a sizing from the device tables without simulation, is built and checked, and the search will call it. This page describes the predictor and holds the rules that the search must keep, beyond the plan's section Sizing.
+``ronotasizer size LIMITS`` returns the sizes of fdota with the least total gate area that meets every row of a limits table at every corner of it. It reads the rows, limits, corners and cload of the table that it is given, so a table of the same form with other numbers gives another block. With ``-config CONFIG``, a signoff configuration that includes that table, it also holds the project's own rows of the configuration that it has a model for, and checks each result on the extracted layout with the project's benches. It writes sizing.tcl and predicted.tsv into its output folder, build/KIT/sizer/ unless ``-out`` names another. ``make sizing`` runs it on the locked SKY130 table with signoff/fdota_sky130.toml, and ``make designs`` copies the result into designs/fdota_sky130/.
+
+Variables
+---------
+
+Every bias current is a whole number of units of ibias (1 uA). A group's density is its fingers per unit of current, and a mirror shares it with its reference, so that the ratio of finger counts is the ratio of currents at equal gate voltage. The cascode replicas MB8 and MB11 carry the cascodes' density, so the cascodes' sources sit where the middle of their bias stacks does, and the stacks' triode devices MB7 and MB10 set the drain voltages of the sources and sinks. The choices are those of ``::ronotasizer::sizer::choices``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - variable
+     - devices
+     - choices
+   * - input, folding and controlled currents
+     - M0 carries twice the input current; M9 and M10 the folding current; M3B and M4B the controlled current
+     - 4, 6, 8; 2, 4, 6; 2, 4 units
+   * - in: L, density
+     - M1, M2
+     - 1, 2, 4 um; 2, 3, 4, 6 fingers a unit
+   * - tail: L, density
+     - M0, M15A to M16B, MB1, MB2, MB6
+     - 2, 4, 8 um; 1, 2
+   * - src: L
+     - M3A, M4A, MB3, MB4, MB9
+     - 8, 12, 16, 20 um, 1 finger a unit
+   * - srcctl: L, density
+     - M3B, M4B, M17, M18
+     - 1, 2, 4 um; 1, 2
+   * - pcas and ncas: L, density
+     - M5, M6, MB8; M7, M8, MB11
+     - 0.5, 1 um; 1, 2
+   * - sink: L
+     - M9, M10, MB5
+     - 8, 12, 16, 20 um, 1 finger a unit
+   * - pstack and nstack: L, current
+     - MB7 fed by MB6; MB10 fed by MB9
+     - 4 to 20 um, one finger; 1, 2, 3 units
+   * - cmfb: L, fingers; cmdeg: L
+     - M11 to M14; R1, R2
+     - 0.5, 1 um; 1, 2, 4; 55, 109, 218 um of high_po
+   * - comp: fingers
+     - MC1, MC2 at L = 4 um
+     - the least from 1 to 64 that holds the phase margin rows
+   * - vcm
+     - the benches' vcm fraction
+     - the middle of the window that headroom leaves at every corner
+
+The output capacitors are MOS capacitors only. The kit's MiM capacitors over the devices are not offered, because the layout generator cannot draw them yet (signoff/pending).
+
+Row models
+----------
+
+The sizer evaluates a candidate at every corner of the table, and holds headroom also at the two crossings, slow devices at the coldest and fast devices at the hottest temperature of the table, both at its lowest supply. Each device is looked up at its current per finger and the drain voltage that its stack gives it, with the body effect on VGS where its source is above its body.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - model
+   * - gain, gain_mismatch
+     - gm of M1 times the parallel output resistance of the cascoded branches, M5 over M1, M3A and M3B and M7 over M9
+   * - gain_swing
+     - the same with one output at vcm + 0.1 V and the other at vcm - 0.1 V, the mean of the two sides' resistances
+   * - ugbw
+     - gm of M1 over 2 pi times the output load: cload, the capacitor, the cascodes' drains with their junctions, the CMFB gate and the kit's wiring estimate
+   * - phase_margin, phase_margin_swing
+     - 90 degrees less the phases of the folding-node pole, gm of M5 over the drains and junctions of M1, M3A and M3B with M5's gate and source junction and the kit's wiring estimate, and of the right-half-plane zero at gm_in / Cdg of M1
+   * - noise
+     - the noise model at 1 kHz: M1, M3A, M3B and M9 on both sides, referred by (gm / gm_in)^2
+   * - cm_error, cm_error_swing
+     - the current that the folding node lacks, from each mirror device's VGS at its own drain voltage against its reference's, over the loop's transconductance 2 (gm_M3B / gm_M17) / (R + 2 / gm_M11)
+   * - cm_error_mismatch
+     - the cm_error model plus three sigma of the random part: the CMFB pairs' offsets, their tails through the degeneration, and each mirror device's threshold spread times its sensitivity, over the loop's transconductance
+   * - supply_current
+     - the reference, MB2 and MB4, both stacks, both folding nodes and the four CMFB tails
+   * - cm_phase_margin
+     - 90 degrees less the phases of the pole at cmc, gm of M17 over its node, and of the folding-node pole, at the loop's unity-gain frequency 2 (gm_M3B / gm_M17) / (R + 2 / gm_M11) / (2 pi C_out)
+   * - headroom
+     - every device that must stay saturated keeps VDS - VDSAT of at least 50 mV with the outputs at both ends of the range, the PMOS cascode with its output at vcm + 0.1 V, the NMOS cascode and the CMFB tails at vcm - 0.1 V; the CMFB inputs M11 and M13 are held at rest
+   * - swing
+     - the current through each degeneration resistor with the outputs 0.2 V apart leaves each CMFB device 30 % of its tail current
+
+A figure that a row has no model for ends the sizer with an error naming the row, before anything is written. The rows startup and settle of the configuration are judged by the benches alone.
+
+Search and bound
+----------------
+
+The first stage takes every choice of the three currents and the input pair and discards those whose input pair alone misses the supply current, the unity-gain frequency with no capacitor, the noise or the phase margin that the zero leaves at the least unity-gain frequency, at any corner. It fixes nothing. When no choice survives, the sizer ends with the rows that removed choices, how many each removed and the best figure that any choice reached, and writes nothing.
+
+The branch-and-bound then takes the signal groups src, srcctl, sink, pcas and ncas in turn, least area first. A branch is cut when its area bound, the area chosen so far and the least option of every group still open, passes the best area found, or when its nominal noise, phase margin or gain, from rows at fixed fractions of the supply, misses a row. At the end of a branch the bias groups (pstack, nstack, cmfb with cmdeg, and tail) are completed: each option's bounds on vcm are computed once and kept, options that break a stack's headroom on their own are dropped, and every combination whose vcm window is at least a hundredth of the supply wide and whose random common-mode error fits the mismatch row is judged, least area first, at most ten of them. Judging a candidate finds vcm from its headroom at two vcm fractions, the least capacitor that holds the phase margin rows, and every row at every corner. Before the branch-and-bound, a dive into the ten branches with the most current finds a first candidate, so that the area bound prunes from the start.
+
+The count of judged candidates is bounded at 10,000, about two minutes on one core at the measured 12 ms a candidate, and the sizer stops with an error naming the bound when it would pass it. Equal areas, within a thousandth of a square micrometre, go to the larger worst margin over every row and corner, and then to the candidate that sorts first, so the order of the grid does not decide.
+
+Guard bands
+-----------
+
+With a configuration, each round sizes, writes the sizing, draws the schematic, the netlists and the layout into build/KIT/, and runs ``signoff sim`` on the extracted layout for every bench that a sized row reads, at every corner, with 20 mismatch samples where a mismatch row reads the bench. A row that misses at any corner raises its guard band by what the model overstated there plus 5 % of its limit, and the next round sizes against the limit less the guard band. After four rounds with a row still missing, the sizer ends with an error and writes nothing. predicted.tsv holds, for every row and corner, the model's figure, the guard band and the figure of the last round's simulation.
 
 Predictor
 ---------
