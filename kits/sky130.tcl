@@ -78,6 +78,7 @@ dict create \
         via1_size 0.26
         via2_size 0.28
         via_extension 0.05
+        m1_space 0.14
         spine_pitch 0.68
         spine_width 0.38
         gate_to_contact 0.145

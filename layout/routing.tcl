@@ -36,6 +36,11 @@ proc ::ronotasizer::draw::routing {kit rules plan} {
             }
             via1 $kit $x $track_y $via1_size $extension
         }
+        foreach join [::ronotasizer::layout::joined_pads $rules $row] {
+            lassign $join net x0 x1
+            set track_y [::ronotasizer::layout::track_y $rules $row $net]
+            rectangle $m1 [expr {$x0 - $half_via1}] [expr {$track_y - $reach}] [expr {$x1 + $half_via1}] [expr {$track_y + $reach}]
+        }
 
         set supply_y [::ronotasizer::layout::track_y $rules $row [dict get $row supply]]
         foreach x [dict get $row sides] {

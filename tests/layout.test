@@ -424,6 +424,13 @@ test layout-3.8 {the size lines come from the placement} -body {
         [expr {abs([lindex $lines 2 2] - [lindex $lines 0 2] * [lindex $lines 1 2]) < 0.01}]
 } -result {1 1 1}
 
+test layout-3.9 {the gate and drain pads of a short diode are joined, those of a long one are not} -body {
+    lmap l {500 1000} {
+        set unit [dict create device MX type nmos l $l nf 2 d a g a s c x 0]
+        ::ronotasizer::layout::joined_pads $rules [dict create units [list $unit]]
+    }
+} -result {{{a 540 935} {a 935 1330}} {}}
+
 # Magic run
 
 test layout-4.1 {the build fails when Magic is not on PATH} -body {
@@ -465,11 +472,14 @@ test layout-4.4 {Magic draws the placement with no full DRC error and labels the
         [lmap item [lsort -integer -index 0 $ports] {lindex $item 1}]
 } -result [list 1 1 $::ronotasizer::fdota::ports]
 
-test layout-4.5 {Magic draws another sizing with no full DRC error} -body {
-    set output [file join $work sized]
-    set lines [::ronotasizer::layout::build sky130 $output [file join $root tests cases layout_sized.tcl]]
-    set plan [::ronotasizer::layout::plan [::ronotasizer::sizing::load [file join $root tests cases layout_sized.tcl] $kit] $kit]
-    list [expr {$lines eq [::ronotasizer::layout::size_lines $plan]}] [file exists [file join $output fdota.gds]]
-} -result {1 1}
+test layout-4.5 {Magic draws other sizings with no full DRC error} -body {
+    lmap name {layout_sized layout_sizer_round1} {
+        set path [file join $root tests cases $name.tcl]
+        set output [file join $work $name]
+        set lines [::ronotasizer::layout::build sky130 $output $path]
+        set plan [::ronotasizer::layout::plan [::ronotasizer::sizing::load $path $kit] $kit]
+        list [expr {$lines eq [::ronotasizer::layout::size_lines $plan]}] [file exists [file join $output fdota.gds]]
+    }
+} -result {{1 1} {1 1}}
 
 cleanupTests

@@ -870,6 +870,24 @@ proc ::ronotasizer::layout::row_terminals {rules row} {
     return $terminals
 }
 
+# neighbouring terminals of one net whose via 1 pads come closer than the
+# metal 1 spacing, as the gate and drain of a short diode do, get one joined
+# pad, since the notch between two pads of one net breaks the spacing rule too
+proc ::ronotasizer::layout::joined_pads {rules row} {
+    set size [dict get $rules via1_size]
+    set space [dict get $rules m1_space]
+    set terminals [lsort -integer -index 1 [row_terminals $rules $row]]
+    set joins {}
+    foreach left [lrange $terminals 0 end-1] right [lrange $terminals 1 end] {
+        lassign $left kind x0 net
+        lassign $right kind x1 other
+        if {$net eq $other && $x1 - $x0 - $size < $space} {
+            lappend joins [list $net $x0 $x1]
+        }
+    }
+    return $joins
+}
+
 proc ::ronotasizer::layout::row_extents {rules row} {
     set extents {}
     foreach terminal [row_terminals $rules $row] {
