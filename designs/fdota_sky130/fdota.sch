@@ -12,27 +12,27 @@ C {opin.sym} -400 200 0 0 {name=p5 lab=outp}
 C {opin.sym} -400 240 0 0 {name=p6 lab=outn}
 C {ipin.sym} -400 280 0 0 {name=p7 lab=vcm}
 C {ipin.sym} -400 320 0 0 {name=p8 lab=ibias}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M0 L=8 W=64 nf=16 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M0 L=2 W=48 nf=12 mult=1}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1 L=4 W=128 nf=32 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1 L=4 W=96 nf=24 mult=1}
 C {lab_pin.sym} 20 170 0 1 {name=l5 lab=f1}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 240 200 0 0 {name=M2 L=4 W=128 nf=32 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 240 200 0 0 {name=M2 L=4 W=96 nf=24 mult=1}
 C {lab_pin.sym} 260 170 0 1 {name=l9 lab=f2}
 C {lab_pin.sym} 220 200 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 260 230 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 260 200 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M3A L=16 W=32 nf=8 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M3A L=8 W=16 nf=4 mult=1}
 C {lab_pin.sym} 20 430 0 1 {name=l13 lab=f1}
 C {lab_pin.sym} -20 400 0 0 {name=l14 lab=vpb}
 C {lab_pin.sym} 20 370 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 20 400 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 240 400 0 0 {name=M4A L=16 W=32 nf=8 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 240 400 0 0 {name=M4A L=8 W=16 nf=4 mult=1}
 C {lab_pin.sym} 260 430 0 1 {name=l17 lab=f2}
 C {lab_pin.sym} 220 400 0 0 {name=l18 lab=vpb}
 C {lab_pin.sym} 260 370 0 1 {name=l19 lab=vdd}
@@ -47,52 +47,52 @@ C {lab_pin.sym} 260 630 0 1 {name=l25 lab=f2}
 C {lab_pin.sym} 220 600 0 0 {name=l26 lab=cmc}
 C {lab_pin.sym} 260 570 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 260 600 0 1 {name=l28 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M5 L=0.5 W=16 nf=4 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M5 L=0.5 W=8 nf=2 mult=1}
 C {lab_pin.sym} 20 830 0 1 {name=l29 lab=outn}
 C {lab_pin.sym} -20 800 0 0 {name=l30 lab=vpc}
 C {lab_pin.sym} 20 770 0 1 {name=l31 lab=f1}
 C {lab_pin.sym} 20 800 0 1 {name=l32 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 240 800 0 0 {name=M6 L=0.5 W=16 nf=4 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 240 800 0 0 {name=M6 L=0.5 W=8 nf=2 mult=1}
 C {lab_pin.sym} 260 830 0 1 {name=l33 lab=outp}
 C {lab_pin.sym} 220 800 0 0 {name=l34 lab=vpc}
 C {lab_pin.sym} 260 770 0 1 {name=l35 lab=f2}
 C {lab_pin.sym} 260 800 0 1 {name=l36 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M7 L=1 W=8 nf=2 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M7 L=0.5 W=16 nf=4 mult=1}
 C {lab_pin.sym} 20 970 0 1 {name=l37 lab=outn}
 C {lab_pin.sym} -20 1000 0 0 {name=l38 lab=vnc}
 C {lab_pin.sym} 20 1030 0 1 {name=l39 lab=s1}
 C {lab_pin.sym} 20 1000 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 240 1000 0 0 {name=M8 L=1 W=8 nf=2 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 240 1000 0 0 {name=M8 L=0.5 W=16 nf=4 mult=1}
 C {lab_pin.sym} 260 970 0 1 {name=l41 lab=outp}
 C {lab_pin.sym} 220 1000 0 0 {name=l42 lab=vnc}
 C {lab_pin.sym} 260 1030 0 1 {name=l43 lab=s2}
 C {lab_pin.sym} 260 1000 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M9 L=20 W=16 nf=4 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M9 L=8 W=8 nf=2 mult=1}
 C {lab_pin.sym} 20 1170 0 1 {name=l45 lab=s1}
 C {lab_pin.sym} -20 1200 0 0 {name=l46 lab=nb}
 C {lab_pin.sym} 20 1230 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 20 1200 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 240 1200 0 0 {name=M10 L=20 W=16 nf=4 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 240 1200 0 0 {name=M10 L=8 W=8 nf=2 mult=1}
 C {lab_pin.sym} 260 1170 0 1 {name=l49 lab=s2}
 C {lab_pin.sym} 220 1200 0 0 {name=l50 lab=nb}
 C {lab_pin.sym} 260 1230 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 260 1200 0 1 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=M11 L=1 W=8 nf=2 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=M11 L=0.5 W=8 nf=2 mult=1}
 C {lab_pin.sym} 20 1370 0 1 {name=l53 lab=cmo}
 C {lab_pin.sym} -20 1400 0 0 {name=l54 lab=outp}
 C {lab_pin.sym} 20 1430 0 1 {name=l55 lab=ca1}
 C {lab_pin.sym} 20 1400 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 240 1400 0 0 {name=M12 L=1 W=8 nf=2 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 240 1400 0 0 {name=M12 L=0.5 W=8 nf=2 mult=1}
 C {lab_pin.sym} 260 1370 0 1 {name=l57 lab=cmc}
 C {lab_pin.sym} 220 1400 0 0 {name=l58 lab=vcm}
 C {lab_pin.sym} 260 1430 0 1 {name=l59 lab=ca2}
 C {lab_pin.sym} 260 1400 0 1 {name=l60 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 480 1400 0 0 {name=M13 L=1 W=8 nf=2 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1400 0 0 {name=M13 L=0.5 W=8 nf=2 mult=1}
 C {lab_pin.sym} 500 1370 0 1 {name=l61 lab=cmo}
 C {lab_pin.sym} 460 1400 0 0 {name=l62 lab=outn}
 C {lab_pin.sym} 500 1430 0 1 {name=l63 lab=cb1}
 C {lab_pin.sym} 500 1400 0 1 {name=l64 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1400 0 0 {name=M14 L=1 W=8 nf=2 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1400 0 0 {name=M14 L=0.5 W=8 nf=2 mult=1}
 C {lab_pin.sym} 740 1370 0 1 {name=l65 lab=cmc}
 C {lab_pin.sym} 700 1400 0 0 {name=l66 lab=vcm}
 C {lab_pin.sym} 740 1430 0 1 {name=l67 lab=cb2}
@@ -105,22 +105,22 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 240 1600 0 0 {name=R2 L=109 mult=1}
 C {lab_pin.sym} 240 1570 0 1 {name=l72 lab=cb1}
 C {lab_pin.sym} 240 1630 0 1 {name=l73 lab=cb2}
 C {lab_pin.sym} 220 1600 0 0 {name=l74 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=M15A L=8 W=4 nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=M15A L=2 W=4 nf=1 mult=1}
 C {lab_pin.sym} 20 1770 0 1 {name=l75 lab=ca1}
 C {lab_pin.sym} -20 1800 0 0 {name=l76 lab=ibias}
 C {lab_pin.sym} 20 1830 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 20 1800 0 1 {name=l78 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 240 1800 0 0 {name=M15B L=8 W=4 nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 240 1800 0 0 {name=M15B L=2 W=4 nf=1 mult=1}
 C {lab_pin.sym} 260 1770 0 1 {name=l79 lab=ca2}
 C {lab_pin.sym} 220 1800 0 0 {name=l80 lab=ibias}
 C {lab_pin.sym} 260 1830 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} 260 1800 0 1 {name=l82 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 480 1800 0 0 {name=M16A L=8 W=4 nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1800 0 0 {name=M16A L=2 W=4 nf=1 mult=1}
 C {lab_pin.sym} 500 1770 0 1 {name=l83 lab=cb1}
 C {lab_pin.sym} 460 1800 0 0 {name=l84 lab=ibias}
 C {lab_pin.sym} 500 1830 0 1 {name=l85 lab=vss}
 C {lab_pin.sym} 500 1800 0 1 {name=l86 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1800 0 0 {name=M16B L=8 W=4 nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1800 0 0 {name=M16B L=2 W=4 nf=1 mult=1}
 C {lab_pin.sym} 740 1770 0 1 {name=l87 lab=cb2}
 C {lab_pin.sym} 700 1800 0 0 {name=l88 lab=ibias}
 C {lab_pin.sym} 740 1830 0 1 {name=l89 lab=vss}
@@ -135,67 +135,67 @@ C {lab_pin.sym} 260 2030 0 1 {name=l95 lab=cmo}
 C {lab_pin.sym} 220 2000 0 0 {name=l96 lab=cmo}
 C {lab_pin.sym} 260 1970 0 1 {name=l97 lab=vdd}
 C {lab_pin.sym} 260 2000 0 1 {name=l98 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=MB1 L=8 W=4 nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=MB1 L=2 W=4 nf=1 mult=1}
 C {lab_pin.sym} 20 2170 0 1 {name=l99 lab=ibias}
 C {lab_pin.sym} -20 2200 0 0 {name=l100 lab=ibias}
 C {lab_pin.sym} 20 2230 0 1 {name=l101 lab=vss}
 C {lab_pin.sym} 20 2200 0 1 {name=l102 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 240 2200 0 0 {name=MB2 L=8 W=4 nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 240 2200 0 0 {name=MB2 L=2 W=4 nf=1 mult=1}
 C {lab_pin.sym} 260 2170 0 1 {name=l103 lab=vpb}
 C {lab_pin.sym} 220 2200 0 0 {name=l104 lab=ibias}
 C {lab_pin.sym} 260 2230 0 1 {name=l105 lab=vss}
 C {lab_pin.sym} 260 2200 0 1 {name=l106 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 480 2200 0 0 {name=MB3 L=16 W=4 nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 480 2200 0 0 {name=MB3 L=8 W=4 nf=1 mult=1}
 C {lab_pin.sym} 500 2230 0 1 {name=l107 lab=vpb}
 C {lab_pin.sym} 460 2200 0 0 {name=l108 lab=vpb}
 C {lab_pin.sym} 500 2170 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 500 2200 0 1 {name=l110 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 720 2200 0 0 {name=MB4 L=16 W=4 nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 720 2200 0 0 {name=MB4 L=8 W=4 nf=1 mult=1}
 C {lab_pin.sym} 740 2230 0 1 {name=l111 lab=nb}
 C {lab_pin.sym} 700 2200 0 0 {name=l112 lab=vpb}
 C {lab_pin.sym} 740 2170 0 1 {name=l113 lab=vdd}
 C {lab_pin.sym} 740 2200 0 1 {name=l114 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 960 2200 0 0 {name=MB5 L=20 W=4 nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 960 2200 0 0 {name=MB5 L=8 W=4 nf=1 mult=1}
 C {lab_pin.sym} 980 2170 0 1 {name=l115 lab=nb}
 C {lab_pin.sym} 940 2200 0 0 {name=l116 lab=nb}
 C {lab_pin.sym} 980 2230 0 1 {name=l117 lab=vss}
 C {lab_pin.sym} 980 2200 0 1 {name=l118 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2200 0 0 {name=MB6 L=4 W=4 nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2200 0 0 {name=MB6 L=2 W=12 nf=3 mult=1}
 C {lab_pin.sym} 1220 2170 0 1 {name=l119 lab=vpc}
 C {lab_pin.sym} 1180 2200 0 0 {name=l120 lab=ibias}
 C {lab_pin.sym} 1220 2230 0 1 {name=l121 lab=vss}
 C {lab_pin.sym} 1220 2200 0 1 {name=l122 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 2200 0 0 {name=MB7 L=14 W=4 nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 2200 0 0 {name=MB7 L=4 W=4 nf=1 mult=1}
 C {lab_pin.sym} 1460 2230 0 1 {name=l123 lab=py}
 C {lab_pin.sym} 1420 2200 0 0 {name=l124 lab=vpc}
 C {lab_pin.sym} 1460 2170 0 1 {name=l125 lab=vdd}
 C {lab_pin.sym} 1460 2200 0 1 {name=l126 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 2200 0 0 {name=MB8 L=1 W=4 nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 2200 0 0 {name=MB8 L=0.5 W=12 nf=3 mult=1}
 C {lab_pin.sym} 1700 2230 0 1 {name=l127 lab=vpc}
 C {lab_pin.sym} 1660 2200 0 0 {name=l128 lab=vpc}
 C {lab_pin.sym} 1700 2170 0 1 {name=l129 lab=py}
 C {lab_pin.sym} 1700 2200 0 1 {name=l130 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 2200 0 0 {name=MB9 L=16 W=12 nf=3 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 2200 0 0 {name=MB9 L=8 W=8 nf=2 mult=1}
 C {lab_pin.sym} 1940 2230 0 1 {name=l131 lab=vnc}
 C {lab_pin.sym} 1900 2200 0 0 {name=l132 lab=vpb}
 C {lab_pin.sym} 1940 2170 0 1 {name=l133 lab=vdd}
 C {lab_pin.sym} 1940 2200 0 1 {name=l134 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 2200 0 0 {name=MB10 L=20 W=4 nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 2200 0 0 {name=MB10 L=16 W=4 nf=1 mult=1}
 C {lab_pin.sym} 2180 2170 0 1 {name=l135 lab=nx}
 C {lab_pin.sym} 2140 2200 0 0 {name=l136 lab=vnc}
 C {lab_pin.sym} 2180 2230 0 1 {name=l137 lab=vss}
 C {lab_pin.sym} 2180 2200 0 1 {name=l138 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 2200 0 0 {name=MB11 L=1 W=4 nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 2200 0 0 {name=MB11 L=0.5 W=16 nf=4 mult=1}
 C {lab_pin.sym} 2420 2170 0 1 {name=l139 lab=vnc}
 C {lab_pin.sym} 2380 2200 0 0 {name=l140 lab=vnc}
 C {lab_pin.sym} 2420 2230 0 1 {name=l141 lab=nx}
 C {lab_pin.sym} 2420 2200 0 1 {name=l142 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MC1 L=4 W=88 nf=22 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MC1 L=4 W=64 nf=16 mult=1}
 C {lab_pin.sym} 20 2370 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} -20 2400 0 0 {name=l144 lab=outn}
 C {lab_pin.sym} 20 2430 0 1 {name=l145 lab=vss}
 C {lab_pin.sym} 20 2400 0 1 {name=l146 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 240 2400 0 0 {name=MC2 L=4 W=88 nf=22 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 240 2400 0 0 {name=MC2 L=4 W=64 nf=16 mult=1}
 C {lab_pin.sym} 260 2370 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 220 2400 0 0 {name=l148 lab=outp}
 C {lab_pin.sym} 260 2430 0 1 {name=l149 lab=vss}
