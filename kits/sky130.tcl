@@ -1,6 +1,7 @@
 # The threshold mismatch coefficients A_VT in mV um are measured on single fingers at tt in runs/mismatch_sky130/report.txt.
-# The wiring capacitance on each output and folding node is an estimate for the sizer from the first cut, whose
-# unity-gain frequency fell 7 % and phase margin 5 to 6 degrees from its schematic to its extracted layout.
+# The wiring capacitance on each output and folding node is the sizer's estimate of the extracted layout's. With
+# 150 fF and 40 fF the sizer's unity-gain frequency and phase margin of the sized block lie within 3 % and 0.5 degrees
+# of signoff sim on its extracted layout (designs/fdota_sky130/predicted.tsv).
 dict create \
     name sky130 \
     signoff_kit sky130 \
@@ -12,7 +13,7 @@ dict create \
     lengths {0.5 1 2 4 8 12 16 20} \
     length_max 20 \
     mismatch {nmos {avt 3.68} pmos {avt 5.76}} \
-    wiring {output 200e-15 fold 150e-15} \
+    wiring {output 150e-15 fold 40e-15} \
     models {
         library {$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice}
         corners {tt tt ss ss ff ff}

@@ -47,12 +47,12 @@ C {lab_pin.sym} 260 630 0 1 {name=l25 lab=f2}
 C {lab_pin.sym} 220 600 0 0 {name=l26 lab=cmc}
 C {lab_pin.sym} 260 570 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 260 600 0 1 {name=l28 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M5 L=0.5 W=8 nf=2 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M5 L=0.5 W=16 nf=4 mult=1}
 C {lab_pin.sym} 20 830 0 1 {name=l29 lab=outn}
 C {lab_pin.sym} -20 800 0 0 {name=l30 lab=vpc}
 C {lab_pin.sym} 20 770 0 1 {name=l31 lab=f1}
 C {lab_pin.sym} 20 800 0 1 {name=l32 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 240 800 0 0 {name=M6 L=0.5 W=8 nf=2 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 240 800 0 0 {name=M6 L=0.5 W=16 nf=4 mult=1}
 C {lab_pin.sym} 260 830 0 1 {name=l33 lab=outp}
 C {lab_pin.sym} 220 800 0 0 {name=l34 lab=vpc}
 C {lab_pin.sym} 260 770 0 1 {name=l35 lab=f2}
@@ -77,22 +77,22 @@ C {lab_pin.sym} 260 1170 0 1 {name=l49 lab=s2}
 C {lab_pin.sym} 220 1200 0 0 {name=l50 lab=nb}
 C {lab_pin.sym} 260 1230 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 260 1200 0 1 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=M11 L=0.5 W=8 nf=2 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=M11 L=0.5 W=4 nf=1 mult=1}
 C {lab_pin.sym} 20 1370 0 1 {name=l53 lab=cmo}
 C {lab_pin.sym} -20 1400 0 0 {name=l54 lab=outp}
 C {lab_pin.sym} 20 1430 0 1 {name=l55 lab=ca1}
 C {lab_pin.sym} 20 1400 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 240 1400 0 0 {name=M12 L=0.5 W=8 nf=2 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 240 1400 0 0 {name=M12 L=0.5 W=4 nf=1 mult=1}
 C {lab_pin.sym} 260 1370 0 1 {name=l57 lab=cmc}
 C {lab_pin.sym} 220 1400 0 0 {name=l58 lab=vcm}
 C {lab_pin.sym} 260 1430 0 1 {name=l59 lab=ca2}
 C {lab_pin.sym} 260 1400 0 1 {name=l60 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 480 1400 0 0 {name=M13 L=0.5 W=8 nf=2 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1400 0 0 {name=M13 L=0.5 W=4 nf=1 mult=1}
 C {lab_pin.sym} 500 1370 0 1 {name=l61 lab=cmo}
 C {lab_pin.sym} 460 1400 0 0 {name=l62 lab=outn}
 C {lab_pin.sym} 500 1430 0 1 {name=l63 lab=cb1}
 C {lab_pin.sym} 500 1400 0 1 {name=l64 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1400 0 0 {name=M14 L=0.5 W=8 nf=2 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1400 0 0 {name=M14 L=0.5 W=4 nf=1 mult=1}
 C {lab_pin.sym} 740 1370 0 1 {name=l65 lab=cmc}
 C {lab_pin.sym} 700 1400 0 0 {name=l66 lab=vcm}
 C {lab_pin.sym} 740 1430 0 1 {name=l67 lab=cb2}
@@ -170,7 +170,7 @@ C {lab_pin.sym} 1460 2230 0 1 {name=l123 lab=py}
 C {lab_pin.sym} 1420 2200 0 0 {name=l124 lab=vpc}
 C {lab_pin.sym} 1460 2170 0 1 {name=l125 lab=vdd}
 C {lab_pin.sym} 1460 2200 0 1 {name=l126 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 2200 0 0 {name=MB8 L=0.5 W=12 nf=3 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 2200 0 0 {name=MB8 L=0.5 W=24 nf=6 mult=1}
 C {lab_pin.sym} 1700 2230 0 1 {name=l127 lab=vpc}
 C {lab_pin.sym} 1660 2200 0 0 {name=l128 lab=vpc}
 C {lab_pin.sym} 1700 2170 0 1 {name=l129 lab=py}
@@ -190,12 +190,12 @@ C {lab_pin.sym} 2420 2170 0 1 {name=l139 lab=vnc}
 C {lab_pin.sym} 2380 2200 0 0 {name=l140 lab=vnc}
 C {lab_pin.sym} 2420 2230 0 1 {name=l141 lab=nx}
 C {lab_pin.sym} 2420 2200 0 1 {name=l142 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MC1 L=4 W=64 nf=16 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MC1 L=4 W=52 nf=13 mult=1}
 C {lab_pin.sym} 20 2370 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} -20 2400 0 0 {name=l144 lab=outn}
 C {lab_pin.sym} 20 2430 0 1 {name=l145 lab=vss}
 C {lab_pin.sym} 20 2400 0 1 {name=l146 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 240 2400 0 0 {name=MC2 L=4 W=64 nf=16 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 240 2400 0 0 {name=MC2 L=4 W=52 nf=13 mult=1}
 C {lab_pin.sym} 260 2370 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 220 2400 0 0 {name=l148 lab=outp}
 C {lab_pin.sym} 260 2430 0 1 {name=l149 lab=vss}

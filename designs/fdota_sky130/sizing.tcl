@@ -1,9 +1,9 @@
-# written by ronotasizer size from signoff/fdota_sky130.limits.toml; gate area 2318.0 um2
+# written by ronotasizer size from signoff/fdota_sky130.limits.toml; gate area 2228.0 um2
 dict create \
     kit sky130 \
     cell fdota \
     ibias 1e-6 \
-    vcm_fraction 0.565 \
+    vcm_fraction 0.58 \
     devices {
         M0    {l 2 nf 12}
         M1    {l 4 nf 24}
@@ -12,16 +12,16 @@ dict create \
         M4A   {l 8 nf 4}
         M3B   {l 4 nf 4}
         M4B   {l 4 nf 4}
-        M5    {l 0.5 nf 2}
-        M6    {l 0.5 nf 2}
+        M5    {l 0.5 nf 4}
+        M6    {l 0.5 nf 4}
         M7    {l 0.5 nf 4}
         M8    {l 0.5 nf 4}
         M9    {l 8 nf 2}
         M10   {l 8 nf 2}
-        M11   {l 0.5 nf 2}
-        M12   {l 0.5 nf 2}
-        M13   {l 0.5 nf 2}
-        M14   {l 0.5 nf 2}
+        M11   {l 0.5 nf 1}
+        M12   {l 0.5 nf 1}
+        M13   {l 0.5 nf 1}
+        M14   {l 0.5 nf 1}
         R1    {l 109}
         R2    {l 109}
         M15A  {l 2 nf 1}
@@ -37,10 +37,10 @@ dict create \
         MB5   {l 8 nf 1}
         MB6   {l 2 nf 3}
         MB7   {l 4 nf 1}
-        MB8   {l 0.5 nf 3}
+        MB8   {l 0.5 nf 6}
         MB9   {l 8 nf 2}
         MB10  {l 16 nf 1}
         MB11  {l 0.5 nf 4}
-        MC1   {l 4 nf 16}
-        MC2   {l 4 nf 16}
+        MC1   {l 4 nf 13}
+        MC2   {l 4 nf 13}
     }

@@ -1438,12 +1438,23 @@ proc ::ronotasizer::sizer::simulate {kit config sizing_path rows} {
         }
         set here [pwd]
         cd $::ronotasizer::kit::root
+        # signoff sim exits non-zero when a row misses, which the rounds are there to see, so
+        # only a corner without figures counts as a failed run
         set status [catch {exec signoff sim $config $bench --samples $samples 2>@1} text]
         cd $here
-        if {$status} {
-            error "signoff sim $config $bench failed: [lindex [split [string trim $text] \n] end]"
+        regsub {\nchild process exited abnormally$} $text {} text
+        set found [simulated $bench $text]
+        dict for {name row} $rows {
+            if {![string match $bench.* [dict get $row figure]]} {
+                continue
+            }
+            foreach corner [dict get $row corners] {
+                if {![dict exists $found $corner]} {
+                    error "signoff sim $config $bench gave no figures at $corner: [lindex [split [string trim $text] \n] end]"
+                }
+            }
         }
-        dict set figures $bench [simulated $bench $text]
+        dict set figures $bench $found
     }
     return $figures
 }
