@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table carries every finding of the design review of the plan into the project's terms. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it now. A finding whose test belongs to a part that is not built yet (the sizer, the SG13G2 block) says so, and that part stays on signoff/pending.
+This table carries every finding of the design review of the plan into the project's terms. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it now. A finding whose test belongs to a part that is not built yet (the SG13G2 block, the sizer's MiM capacitors) says so, and that part stays on signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -23,18 +23,18 @@ Findings of the first review
    * - DR-2
      - A CMFB that drives the long noise-sized sinks puts a pole near 1.3 MHz inside a loop that crosses near 2.4 MHz.
      - serious
-     - Each PMOS source is split into a long fixed part (M3A, M4A, L = 16 um) and a short controlled part (M3B, M4B, L = 4 um).
-     - The project row cm_phase_margin (bench cmloop, at least 60 degrees) at every corner. The sizer's cm_loop row is not built yet.
+     - Each PMOS source is split into a long fixed part (M3A, M4A) and a short controlled part (M3B, M4B), L = 8 and 4 um on the sized block.
+     - The project row cm_phase_margin (bench cmloop, at least 60 degrees) at every corner, which the sizer also holds with its model of the common-mode loop.
    * - DR-3
      - The sizer's grid of candidates passes its bound by orders of magnitude.
      - serious
-     - Not built yet. The sizer is a later part.
-     - The tests of the bound belong to the sizer, which is on signoff/pending (ronotasizer:sizer:*).
+     - The search runs in stages: a first stage on the currents and the input pair, branch-and-bound over the signal groups with area bounds and nominal pruning, and a completion of the bias groups from bounds computed once per option. The sized block took about 8,000 candidates a round (doc/sizer.rst).
+     - tests/sizer.test, sizer-6.1 and 6.2, and the sizing stage in CI, which reruns the sizer and compares its sizing with the committed one.
    * - DR-4
      - A swap_kit_tables fault whose build re-runs sizing is counted by signoff as no catch.
      - serious
-     - Not built yet. The fault needs the sizer. The loader's refusal of a table whose header names another kit, which the fault is to trip, is in place.
-     - tests/tables.test (a table of sg13g2 is refused for sky130). The fault entry belongs to the sizer, which is on signoff/pending.
+     - swap_kit_tables is a [[fault]] with a patch and a command and no build: the patch swaps the kit descriptions' table folders, and the command is the sizer's first stage on the locked table, which loads every table it needs and stops at the loader's refusal.
+     - tests/tables.test (a table of sg13g2 is refused for sky130), and the faults check of ``signoff run`` in CI.
    * - DR-5
      - A wildcard pending row hides a met row that regresses.
      - serious
@@ -93,8 +93,8 @@ Both cases were read against the plan. The first was simulated on the schematic 
    * - R2-2
      - A staged search that fixes the input pair before the sources and sinks can return a block far above the least area.
      - serious for the area goal
-     - Not built yet. The sizer's description takes the input pair's size and the branch currents as variables of its branch-and-bound search, and uses the first stage only to discard choices and to bound the area.
-     - On signoff/pending as ronotasizer:sizer:staged_search until the sizer exists.
+     - The currents and the input pair are variables of the branch-and-bound. The first stage only discards choices and bounds the area of each branch, and the area bound then weighs the sources' and sinks' area against the pair's.
+     - tests/sizer.test, sizer-6.3, and the sized block in doc/sizer.rst, where the input pair takes 768 um2 of 2228.
 
 Findings of the review after the first block
 --------------------------------------------
@@ -111,18 +111,18 @@ Findings of the review after the first block
    * - DR-12
      - The planned tables have no Cdg, so the sizer cannot see the input pair's right-half-plane zero, and BSIM4 reports the drain junction apart from Cdd.
      - serious
-     - Every table row holds cdg, the magnitude of dQd/dVg with overlap, and cjd, the drain junction, per finger of a row of eight fingers (doc/tables.rst). The sizer's phase-margin model that uses them is not built yet.
-     - tests/characterise.test compares cgg and cdg with the AC gate and drain currents of a four-finger device within 3 %, and cdd plus cjd with its drain-driven AC current within 10 %, for each kit and device.
+     - Every table row holds cdg, the magnitude of dQd/dVg with overlap, and cjd, the drain junction, per finger of a row of eight fingers (doc/tables.rst). The sizer's phase-margin model counts the zero at gm_in / Cdg, and its folding-node pole counts the junctions (doc/sizer.rst).
+     - tests/characterise.test compares cgg and cdg with the AC gate and drain currents of a four-finger device within 3 %, and cdd plus cjd with its drain-driven AC current within 10 %, for each kit and device. tests/sizer.test, sizer-5.4, checks the sizer's phase margin with the zero against a hand calculation from the table rows.
    * - DR-13
      - The budget without output capacitors cannot meet the phase margin.
      - serious
-     - The first cut keeps MC1 and MC2. The sizer's choice between MOS capacitors and MiM capacitors is not built yet.
-     - The phase_margin row at every corner in ``signoff run``. The sizer's part is on signoff/pending (ronotasizer:sizer:*).
+     - comp is a sized group: the sizer takes the least MC1 and MC2 that hold the phase margin rows, 13 fingers each on the sized block. MiM capacitors are not offered, because the layout generator cannot draw them yet.
+     - The phase_margin and phase_margin_swing rows at every corner in ``signoff run``. The MiM choice is on signoff/pending (ronotasizer:sizer:mim_comp).
    * - DR-14
      - The candidate bound does not fit CI, and an unmeetable table runs to it.
      - serious
-     - Not built yet. The search is a later part.
-     - On signoff/pending (ronotasizer:sizer:*).
+     - The bound counts judged candidates, 10,000 at the measured 12 ms a candidate. Group figures are cached per corner, and a table out of reach is reported from the first stage's bounds with its binding rows and best figures. The sizing stage is timed in CI (runs/ci_budget.md).
+     - tests/sizer.test: sizer-6.1 and 6.2 (a bound equal to the count finishes, one short of it stops with the bound's message), sizer-4.5 (a table that no size meets), sizer-6.3 and 1.1 to 1.4 (order of the grid and equal areas).
    * - DR-15
      - halve_gm never reaches the prediction comparison when the check sizes afresh.
      - serious
@@ -131,8 +131,8 @@ Findings of the review after the first block
    * - DR-16
      - The vcm window ignores the output range.
      - minor
-     - Not built yet. The headroom model and the phase margin on the swing bench belong to the sizer.
-     - On signoff/pending (ronotasizer:sizer:*).
+     - The sizer holds every stack 50 mV above VDSAT with the outputs at both ends of the range, at every corner and at both crossings, and puts vcm in the middle of the window that leaves (0.58 vdd on the sized block). The swing bench prints the phase margin at both ends.
+     - The phase_margin_swing row in ``signoff run``, and the crossings run outside CI, every row met at every crossing (SKY130 fdota at the corner crossings).
 
 Findings of the first cut
 -------------------------

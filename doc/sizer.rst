@@ -99,6 +99,250 @@ Guard bands
 
 With a configuration, each round sizes, writes the sizing, draws the schematic, the netlists and the layout into build/KIT/, and runs ``signoff sim`` on the extracted layout for every bench that a sized row reads, at every corner, with 20 mismatch samples where a mismatch row reads the bench. A row that misses at any corner raises its guard band by what the model overstated there plus 5 % of its limit, and the next round sizes against the limit less the guard band. After four rounds with a row still missing, the sizer ends with an error and writes nothing. predicted.tsv holds, for every row and corner, the model's figure, the guard band and the figure of the last round's simulation.
 
+Sized SKY130 block
+------------------
+
+``make sizing`` at commit 39c0e65 gave 2228 um2 of gate area, against 4912 um2 for the hand-sized first cut, after two rounds: the first round's block, 2132 um2, missed the phase margin on the extracted layout at ff_cold by 0.3 degrees. Each round's search took about 110 s and 7,800 to 8,800 candidates on one core. The table gives, for every row and corner, the sizer's model, the guard band of the last round, ``signoff sim --schematic`` on the sized schematic, and signoff sim on the extracted layout in the sizer's last round, which the sign-off of commit 39c0e65 gave again. The mismatch rows were not run on the schematic.
+
+.. list-table:: Sized block, every row at every corner
+   :header-rows: 1
+
+   * - row
+     - corner
+     - model
+     - guard band
+     - schematic
+     - extracted
+     - limit
+   * - gain
+     - tt
+     - 80.29
+     - 0
+     - 81.65
+     - 81.64
+     - at least 50
+   * - gain
+     - ss_hot
+     - 78.66
+     - 0
+     - 79.77
+     - 79.62
+     - at least 50
+   * - gain
+     - ff_cold
+     - 80.3
+     - 0
+     - 81.85
+     - 82.05
+     - at least 50
+   * - ugbw
+     - tt
+     - 7.434
+     - 0
+     - 7.885
+     - 7.557
+     - at least 5
+   * - ugbw
+     - ss_hot
+     - 5.943
+     - 0
+     - 6.466
+     - 6.112
+     - at least 5
+   * - ugbw
+     - ff_cold
+     - 8.813
+     - 0
+     - 9.082
+     - 8.902
+     - at least 5
+   * - phase_margin
+     - tt
+     - 64.73
+     - 3.478
+     - 70.08
+     - 64.35
+     - at least 60
+   * - phase_margin
+     - ss_hot
+     - 65.97
+     - 3.478
+     - 71.33
+     - 65.49
+     - at least 60
+   * - phase_margin
+     - ff_cold
+     - 64.01
+     - 3.478
+     - 68.98
+     - 63.8
+     - at least 60
+   * - noise
+     - tt
+     - 85.02
+     - 0
+     - 84.4
+     - 84.4
+     - at most 100
+   * - noise
+     - ss_hot
+     - 98.38
+     - 0
+     - 96.84
+     - 97.11
+     - at most 100
+   * - noise
+     - ff_cold
+     - 77.34
+     - 0
+     - 77.83
+     - 77.57
+     - at most 100
+   * - cm_error
+     - tt
+     - 0.6839
+     - 0
+     - 0.7331
+     - 0.7503
+     - at most 20
+   * - cm_error
+     - ss_hot
+     - 1.086
+     - 0
+     - 7.152
+     - 1.46
+     - at most 20
+   * - cm_error
+     - ff_cold
+     - 0.3486
+     - 0
+     - 6.325
+     - 0.1764
+     - at most 20
+   * - supply_current
+     - tt
+     - 28
+     - 0
+     - 27.41
+     - 27.41
+     - at most 50
+   * - supply_current
+     - ss_hot
+     - 28
+     - 0
+     - 27.71
+     - 27.48
+     - at most 50
+   * - supply_current
+     - ff_cold
+     - 28
+     - 0
+     - 27.14
+     - 27.48
+     - at most 50
+   * - cm_phase_margin
+     - tt
+     - 73.48
+     - 0
+     - 74.5
+     - 72.06
+     - at least 60
+   * - cm_phase_margin
+     - ss_hot
+     - 72.91
+     - 0
+     - 75.33
+     - 72.55
+     - at least 60
+   * - cm_phase_margin
+     - ff_cold
+     - 74.49
+     - 0
+     - 73.86
+     - 71.9
+     - at least 60
+   * - cm_error_swing
+     - tt
+     - 0.6839
+     - 0
+     - 1.049
+     - 1.059
+     - at most 20
+   * - cm_error_swing
+     - ss_hot
+     - 1.086
+     - 0
+     - 7.853
+     - 1.766
+     - at most 20
+   * - cm_error_swing
+     - ff_cold
+     - 0.3486
+     - 0
+     - 6.86
+     - 0.08821
+     - at most 20
+   * - gain_swing
+     - tt
+     - 80.16
+     - 0
+     - 81.49
+     - 81.48
+     - at least 50
+   * - gain_swing
+     - ss_hot
+     - 78
+     - 0
+     - 79.01
+     - 78.79
+     - at least 50
+   * - gain_swing
+     - ff_cold
+     - 80.25
+     - 0
+     - 81.76
+     - 81.97
+     - at least 50
+   * - phase_margin_swing
+     - tt
+     - 64.71
+     - 3.473
+     - 70.06
+     - 64.33
+     - at least 60
+   * - phase_margin_swing
+     - ss_hot
+     - 65.9
+     - 3.473
+     - 71.3
+     - 65.45
+     - at least 60
+   * - phase_margin_swing
+     - ff_cold
+     - 64
+     - 3.473
+     - 68.97
+     - 63.78
+     - at least 60
+   * - gain_mismatch
+     - tt
+     - 80.29
+     - 0
+     - not run
+     - 81.11
+     - at least 50
+   * - cm_error_mismatch
+     - tt
+     - 19.08
+     - 0
+     - not run
+     - 14.94
+     - at most 20
+
+The model agrees with the extracted layout within 2 dB of gain, 3 % of unity-gain frequency, 0.5 degrees of phase margin, 1.3 % of noise and 2.5 % of supply current, on the pessimistic side except the phase margin, which it reads up to 0.5 degrees high, and the noise at ff_cold. It reads the common-mode loop's margin 0.4 to 2.6 degrees high. The common-mode error is the least certain figure: the systematic part is a difference of mirror errors of a few tenths of a percent, and the schematic, whose drain areas come from the schematic writer's estimate rather than the layout, gives 6 to 7 mV at ss_hot and ff_cold where the layout gives 0.2 to 1.5 mV. With the random part, three times a sigma of 6.1 mV, the model gives 19.1 mV, above the worst of the 20 samples, 14.9 mV, as three sigma should. Against 200 samples of the first cut the model's sigma is 3.99 mV and the samples' 4.21 mV (tests/sizer.test, sizer-5.7).
+
+The binding rows are the noise at ss_hot, 97.1 nV/rtHz on the layout against 100, and the phase margin at ff_cold, held 3.5 degrees above its limit by the guard band. The drawn area is 4382.1 um2, above the stretch row of 3000 um2. The sizer does not bring the drawn area down further, because its area is the gate area and the output capacitors are MOS capacitors.
+
 Predictor
 ---------
 

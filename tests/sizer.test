@@ -165,7 +165,7 @@ test sizer-5.2 {gain: gm of the input pair times the two cascoded branches in pa
 
 test sizer-5.3 {unity-gain frequency: gm of the input pair over 2 pi times the output load, within 2 %} -body {
     set comp [::ronotasizer::tables::at_vgs [dict get $tt tables nmos] 4 $vcm 0.05]
-    set load [expr {1e-12 + 200e-15 + 22 * [dict get $comp cgg] + [dict get $m5 cdd] + [dict get $m5 cjd] \
+    set load [expr {1e-12 + [dict get $kit wiring output] + 22 * [dict get $comp cgg] + [dict get $m5 cdd] + [dict get $m5 cjd] \
         + [dict get $m7 cdd] + [dict get $m7 cjd] \
         + [dict get [whole nmos 1 2 1e-6 [expr {1.8 - 0.9 - 0.3}]] cgg]}]
     set hand [expr {[dict get $m1 gm] / (2 * acos(-1) * $load) / 1e6}]
@@ -173,7 +173,7 @@ test sizer-5.3 {unity-gain frequency: gm of the input pair over 2 pi times the o
 } -result agrees
 
 test sizer-5.4 {phase margin: 90 degrees less the folding pole and the zero at gm_in / Cdg, within 1 degree} -body {
-    set fold [expr {150e-15 + [dict get $m1 cdd] + [dict get $m1 cjd] + [dict get $m3a cdd] + [dict get $m3a cjd] \
+    set fold [expr {[dict get $kit wiring fold] + [dict get $m1 cdd] + [dict get $m1 cjd] + [dict get $m3a cdd] + [dict get $m3a cjd] \
         + [dict get $m3b cdd] + [dict get $m3b cjd] + [dict get $m5 cgg] + [dict get $m5 cjd]}]
     set two_pi [expr {2 * acos(-1)}]
     set pole [expr {[dict get $m5 gm] / ($two_pi * $fold)}]

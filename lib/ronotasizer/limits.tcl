@@ -21,6 +21,31 @@ proc ::ronotasizer::limits::number {path what value} {
     return $value
 }
 
+# [[spec]] rows by name, with their figure, bounds and the keys that the sizer reads
+proc ::ronotasizer::limits::spec_rows {what path specs} {
+    set rows {}
+    foreach spec $specs {
+        foreach key {name figure} {
+            if {![dict exists $spec $key]} {
+                error "$what has a spec row without '$key'"
+            }
+        }
+        set row [dict create figure [dict get $spec figure]]
+        foreach bound {min max} {
+            if {[dict exists $spec $bound]} {
+                dict set row $bound [number $path "$bound of [dict get $spec name]" [dict get $spec $bound]]
+            }
+        }
+        foreach key {stretch samples corners at} {
+            if {[dict exists $spec $key]} {
+                dict set row $key [dict get $spec $key]
+            }
+        }
+        dict set rows [dict get $spec name] $row
+    }
+    return $rows
+}
+
 # the specification table with its kit description and the table corner of each corner
 proc ::ronotasizer::limits::load {path} {
     set limits [read_toml $path]
@@ -62,26 +87,7 @@ proc ::ronotasizer::limits::load {path} {
         error "limits file $path has no corner"
     }
 
-    set rows {}
-    foreach spec [dict get $limits spec] {
-        foreach key {name figure} {
-            if {![dict exists $spec $key]} {
-                error "limits file $path has a spec row without '$key'"
-            }
-        }
-        set row [dict create figure [dict get $spec figure]]
-        foreach bound {min max} {
-            if {[dict exists $spec $bound]} {
-                dict set row $bound [number $path "$bound of [dict get $spec name]" [dict get $spec $bound]]
-            }
-        }
-        foreach key {stretch samples corners} {
-            if {[dict exists $spec $key]} {
-                dict set row $key [dict get $spec $key]
-            }
-        }
-        dict set rows [dict get $spec name] $row
-    }
+    set rows [spec_rows "limits file $path" $path [dict get $limits spec]]
     return [dict create path $path kit $kit corners $corners rows $rows]
 }
 
@@ -91,24 +97,7 @@ proc ::ronotasizer::limits::project {path limits_path} {
     if {![dict exists $config include] || [file normalize [dict get $config include]] ne [file normalize $limits_path]} {
         error "configuration $path does not include the limits file $limits_path"
     }
-    set rows {}
-    foreach spec [expr {[dict exists $config spec] ? [dict get $config spec] : {}}] {
-        foreach key {name figure} {
-            if {![dict exists $spec $key]} {
-                error "configuration $path has a spec row without '$key'"
-            }
-        }
-        set row [dict create figure [dict get $spec figure]]
-        foreach bound {min max} {
-            if {[dict exists $spec $bound]} {
-                dict set row $bound [number $path "$bound of [dict get $spec name]" [dict get $spec $bound]]
-            }
-        }
-        if {[dict exists $spec at]} {
-            dict set row at [dict get $spec at]
-        }
-        dict set rows [dict get $spec name] $row
-    }
+    set rows [spec_rows "configuration $path" $path [expr {[dict exists $config spec] ? [dict get $config spec] : {}}]]
     set benches [lmap bench [expr {[dict exists $config bench] ? [dict get $config bench] : {}}] {dict get $bench name}]
     return [dict create path $path rows $rows benches $benches]
 }

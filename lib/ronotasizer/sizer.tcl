@@ -1478,7 +1478,8 @@ proc ::ronotasizer::sizer::size {limits_path config_path folder {report puts} {s
     set guards {}
     set trial [file join $folder trial.tcl]
     for {set round 1} {$round <= 4} {incr round} {
-        {*}$report "round $round: guard bands [expr {[dict size $guards] ? $guards : {none}}]"
+        set bands [dict map {name value} $guards {format %.3g $value}]
+        {*}$report "round $round: guard bands [expr {[dict size $bands] ? $bands : {none}}]"
         set result [search $kit $corners $rows $guards $report $stages]
         if {$stages == 1} {
             return {}
