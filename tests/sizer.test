@@ -77,17 +77,17 @@ test sizer-3.4 {the worst of several values is the least for a minimum and the g
     set reversed {ss_hot {gain_swing_db 78.3 gain_swing_db 78.1 cm_error_swing_mv 3.0 cm_error_swing_mv 2.0}}
     set gain {figure swing.gain_swing_db samples 0 min 50}
     set error {figure swing.cm_error_swing_mv samples 0 max 20}
-    list [::ronotasizer::sizer::worst_simulated $gain $gain $figures ss_hot] \
-        [::ronotasizer::sizer::worst_simulated $gain $gain $reversed ss_hot] \
-        [::ronotasizer::sizer::worst_simulated $error $error $figures ss_hot] \
-        [::ronotasizer::sizer::worst_simulated $error $error $reversed ss_hot]
+    list [::ronotasizer::sizer::worst_simulated $gain [dict create swing $figures] ss_hot] \
+        [::ronotasizer::sizer::worst_simulated $gain [dict create swing $reversed] ss_hot] \
+        [::ronotasizer::sizer::worst_simulated $error [dict create swing $figures] ss_hot] \
+        [::ronotasizer::sizer::worst_simulated $error [dict create swing $reversed] ss_hot]
 } -result {78.1 78.1 3.0 3.0}
 
 test sizer-3.5 {a mismatch row takes the worst sample, and a missing figure gives nothing} -body {
     set figures {tt {cm_error_mv 1.9 samples {cm_error_mv {0.1 13.2}}}}
     set row {figure op.cm_error_mv samples 1 max 20}
-    list [::ronotasizer::sizer::worst_simulated $row $row $figures tt] \
-        [::ronotasizer::sizer::worst_simulated $row $row $figures ss_hot]
+    list [::ronotasizer::sizer::worst_simulated $row [dict create op $figures] tt] \
+        [::ronotasizer::sizer::worst_simulated $row [dict create op $figures] ss_hot]
 } -result {13.2 {}}
 
 # inputs that end in an error and write nothing

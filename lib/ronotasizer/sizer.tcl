@@ -1387,9 +1387,14 @@ proc ::ronotasizer::sizer::simulated {bench text} {
     return $figures
 }
 
-# the simulated figure of a row at a corner, the worst over its 'at' values and samples
-proc ::ronotasizer::sizer::worst_simulated {row spec figures corner} {
-    set name [lindex [split [dict get $spec figure] .] 1]
+# the simulated figure of a row at a corner, the worst over its 'at' values and samples, from
+# the figures of every bench
+proc ::ronotasizer::sizer::worst_simulated {row simulated corner} {
+    lassign [split [dict get $row figure] .] bench name
+    if {![dict exists $simulated $bench]} {
+        return ""
+    }
+    set figures [dict get $simulated $bench]
     set values {}
     if {[dict get $row samples]} {
         if {![dict exists $figures $corner samples $name]} {
@@ -1496,7 +1501,7 @@ proc ::ronotasizer::sizer::size {limits_path config_path folder {report puts} {s
         dict for {name row} $rows {
             set guard [expr {[dict exists $guards $name] ? [dict get $guards $name] : 0.0}]
             foreach corner [dict get $row corners] {
-                set value [worst_simulated $row $row [dict get $simulated [lindex [split [dict get $row figure] .] 0]] $corner]
+                set value [worst_simulated $row $simulated $corner]
                 if {$value eq ""} {
                     error "signoff sim gave no [dict get $row figure] at $corner"
                 }
@@ -1563,7 +1568,7 @@ proc ::ronotasizer::sizer::write_predicted {path rows guards result simulated li
             set predicted [figure $row [dict get $result figures $corner]]
             set value -
             if {[dict size $simulated]} {
-                set value [worst_simulated $row $row [dict get $simulated [lindex [split [dict get $row figure] .] 0]] $corner]
+                set value [worst_simulated $row $simulated $corner]
                 set value [format %.4g $value]
             }
             set limit [expr {[dict exists $row min] ? "min [dict get $row min]" : "max [dict get $row max]"}]

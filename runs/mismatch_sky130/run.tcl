@@ -214,12 +214,7 @@ puts ""
 
 # the op bench at tt
 set deck [file join $root build sky130 tb_op.spice]
-if {![file readable $deck]} {
-    error "$deck is missing: run make first"
-}
-set channel [open $deck r]
-set bench [read $channel]
-close $channel
+set bench [::ronotasizer::characterise::read_file $deck "the op bench (run make first)"]
 set sizing [::ronotasizer::sizing::load [::ronotasizer::sizing::default_path sky130] $sky130]
 set finger [dict get $sky130 finger_width]
 set transistors [lmap name [::ronotasizer::fdota::device_names] {
@@ -366,9 +361,8 @@ foreach samples_count $sample_counts {
     if {$failed} {
         error "[join $command] failed: $log"
     }
-    set channel [open [file join $root build signoff fdota_sky130.sim.op spec values.csv] r]
-    set rows [split [string trim [read $channel]] \n]
-    close $channel
+    set rows [split [string trim [::ronotasizer::characterise::read_file \
+        [file join $root build signoff fdota_sky130.sim.op spec values.csv] "signoff's values"]] \n]
     set values {}
     foreach row $rows {
         lassign [split $row ,] row_name where value
