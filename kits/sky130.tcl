@@ -1,4 +1,6 @@
 # The threshold mismatch coefficients A_VT in mV um are measured on single fingers at tt in runs/mismatch_sky130/report.txt.
+# The MiM capacitor's 2 fF/um2 and the 0.15 um added to each side are sw_cap_mim_ca and sw_cap_mim_dw of the PDK's
+# nominal capacitor parameters, which every MOS corner of the library includes.
 # The wiring capacitance on each output and folding node is the sizer's estimate of the extracted layout's. With
 # 150 fF and 40 fF the sizer's unity-gain frequency and phase margin of the sized block lie within 3 % and 0.5 degrees
 # of signoff sim on its extracted layout (designs/fdota_sky130/predicted.tsv).
@@ -53,6 +55,11 @@ dict create \
             model sky130_fd_pr__res_high_po_0p35 symbol sky130_fd_pr/res_high_po_0p35.sym generator sky130::sky130_fd_pr__res_high_po_0p35
             terminals {d P g M b B} properties {L @l mult 1} width 0.35
             ohms_per_um 1112.41 contact_ohms 589.99
+        }
+        mim {
+            model sky130_fd_pr__cap_mim_m3_2 symbol sky130_fd_pr/cap_mim_m3_2.sym generator sky130::sky130_fd_pr__cap_mim_m3_2
+            terminals {g c0 d c1} properties {W @w L @l MF 1}
+            area_capacitance 2e-15 width_offset 0.15 side_min 2 side_max 30
         }
     } \
     xschem {

@@ -61,16 +61,22 @@ proc ::ronotasizer::fdota::device_names {} {
     return $names
 }
 
-proc ::ronotasizer::fdota::device {name} {
+# A sizing may draw the output capacitors of group comp as the kit's MiM capacitors, which
+# its entries mark with type mim. The device then keeps its gate and drain nets as the
+# capacitor's top and bottom plates.
+proc ::ronotasizer::fdota::device {name {sizing {}}} {
     variable devices
     foreach {n type group d g s b} $devices {
         if {$n eq $name} {
+            if {[dict exists $sizing devices $name type]} {
+                set type [dict get $sizing devices $name type]
+            }
             return [dict create name $n type $type group $group d $d g $g s $s b $b]
         }
     }
     error "fdota has no device '$name'"
 }
 
-proc ::ronotasizer::fdota::is_transistor {name} {
-    return [expr {[dict get [device $name] type] in {nmos pmos}}]
+proc ::ronotasizer::fdota::is_transistor {name {sizing {}}} {
+    return [expr {[dict get [device $name $sizing] type] in {nmos pmos}}]
 }

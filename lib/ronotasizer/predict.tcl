@@ -234,8 +234,13 @@ proc ::ronotasizer::predict::figures {kit sizing corner vdd cload} {
 
     # load of one output: bench, output capacitor, cascode drains and the CMFB gate
     set vcm [dict get $point vcm]
-    set capacitor [at_vgs $state MC1 $vcm [lindex [dict get [::ronotasizer::tables::grid [dict get $state tables nmos]] vds] 0]]
-    set load [expr {$cload + [whole $state MC1 $capacitor cgg]}]
+    if {[dict exists $sizing devices MC1 type]} {
+        set load [expr {$cload + [::ronotasizer::sizing::mim_capacitance $kit \
+            [dict get $sizing devices MC1 w] [dict get $sizing devices MC1 l]]}]
+    } else {
+        set capacitor [at_vgs $state MC1 $vcm [lindex [dict get [::ronotasizer::tables::grid [dict get $state tables nmos]] vds] 0]]
+        set load [expr {$cload + [whole $state MC1 $capacitor cgg]}]
+    }
     foreach name {M5 M7} {
         set row [dict get $rows $name]
         set load [expr {$load + [whole $state $name $row cdd] + [whole $state $name $row cjd]}]

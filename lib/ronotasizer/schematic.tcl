@@ -194,7 +194,7 @@ proc ::ronotasizer::schematic::cell_schematic {kit sizing} {
     dict for {group names} $rows {
         set x 0
         foreach name $names {
-            set device [::ronotasizer::fdota::device $name]
+            set device [::ronotasizer::fdota::device $name $sizing]
             set type [dict get $device type]
             set symbol [dict get $kit devices $type symbol]
             set terminals [dict get $kit devices $type terminals]

@@ -59,6 +59,10 @@ proc ::ronotasizer::sizing::check {sizing kit path} {
         if {[catch {dict size $entry}]} {
             error "sizing dictionary $path: the entry of device $name is not a dictionary"
         }
+        if {[dict exists $entry type]} {
+            check_capacitor $entry $name $kit $path
+            continue
+        }
         set keys [expr {[::ronotasizer::fdota::is_transistor $name] ? {l nf} : {l}}]
         foreach key $keys {
             if {![dict exists $entry $key]} {
@@ -87,7 +91,40 @@ proc ::ronotasizer::sizing::check {sizing kit path} {
     }
 }
 
+# an output capacitor drawn as the kit's MiM capacitor
+proc ::ronotasizer::sizing::check_capacitor {entry name kit path} {
+    if {[dict get [::ronotasizer::fdota::device $name] group] ne "comp"} {
+        error "sizing dictionary $path: device $name has a type, which only the output capacitors may have"
+    }
+    if {[dict get $entry type] ne "mim"} {
+        error "sizing dictionary $path: device $name has type '[dict get $entry type]', not mim"
+    }
+    if {![dict exists $kit devices mim]} {
+        error "sizing dictionary $path: device $name is a MiM capacitor, which kit [dict get $kit name] does not describe"
+    }
+    set mim [dict get $kit devices mim]
+    foreach key {w l} {
+        if {![dict exists $entry $key]} {
+            error "sizing dictionary $path: device $name has no '$key'"
+        }
+        set value [dict get $entry $key]
+        if {![string is double -strict $value] || $value < [dict get $mim side_min] || $value > [dict get $mim side_max]} {
+            error "sizing dictionary $path: device $name has $key = '$value', outside the kit's [dict get $mim side_min] to [dict get $mim side_max] um"
+        }
+    }
+}
+
+# capacitance of a MiM capacitor of the kit, w and l in um
+proc ::ronotasizer::sizing::mim_capacitance {kit w l} {
+    set mim [dict get $kit devices mim]
+    set offset [dict get $mim width_offset]
+    return [expr {[dict get $mim area_capacitance] * ($w + $offset) * ($l + $offset)}]
+}
+
 proc ::ronotasizer::sizing::width {sizing kit name} {
+    if {[dict exists $sizing devices $name type]} {
+        return [dict get $sizing devices $name w]
+    }
     if {![::ronotasizer::fdota::is_transistor $name]} {
         set type [dict get [::ronotasizer::fdota::device $name] type]
         return [dict get $kit devices $type width]
@@ -99,7 +136,7 @@ proc ::ronotasizer::sizing::width {sizing kit name} {
 proc ::ronotasizer::sizing::gate_area {sizing kit} {
     set area 0.0
     foreach name [::ronotasizer::fdota::device_names] {
-        if {![::ronotasizer::fdota::is_transistor $name]} {
+        if {![::ronotasizer::fdota::is_transistor $name $sizing]} {
             continue
         }
         set l [dict get $sizing devices $name l]
