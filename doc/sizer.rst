@@ -41,14 +41,14 @@ Every bias current is a whole number of units of ibias (1 uA). A group's density
    * - cmfb: L, fingers; cmdeg: L
      - M11 to M14; R1, R2
      - 0.5, 1 um; 1, 2, 4; 55, 109, 218 um of high_po
-   * - comp: fingers
-     - MC1, MC2 at L = 4 um
-     - the least from 1 to 64 that holds the phase margin rows
+   * - comp: MiM side, or MOS fingers
+     - MC1, MC2
+     - the least square MiM capacitor, 2 to 30 um a side in 1 um steps, that holds the phase margin rows and fits over the transistors; otherwise the least MOS capacitor of 1 to 64 fingers at L = 4 um
    * - vcm
      - the benches' vcm fraction
      - the middle of the window that headroom leaves at every corner
 
-The output capacitors are MOS capacitors only. The kit's MiM capacitors over the devices are not offered, because the layout generator cannot draw them yet (signoff/pending).
+Where the kit describes a MiM capacitor, the output capacitors are MiM capacitors drawn over the transistors (sky130_fd_pr__cap_mim_m3_2 on SKY130, between metal4 and metal5, above the routing). They add no gate area. Two of them fit when their sides, each with the 2 um that the plate around it and the space to the next take, cover no more than the gate area of the other transistors, which the drawn outline always exceeds. A candidate whose capacitors would not fit takes MOS capacitors at L = 4 um instead. The MiM capacitance is 2 fF/um2 over each side plus 0.15 um, sw_cap_mim_ca and sw_cap_mim_dw of the PDK, the same at every MOS corner; sizer-5.8 compares it with an ngspice run of the kit's model.
 
 Row models
 ----------

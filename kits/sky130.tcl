@@ -1,6 +1,7 @@
 # The threshold mismatch coefficients A_VT in mV um are measured on single fingers at tt in runs/mismatch_sky130/report.txt.
 # The MiM capacitor's 2 fF/um2 and the 0.15 um added to each side are sw_cap_mim_ca and sw_cap_mim_dw of the PDK's
-# nominal capacitor parameters, which every MOS corner of the library includes.
+# nominal capacitor parameters, which every MOS corner of the library includes. A MiM capacitor takes its side plus
+# 2 um of the layout, for the met4 plate around it and the space to the next one.
 # The wiring capacitance on each output and folding node is the sizer's estimate of the extracted layout's. With
 # 150 fF and 40 fF the sizer's unity-gain frequency and phase margin of the sized block lie within 3 % and 0.5 degrees
 # of signoff sim on its extracted layout (designs/fdota_sky130/predicted.tsv).
@@ -59,7 +60,7 @@ dict create \
         mim {
             model sky130_fd_pr__cap_mim_m3_2 symbol sky130_fd_pr/cap_mim_m3_2.sym generator sky130::sky130_fd_pr__cap_mim_m3_2
             terminals {g c0 d c1} properties {W @w L @l MF 1}
-            area_capacitance 2e-15 width_offset 0.15 side_min 2 side_max 30
+            area_capacitance 2e-15 width_offset 0.15 side_min 2 side_max 30 pitch_extra 2.0
         }
     } \
     xschem {

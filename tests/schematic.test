@@ -38,13 +38,19 @@ proc fdota_devices {text} {
 proc netlist_differences {text sizing kit} {
     set found [fdota_devices $text]
     set differences {}
-    foreach {name type group d g s b} $::ronotasizer::fdota::devices {
+    foreach name [::ronotasizer::fdota::device_names] {
+        set topology [::ronotasizer::fdota::device $name $sizing]
+        dict with topology {}
         if {![dict exists $found $name]} {
             lappend differences "$name is missing"
             continue
         }
         set device [dict get $found $name]
-        if {$type eq "res"} {
+        if {$type eq "mim"} {
+            set expected [list W [dict get $sizing devices $name w] L [dict get $sizing devices $name l]]
+            set nets [list $g $d]
+            set actual_nets [dict get $device nets]
+        } elseif {$type eq "res"} {
             set expected [list L [dict get $sizing devices $name l]]
             set nets [list {*}[lsort [list $d $g]] $b]
             set actual_nets [dict get $device nets]
@@ -149,6 +155,21 @@ test schematic-2.2 {every bench deck holds the same cell} -body {
     }
     set differences
 } -result {}
+
+test schematic-2.4 {the output capacitors of a sizing with MOS capacitors and of one with MiM capacitors netlist as sized} -body {
+    set differences {}
+    foreach case {layout_sized layout_mim} {
+        set path [file join $::root tests cases $case.tcl]
+        set casedir [file join $work $case]
+        file delete -force $casedir
+        ::ronotasizer::schematic::write sky130 [file join $casedir sch] $path
+        ::ronotasizer::schematic::netlist sky130 [file join $casedir sch] [file join $casedir build]
+        set text [slurp [file join $casedir build fdota.spice]]
+        lappend differences {*}[netlist_differences $text [::ronotasizer::sizing::load $path $kit] $kit]
+        lappend differences [regexp -all -line {^XMC[12] .*cap_mim_m3_2} $text]
+    }
+    set differences
+} -result {0 2}
 
 test schematic-2.3 {the LVS netlist is a subcircuit with the ports in topology order} -body {
     regexp -line -inline {^\.subckt fdota .*$} [slurp [file join $builddir fdota.spice]]

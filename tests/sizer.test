@@ -206,6 +206,50 @@ test sizer-5.7 {the common-mode error's spread agrees with 200 mismatch samples 
     expr {abs([dict get $figures cm_sigma] / 4.21 - 1) < 0.3 ? "agrees" : "model [dict get $figures cm_sigma] against 4.21"}
 } -result agrees
 
+# MiM output capacitors
+test sizer-5.8 {a MiM capacitor's capacitance agrees with an ngspice AC run of the kit's model within 0.5 %} -body {
+    set library [::ronotasizer::kit::path [dict get $kit models library]]
+    set deck [join [list "* MiM capacitor at 1 MHz" ".lib $library tt" \
+        "XC1 top 0 [dict get $kit devices mim model] W=28 L=12 MF=1" "V1 top 0 dc 0 ac 1" \
+        .control "ac lin 1 1e6 1e6" "let c = imag(-i(V1)) / (2 * pi * 1e6)" "print c" .endc .end] \n]
+    set output [::ronotasizer::kit::simulate $kit [file join $work mim] mim.spice $deck]
+    if {![regexp -line {^c\s+=\s+(\S+)} $output -> simulated]} {
+        error "ngspice printed no capacitance: $output"
+    }
+    set model [::ronotasizer::sizing::mim_capacitance $kit 28 12]
+    expr {abs($model / $simulated - 1) < 0.005 ? "agrees" : "model $model against $simulated"}
+} -result agrees
+
+test sizer-5.9 {a MiM capacitance equal to a MOS capacitor's sets the same figures} -body {
+    set rest [::ronotasizer::sizer::evaluate $kit $point $tt 1e-6 0]
+    set unit [dict get $rest parts comp_unit]
+    set mos [::ronotasizer::sizer::complete $rest 22]
+    set mim [::ronotasizer::sizer::complete $rest 0 [expr {22 * $unit}]]
+    list [expr {abs([dict get $mos ugbw] - [dict get $mim ugbw]) < 1e-9}] \
+        [expr {abs([dict get $mos phase_margin] - [dict get $mim phase_margin]) < 1e-9}] \
+        [expr {[dict get [::ronotasizer::sizer::complete $rest 0 [expr {44 * $unit}]] ugbw] < [dict get $mos ugbw]}]
+} -result {1 1 1}
+
+set rest_area [::ronotasizer::sizer::area $kit [dict merge $point {comp_type mim}]]
+set widest [expr {int(floor(sqrt($rest_area / 2.0) - [dict get $kit devices mim pitch_extra]))}]
+
+test sizer-5.10 {MiM capacitors add no gate area to a candidate} -body {
+    expr {[::ronotasizer::sizer::area $kit $point] - $rest_area}
+} -result [expr {2 * 22 * 4.0 * 4}]
+
+test sizer-5.11 {two MiM capacitors fit up to the transistors' gate area, and one micrometre more does not} -body {
+    list [::ronotasizer::sizer::mim_fits $kit $point $widest] [::ronotasizer::sizer::mim_fits $kit $point [expr {$widest + 1}]]
+} -result {1 0}
+
+test sizer-5.12 {a MiM candidate's sizing loads as a sizing of the kit} -body {
+    set sizing [::ronotasizer::sizer::sizing $kit [dict merge $point {comp_type mim comp_side 20}] 1e-6]
+    set path [file join $work mim_sizing.tcl]
+    set channel [open $path w]
+    puts $channel [list dict create {*}$sizing]
+    close $channel
+    dict get [::ronotasizer::sizing::load $path $kit] devices MC2
+} -result {type mim w 20 l 20}
+
 # the candidate bound, on a grid around the sized block
 set project [::ronotasizer::limits::project [file join $root signoff fdota_sky130.toml] [file join $root signoff fdota_sky130.limits.toml]]
 set rows [::ronotasizer::sizer::rows $limits $project]
@@ -218,7 +262,7 @@ set ::ronotasizer::sizer::choices {
     srcctl {lengths {4} densities {1}} pcas {lengths {0.5} densities {1}} ncas {lengths {0.5} densities {2}}
     sink {lengths {8} densities {1}} pstack {lengths {4} fingers {1} currents {3}}
     nstack {lengths {16} fingers {1} currents {2}} cmfb {lengths {0.5} fingers {2}} cmdeg {lengths {109}}
-    comp {lengths {4} fingers {1 64}} vcm_step 0.005
+    comp {lengths {4} fingers {1 64}} mim_step 1 vcm_step 0.005
 }
 set ::ronotasizer::sizer::bound 1000
 set quiet {apply {{line} {}}}

@@ -112,12 +112,49 @@ test sizing-2.11 {a device that fdota does not have is refused} -body {
     ::ronotasizer::sizing::load $path $kit
 } -returnCodes error -match glob -result {*names device MX9, which fdota does not have}
 
+# MiM output capacitors
+test sizing-2.12 {a MiM output capacitor at the kit's largest side loads, and one just past it fails} -body {
+    set at [catch {::ronotasizer::sizing::load [variant mim_at {MC1 {type mim w 30 l 30}}] $kit}]
+    set past [catch {::ronotasizer::sizing::load [variant mim_past {MC1 {type mim w 30.001 l 30}}] $kit} message]
+    list $at $past $message
+} -match glob -result {0 1 {*device MC1 has w = '30.001', outside the kit's 2 to 30 um}}
+
+test sizing-2.13 {a MiM entry just under the kit's smallest side or without a length fails} -body {
+    set small [catch {::ronotasizer::sizing::load [variant mim_small {MC2 {type mim w 4 l 1.999}}] $kit} first]
+    set short [catch {::ronotasizer::sizing::load [variant mim_short {MC2 {type mim w 4}}] $kit} second]
+    list $small $first $short $second
+} -match glob -result {1 {*device MC2 has l = '1.999'*} 1 {*device MC2 has no 'l'}}
+
+test sizing-2.14 {only the output capacitors may be MiM capacitors, and only of type mim} -body {
+    set tail [catch {::ronotasizer::sizing::load [variant mim_tail {M0 {type mim w 10 l 10}}] $kit} first]
+    set other [catch {::ronotasizer::sizing::load [variant mim_other {MC1 {type vpp w 10 l 10}}] $kit} second]
+    list $tail $first $other $second
+} -match glob -result {1 {*device M0 has a type, which only the output capacitors may have} 1 {*device MC1 has type 'vpp', not mim}}
+
+test sizing-2.15 {a MiM capacitor on a kit description without one is refused} -body {
+    set bare $kit
+    dict set bare devices [dict remove [dict get $kit devices] mim]
+    ::ronotasizer::sizing::load [variant mim_nokit {MC1 {type mim w 10 l 10}}] $bare
+} -returnCodes error -match glob -result {*device MC1 is a MiM capacitor, which kit sky130 does not describe}
+
 # gate area
 test sizing-3.1 {the gate area is the sum of W*L over the transistors, resistors excluded} -body {
     set sizing [::ronotasizer::sizing::load $committed $kit]
     set sum 0.0
     foreach {name entry} [dict get $sizing devices] {
         if {[string match R* $name]} {
+            continue
+        }
+        set sum [expr {$sum + [dict get $entry l] * [dict get $entry nf] * 4.0}]
+    }
+    expr {abs([::ronotasizer::sizing::gate_area $sizing $kit] - $sum) < 1e-6}
+} -result 1
+
+test sizing-3.2 {MiM output capacitors add no gate area} -body {
+    set sizing [::ronotasizer::sizing::load [file join $cases layout_mim.tcl] $kit]
+    set sum 0.0
+    foreach {name entry} [dict get $sizing devices] {
+        if {[string match R* $name] || [string match MC* $name]} {
             continue
         }
         set sum [expr {$sum + [dict get $entry l] * [dict get $entry nf] * 4.0}]

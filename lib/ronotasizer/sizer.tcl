@@ -51,6 +51,7 @@ namespace eval ::ronotasizer::sizer {
         cmfb {lengths {0.5 1} fingers {1 2 4}}
         cmdeg {lengths {55 109 218}}
         comp {lengths {4} fingers {1 64}}
+        mim_step 1
         vcm_step 0.005
     }
 
@@ -275,7 +276,10 @@ proc ::ronotasizer::sizer::sizing {kit candidate ibias} {
     set lengths [lengths $candidate]
     set devices {}
     foreach name [::ronotasizer::fdota::device_names] {
-        if {[::ronotasizer::fdota::is_transistor $name]} {
+        if {$name in {MC1 MC2} && [dict exists $candidate comp_type] && [dict get $candidate comp_type] eq "mim"} {
+            set side [dict get $candidate comp_side]
+            dict set devices $name [dict create type mim w $side l $side]
+        } elseif {[::ronotasizer::fdota::is_transistor $name]} {
             dict set devices $name [dict create l [dict get $lengths $name] nf [dict get $counts $name]]
         } else {
             dict set devices $name [dict create l [dict get $lengths $name]]
@@ -285,9 +289,14 @@ proc ::ronotasizer::sizer::sizing {kit candidate ibias} {
         vcm_fraction [dict get $candidate vcm_fraction] devices $devices
 }
 
+# Gate area of a candidate. MiM output capacitors lie over the transistors and add none.
 proc ::ronotasizer::sizer::area {kit candidate} {
     set counts [fingers $candidate]
     set lengths [lengths $candidate]
+    if {[dict exists $candidate comp_type] && [dict get $candidate comp_type] eq "mim"} {
+        dict unset counts MC1
+        dict unset counts MC2
+    }
     set area 0.0
     dict for {name count} $counts {
         set area [expr {$area + $count * [dict get $kit finger_width] * [dict get $lengths $name]}]
@@ -490,11 +499,12 @@ proc ::ronotasizer::sizer::evaluate {kit candidate corner ibias swing} {
         fold $fold x $x y $y tail $tail ca $ca
 }
 
-# the figures that the output capacitor sets, for a finger count of it
-proc ::ronotasizer::sizer::complete {figures comp_fingers} {
+# the figures that the output capacitor sets, for a finger count of MOS capacitor or a MiM
+# capacitance in farads
+proc ::ronotasizer::sizer::complete {figures comp_fingers {capacitance 0.0}} {
     set two_pi [expr {2 * acos(-1)}]
     dict with figures parts {}
-    set load [expr {$base_load + $comp_fingers * $comp_unit}]
+    set load [expr {$base_load + $comp_fingers * $comp_unit + $capacitance}]
     set ugbw [expr {$gm_in / ($two_pi * $load)}]
     set margins [lmap pole $poles {expr {90 - (atan($ugbw / $pole) + atan($ugbw / $zero)) * 360 / $two_pi}}]
     set cm_ugbw [expr {$cm_gm / ($two_pi * $load)}]
@@ -812,8 +822,6 @@ proc ::ronotasizer::sizer::leaf {kit corners rows guards candidate} {
     }
 
     # least capacitor that holds every phase margin row, then the unity-gain frequency
-    set most [lindex [dict get $choices comp fingers] end]
-    set least [lindex [dict get $choices comp fingers] 0]
     set margin_rows {}
     foreach model {phase_margin phase_margin_swing cm_phase_margin} {
         set value [limit $rows $guards $model min]
@@ -821,33 +829,48 @@ proc ::ronotasizer::sizer::leaf {kit corners rows guards candidate} {
             lappend margin_rows $model $value
         }
     }
-    dict for {name pair} $figures {
-        lassign $pair rest swing
-        set low $least
-        set high $most
-        if {![capacitor_holds $rest $swing $high $margin_rows]} {
-            incr rejected(phase_margin)
-            return
+    lassign [dict get $choices comp fingers] low high
+    set steps {}
+    for {set fingers $low} {$fingers <= $high} {incr fingers} {
+        lappend steps [list $fingers 0.0]
+    }
+    set least [least_capacitor $figures $margin_rows $steps]
+    if {$least ne ""} {
+        set least [expr {$low + $least}]
+    }
+    set side ""
+    if {[dict exists $kit devices mim]} {
+        set mim [dict get $kit devices mim]
+        set sides {}
+        set steps {}
+        for {set side [dict get $mim side_min]} {$side <= [dict get $mim side_max]} {set side [expr {$side + [dict get $choices mim_step]}]} {
+            lappend sides $side
+            lappend steps [list 0 [::ronotasizer::sizing::mim_capacitance $kit $side $side]]
         }
-        if {![capacitor_holds $rest $swing $low $margin_rows]} {
-            while {$high - $low > 1} {
-                set middle [expr {($low + $high) / 2}]
-                if {[capacitor_holds $rest $swing $middle $margin_rows]} {
-                    set high $middle
-                } else {
-                    set low $middle
-                }
-            }
-            set least $high
+        set index [least_capacitor $figures $margin_rows $steps]
+        set side [expr {$index eq "" ? "" : [lindex $sides $index]}]
+        if {$side ne "" && ![mim_fits $kit $candidate $side]} {
+            set side ""
         }
     }
-    dict set candidate comp_fingers $least
+    if {$side ne ""} {
+        dict set candidate comp_type mim
+        dict set candidate comp_side $side
+        set comp [list 0 [::ronotasizer::sizing::mim_capacitance $kit $side $side]]
+    } elseif {$least ne ""} {
+        dict set candidate comp_type mos
+        dict set candidate comp_fingers $least
+        set comp [list $least 0.0]
+    } else {
+        incr rejected(phase_margin)
+        return
+    }
 
     set complete {}
     dict for {name pair} $figures {
         lassign $pair rest swing
-        set rest [complete $rest $least]
-        set swing [complete $swing $least]
+        set rest [complete $rest {*}$comp]
+        set swing [complete $swing {*}$comp]
         dict set rest phase_margin_swing [dict get $swing phase_margin_swing]
         dict set rest swing $swing
         if {[dict get $swing steering] > [dict get $rules steering]} {
@@ -900,9 +923,16 @@ proc ::ronotasizer::sizer::headroom_window {kit candidate corners ibias end firs
     return [list $low $high]
 }
 
-proc ::ronotasizer::sizer::capacitor_holds {rest swing fingers margin_rows} {
-    set rest [complete $rest $fingers]
-    set swing [complete $swing $fingers]
+# Two MiM capacitors of a side fit over the transistors when they take no more than the
+# transistors' gate area, which the drawn outline always exceeds.
+proc ::ronotasizer::sizer::mim_fits {kit candidate side} {
+    set pitch [expr {$side + [dict get $kit devices mim pitch_extra]}]
+    expr {2 * $pitch ** 2 <= [area $kit [dict merge $candidate {comp_type mim}]]}
+}
+
+proc ::ronotasizer::sizer::capacitor_holds {rest swing margin_rows fingers capacitance} {
+    set rest [complete $rest $fingers $capacitance]
+    set swing [complete $swing $fingers $capacitance]
     foreach {model value} $margin_rows {
         set figure [expr {$model eq "phase_margin_swing" ? [dict get $swing $model] : [dict get $rest $model]}]
         if {$figure < $value} {
@@ -910,6 +940,32 @@ proc ::ronotasizer::sizer::capacitor_holds {rest swing fingers margin_rows} {
         }
     }
     return 1
+}
+
+# Index of the least of a capacitor's steps, each a MOS finger count and a MiM capacitance, that
+# holds the phase margin rows at every corner, or nothing
+proc ::ronotasizer::sizer::least_capacitor {figures margin_rows steps} {
+    set least 0
+    dict for {name pair} $figures {
+        lassign $pair rest swing
+        set lower $least
+        set upper [expr {[llength $steps] - 1}]
+        if {![capacitor_holds $rest $swing $margin_rows {*}[lindex $steps $upper]]} {
+            return
+        }
+        if {![capacitor_holds $rest $swing $margin_rows {*}[lindex $steps $lower]]} {
+            while {$upper - $lower > 1} {
+                set middle [expr {($lower + $upper) / 2}]
+                if {[capacitor_holds $rest $swing $margin_rows {*}[lindex $steps $middle]]} {
+                    set upper $middle
+                } else {
+                    set lower $middle
+                }
+            }
+            set least $upper
+        }
+    }
+    return $least
 }
 
 # The search. The first stage discards currents and input pairs that cannot meet the
@@ -1004,8 +1060,10 @@ proc ::ronotasizer::sizer::search {kit corners rows guards {report puts} {stages
         foreach group {tail src srcctl pcas ncas sink pstack nstack cmfb} {
             set least [expr {$least + [lindex [options $group $kit $currents] 0 1]}]
         }
-        set least [expr {$least + [units comp {comp_fingers 1} $currents] * [dict get $kit finger_width] \
-            * [lindex [dict get $choices comp lengths] 0]}]
+        if {![dict exists $kit devices mim]} {
+            set least [expr {$least + [units comp {comp_fingers 1} $currents] * [dict get $kit finger_width] \
+                * [lindex [dict get $choices comp lengths] 0]}]
+        }
         lappend branches [list $partial $least]
     }
     set branches [lsort -real -index 1 $branches]

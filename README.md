@@ -24,7 +24,7 @@ On a machine with the tools below and the kits under `PDK_ROOT`, these two comma
 | `bin/ronotasizer check-prediction sky130 tests/cases/prediction_sky130.tcl` | compares the predictor's figures of a sizing with ngspice on its schematic at tt (doc/sizer.rst) |
 | `make extracted` | extracts the layout with `signoff extract` and writes the Bode and noise plots of the datasheet into doc/fdota_sky130/ |
 | `make compare` | sets the predictor's figures of the committed sizing beside those of the last sign-off |
-| `bin/ronotasizer schematic sky130` | writes designs/fdota_sky130/*.sch and netlists them into build/sky130/ |
+| `bin/ronotasizer schematic sky130 ?-out FOLDER? ?-sizing SIZING?` | writes the schematics of a sizing, the committed one unless `-sizing` names another, into designs/fdota_sky130/ or FOLDER, and netlists them into build/sky130/ |
 | `bin/ronotasizer layout sky130` | runs the Magic generators and writes build/sky130/fdota.gds |
 | `bin/ronotasizer layout sky130 -out FOLDER -sizing FILE` | draws the layout of another sizing into FOLDER/fdota.gds |
 | `bin/ronotasizer area sky130` | prints the total gate area of the sizing dictionary |
