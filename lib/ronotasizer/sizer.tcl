@@ -312,7 +312,6 @@ proc ::ronotasizer::sizer::evaluate {kit candidate corner ibias swing} {
     set vdd [dict get $corner vdd]
     set vcm [expr {[dict get $candidate vcm_fraction] * $vdd}]
     set kelvin [expr {[dict get $corner temp] + 273.15}]
-    set boltzmann 1.380649e-23
     set two_pi [expr {2 * acos(-1)}]
     dict with candidate {}
     foreach group {in tail src srcctl pcas ncas sink} {
@@ -400,10 +399,7 @@ proc ::ronotasizer::sizer::evaluate {kit candidate corner ibias swing} {
     # noise of both halves at 1 kHz, referred to the input by (gm / gm_in)^2
     set density 0.0
     foreach {name r l} [list M1 $r1 $in_l M3A $r3a $src_l M3B $r3b $srcctl_l M9 $r9 $sink_l] {
-        set gate_area [expr {[dict get $counts $name] * [dict get $kit finger_width] * $l}]
-        set referred [expr {($gm($name) / $gm(M1)) ** 2}]
-        set density [expr {$density + 2 * $referred * ([dict get $r flicker_wl] / $gate_area \
-            + 4 * $boltzmann * $kelvin * [dict get $r gamma] / $gm($name))}]
+        set density [expr {$density + [noise_density $kit $r [dict get $counts $name] $l $gm(M1) $kelvin]}]
     }
 
     # transconductance of one degenerated CMFB pair
@@ -692,13 +688,19 @@ proc ::ronotasizer::sizer::pair_bounds {kit corner currents option ibias ugbw_mi
     set l [dict get $option in_l]
     set r [row $corner nmos $l [expr {$ibias / [dict get $option in_density]}] [nominal in $corner]]
     set gm [expr {$fingers * [dict get $r gm]}]
-    set kelvin [expr {[dict get $corner temp] + 273.15}]
-    set density [expr {2 * ([dict get $r flicker_wl] / ($fingers * [dict get $kit finger_width] * $l) \
-        + 4 * 1.380649e-23 * $kelvin * [dict get $r gamma] / $gm)}]
+    set density [noise_density $kit $r $fingers $l $gm [expr {[dict get $corner temp] + 273.15}]]
     set load [expr {[dict get $corner cload] + [dict get $kit wiring output]}]
     set zero [expr {$gm / ($two_pi * $fingers * [dict get $r cdg])}]
     set margin [expr {$ugbw_min eq "" ? 90.0 : 90 - atan($ugbw_min * 1e6 / $zero) * 180 / acos(-1)}]
     dict create ugbw [expr {$gm / ($two_pi * $load) / 1e6}] noise [expr {sqrt($density) * 1e9}] phase_margin $margin
+}
+
+# Noise density at 1 kHz of a device on both halves, referred to the input by (gm / gm_in)^2,
+# from its per-finger row and finger count
+proc ::ronotasizer::sizer::noise_density {kit r fingers l gm_in kelvin} {
+    set gm [expr {$fingers * [dict get $r gm]}]
+    set gate_area [expr {$fingers * [dict get $kit finger_width] * $l}]
+    expr {2 * ($gm / $gm_in) ** 2 * ([dict get $r flicker_wl] / $gate_area + 4 * 1.380649e-23 * $kelvin * [dict get $r gamma] / $gm)}
 }
 
 # noise of the signal path from nominal rows, for pruning before the stacks are known
@@ -714,11 +716,10 @@ proc ::ronotasizer::sizer::nominal_noise {kit corner candidate ibias groups} {
         }
         set l [dict get $candidate ${group}_l]
         set r [row $corner $type $l [expr {$ibias / [dict get $candidate ${group}_density]}] [nominal $group $corner]]
-        set gm($name) [expr {[dict get $counts $name] * [dict get $r gm]}]
-        set gate_area [expr {[dict get $counts $name] * [dict get $kit finger_width] * $l}]
-        set referred [expr {($gm($name) / $gm(M1)) ** 2}]
-        set density [expr {$density + 2 * $referred * ([dict get $r flicker_wl] / $gate_area \
-            + 4 * 1.380649e-23 * $kelvin * [dict get $r gamma] / $gm($name))}]
+        if {$name eq "M1"} {
+            set gm_in [expr {[dict get $counts M1] * [dict get $r gm]}]
+        }
+        set density [expr {$density + [noise_density $kit $r [dict get $counts $name] $l $gm_in $kelvin]}]
     }
     expr {sqrt($density) * 1e9}
 }
