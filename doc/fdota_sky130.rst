@@ -281,7 +281,9 @@ Outside the input pair, the two halves of the signal path are mirror images abou
 
 The input pair is a two-row common-centroid array, ABBA over BAAB in units of eight fingers, with a one-finger dummy at each end of each row and its own p-tap guard ring. The array sits on the centre line, and the mirror image of each row is the other row with M1 and M2 exchanged. The wiring has the same symmetry. The spines of f1 and f2 lie at mirror positions, and each net of the upper row runs on the metal 2 track height of its image net in the lower row, so that the drain tracks of M1 in one row are the mirror image of those of M2 in the other. In the extraction of commit 9b5c2ad, f1 carries 110.9 fF of wiring and f2 111.1 fF, 0.2 % apart (SKY130 fdota with wire resistance, section Wiring of the signal nets). The resistors are folded into five series segments within one row. Wires run on metal 1 and metal 2 within rows and on vertical metal 3 spines between rows, and every port is labelled on metal in the top cell, as are the inner nets tail, f1, f2, s1, s2, cmc and cmo.
 
-The printed area, 4382.1 um2, equals the area that signoff's LVS reports for the cell. The drawn area is above the stretch row of 3000 um2 although the gate area, 2228 um2, is below it: the rows of the placement leave about half the cell to taps, rings, spacing and routing, and the output capacitors are MOS capacitors, since the generator cannot draw the kit's MiM capacitors over the devices.
+The printed area, 4382.1 um2, equals the area that signoff's LVS reports for the cell. The drawn area is above the stretch row of 3000 um2 although the gate area, 2228 um2, is below it: the rows of the placement leave about half the cell to taps, rings, spacing and routing, and the output capacitors are MOS capacitors in the rows.
+
+A sizing may mark MC1 and MC2 as the kit's MiM capacitors, ``{type mim w W l L}``, as tests/cases/layout_mim.tcl does with 28 um by 28 um. They then take no place in the rows. The generator's cap_mim_m3_2 cells lie over the devices on metal 4 and metal 5, which the routing leaves free, MC1 over the f1 half and MC2 as its mirror image. Each lies beside the spine of its output, and its top plate reaches over that spine on metal 5 and drops to it through via 4, a metal 4 island clear of both bottom plates, and via 3. The bottom plate takes stacks of via 3 and via 2 down to the vss tracks of the rows under its contact edge. Where the capacitors stick out of the transistors' outline, the outline grows on both sides alike. With that sizing the cell is 116.2 um by 32.9 um, 3821.9 um2 against 4382.1 um2 with MOS capacitors, and signoff 1.6c passes its drc, lvs and pex checks.
 
 Weaknesses
 ----------

@@ -73,6 +73,7 @@ dict create \
             nmos {guard 0 topc 0 botc 1 m 1}
             pmos {guard 0 topc 0 botc 1 m 1}
             res {guard 0 m 1}
+            mim {nx 1 ny 1}
         }
     } \
     layers {
@@ -80,6 +81,7 @@ dict create \
         nwell nwell ptap psubdiff ntap nsubdiff ptapcont psubdiffcont ntapcont nsubdiffcont
         poly poly channel {nmos nmos pmos pmos} diffusion {nmos ndiff pmos pdiff}
         resistor ppolyres resistor_contact xpolycontact
+        via3 via3 m4 metal4 via4 via4 m5 metal5 mimcap mimcap2 mim_contact mim2cc
     } \
     rules {
         track_pitch 0.42
@@ -117,4 +119,19 @@ dict create \
         tap_implant 0.125
         well_space 0.3
         tap_distance 15
+        m3_space 0.3
+        m3_area 0.24
+        m4_wide_space 0.4
+        m5_width 1.6
+        m5_space 1.6
+        via3_size 0.32
+        via4_size 1.18
+        via4_extension 0.12
+        mim_surround 0.4
+        mim_end 0.405
+        mim_contact 3.2
+        mim_contact_via 1.81
+        mim_top_inset 0.08
+        mim_via_space 0.08
+        mim_metal_space 1.34
     }

@@ -2,7 +2,7 @@
 # kit_name, sizing_path and output
 lappend auto_path {*}$library
 package require ronotasizer
-foreach part {devices pair mirror guard well routing labels} {
+foreach part {devices pair mirror guard well routing capacitors labels} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }
 
@@ -29,6 +29,9 @@ proc ::ronotasizer::draw::top {kit sizing} {
             }
         }
     }
+    foreach capacitor [dict get $plan capacitors] {
+        capacitor_cell $kit $rules [dict get $capacitor w] [dict get $capacitor l]
+    }
     cellname create $cell
     load $cell
     mirror_rows $kit $rules $plan nmos
@@ -36,6 +39,7 @@ proc ::ronotasizer::draw::top {kit sizing} {
     mirror_rows $kit $rules $plan pmos
     nwell $kit $rules $plan
     routing $kit $rules $plan
+    capacitors $kit $rules $plan
     labels $kit $rules $plan $::ronotasizer::fdota::ports $probes
     return $plan
 }

@@ -172,6 +172,20 @@ proc fake_magic {name lines} {
     return $folder
 }
 
+proc capacitor_of {plan name} {
+    foreach capacitor [dict get $plan capacitors] {
+        if {[dict get $capacitor device] eq $name} {
+            return $capacitor
+        }
+    }
+    error "the plan has no capacitor $name"
+}
+
+proc mirror_box {box centre} {
+    lassign $box x0 y0 x1 y1
+    return [list [expr {2 * $centre - $x1}] $y0 [expr {2 * $centre - $x0}] $y1]
+}
+
 # input pair
 
 test layout-1.1 {the pair is ABBA over BAAB in units of nf/4 with a dummy at each end} -body {
@@ -487,5 +501,112 @@ test layout-4.5 {Magic draws other sizings with no full DRC error} -body {
         list [expr {$lines eq [::ronotasizer::layout::size_lines $plan]}] [file exists [file join $output fdota.gds]]
     }
 } -result {{1 1} {1 1}}
+
+test layout-4.6 {Magic draws the MiM capacitors over the placement with no full DRC error} -body {
+    set path [file join $root tests cases layout_mim.tcl]
+    set output [file join $work layout_mim]
+    set lines [::ronotasizer::layout::build sky130 $output $path]
+    set plan [::ronotasizer::layout::plan [::ronotasizer::sizing::load $path $kit] $kit]
+    set channel [open [file join $output fdota.mag] r]
+    set text [read $channel]
+    close $channel
+    list [expr {$lines eq [::ronotasizer::layout::size_lines $plan]}] \
+        [lmap {match name} [regexp -all -inline -line {^use fdota_mim_w28_l28 +(\S+)$} $text] {set name}]
+} -result {1 {MC1 MC2}}
+
+# MiM capacitors
+
+set mim [::ronotasizer::sizing::load [file join $root tests cases layout_mim.tcl] $kit]
+
+test layout-5.1 {MiM capacitors are in no transistor row, and MOS capacitors make none} -body {
+    set plan [::ronotasizer::layout::plan $mim $kit]
+    set fingers [device_fingers $plan]
+    list [dict exists $fingers MC1] [dict exists $fingers MC2] \
+        [lmap capacitor [dict get $plan capacitors] {dict get $capacitor device}] \
+        [dict get [::ronotasizer::layout::plan $sizing $kit] capacitors]
+} -result {0 0 {MC1 MC2} {}}
+
+test layout-5.2 {MC1 over the f1 half and MC2 are mirror images about the centre line, each dropping to its output's spine} -body {
+    set plan [::ronotasizer::layout::plan $mim $kit]
+    set centre [expr {[dict get $plan width] / 2}]
+    set first [capacitor_of $plan MC1]
+    set second [capacitor_of $plan MC2]
+    set faults {}
+    foreach key {box cell stub} {
+        if {[dict get $second $key] ne [mirror_box [dict get $first $key] $centre]} {
+            lappend faults $key
+        }
+    }
+    if {[dict get $first flip] == [dict get $second flip]} {
+        lappend faults flip
+    }
+    set images [lmap contact [dict get $first contacts] {
+        list [expr {2 * $centre - [lindex $contact 0]}] [lindex $contact 1]
+    }]
+    if {[dict get $second contacts] ne $images} {
+        lappend faults contacts
+    }
+    foreach capacitor [list $first $second] {
+        lassign [dict get $capacitor island] x y
+        set spine [dict get $plan spines [dict get $capacitor top]]
+        if {$x != [dict get $spine x] || $y < [dict get $spine y0] || $y > [dict get $spine y1]} {
+            lappend faults "island of [dict get $capacitor device]"
+        }
+    }
+    list [dict get $first top] [dict get $second top] [expr {[lindex [dict get $first cell] 2] < $centre}] $faults
+} -result {outn outp 1 {}}
+
+test layout-5.3 {the capacitors lie within the drawn outline, apart, with each island clear of both capacitors} -body {
+    set plan [::ronotasizer::layout::plan $mim $kit]
+    lassign [dict get $plan drawn] x0 y0 x1 y1
+    set half [expr {[dict get $rules via4_size] / 2}]
+    set faults {}
+    foreach capacitor [dict get $plan capacitors] {
+        lassign [dict get $capacitor cell] left bottom right top
+        if {$left < $x0 || $bottom < $y0 || $right > $x1 || $top > $y1} {
+            lappend faults "[dict get $capacitor device] outside"
+        }
+        lassign [dict get $capacitor island] x y
+        foreach other [dict get $plan capacitors] {
+            lassign [dict get $other box] left bottom right top
+            set gap [expr {max($left - $x - $half, $x - $half - $right, $bottom - $y - $half, $y - $half - $top)}]
+            if {$gap < [dict get $rules mim_metal_space]} {
+                lappend faults "island of [dict get $capacitor device] at $gap nm from [dict get $other device]"
+            }
+        }
+    }
+    set space [expr {[lindex [dict get [capacitor_of $plan MC2] cell] 0] - [lindex [dict get [capacitor_of $plan MC1] cell] 2]}]
+    list [expr {$space >= [dict get $rules m5_space]}] $faults [::ronotasizer::layout::size_lines $plan]
+} -result {1 {} {{width_um = 116.220} {height_um = 32.885} {area_um2 = 3821.89}}}
+
+test layout-5.4 {capacitors wider than the space beside the transistors widen the outline on both sides alike} -body {
+    set small $mim
+    foreach name {M1 M2} {
+        dict set small devices $name nf 8
+    }
+    foreach name {MC1 MC2} {
+        dict set small devices $name w 30
+        dict set small devices $name l 30
+    }
+    set plan [::ronotasizer::layout::plan $small $kit]
+    lassign [dict get $plan drawn] x0 y0 x1 y1
+    set cells [lmap capacitor [dict get $plan capacitors] {dict get $capacitor cell}]
+    list [expr {$x0 < 0}] [expr {$x1 - $x0 == [dict get $plan width]}] \
+        [expr {[tcl::mathfunc::min {*}[lmap cell $cells {lindex $cell 0}]] == $x0}] \
+        [expr {[tcl::mathfunc::max {*}[lmap cell $cells {lindex $cell 2}]] == $x1}] \
+        [expr {[dict get $plan area] == wide($x1 - $x0) * $y1}]
+} -result {1 1 1 1 1}
+
+test layout-5.5 {a sizing with MiM capacitors fails on a kit that describes none} -body {
+    set nokit $kit
+    dict set nokit name nokit
+    dict unset nokit devices mim
+    set channel [open [file join $root tests cases layout_mim.tcl] r]
+    set text [read $channel]
+    close $channel
+    set path [makeFile [string map {{kit sky130} {kit nokit}} $text] nokit_sizing.tcl $work]
+    list [catch {::ronotasizer::sizing::load $path $nokit} loaded] $loaded \
+        [catch {::ronotasizer::layout::plan $mim $nokit} planned] $planned
+} -match glob -result {1 {sizing dictionary */nokit_sizing.tcl: device MC1 is a MiM capacitor, which kit nokit does not describe} 1 {device MC1 is a MiM capacitor, which kit nokit does not describe}}
 
 cleanupTests

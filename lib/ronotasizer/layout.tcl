@@ -203,7 +203,7 @@ proc ::ronotasizer::layout::interdigitate {counts} {
 }
 
 proc ::ronotasizer::layout::device_entry {sizing name} {
-    set device [::ronotasizer::fdota::device $name]
+    set device [::ronotasizer::fdota::device $name $sizing]
     set entry [dict get $sizing devices $name]
     dict set device l [nm [dict get $entry l]]
     dict set device nf [expr {[dict exists $entry nf] ? [dict get $entry nf] : 1}]
@@ -234,7 +234,7 @@ proc ::ronotasizer::layout::clusters {sizing} {
     set key_of {}
     foreach name [::ronotasizer::fdota::device_names] {
         set device [device_entry $sizing $name]
-        if {[dict get $device group] eq "in"} {
+        if {[dict get $device group] eq "in" || [dict get $device type] eq "mim"} {
             continue
         }
         set key [list [dict get $device type] [dict get $device g] [dict get $device l]]
@@ -797,9 +797,21 @@ proc ::ronotasizer::layout::plan_at {rules sections capacity} {
     set height [dict get $stacked height]
     set side [expr {[llength [dict get $stacked well]] > 0 ? 0 : [dict get $rules well_enclosure]}]
     set drawn [list $side [dict get $rules tap_implant] [expr {$width - $side}] $height]
+    set spines [spine_extents $rules $rows $spines]
+
+    # capacitors that stick out of the transistors' outline widen it on both sides alike
+    set capacitors [place_capacitors $rules [dict get $sections capacitors] $rows $spines $width $drawn]
+    lassign $drawn x0 y0 x1 y1
+    set grow 0
+    foreach capacitor $capacitors {
+        lassign [dict get $capacitor cell] left bottom right top
+        set grow [expr {max($grow, $x0 - $left, $right - $x1)}]
+        set height [expr {max($height, $top)}]
+    }
+    set width [expr {$width + 2 * $grow}]
+    set drawn [list [expr {$x0 - $grow}] $y0 [expr {$x1 + $grow}] $height]
     return [dict create width $width height $height area [expr {wide($width) * $height}] capacity $capacity drawn $drawn \
-        rows $rows rings [dict get $stacked rings] well [dict get $stacked well] \
-        spines [spine_extents $rules $rows $spines]]
+        rows $rows rings [dict get $stacked rings] well [dict get $stacked well] spines $spines capacitors $capacitors]
 }
 
 # outline of a packing before routing, which can only make it taller
@@ -823,6 +835,7 @@ proc ::ronotasizer::layout::least_area {rules sections capacity} {
 proc ::ronotasizer::layout::plan {sizing kit} {
     set rules [rules $kit]
     set sections [sections $rules $sizing]
+    dict set sections capacitors [capacitors $sizing $kit]
     set shortest 0
     foreach half [dict get $sections pair] {
         set shortest [expr {max($shortest, 2 * ([sequence_length $rules [dict get $half left]] + [inner_gap $rules {}]))}]
@@ -856,6 +869,204 @@ proc ::ronotasizer::layout::plan {sizing kit} {
         }
     }
     return $best
+}
+
+# output capacitors
+
+# the MiM capacitors of a sizing in mirrored pairs, each with its size in nm
+# and the nets of its top and bottom plates
+proc ::ronotasizer::layout::capacitors {sizing kit} {
+    set names [lmap name [::ronotasizer::fdota::device_names] {
+        expr {[dict get [::ronotasizer::fdota::device $name $sizing] type] eq "mim" ? $name : [continue]}
+    }]
+    if {[llength $names] == 0} {
+        return {}
+    }
+    if {![dict exists $kit devices mim]} {
+        error "device [lindex $names 0] is a MiM capacitor, which kit [dict get $kit name] does not describe"
+    }
+    foreach key {mim_surround mim_end mim_contact mim_contact_via mim_top_inset mim_via_space mim_metal_space
+            m3_space m3_area m4_wide_space m5_width m5_space via3_size via4_size via4_extension} {
+        if {![dict exists $kit rules $key]} {
+            error "kit description [dict get $kit name] has no rule $key for its MiM capacitors"
+        }
+    }
+    set pairs {}
+    foreach pair [mirrored_devices] {
+        set found [lmap name $pair {expr {$name in $names ? $name : [continue]}}]
+        if {[llength $found] == 0} {
+            continue
+        }
+        if {[llength $found] == 1} {
+            error "device $found is a MiM capacitor and its mirror image [lsearch -inline -not -exact $pair $found] is not"
+        }
+        set sizes [lmap name $pair {
+            list [nm [dict get $sizing devices $name w]] [nm [dict get $sizing devices $name l]]
+        }]
+        if {[lindex $sizes 0] ne [lindex $sizes 1]} {
+            error "MiM capacitors [join $pair /] differ in size: [join [lmap size $sizes {um_size $size}] { and }]"
+        }
+        lappend pairs [lmap name $pair size $sizes {
+            set device [::ronotasizer::fdota::device $name $sizing]
+            dict create device $name w [lindex $size 0] l [lindex $size 1] top [dict get $device g] bottom [dict get $device d]
+        }]
+        set names [lmap name $names {expr {$name in $pair ? [continue] : $name}}]
+    }
+    if {[llength $names] > 0} {
+        error "MiM capacitor [lindex $names 0] has no mirror image"
+    }
+    return $pairs
+}
+
+proc ::ronotasizer::layout::um_size {size} {
+    return "[um [lindex $size 0]] um by [um [lindex $size 1]] um"
+}
+
+proc ::ronotasizer::layout::clamp {value low high} {
+    return [expr {max($low, min($high, $value))}]
+}
+
+# a metal 3 pad of the spine width and the least metal 3 area, at a spine
+# slot, keeps the metal 3 space to the spines of other nets
+proc ::ronotasizer::layout::pad_length {rules} {
+    set width [dict get $rules spine_width]
+    set step [expr {2 * [dict get $rules grid]}]
+    # rules scales the area in um2 by 1000 like every length
+    set area [expr {[dict get $rules m3_area] * 1000}]
+    return [expr {max($width, (($area + $width - 1) / $width + $step - 1) / $step * $step)}]
+}
+
+proc ::ronotasizer::layout::pad_free {rules spines x y net} {
+    set across [expr {[dict get $rules spine_width] + [dict get $rules m3_space]}]
+    set along [expr {[pad_length $rules] / 2 + [dict get $rules m3_space]}]
+    dict for {other spine} $spines {
+        if {$other ne $net && abs([dict get $spine x] - $x) < $across
+                && [dict get $spine y0] < $y + $along && $y - $along < [dict get $spine y1]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# The generator draws the capacitor with its bottom plate contact on the
+# right; a flipped capacitor is its mirror image. Each capacitor of a pair
+# lies over the half that holds the spine of its top plate net, beside that
+# spine towards the centre where it fits there and outside it otherwise,
+# with the contact edge away from the spine. The top plate reaches over the
+# spine on metal 5 and drops to it through a metal 4 island clear of the
+# bottom plate; the bottom plate takes vias down to the metal 2 track of its
+# net in each row under its contact edge. The mate is the mirror image.
+proc ::ronotasizer::layout::place_capacitors {rules pairs rows spines width drawn} {
+    set centre [expr {$width / 2}]
+    set grid [dict get $rules grid]
+    set pitch [dict get $rules spine_pitch]
+    set half_via3 [expr {[dict get $rules via3_size] / 2}]
+    set half_m5 [expr {[dict get $rules m5_width] / 2}]
+    set island [expr {[dict get $rules via4_size] / 2}]
+    set reach [expr {$island + max([dict get $rules mim_metal_space], [dict get $rules mim_surround] + [dict get $rules m4_wide_space])}]
+    lassign $drawn low_x low_y high_x high_y
+    set placed {}
+    foreach pair $pairs {
+        lassign $pair first second
+        foreach capacitor $pair {
+            if {![dict exists $spines [dict get $capacitor top]]} {
+                error "net [dict get $capacitor top] of MiM capacitor [dict get $capacitor device] has no spine to take its top plate"
+            }
+        }
+        set x [dict get $spines [dict get $first top] x]
+        if {[dict get $spines [dict get $second top] x] != 2 * $centre - $x || $x == $centre} {
+            error "the top plate nets [dict get $first top] and [dict get $second top] of MiM capacitors [dict get $first device]/[dict get $second device] have no spines at mirror positions"
+        }
+        if {[dict get $first bottom] ne [dict get $second bottom]} {
+            error "MiM capacitors [dict get $first device]/[dict get $second device] have their bottom plates on [dict get $first bottom] and [dict get $second bottom]"
+        }
+        set w [dict get $first w]
+        set l [dict get $first l]
+
+        # across: distances from the centre line
+        set side [expr {$x < $centre ? -1 : 1}]
+        set offset [expr {abs($x - $centre)}]
+        if {$offset - $reach - $w - [dict get $rules mim_contact] >= [dict get $rules m5_space] / 2} {
+            set near [expr {$offset - $reach - $w}]
+            set far [expr {$offset - $reach}]
+            set outward 0
+        } else {
+            set near [expr {$offset + $reach}]
+            set far [expr {$offset + $reach + $w}]
+            set outward 1
+        }
+        set left [expr {min($centre + $side * $near, $centre + $side * $far)}]
+        set right [expr {$left + $w}]
+        set flip [expr {($side < 0) == $outward}]
+
+        # along: the middle of the outline, as far as the island stays on the spine and under the top plate
+        set spine [dict get $spines [dict get $first top]]
+        set middle [expr {(($low_y + $high_y) / 2 / $grid) * $grid}]
+        set island_y [clamp $middle [expr {[dict get $spine y0] + $half_via3}] [expr {[dict get $spine y1] - $half_via3}]]
+        set hold [expr {$l / 2 - [dict get $rules mim_top_inset] - $half_m5}]
+        set bottom [expr {[clamp $middle [expr {$island_y - $hold}] [expr {$island_y + $hold}]] - $l / 2}]
+        set bottom [expr {(max($bottom, $low_y + [dict get $rules mim_end]) / $grid) * $grid}]
+        set top [expr {$bottom + $l}]
+        if {$island_y < $bottom + $l / 2 - $hold || $island_y > $bottom + $l / 2 + $hold} {
+            error "the top plate of MiM capacitor [dict get $first device] cannot reach the spine of [dict get $first top]"
+        }
+
+        set contact [expr {$flip ? $left : $right}]
+        set sign [expr {$flip ? -1 : 1}]
+        set box [list $left $bottom $right $top]
+        set cell [list \
+            [expr {$left - ($flip ? [dict get $rules mim_contact] : [dict get $rules mim_surround])}] [expr {$bottom - [dict get $rules mim_end]}] \
+            [expr {$right + ($flip ? [dict get $rules mim_surround] : [dict get $rules mim_contact])}] [expr {$top + [dict get $rules mim_end]}]]
+        set plate_edge [expr {$flip ? $right - [dict get $rules mim_top_inset] - 2 * $half_m5 : $left + [dict get $rules mim_top_inset] + 2 * $half_m5}]
+        set stub [list [expr {min($x - $half_m5, $plate_edge)}] [expr {$island_y - $half_m5}] \
+            [expr {max($x + $half_m5, $plate_edge)}] [expr {$island_y + $half_m5}]]
+
+        # bottom plate vias between the capacitor and the plate contact's via, at spine slots free on both sides
+        set inner [expr {$contact + $sign * ([dict get $rules mim_via_space] + $half_via3)}]
+        set outer [expr {$contact + $sign * ([dict get $rules mim_contact_via] - $half_via3)}]
+        set low_slot [expr {int(ceil(double(min($inner, $outer) - $centre) / $pitch))}]
+        set high_slot [expr {int(floor(double(max($inner, $outer) - $centre) / $pitch))}]
+        set contacts {}
+        foreach row $rows {
+            if {[dict get $row supply] ne [dict get $first bottom] || ![dict exists $row tracks [dict get $first bottom]]} {
+                continue
+            }
+            set y [track_y $rules $row [dict get $first bottom]]
+            if {$y < $bottom || $y > $top} {
+                continue
+            }
+            for {set slot $low_slot} {$slot <= $high_slot} {incr slot} {
+                set via_x [expr {$centre + $slot * $pitch}]
+                if {[pad_free $rules $spines $via_x $y [dict get $first bottom]]
+                        && [pad_free $rules $spines [expr {2 * $centre - $via_x}] $y [dict get $first bottom]]} {
+                    lappend contacts [list $via_x $y]
+                    break
+                }
+            }
+        }
+        if {[llength $contacts] == 0} {
+            error "the bottom plate of MiM capacitor [dict get $first device] finds no free place on a track of [dict get $first bottom] under its contact edge"
+        }
+
+        set placed_first [dict merge $first [dict create flip $flip box $box cell $cell island [list $x $island_y] stub $stub contacts $contacts]]
+        lappend placed $placed_first [dict merge $second [mirror_capacitor $placed_first $centre]]
+    }
+    return $placed
+}
+
+proc ::ronotasizer::layout::mirror_box {box centre} {
+    lassign $box x0 y0 x1 y1
+    return [list [expr {2 * $centre - $x1}] $y0 [expr {2 * $centre - $x0}] $y1]
+}
+
+proc ::ronotasizer::layout::mirror_capacitor {capacitor centre} {
+    lassign [dict get $capacitor island] x y
+    return [dict create flip [expr {![dict get $capacitor flip]}] \
+        box [mirror_box [dict get $capacitor box] $centre] cell [mirror_box [dict get $capacitor cell] $centre] \
+        island [list [expr {2 * $centre - $x}] $y] stub [mirror_box [dict get $capacitor stub] $centre] \
+        contacts [lmap contact [dict get $capacitor contacts] {
+            list [expr {2 * $centre - [lindex $contact 0]}] [lindex $contact 1]
+        }]]
 }
 
 # routing
