@@ -116,8 +116,8 @@ Findings of the review after the first block
    * - DR-13
      - The budget without output capacitors cannot meet the phase margin.
      - serious
-     - comp is a sized group: the sizer takes the least MC1 and MC2 that hold the phase margin rows, 13 fingers each on the sized block. MiM capacitors are not offered, because the layout generator cannot draw them yet.
-     - The phase_margin and phase_margin_swing rows at every corner in ``signoff run``. The MiM choice is on signoff/pending (ronotasizer:sizer:mim_comp).
+     - comp is a sized group: the sizer takes the least MC1 and MC2 that hold the phase margin rows, as the kit's MiM capacitors over the transistors where two of them fit within the gate area of the rest, and as MOS capacitors otherwise (doc/sizer.rst, Variables). The layout draws the MiM capacitors on metal 4 and metal 5 over the two halves as mirror images.
+     - The phase_margin and phase_margin_swing rows at every corner in ``signoff run``. tests/sizer.test: sizer-5.8 (the MiM capacitance against ngspice), 5.9 to 5.12 (equal capacitance gives equal figures, no gate area, the fit just inside and one micrometre past, the sizing written). tests/sizing.test 2.12 to 2.15 and 3.2, tests/schematic.test 2.4 and tests/layout.test 4.6 and 5.1 to 5.5.
    * - DR-14
      - The candidate bound does not fit CI, and an unmeetable table runs to it.
      - serious

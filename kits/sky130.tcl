@@ -2,9 +2,9 @@
 # The MiM capacitor's 2 fF/um2 and the 0.15 um added to each side are sw_cap_mim_ca and sw_cap_mim_dw of the PDK's
 # nominal capacitor parameters, which every MOS corner of the library includes. A MiM capacitor takes its side plus
 # 2 um of the layout, for the met4 plate around it and the space to the next one.
-# The wiring capacitance on each output and folding node is the sizer's estimate of the extracted layout's. With
-# 150 fF and 40 fF the sizer's unity-gain frequency and phase margin of the sized block lie within 3 % and 0.5 degrees
-# of signoff sim on its extracted layout (designs/fdota_sky130/predicted.tsv).
+# The wiring capacitance on each output and folding node is the sizer's estimate of the extracted layout's. It is the
+# wiring that signoff's extraction gives outp and f1 of a block with MiM output capacitors (62 fF and 74 fF), the
+# layout that the sizer chooses where they fit. A layout with MOS output capacitors has more on the outputs.
 dict create \
     name sky130 \
     signoff_kit sky130 \
@@ -16,7 +16,7 @@ dict create \
     lengths {0.5 1 2 4 8 12 16 20} \
     length_max 20 \
     mismatch {nmos {avt 3.68} pmos {avt 5.76}} \
-    wiring {output 150e-15 fold 40e-15} \
+    wiring {output 62e-15 fold 74e-15} \
     models {
         library {$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice}
         corners {tt tt ss ss ff ff}

@@ -271,6 +271,9 @@ test layout-2.3 {each transistor outside the pair is in one cluster, with all of
     }
     foreach a [::ronotasizer::fdota::device_names] {
         set first [::ronotasizer::layout::device_entry $sizing $a]
+        if {[dict get $first type] eq "mim"} {
+            continue
+        }
         if {[dict get $first group] eq "in"} {
             if {[dict exists $cluster_of $a]} {
                 lappend faults "$a of the pair in a cluster"
@@ -281,12 +284,12 @@ test layout-2.3 {each transistor outside the pair is in one cluster, with all of
             lappend faults "$a in no cluster"
             continue
         }
-        if {![::ronotasizer::fdota::is_transistor $a]} {
+        if {![::ronotasizer::fdota::is_transistor $a $sizing]} {
             continue
         }
         foreach b [::ronotasizer::fdota::device_names] {
             set second [::ronotasizer::layout::device_entry $sizing $b]
-            if {[dict get $second group] ne "in" && [::ronotasizer::fdota::is_transistor $b]
+            if {[dict get $second group] ne "in" && [::ronotasizer::fdota::is_transistor $b $sizing]
                     && [dict get $first type] eq [dict get $second type] && [dict get $first g] eq [dict get $second g]
                     && [dict get $first l] == [dict get $second l] && $b ni [dict get $cluster_of $a]} {
                 lappend faults "$a and $b apart"
@@ -360,6 +363,9 @@ test layout-3.2 {the units of every device add up to its finger count} -body {
     set wrong {}
     foreach name [::ronotasizer::fdota::device_names] {
         set entry [dict get $sizing devices $name]
+        if {[dict exists $entry type]} {
+            continue
+        }
         if {[dict get $fingers $name] != ([dict exists $entry nf] ? [dict get $entry nf] : 1)} {
             lappend wrong $name
         }
@@ -414,7 +420,7 @@ test layout-3.5 {the two halves of the signal path outside the pair are mirror i
     set plan [::ronotasizer::layout::plan $sizing $kit]
     set placed [dict keys [device_fingers $plan]]
     list [mirror_faults $plan $rules] [lmap name [concat {*}[::ronotasizer::layout::mirrored_devices]] {
-        expr {$name in $placed ? [continue] : $name}
+        expr {$name in $placed || [dict exists $sizing devices $name type] ? [continue] : $name}
     }]
 } -result {{} {}}
 
@@ -523,7 +529,7 @@ test layout-5.1 {MiM capacitors are in no transistor row, and MOS capacitors mak
     set fingers [device_fingers $plan]
     list [dict exists $fingers MC1] [dict exists $fingers MC2] \
         [lmap capacitor [dict get $plan capacitors] {dict get $capacitor device}] \
-        [dict get [::ronotasizer::layout::plan $sizing $kit] capacitors]
+        [dict get [::ronotasizer::layout::plan [::ronotasizer::sizing::load [file join $root tests cases layout_sized.tcl] $kit] $kit] capacitors]
 } -result {0 0 {MC1 MC2} {}}
 
 test layout-5.2 {MC1 over the f1 half and MC2 are mirror images about the centre line, each dropping to its output's spine} -body {

@@ -259,9 +259,9 @@ set ::ronotasizer::sizer::choices {
     ibias 1e-6
     input_current {6} fold_current {2} controlled_current {4}
     in {lengths {4} densities {3 4}} tail {lengths {2} densities {1}} src {lengths {8} densities {1}}
-    srcctl {lengths {4} densities {1}} pcas {lengths {0.5} densities {1}} ncas {lengths {0.5} densities {2}}
+    srcctl {lengths {4} densities {1}} pcas {lengths {0.5} densities {2}} ncas {lengths {0.5} densities {2}}
     sink {lengths {8} densities {1}} pstack {lengths {4} fingers {1} currents {3}}
-    nstack {lengths {16} fingers {1} currents {2}} cmfb {lengths {0.5} fingers {2}} cmdeg {lengths {109}}
+    nstack {lengths {16} fingers {1} currents {2}} cmfb {lengths {1} fingers {1}} cmdeg {lengths {55}}
     comp {lengths {4} fingers {1 64}} mim_step 1 vcm_step 0.005
 }
 set ::ronotasizer::sizer::bound 1000

@@ -138,11 +138,11 @@ test sizing-2.15 {a MiM capacitor on a kit description without one is refused} -
 } -returnCodes error -match glob -result {*device MC1 is a MiM capacitor, which kit sky130 does not describe}
 
 # gate area
-test sizing-3.1 {the gate area is the sum of W*L over the transistors, resistors excluded} -body {
+test sizing-3.1 {the gate area is the sum of W*L over the transistors, resistors and MiM capacitors excluded} -body {
     set sizing [::ronotasizer::sizing::load $committed $kit]
     set sum 0.0
     foreach {name entry} [dict get $sizing devices] {
-        if {[string match R* $name]} {
+        if {[string match R* $name] || [dict exists $entry type]} {
             continue
         }
         set sum [expr {$sum + [dict get $entry l] * [dict get $entry nf] * 4.0}]

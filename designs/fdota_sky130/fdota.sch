@@ -77,31 +77,31 @@ C {lab_pin.sym} 260 1170 0 1 {name=l49 lab=s2}
 C {lab_pin.sym} 220 1200 0 0 {name=l50 lab=nb}
 C {lab_pin.sym} 260 1230 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 260 1200 0 1 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=M11 L=0.5 W=4 nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=M11 L=1 W=4 nf=1 mult=1}
 C {lab_pin.sym} 20 1370 0 1 {name=l53 lab=cmo}
 C {lab_pin.sym} -20 1400 0 0 {name=l54 lab=outp}
 C {lab_pin.sym} 20 1430 0 1 {name=l55 lab=ca1}
 C {lab_pin.sym} 20 1400 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 240 1400 0 0 {name=M12 L=0.5 W=4 nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 240 1400 0 0 {name=M12 L=1 W=4 nf=1 mult=1}
 C {lab_pin.sym} 260 1370 0 1 {name=l57 lab=cmc}
 C {lab_pin.sym} 220 1400 0 0 {name=l58 lab=vcm}
 C {lab_pin.sym} 260 1430 0 1 {name=l59 lab=ca2}
 C {lab_pin.sym} 260 1400 0 1 {name=l60 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 480 1400 0 0 {name=M13 L=0.5 W=4 nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1400 0 0 {name=M13 L=1 W=4 nf=1 mult=1}
 C {lab_pin.sym} 500 1370 0 1 {name=l61 lab=cmo}
 C {lab_pin.sym} 460 1400 0 0 {name=l62 lab=outn}
 C {lab_pin.sym} 500 1430 0 1 {name=l63 lab=cb1}
 C {lab_pin.sym} 500 1400 0 1 {name=l64 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1400 0 0 {name=M14 L=0.5 W=4 nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1400 0 0 {name=M14 L=1 W=4 nf=1 mult=1}
 C {lab_pin.sym} 740 1370 0 1 {name=l65 lab=cmc}
 C {lab_pin.sym} 700 1400 0 0 {name=l66 lab=vcm}
 C {lab_pin.sym} 740 1430 0 1 {name=l67 lab=cb2}
 C {lab_pin.sym} 740 1400 0 1 {name=l68 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 1600 0 0 {name=R1 L=109 mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1600 0 0 {name=R1 L=55 mult=1}
 C {lab_pin.sym} 0 1570 0 1 {name=l69 lab=ca1}
 C {lab_pin.sym} 0 1630 0 1 {name=l70 lab=ca2}
 C {lab_pin.sym} -20 1600 0 0 {name=l71 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 240 1600 0 0 {name=R2 L=109 mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 240 1600 0 0 {name=R2 L=55 mult=1}
 C {lab_pin.sym} 240 1570 0 1 {name=l72 lab=cb1}
 C {lab_pin.sym} 240 1630 0 1 {name=l73 lab=cb2}
 C {lab_pin.sym} 220 1600 0 0 {name=l74 lab=vss}
@@ -190,13 +190,9 @@ C {lab_pin.sym} 2420 2170 0 1 {name=l139 lab=vnc}
 C {lab_pin.sym} 2380 2200 0 0 {name=l140 lab=vnc}
 C {lab_pin.sym} 2420 2230 0 1 {name=l141 lab=nx}
 C {lab_pin.sym} 2420 2200 0 1 {name=l142 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MC1 L=4 W=52 nf=13 mult=1}
-C {lab_pin.sym} 20 2370 0 1 {name=l143 lab=vss}
-C {lab_pin.sym} -20 2400 0 0 {name=l144 lab=outn}
-C {lab_pin.sym} 20 2430 0 1 {name=l145 lab=vss}
-C {lab_pin.sym} 20 2400 0 1 {name=l146 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 240 2400 0 0 {name=MC2 L=4 W=52 nf=13 mult=1}
-C {lab_pin.sym} 260 2370 0 1 {name=l147 lab=vss}
-C {lab_pin.sym} 220 2400 0 0 {name=l148 lab=outp}
-C {lab_pin.sym} 260 2430 0 1 {name=l149 lab=vss}
-C {lab_pin.sym} 260 2400 0 1 {name=l150 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 0 2400 0 0 {name=MC1 W=28 L=28 MF=1}
+C {lab_pin.sym} 0 2370 0 1 {name=l143 lab=outn}
+C {lab_pin.sym} 0 2430 0 1 {name=l144 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 240 2400 0 0 {name=MC2 W=28 L=28 MF=1}
+C {lab_pin.sym} 240 2370 0 1 {name=l145 lab=outp}
+C {lab_pin.sym} 240 2430 0 1 {name=l146 lab=vss}

@@ -1,9 +1,9 @@
-# written by ronotasizer size from signoff/fdota_sky130.limits.toml; gate area 2228.0 um2
+# written by ronotasizer size from signoff/fdota_sky130.limits.toml; gate area 1820.0 um2
 dict create \
     kit sky130 \
     cell fdota \
     ibias 1e-6 \
-    vcm_fraction 0.58 \
+    vcm_fraction 0.57 \
     devices {
         M0    {l 2 nf 12}
         M1    {l 4 nf 24}
@@ -18,12 +18,12 @@ dict create \
         M8    {l 0.5 nf 4}
         M9    {l 8 nf 2}
         M10   {l 8 nf 2}
-        M11   {l 0.5 nf 1}
-        M12   {l 0.5 nf 1}
-        M13   {l 0.5 nf 1}
-        M14   {l 0.5 nf 1}
-        R1    {l 109}
-        R2    {l 109}
+        M11   {l 1 nf 1}
+        M12   {l 1 nf 1}
+        M13   {l 1 nf 1}
+        M14   {l 1 nf 1}
+        R1    {l 55}
+        R2    {l 55}
         M15A  {l 2 nf 1}
         M15B  {l 2 nf 1}
         M16A  {l 2 nf 1}
@@ -41,6 +41,6 @@ dict create \
         MB9   {l 8 nf 2}
         MB10  {l 16 nf 1}
         MB11  {l 0.5 nf 4}
-        MC1   {l 4 nf 13}
-        MC2   {l 4 nf 13}
+        MC1   {type mim w 28 l 28}
+        MC2   {type mim w 28 l 28}
     }

@@ -18,10 +18,12 @@ namespace eval ::ronotasizer::sizer {
 
     # Design rules of the plan, not limits of a table: saturation voltage plus 50 mV on every
     # stack, each CMFB device keeping 30 % of its tail current at the end of the output range,
-    # three sigma of mismatch on the common-mode error of a mismatch row, and a vcm window of
+    # four sigma of mismatch on the common-mode error of a mismatch row, and a vcm window of
     # at least a hundredth of the supply before a bias combination is judged. The search's own
     # setting follows: how many branches the first dive takes.
-    variable rules {headroom 0.05 steering 0.7 sigmas 3 swing 0.2 window 0.01 dives 10}
+    # A mismatch row holds every one of its samples, so three sigma at the limit would fail
+    # about one draw of 20 samples in twenty; with four the SKY130 block grew by 8 um2.
+    variable rules {headroom 0.05 steering 0.7 sigmas 4 swing 0.2 window 0.01 dives 10}
 
     # One candidate costs about 12 ms in tclsh with the first stage and the bias bounds shared
     # out over it (runs/sizer_sky130), so 10,000 candidates keep a pass near two minutes on one
