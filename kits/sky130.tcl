@@ -1,10 +1,15 @@
 # The threshold mismatch coefficients A_VT in mV um are measured on single fingers at tt in runs/mismatch_sky130/report.txt.
-# The MiM capacitor's 2 fF/um2 and the 0.15 um added to each side are sw_cap_mim_ca and sw_cap_mim_dw of the PDK's
-# nominal capacitor parameters, which every MOS corner of the library includes. A MiM capacitor takes its side plus
-# 2 um of the layout, for the met4 plate around it and the space to the next one.
-# The wiring capacitance on each output and folding node is the sizer's estimate of the extracted layout's. It is the
-# wiring that signoff's extraction gives outp and f1 of a block with MiM output capacitors (62 fF and 74 fF), the
-# layout that the sizer chooses where they fit. A layout with MOS output capacitors has more on the outputs.
+# The resistor's ohms per um and its two heads' ohms at 30 C, and the factor of temperature on both, are fits to
+# ngspice runs of 10 um and 110 um in the library's tt, hh and ll sections at -40, 30 and 125 C, within 0.4 %.
+# The MiM capacitor's capacitance per um2 and the width added to each side are sw_cap_mim_ca and sw_cap_mim_dw of the
+# PDK's nominal, high and low capacitor parameters. Each corner names its passives' corner by its res and cap, or
+# takes the typical ones. A MiM capacitor takes its side plus 2 um of the layout, for the met4 plate around it and
+# the space to the next one.
+# The wiring capacitance on each output and folding node is the sizer's estimate of the extracted layout's. On the
+# outputs it is the 62 fF that signoff's extraction gives outp of a block with MiM output capacitors, the layout that
+# the sizer chooses where they fit; a layout with MOS output capacitors has more. On the folding nodes it is 40 fF,
+# below the 74 fF that the extraction sums for f1, because with it the sizer's phase margin of that block lies
+# 0.3 to 0.7 degrees below signoff sim at every corner; part of f1's wiring couples to nets that move with it.
 dict create \
     name sky130 \
     signoff_kit sky130 \
@@ -16,7 +21,7 @@ dict create \
     lengths {0.5 1 2 4 8 12 16 20} \
     length_max 20 \
     mismatch {nmos {avt 3.68} pmos {avt 5.76}} \
-    wiring {output 62e-15 fold 74e-15} \
+    wiring {output 62e-15 fold 40e-15} \
     models {
         library {$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice}
         corners {tt tt ss ss ff ff}
@@ -55,12 +60,14 @@ dict create \
         res {
             model sky130_fd_pr__res_high_po_0p35 symbol sky130_fd_pr/res_high_po_0p35.sym generator sky130::sky130_fd_pr__res_high_po_0p35
             terminals {d P g M b B} properties {L @l mult 1} width 0.35
-            ohms_per_um 1112.41 contact_ohms 589.99
+            ohms_per_um {typical 996.47 high 1134.44 low 849.30} contact_ohms {typical 963.7 high 1087.5 low 837.6}
+            temperature {nominal 30 linear 5.107e-4 quadratic 1.212e-6}
         }
         mim {
             model sky130_fd_pr__cap_mim_m3_2 symbol sky130_fd_pr/cap_mim_m3_2.sym generator sky130::sky130_fd_pr__cap_mim_m3_2
             terminals {g c0 d c1} properties {W @w L @l MF 1}
-            area_capacitance 2e-15 width_offset 0.15 side_min 2 side_max 30 pitch_extra 2.0
+            area_capacitance {typical 2e-15 high 2.23e-15 low 1.78e-15} width_offset {typical 0.15 high 0.245 low 0.055}
+            side_min 2 side_max 30 pitch_extra 2.0
         }
     } \
     xschem {

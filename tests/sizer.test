@@ -207,18 +207,48 @@ test sizer-5.7 {the common-mode error's spread agrees with 200 mismatch samples 
 } -result agrees
 
 # MiM output capacitors
-test sizer-5.8 {a MiM capacitor's capacitance agrees with an ngspice AC run of the kit's model within 0.5 %} -body {
+# a passive device in ngspice at a section of the kit's library and a temperature, and what it printed
+proc passive_run {name section temp element measure} {
+    global kit work
     set library [::ronotasizer::kit::path [dict get $kit models library]]
-    set deck [join [list "* MiM capacitor at 1 MHz" ".lib $library tt" \
-        "XC1 top 0 [dict get $kit devices mim model] W=28 L=12 MF=1" "V1 top 0 dc 0 ac 1" \
-        .control "ac lin 1 1e6 1e6" "let c = imag(-i(V1)) / (2 * pi * 1e6)" "print c" .endc .end] \n]
-    set output [::ronotasizer::kit::simulate $kit [file join $work mim] mim.spice $deck]
-    if {![regexp -line {^c\s+=\s+(\S+)} $output -> simulated]} {
-        error "ngspice printed no capacitance: $output"
+    set deck [join [list "* $name" ".lib $library $section" ".temp $temp" $element "V1 top 0 dc 0.1 ac 1" \
+        .control {*}$measure .endc .end] \n]
+    set output [::ronotasizer::kit::simulate $kit [file join $work $name] $name.spice $deck]
+    if {![regexp -line {^value\s+=\s+(\S+)} $output -> value]} {
+        error "ngspice printed no value for $name: $output"
     }
-    set model [::ronotasizer::sizing::mim_capacitance $kit 28 12]
-    expr {abs($model / $simulated - 1) < 0.005 ? "agrees" : "model $model against $simulated"}
-} -result agrees
+    return $value
+}
+
+test sizer-5.8 {a MiM capacitor's capacitance agrees with ngspice on the kit's model at its typical, high and low corners within 0.5 %} -body {
+    set element "XC1 top 0 [dict get $kit devices mim model] W=28 L=12 MF=1"
+    set measure {{ac lin 1 1e6 1e6} {let value = imag(-i(V1)) / (2 * pi * 1e6)} {print value}}
+    lmap {corner section} {typical tt high hh low ll} {
+        set simulated [passive_run mim_$corner $section 27 $element $measure]
+        set model [::ronotasizer::sizing::mim_capacitance $kit 28 12 $corner]
+        expr {abs($model / $simulated - 1) < 0.005 ? "agrees" : "$corner: model $model against $simulated"}
+    }
+} -result {agrees agrees agrees}
+
+test sizer-5.8.1 {the degeneration resistor agrees with ngspice at ss_hot's and ff_cold's passives and temperatures within 0.5 %} -body {
+    set element "XR1 top 0 0 [dict get $kit devices res model] l=109 mult=1"
+    set measure {op {let value = 0.1 / (-i(V1))} {print value}}
+    lmap {corner section temp} {high hh 125 low ll -40} {
+        set simulated [passive_run res_$corner $section $temp $element $measure]
+        set model [::ronotasizer::sizing::resistance $kit 109 $corner $temp]
+        expr {abs($model / $simulated - 1) < 0.005 ? "agrees" : "$corner: model $model against $simulated"}
+    }
+} -result {agrees agrees}
+
+test sizer-5.8.2 {a passive corner that the kit does not give fails} -body {
+    ::ronotasizer::sizing::resistance $kit 109 wcs 27
+} -returnCodes error -result {kit sky130 gives its res no ohms_per_um at the corner 'wcs'}
+
+test sizer-5.8.3 {each corner of the table carries its passives' corner, typical where it names none} -body {
+    lmap name {tt ss_hot ff_cold ss_cold ff_hot} {
+        list [dict get $corners $name res] [dict get $corners $name cap]
+    }
+} -result {{typical typical} {high high} {low low} {high high} {low low}}
 
 test sizer-5.9 {a MiM capacitance equal to a MOS capacitor's sets the same figures} -body {
     set rest [::ronotasizer::sizer::evaluate $kit $point $tt 1e-6 0]
@@ -258,10 +288,10 @@ set saved_bound $::ronotasizer::sizer::bound
 set ::ronotasizer::sizer::choices {
     ibias 1e-6
     input_current {6} fold_current {2} controlled_current {4}
-    in {lengths {4} densities {3 4}} tail {lengths {2} densities {1}} src {lengths {8} densities {1}}
-    srcctl {lengths {4} densities {1}} pcas {lengths {0.5} densities {2}} ncas {lengths {0.5} densities {2}}
+    in {lengths {4} densities {3 4}} tail {lengths {2} densities {1 2}} src {lengths {8} densities {1}}
+    srcctl {lengths {4} densities {1}} pcas {lengths {0.5} densities {1}} ncas {lengths {0.5} densities {2}}
     sink {lengths {8} densities {1}} pstack {lengths {4} fingers {1} currents {3}}
-    nstack {lengths {16} fingers {1} currents {2}} cmfb {lengths {1} fingers {1}} cmdeg {lengths {55}}
+    nstack {lengths {16} fingers {1} currents {2}} cmfb {lengths {0.5} fingers {2}} cmdeg {lengths {109}}
     comp {lengths {4} fingers {1 64}} mim_step 1 vcm_step 0.005
 }
 set ::ronotasizer::sizer::bound 1000

@@ -81,7 +81,9 @@ proc ::ronotasizer::limits::load {path} {
         dict set corners $name [dict create process [dict get $corner process] table $table \
             vdd [number $path "vdd of $name" [dict get $corner vdd]] \
             temp [number $path "temp of $name" [dict get $corner temp]] \
-            cload [number $path "cload of $name" [dict get $parameters cload]]]
+            cload [number $path "cload of $name" [dict get $parameters cload]] \
+            res [expr {[dict exists $corner res] ? [dict get $corner res] : "typical"}] \
+            cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typical"}]]
     }
     if {![dict size $corners]} {
         error "limits file $path has no corner"

@@ -96,8 +96,14 @@ proc ::ronotasizer::sizer::corners {limits} {
         if {$table eq "" || [dict exists $table_corners $name]} {
             continue
         }
-        dict set table_corners $name [dict create process $process table $table vdd $low temp $temp \
-            cload [dict get $typical cload] headroom 1 rows 0]
+        set passives {res typical cap typical}
+        dict for {other corner} [dict get $limits corners] {
+            if {[dict get $corner process] eq $process} {
+                set passives [dict filter $corner key res cap]
+            }
+        }
+        dict set table_corners $name [dict merge [dict create process $process table $table vdd $low temp $temp \
+            cload [dict get $typical cload] headroom 1 rows 0] $passives]
     }
 
     dict for {name corner} $table_corners {
@@ -405,8 +411,7 @@ proc ::ronotasizer::sizer::evaluate {kit candidate corner ibias swing} {
     }
 
     # transconductance of one degenerated CMFB pair
-    set resistor [dict get $kit devices res]
-    set ohms [expr {[dict get $resistor ohms_per_um] * $cmdeg_l + [dict get $resistor contact_ohms]}]
+    set ohms [::ronotasizer::sizing::resistance $kit $cmdeg_l [dict get $corner res] [dict get $corner temp]]
     set gm_cm [expr {$cmfb_fingers * [dict get $r11 gm]}]
     set pair [expr {1.0 / ($ohms + 2 / $gm_cm)}]
 
@@ -833,9 +838,10 @@ proc ::ronotasizer::sizer::leaf {kit corners rows guards candidate} {
         }
     }
     lassign [dict get $choices comp fingers] low high
+    set none [dict map {name pair} $figures {expr 0.0}]
     set steps {}
     for {set fingers $low} {$fingers <= $high} {incr fingers} {
-        lappend steps [list $fingers 0.0]
+        lappend steps [list $fingers $none]
     }
     set least [least_capacitor $figures $margin_rows $steps]
     if {$least ne ""} {
@@ -848,7 +854,9 @@ proc ::ronotasizer::sizer::leaf {kit corners rows guards candidate} {
         set steps {}
         for {set side [dict get $mim side_min]} {$side <= [dict get $mim side_max]} {set side [expr {$side + [dict get $choices mim_step]}]} {
             lappend sides $side
-            lappend steps [list 0 [::ronotasizer::sizing::mim_capacitance $kit $side $side]]
+            lappend steps [list 0 [dict map {name corner} [dict filter $corners script {name corner} {dict exists $figures $name}] {
+                ::ronotasizer::sizing::mim_capacitance $kit $side $side [dict get $corner cap]
+            }]]
         }
         set index [least_capacitor $figures $margin_rows $steps]
         set side [expr {$index eq "" ? "" : [lindex $sides $index]}]
@@ -859,11 +867,13 @@ proc ::ronotasizer::sizer::leaf {kit corners rows guards candidate} {
     if {$side ne ""} {
         dict set candidate comp_type mim
         dict set candidate comp_side $side
-        set comp [list 0 [::ronotasizer::sizing::mim_capacitance $kit $side $side]]
+        set comp [list 0 [dict map {name pair} $figures {
+            ::ronotasizer::sizing::mim_capacitance $kit $side $side [dict get $corners $name cap]
+        }]]
     } elseif {$least ne ""} {
         dict set candidate comp_type mos
         dict set candidate comp_fingers $least
-        set comp [list $least 0.0]
+        set comp [list $least $none]
     } else {
         incr rejected(phase_margin)
         return
@@ -872,8 +882,9 @@ proc ::ronotasizer::sizer::leaf {kit corners rows guards candidate} {
     set complete {}
     dict for {name pair} $figures {
         lassign $pair rest swing
-        set rest [complete $rest {*}$comp]
-        set swing [complete $swing {*}$comp]
+        lassign $comp fingers capacitances
+        set rest [complete $rest $fingers [dict get $capacitances $name]]
+        set swing [complete $swing $fingers [dict get $capacitances $name]]
         dict set rest phase_margin_swing [dict get $swing phase_margin_swing]
         dict set rest swing $swing
         if {[dict get $swing steering] > [dict get $rules steering]} {
@@ -945,21 +956,22 @@ proc ::ronotasizer::sizer::capacitor_holds {rest swing margin_rows fingers capac
     return 1
 }
 
-# Index of the least of a capacitor's steps, each a MOS finger count and a MiM capacitance, that
-# holds the phase margin rows at every corner, or nothing
+# Index of the least of a capacitor's steps, each a MOS finger count and the MiM capacitance at
+# each corner, that holds the phase margin rows at every corner, or nothing
 proc ::ronotasizer::sizer::least_capacitor {figures margin_rows steps} {
     set least 0
     dict for {name pair} $figures {
         lassign $pair rest swing
         set lower $least
         set upper [expr {[llength $steps] - 1}]
-        if {![capacitor_holds $rest $swing $margin_rows {*}[lindex $steps $upper]]} {
+        set at [lmap step $steps {list [lindex $step 0] [dict get [lindex $step 1] $name]}]
+        if {![capacitor_holds $rest $swing $margin_rows {*}[lindex $at $upper]]} {
             return
         }
-        if {![capacitor_holds $rest $swing $margin_rows {*}[lindex $steps $lower]]} {
+        if {![capacitor_holds $rest $swing $margin_rows {*}[lindex $at $lower]]} {
             while {$upper - $lower > 1} {
                 set middle [expr {($lower + $upper) / 2}]
-                if {[capacitor_holds $rest $swing $margin_rows {*}[lindex $steps $middle]]} {
+                if {[capacitor_holds $rest $swing $margin_rows {*}[lindex $at $middle]]} {
                     set upper $middle
                 } else {
                     set lower $middle
@@ -1267,8 +1279,7 @@ proc ::ronotasizer::sizer::bias_bounds {kit corners candidate group option ibias
                 set vsg_load [diode $corner pmos $srcctl_l [expr {$ibias / $srcctl_density}]]
                 set r11 [row $corner nmos $cmfb_l $current [expr {$vdd - $vsg_load - $vcm + 0.5}]]
                 set vgs [expr {[dict get $r11 vgs] + [body $corner nmos $cmfb_l $current [expr {$vcm - [dict get $r11 vgs]}]]}]
-                set resistor [dict get $kit devices res]
-                set ohms [expr {[dict get $resistor ohms_per_um] * $cmdeg_l + [dict get $resistor contact_ohms]}]
+                set ohms [::ronotasizer::sizing::resistance $kit $cmdeg_l [dict get $corner res] [dict get $corner temp]]
                 set pair [expr {1.0 / ($ohms + 2 / ($cmfb_fingers * [dict get $r11 gm]))}]
                 if {$s * $pair / $ibias > [dict get $rules steering]} {
                     return
@@ -1712,8 +1723,7 @@ proc ::ronotasizer::sizer::mismatch_pair {kit corner candidate ibias} {
     set width [dict get $kit finger_width]
     set current [expr {$ibias / $cmfb_fingers}]
     set r [row $corner nmos $cmfb_l $current [nominal in $corner]]
-    set resistor [dict get $kit devices res]
-    set ohms [expr {[dict get $resistor ohms_per_um] * $cmdeg_l + [dict get $resistor contact_ohms]}]
+    set ohms [::ronotasizer::sizing::resistance $kit $cmdeg_l [dict get $corner res] [dict get $corner temp]]
     list [expr {[dict get $kit mismatch nmos avt] * 1e-3 * sqrt(2.0 / ($cmfb_fingers * $width * $cmfb_l))}] \
         [expr {1.0 / ($ohms + 2 / ($cmfb_fingers * [dict get $r gm]))}]
 }

@@ -114,11 +114,30 @@ proc ::ronotasizer::sizing::check_capacitor {entry name kit path} {
     }
 }
 
+# a figure of a passive device at a corner of its own, such as high or low
+proc ::ronotasizer::sizing::passive {kit type key corner} {
+    set values [dict get $kit devices $type $key]
+    if {![dict exists $values $corner]} {
+        error "kit [dict get $kit name] gives its $type no $key at the corner '$corner'"
+    }
+    return [dict get $values $corner]
+}
+
 # capacitance of a MiM capacitor of the kit, w and l in um
-proc ::ronotasizer::sizing::mim_capacitance {kit w l} {
-    set mim [dict get $kit devices mim]
-    set offset [dict get $mim width_offset]
-    return [expr {[dict get $mim area_capacitance] * ($w + $offset) * ($l + $offset)}]
+proc ::ronotasizer::sizing::mim_capacitance {kit w l {corner typical}} {
+    set offset [passive $kit mim width_offset $corner]
+    return [expr {[passive $kit mim area_capacitance $corner] * ($w + $offset) * ($l + $offset)}]
+}
+
+# resistance of the kit's resistor of length l in um, at a corner and a temperature
+proc ::ronotasizer::sizing::resistance {kit l {corner typical} {temp ""}} {
+    set temperature [dict get $kit devices res temperature]
+    if {$temp eq ""} {
+        set temp [dict get $temperature nominal]
+    }
+    set rise [expr {$temp - [dict get $temperature nominal]}]
+    set factor [expr {1 + [dict get $temperature linear] * $rise + [dict get $temperature quadratic] * $rise ** 2}]
+    expr {([passive $kit res ohms_per_um $corner] * $l + [passive $kit res contact_ohms $corner]) * $factor}
 }
 
 proc ::ronotasizer::sizing::width {sizing kit name} {
