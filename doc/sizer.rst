@@ -48,7 +48,7 @@ Every bias current is a whole number of units of ibias (1 uA). A group's density
      - the benches' vcm fraction
      - the middle of the window that headroom leaves at every corner
 
-Where the kit describes a MiM capacitor, the output capacitors are MiM capacitors drawn over the transistors (sky130_fd_pr__cap_mim_m3_2 on SKY130, between metal4 and metal5, above the routing). They add no gate area. Two of them fit when their sides, each with the 2 um that the plate around it and the space to the next take, cover no more than the gate area of the other transistors, which the drawn outline always exceeds. A candidate whose capacitors would not fit takes MOS capacitors at L = 4 um instead. The MiM capacitance is 2 fF/um2 over each side plus 0.15 um, sw_cap_mim_ca and sw_cap_mim_dw of the PDK, the same at every MOS corner; sizer-5.8 compares it with an ngspice run of the kit's model.
+Where the kit describes a MiM capacitor, the output capacitors are MiM capacitors drawn over the transistors (sky130_fd_pr__cap_mim_m3_2 on SKY130, between metal4 and metal5, above the routing). They add no gate area. Two of them fit when their sides, each with the 2 um that the plate around it and the space to the next take, cover no more than the gate area of the other transistors, which the drawn outline always exceeds. A candidate whose capacitors would not fit takes MOS capacitors at L = 4 um instead. The MiM capacitance is the PDK's capacitance per um2 over each side plus a width of its own, 2 fF/um2 and 0.15 um at the typical corner, 2.23 fF/um2 and 0.245 um at the high one and 1.78 fF/um2 and 0.055 um at the low one. sizer-5.8 compares it with ngspice runs of the kit's model at the three corners.
 
 Row models
 ----------
@@ -73,7 +73,7 @@ The sizer evaluates a candidate at every corner of the table, and holds headroom
    * - cm_error, cm_error_swing
      - the current that the folding node lacks, from each mirror device's VGS at its own drain voltage against its reference's, over the loop's transconductance 2 (gm_M3B / gm_M17) / (R + 2 / gm_M11)
    * - cm_error_mismatch
-     - the cm_error model plus three sigma of the random part: the CMFB pairs' offsets, their tails through the degeneration, and each mirror device's threshold spread times its sensitivity, over the loop's transconductance
+     - the cm_error model plus four sigma of the random part: the CMFB pairs' offsets, their tails through the degeneration, and each mirror device's threshold spread times its sensitivity, over the loop's transconductance
    * - supply_current
      - the reference, MB2 and MB4, both stacks, both folding nodes and the four CMFB tails
    * - cm_phase_margin
@@ -82,6 +82,8 @@ The sizer evaluates a candidate at every corner of the table, and holds headroom
      - every device that must stay saturated keeps VDS - VDSAT of at least 50 mV with the outputs at both ends of the range, the PMOS cascode with its output at vcm + 0.1 V, the NMOS cascode and the CMFB tails at vcm - 0.1 V; the CMFB inputs M11 and M13 are held at rest
    * - swing
      - the current through each degeneration resistor with the outputs 0.2 V apart leaves each CMFB device 30 % of its tail current
+
+Each corner of the table names its passives' corner by its res and cap keys, typical where it names none, and the sizer's own crossings take those of the table's corner of the same process. The degeneration resistor R takes that corner and the corner's temperature, and the MiM capacitors that corner. On SKY130, R of the sized block's 109 um is 110 kOhm at tt, 132 kOhm at ss_hot and 91 kOhm at ff_cold; sizer-5.8.1 compares the resistor with ngspice at ss_hot's and ff_cold's passives and temperatures.
 
 A figure that a row has no model for ends the sizer with an error naming the row, before anything is written. The rows startup and settle of the configuration are judged by the benches alone.
 
@@ -92,7 +94,7 @@ The first stage takes every choice of the three currents and the input pair and 
 
 The branch-and-bound then takes the signal groups src, srcctl, sink, pcas and ncas in turn, least area first. A branch is cut when its area bound, the area chosen so far and the least option of every group still open, passes the best area found, or when its nominal noise, phase margin or gain, from rows at fixed fractions of the supply, misses a row. At the end of a branch the bias groups (pstack, nstack, cmfb with cmdeg, and tail) are completed: each option's bounds on vcm are computed once and kept, options that break a stack's headroom on their own are dropped, and every combination whose vcm window is at least a hundredth of the supply wide and whose random common-mode error fits the mismatch row is judged, least area first, at most ten of them. Judging a candidate finds vcm from its headroom at two vcm fractions, the least capacitor that holds the phase margin rows, and every row at every corner. Before the branch-and-bound, a dive into the ten branches with the most current finds a first candidate, so that the area bound prunes from the start.
 
-The count of judged candidates is bounded at 10,000, about two minutes on one core at the measured 12 ms a candidate, and the sizer stops with an error naming the bound when it would pass it. Equal areas, within a thousandth of a square micrometre, go to the larger worst margin over every row and corner, and then to the candidate that sorts first, so the order of the grid does not decide.
+The count of judged candidates is bounded at 10,000, about two minutes on one core at the 12 to 13 ms a candidate measured on the SKY130 table (Sizer run on the locked SKY130 table), and the sizer stops with an error naming the bound when it would pass it. Equal areas, within a thousandth of a square micrometre, go to the larger worst margin over every row and corner, and then to the candidate that sorts first, so the order of the grid does not decide.
 
 Guard bands
 -----------
@@ -102,7 +104,7 @@ With a configuration, each round sizes, writes the sizing, draws the schematic, 
 Sized SKY130 block
 ------------------
 
-``make sizing`` at commit 39c0e65 gave 2228 um2 of gate area, against 4912 um2 for the hand-sized first cut, after two rounds: the first round's block, 2132 um2, missed the phase margin on the extracted layout at ff_cold by 0.3 degrees. Each round's search took about 110 s and 7,800 to 8,800 candidates on one core. The table gives, for every row and corner, the sizer's model, the guard band of the last round, ``signoff sim --schematic`` on the sized schematic, and signoff sim on the extracted layout in the sizer's last round, which the sign-off of commit 39c0e65 gave again. The mismatch rows were not run on the schematic.
+``make sizing`` at commit f92760e gave 1974 um2 of gate area, against 4912 um2 for the hand-sized first cut, in one round: its block met every row on the extracted layout, so no guard band was raised. The output capacitors are 28 um by 28 um MiM capacitors over the transistors. The search took 62.6 s and 4,777 candidates on one core, about 13 ms a candidate, with the test suite running on the same cores. The table gives, for every row and corner, the sizer's model, the guard band, ``signoff sim --schematic`` on the sized schematic, and signoff sim on the extracted layout in the sizer's round, which the sign-off of commit f92760e gave again. The schematic's mismatch figures are the worst of its first 20 samples, from the 20-sample ac run and the first 20 of a 300-sample op run, whose seeds are those of a 20-sample run.
 
 .. list-table:: Sized block, every row at every corner
    :header-rows: 1
@@ -116,232 +118,234 @@ Sized SKY130 block
      - limit
    * - gain
      - tt
-     - 80.29
+     - 78.55
      - 0
-     - 81.65
-     - 81.64
+     - 79.57
+     - 79.57
      - at least 50
    * - gain
      - ss_hot
-     - 78.66
+     - 77.15
      - 0
-     - 79.77
-     - 79.62
+     - 77.85
+     - 77.77
      - at least 50
    * - gain
      - ff_cold
-     - 80.3
+     - 78.25
      - 0
-     - 81.85
-     - 82.05
+     - 79.92
+     - 80.03
      - at least 50
    * - ugbw
      - tt
-     - 7.434
+     - 7.666
      - 0
-     - 7.885
-     - 7.557
+     - 7.761
+     - 7.365
      - at least 5
    * - ugbw
      - ss_hot
-     - 5.943
+     - 5.623
      - 0
-     - 6.466
-     - 6.112
+     - 5.781
+     - 5.478
      - at least 5
    * - ugbw
      - ff_cold
-     - 8.813
+     - 9.858
      - 0
-     - 9.082
-     - 8.902
+     - 9.822
+     - 9.387
      - at least 5
    * - phase_margin
      - tt
-     - 64.73
-     - 3.478
-     - 70.08
-     - 64.35
+     - 63.57
+     - 0
+     - 69.99
+     - 64.34
      - at least 60
    * - phase_margin
      - ss_hot
-     - 65.97
-     - 3.478
-     - 71.33
-     - 65.49
+     - 67.03
+     - 0
+     - 72.99
+     - 67.45
      - at least 60
    * - phase_margin
      - ff_cold
-     - 64.01
-     - 3.478
-     - 68.98
-     - 63.8
+     - 60.4
+     - 0
+     - 66.81
+     - 61.48
      - at least 60
    * - noise
      - tt
-     - 85.02
+     - 84.86
      - 0
-     - 84.4
-     - 84.4
+     - 84.59
+     - 84.59
      - at most 100
    * - noise
      - ss_hot
-     - 98.38
+     - 98.18
      - 0
-     - 96.84
-     - 97.11
+     - 97.19
+     - 97.31
      - at most 100
    * - noise
      - ff_cold
-     - 77.34
+     - 77.22
      - 0
-     - 77.83
-     - 77.57
+     - 77.85
+     - 77.73
      - at most 100
    * - cm_error
      - tt
-     - 0.6839
+     - 0.4743
      - 0
-     - 0.7331
-     - 0.7503
+     - 0.6137
+     - 0.6287
      - at most 20
    * - cm_error
      - ss_hot
-     - 1.086
+     - 0.8104
      - 0
-     - 7.152
-     - 1.46
+     - 4.029
+     - 1.217
      - at most 20
    * - cm_error
      - ff_cold
-     - 0.3486
+     - 0.5787
      - 0
-     - 6.325
-     - 0.1764
+     - 3.611
+     - 0.4293
      - at most 20
    * - supply_current
      - tt
      - 28
      - 0
-     - 27.41
-     - 27.41
+     - 27.39
+     - 27.39
      - at most 50
    * - supply_current
      - ss_hot
      - 28
      - 0
-     - 27.71
-     - 27.48
+     - 27.64
+     - 27.51
      - at most 50
    * - supply_current
      - ff_cold
      - 28
      - 0
-     - 27.14
-     - 27.48
+     - 27.25
+     - 27.46
      - at most 50
-   * - cm_phase_margin
-     - tt
-     - 73.48
-     - 0
-     - 74.5
-     - 72.06
-     - at least 60
-   * - cm_phase_margin
-     - ss_hot
-     - 72.91
-     - 0
-     - 75.33
-     - 72.55
-     - at least 60
-   * - cm_phase_margin
-     - ff_cold
-     - 74.49
-     - 0
-     - 73.86
-     - 71.9
-     - at least 60
-   * - cm_error_swing
-     - tt
-     - 0.6839
-     - 0
-     - 1.049
-     - 1.059
-     - at most 20
-   * - cm_error_swing
-     - ss_hot
-     - 1.086
-     - 0
-     - 7.853
-     - 1.766
-     - at most 20
-   * - cm_error_swing
-     - ff_cold
-     - 0.3486
-     - 0
-     - 6.86
-     - 0.08821
-     - at most 20
-   * - gain_swing
-     - tt
-     - 80.16
-     - 0
-     - 81.49
-     - 81.48
-     - at least 50
-   * - gain_swing
-     - ss_hot
-     - 78
-     - 0
-     - 79.01
-     - 78.79
-     - at least 50
-   * - gain_swing
-     - ff_cold
-     - 80.25
-     - 0
-     - 81.76
-     - 81.97
-     - at least 50
-   * - phase_margin_swing
-     - tt
-     - 64.71
-     - 3.473
-     - 70.06
-     - 64.33
-     - at least 60
-   * - phase_margin_swing
-     - ss_hot
-     - 65.9
-     - 3.473
-     - 71.3
-     - 65.45
-     - at least 60
-   * - phase_margin_swing
-     - ff_cold
-     - 64
-     - 3.473
-     - 68.97
-     - 63.78
-     - at least 60
    * - gain_mismatch
      - tt
-     - 80.29
+     - 78.55
      - 0
-     - not run
-     - 81.11
+     - 78.72
+     - 79.09
      - at least 50
    * - cm_error_mismatch
      - tt
-     - 19.08
+     - 19.38
      - 0
-     - not run
-     - 14.94
+     - 17.81
+     - 8.942
      - at most 20
+   * - cm_phase_margin
+     - tt
+     - 71.48
+     - 0
+     - 73.75
+     - 70.2
+     - at least 60
+   * - cm_phase_margin
+     - ss_hot
+     - 74.12
+     - 0
+     - 75.9
+     - 72.19
+     - at least 60
+   * - cm_phase_margin
+     - ff_cold
+     - 69
+     - 0
+     - 71.8
+     - 68.54
+     - at least 60
+   * - cm_error_swing
+     - tt
+     - 0.4743
+     - 0
+     - 0.994
+     - 0.9999
+     - at most 20
+   * - cm_error_swing
+     - ss_hot
+     - 0.8104
+     - 0
+     - 4.564
+     - 1.555
+     - at most 20
+   * - cm_error_swing
+     - ff_cold
+     - 0.5787
+     - 0
+     - 3.745
+     - 0.1409
+     - at most 20
+   * - gain_swing
+     - tt
+     - 78.45
+     - 0
+     - 79.45
+     - 79.44
+     - at least 50
+   * - gain_swing
+     - ss_hot
+     - 76.82
+     - 0
+     - 77.44
+     - 77.35
+     - at least 50
+   * - gain_swing
+     - ff_cold
+     - 78.2
+     - 0
+     - 79.85
+     - 79.96
+     - at least 50
+   * - phase_margin_swing
+     - tt
+     - 63.55
+     - 0
+     - 70
+     - 64.35
+     - at least 60
+   * - phase_margin_swing
+     - ss_hot
+     - 66.99
+     - 0
+     - 73
+     - 67.46
+     - at least 60
+   * - phase_margin_swing
+     - ff_cold
+     - 60.38
+     - 0
+     - 66.81
+     - 61.49
+     - at least 60
 
-The model agrees with the extracted layout within 2 dB of gain, 3 % of unity-gain frequency, 0.5 degrees of phase margin, 1.3 % of noise and 2.5 % of supply current, on the pessimistic side except the phase margin, which it reads up to 0.5 degrees high, and the noise at ff_cold. It reads the common-mode loop's margin 0.4 to 2.6 degrees high. The common-mode error is the least certain figure: the systematic part is a difference of mirror errors of a few tenths of a percent, and the schematic, whose drain areas come from the schematic writer's estimate rather than the layout, gives 6 to 7 mV at ss_hot and ff_cold where the layout gives 0.2 to 1.5 mV. With the random part, three times a sigma of 6.1 mV, the model gives 19.1 mV, above the worst of the 20 samples, 14.9 mV, as three sigma should. Against 200 samples of the first cut the model's sigma is 3.99 mV and the samples' 4.21 mV (tests/sizer.test, sizer-5.7).
+The model reads the phase margin 0.4 to 1.1 degrees below the extracted layout and the noise within 1 %. It reads the unity-gain frequency 2.6 to 5 % high, the common-mode loop's margin up to 1.9 degrees high and the gain 0.6 to 1.8 dB low. The common-mode error is the least certain figure: the systematic part is a difference of mirror errors of a few tenths of a percent, and the schematic, whose drain areas come from the schematic writer's estimate rather than the layout, gives 4.0 and 3.6 mV at ss_hot and ff_cold where the layout gives 1.2 and 0.4 mV. With the random part, four times a sigma of 4.73 mV, the model gives 19.4 mV. Over 300 samples of the schematic the spread is 5.17 mV, 9 % above the model, and the worst sample is 17.8 mV. The worst of the layout's 20 samples is 8.9 mV.
 
-The binding rows are the noise at ss_hot, 97.1 nV/rtHz on the layout against 100, and the phase margin at ff_cold, held 3.5 degrees above its limit by the guard band. The drawn area is 4382.1 um2, above the stretch row of 3000 um2. The sizer does not bring the drawn area down further, because its area is the gate area and the output capacitors are MOS capacitors.
+The binding rows are the noise at ss_hot, 97.3 nV/rtHz on the layout against 100, the phase margin at ff_cold, 61.5 degrees against 60, and the common-mode error over mismatch, which holds four sigma within 20 mV. The CMFB pairs' steering with the outputs 0.2 V apart at ff_cold, where the degeneration is at its least, sets their size and the degeneration's length. The drawn area is 4315.2 um2, above the stretch row of 3000 um2: the sizer's area is the gate area, and the rows leave about half the cell to taps, rings, spacing and routing.
+
+A sizing of commit 3a94cd6 gave 1820 um2 with the resistor and the MiM capacitors at their typical values at every corner. Its degeneration was then taken 11 % too high at tt and 34 % too high at ff_cold, where the library's low resistor corner and -40 C meet, so the steering rule held there only in the model: with the resistor at its corner the CMFB devices of that sizing steer 78 % of their tail current at ff_cold, past the rule's 70 %. Its extracted layout met every row, the swing rows included.
 
 Predictor
 ---------
