@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table carries every finding of the design review of the plan into the project's terms. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it now. A finding whose test belongs to a part that is not built yet (the SG13G2 block, the sizer's MiM capacitors) says so, and that part stays on signoff/pending.
+This table carries every finding of the design review of the plan into the project's terms. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it now. A finding whose test belongs to a part that is not built yet (the SG13G2 block) says so, and that part stays on signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -131,7 +131,7 @@ Findings of the review after the first block
    * - DR-16
      - The vcm window ignores the output range.
      - minor
-     - The sizer holds every stack 50 mV above VDSAT with the outputs at both ends of the range, at every corner and at both crossings, and puts vcm in the middle of the window that leaves (0.58 vdd on the sized block). The swing bench prints the phase margin at both ends.
+     - The sizer holds every stack 50 mV above VDSAT with the outputs at both ends of the range, at every corner and at both crossings, and puts vcm in the middle of the window that leaves (0.56 vdd on the sized block). The swing bench prints the phase margin at both ends.
      - The phase_margin_swing row in ``signoff run``, and the crossings run outside CI, every row met at every crossing (SKY130 fdota at the corner crossings).
 
 Findings of the first cut
@@ -163,3 +163,34 @@ These came up while the first cut was sized and simulated on the schematic.
      - serious for every run outside signoff
      - Every run folder of the project gets a .spiceinit with the kit's settings.
      - runs/sizing_sky130/run.sh writes it. signoff runs with its own settings.
+
+Findings of the sized block
+---------------------------
+
+These came up while the sizer's blocks were checked on their schematics and extracted layouts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - SB-1
+     - Three sigma of mismatch on the common-mode error leaves the mismatch row at its limit, so about one draw of 20 samples in twenty misses it. A sizing of 1812 um2 that the sizer gave with three sigma (runs/sizer_sky130/three_sigma_sizing.tcl, not committed as the design) met the row on its extracted layout, worst sample 12.4 mV, but its schematic's ninth sample gave 21.1 mV against 20. Over 300 samples of that schematic the spread was 6.45 mV against the model's 6.13 mV, and one sample missed.
+     - serious
+     - The sizer holds four sigma. On the model at that commit this cost 8 um2.
+     - The cm_error_mismatch row in ``signoff run``, and the 300 samples of the sized block's schematic in the sizer's reference manual (section Sized SKY130 block): spread 5.17 mV against the model's 4.73 mV, worst sample 17.8 mV.
+   * - SB-2
+     - The sizer took the degeneration resistor at 1112 ohms per um and 590 ohms of heads at every corner, and the MiM capacitors at their typical value. In ngspice the resistor is 11 % lower at tt and 34 % lower at ff_cold, where the library's low resistor corner meets -40 C, and signoff's corners take the capacitors 11 % high at ss_hot and 11 % low at ff_cold. The CMFB devices of the 1820 um2 sizing of commit 3a94cd6 steer 78 % of their tail current at ff_cold, past the rule's 70 %, where the sizer read less.
+     - serious
+     - Each corner carries its passives' corner, and the kit gives the resistor by corner and temperature and the MiM capacitance by corner (doc/sizer.rst, Row models).
+     - tests/sizer.test: sizer-5.8 (the MiM capacitance against ngspice at three corners), 5.8.1 (the resistor against ngspice at ss_hot's and ff_cold's passives and temperatures), 5.8.2 and 5.8.3.
+   * - SB-3
+     - The wiring estimate of the layout with MOS output capacitors, 150 fF on each output, reads the MiM layout's outputs too heavy: signoff's extraction gives 62 fF. The sizer's first round then read the unity-gain frequency 8 % low and the phase margin at ff_cold 1.9 degrees high, its 1798 um2 block missed the phase margin at ff_cold on the extracted layout by 1.1 degrees, and the guard band of the second round gave 2030 um2.
+     - minor
+     - The kit's estimate takes the extracted 62 fF on the outputs. The folding nodes keep 40 fF, below the 74 fF that the extraction sums for f1, because with it the phase margin model lies within 0.3 to 0.7 degrees below the extracted MiM layout.
+     - designs/fdota_sky130/predicted.tsv, where the model's phase margin lies 0.4 to 1.1 degrees below the extracted layout at every corner.
+
