@@ -1,16 +1,18 @@
 fdota on SKY130
 ===============
 
-fdota is a fully differential folded-cascode OTA with an NMOS input pair and common-mode feedback, drawn with nfet_01v8 and pfet_01v8 at 1.8 V. It is the input stage of a differential transimpedance front end. This datasheet describes the block that ``ronotasizer size`` chose from the locked table (doc/sizer.rst), and gives the figures that signoff measured on its extracted layout.
+fdota is a fully differential folded-cascode OTA with an NMOS input pair and common-mode feedback, drawn with nfet_01v8 and pfet_01v8 at 1.8 V. It is the input stage of a differential transimpedance front end. This datasheet describes the block that ``ronotasizer size`` chose from the locked table (Sizer), and gives the figures that signoff measured on its extracted layout.
 
 Design
 ------
 
 The input pair M1 and M2 is biased by the tail M0. Its drain currents fold at the nodes f1 and f2 into the PMOS cascodes M5 and M6, which feed the outputs. The NMOS cascodes M7 and M8 and the sinks M9 and M10 carry the folded current down to vss. Each PMOS source at a folding node is split into a long fixed part (M3A, M4A) for low flicker noise and a short controlled part (M3B, M4B) that the common-mode feedback drives.
 
-The CMFB has two NMOS pairs. M11 and M12 compare outp with vcm, and M13 and M14 compare outn with vcm. Each transistor of a pair has its own tail (M15A, M15B, M16A, M16B), and a high_po resistor of about 122 kOhm at tt (R1, R2) joins the two sources of a pair, so that each pair stays linear while the outputs are apart. The vcm-side drains meet in the PMOS diode M17, whose gate drives M3B and M4B. The output-side drains meet in the diode M18, which keeps both sides of the pairs alike. When the output common mode rises, less current flows on the vcm side, M3B and M4B carry less, and the outputs fall.
+The CMFB has two NMOS pairs. M11 and M12 compare outp with vcm, and M13 and M14 compare outn with vcm. Each transistor of a pair has its own tail (M15A, M15B, M16A, M16B), and a high_po resistor (R1, R2) joins the two sources of a pair, so that each pair stays linear while the outputs are apart. The vcm-side drains meet in the PMOS diode M17, whose gate drives M3B and M4B. The output-side drains meet in the diode M18, which keeps both sides of the pairs alike. When the output common mode rises, less current flows on the vcm side, M3B and M4B carry less, and the outputs fall.
 
-The NMOS capacitors MC1 and MC2 load the outputs with about 2.5 pF each. They are needed because the input pair, sized for flicker noise, has about 0.74 pF of drain-gate transcapacitance, whose feed-forward current puts a right-half-plane zero near the unity-gain frequency when the load is only 1 pF.
+R1 and R2 are each 109 um of sky130_fd_pr__res_high_po_0p35, 0.35 um wide. By the resistor model of the SKY130 kit description, a fit to ngspice runs of the PDK's model, each is 109.4 kOhm at tt and 27 C, 132.2 kOhm at ss_hot, where the library's high resistor corner meets 125 C, and 90.6 kOhm at ff_cold, where its low resistor corner meets -40 C. The test sizer-5.8.1 compares the model with ngspice at the passives and temperatures of ss_hot and ff_cold.
+
+The output capacitors MC1 and MC2 are MiM capacitors of the kit, sky130_fd_pr__cap_mim_m3_2 between metal 4 and metal 5, each 28 um by 28 um and drawn over the transistors. Each has its top plate at its output and its bottom plate at vss. By ``::ronotasizer::sizing::mim_capacitance`` each is 1.58 pF at the typical capacitor corner of tt, 1.78 pF at the high corner of ss_hot and 1.40 pF at the low corner of ff_cold, and the test sizer-5.8 compares that capacitance with ngspice at all three. The capacitors are needed because the input pair, sized for flicker noise, has about 0.6 pF of drain-gate capacitance at tt by the device tables, whose feed-forward current puts a right-half-plane zero near the unity-gain frequency when the load is only 1 pF.
 
 All bias currents come from the reference current sunk at ibias by the diode MB1. MB2 and the diode MB3 set vpb for the fixed sources. MB4 and the diode MB5 set nb for the sinks. The cascode gate voltages come from two stacks whose lower device runs in triode: MB7 and the diode MB8 set vpc, fed by MB6, and MB10 and the diode MB11 set vnc, fed by MB9.
 
@@ -34,9 +36,9 @@ The sizing dictionary designs/fdota_sky130/sizing.tcl holds the length and finge
    * - tail
      - M0
      - 2
+     - 24
      - 12
-     - 12
-     - 96
+     - 192
    * - src
      - M3A, M4A
      - 8
@@ -52,7 +54,7 @@ The sizing dictionary designs/fdota_sky130/sizing.tcl holds the length and finge
    * - pcas
      - M5, M6
      - 0.5
-     - 4 each
+     - 2 each
      - 2 each
      - 8
    * - ncas
@@ -60,7 +62,7 @@ The sizing dictionary designs/fdota_sky130/sizing.tcl holds the length and finge
      - 0.5
      - 4 each
      - 2 each
-     - 8
+     - 16
    * - sink
      - M9, M10
      - 8
@@ -70,24 +72,23 @@ The sizing dictionary designs/fdota_sky130/sizing.tcl holds the length and finge
    * - cmfb, cmtail, cmload
      - M11 to M18
      - 0.5, 2, 4
+     - 2, 2, 2 each
      - 1, 1, 2 each
-     - 1, 1, 2 each
-     - 96
+     - 144
    * - bias
      - MB1 to MB11
      - 0.5 to 16
      - 1 to 6
      - 1 to 3
-     - 324
+     - 334
    * - comp
      - MC1, MC2
-     - 4
-     - 13 each
+     - MiM, 28 by 28
      - none
-     - 416
+     - none
+     - none
 
-The total gate area is 2228 um2, as ``bin/ronotasizer area sky130`` prints, against 4912 um2 for the hand-sized first cut. R1 and R2 are 109 um long and 0.35 um wide. The vpc stack carries 3 uA (MB6, MB7, MB8) and the vnc stack 2 uA (MB9, MB10, MB11).
-
+The total gate area is 1974 um2, as ``bin/ronotasizer area sky130`` prints, against 4912 um2 for the hand-sized first cut. The MiM capacitors add none. The vpc stack carries 3 uA (MB6, MB7, MB8) and the vnc stack 2 uA (MB9, MB10, MB11).
 
 Ports
 -----
@@ -120,12 +121,12 @@ Ports
 Operating conditions
 --------------------
 
-The benches set vcm to 0.58 of vdd, the sizer's choice in the middle of the window that headroom leaves at every corner and crossing, and supply 1 uA into ibias from vdd. The differential output range is plus and minus 0.2 V, that is, each output within 0.1 V of vcm. Over that range the CMFB pairs stay unsteered and the project rows cm_error_swing, gain_swing and phase_margin_swing hold. At its ends the current through each degeneration resistor leaves each CMFB device at least 30 % of its tail current by the sizer's model.
+The benches set vcm to 0.56 of vdd, the sizer's choice in the middle of the window that headroom leaves at every corner and crossing, and supply 1 uA into ibias from vdd. The differential output range is plus and minus 0.2 V, that is, each output within 0.1 V of vcm. Over that range the CMFB pairs stay unsteered and the project rows cm_error_swing, gain_swing and phase_margin_swing hold. At its ends the current through each degeneration resistor leaves each CMFB device at least 30 % of its tail current by the sizer's model.
 
 Results
 -------
 
-The figures below were measured by ``signoff run signoff/fdota_sky130.toml`` (signoff 1.6c) on the extracted layout of commit 39c0e65, whose verdict was SIGNOFF PASS. Extraction is capacitive only, signoff's default for a cell. The limits of the locked rows are in signoff/fdota_sky130.limits.toml, and those of the project's rows in signoff/fdota_sky130.toml.
+The figures below were measured by ``signoff run signoff/fdota_sky130.toml`` (signoff 1.6c) on the extracted layout of commit d24ac97, which holds the sizing of commit f92760e, and the verdict of that run was SIGNOFF PASS. Extraction is capacitive only, signoff's default for a cell. The limits of the locked rows are in signoff/fdota_sky130.limits.toml, and those of the project's rows in signoff/fdota_sky130.toml.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -136,37 +137,37 @@ The figures below were measured by ``signoff run signoff/fdota_sky130.toml`` (si
      - ff_cold
      - unit
    * - gain
-     - 81.64
-     - 79.62
-     - 82.04
+     - 79.57
+     - 77.77
+     - 80.03
      - dB
    * - ugbw
-     - 7.56
-     - 6.11
-     - 8.90
+     - 7.37
+     - 5.48
+     - 9.39
      - MHz
    * - phase_margin
-     - 64.35
-     - 65.49
-     - 63.79
+     - 64.34
+     - 67.45
+     - 61.48
      - deg
    * - noise
-     - 84.40
-     - 97.10
-     - 77.57
+     - 84.59
+     - 97.31
+     - 77.73
      - nV/rtHz
    * - cm_error
-     - 0.75
-     - 1.46
-     - 0.18
+     - 0.63
+     - 1.22
+     - 0.43
      - mV
    * - supply_current
-     - 27.41
-     - 27.48
-     - 27.48
+     - 27.39
+     - 27.51
+     - 27.46
      - uA
 
-Over the 20 mismatch samples at tt the gain lies between 81.11 and 81.99 dB and the common-mode error between 0.31 and 14.94 mV. The area row, a stretch row, is missed: the cell's bounding box is 4382.1 um2 against 3000 um2, down from 8016.3 um2 for the first cut.
+Over the 20 mismatch samples at tt the gain lies between 79.09 and 80.40 dB and the common-mode error between 0.23 and 8.94 mV. The area row, a stretch row, is missed. The cell's bounding box is 131.22 um by 32.885 um, 4315.2 um2 against 3000 um2, down from 8016.3 um2 for the first cut.
 
 .. list-table:: Rows of the project
    :header-rows: 1
@@ -179,9 +180,9 @@ Over the 20 mismatch samples at tt the gain lies between 81.11 and 81.99 dB and 
      - limit
    * - cm_phase_margin (deg)
      - cmloop
-     - 72.06
-     - 72.55
-     - 71.90
+     - 70.20
+     - 72.19
+     - 68.54
      - at least 60
    * - startup
      - startup
@@ -191,45 +192,45 @@ Over the 20 mismatch samples at tt the gain lies between 81.11 and 81.99 dB and 
      - at least 1
    * - settle (us)
      - startup
-     - 13.71
-     - 14.61
-     - 12.92
+     - 13.83
+     - 14.63
+     - 13.18
      - at most 50
    * - cm_error_swing (mV)
      - swing
-     - 1.06
-     - 1.77
-     - 0.09
+     - 1.00
+     - 1.56
+     - 0.14
      - at most 20
    * - gain_swing (dB)
      - swing
-     - 81.48
-     - 78.79
-     - 81.97
+     - 79.44
+     - 77.35
+     - 79.96
      - at least 50
    * - phase_margin_swing (deg)
      - swing
-     - 64.33
-     - 65.45
-     - 63.78
+     - 64.35
+     - 67.46
+     - 61.49
      - at least 60
 
-The swing rows give the worse of the two ends of the range, from the same run. At each corner the phase margin at the ends of the range lies at most 0.04 degrees below that of the phase_margin row.
+The swing rows give the worse of the two ends of the range, from the same run. At each corner the phase margin at the ends of the range lies within 0.01 degrees of that of the phase_margin row.
 
-The limits of the project's rows are chosen as follows. The common-mode loop needs the same 60 degrees as the differential loop, because a common-mode step at the inputs of the front end excites it as directly. startup is a pass flag. settle allows 50 us, five times the supply ramp of 10 us, which is short against the millisecond time scale of a femtoampere measurement and long enough to catch a loop that rings or creeps. cm_error_swing and gain_swing carry the specification's own cm_error and gain limits to the ends of the differential output range, as the second review asked, and phase_margin_swing carries its phase_margin limit there in the same way.
+The limits of the project's rows are chosen as follows. The common-mode loop needs the same 60 degrees as the differential loop, because a common-mode step at the inputs of the front end excites it as directly. startup is a pass flag. settle allows 50 us, five times the supply ramp of 10 us, which is short against the millisecond time scale of a femtoampere measurement and long enough to catch a loop that rings or creeps. cm_error_swing and gain_swing carry the specification's own cm_error and gain limits to the ends of the differential output range, as the second review asked (Design review findings, section Findings of the second review), and phase_margin_swing carries its phase_margin limit there in the same way.
 
-Every row also ran at the four corner crossings on the extracted layout of commit 39c0e65 and was met (SKY130 fdota at the corner crossings). The phase margin at the cold crossing, 62.5 degrees, is the least of all corners.
+Every row also ran at the four corner crossings on the extracted layout of commit f92760e and was met (SKY130 fdota at the corner crossings). The least phase margin of the crossings, 64.16 degrees at ss_hot_low_rc, is above the 61.48 degrees of ff_cold, and the noise there, 97.31 nV/rtHz, equals that of ss_hot.
 
 Response of the extracted layout
 --------------------------------
 
-``make extracted`` has ``signoff extract`` extract the layout, with capacitance only as in the sign-off, and runs the project's ac and noise benches on that netlist at tt with sweeps of their own, 1 Hz to 1 GHz and 1 Hz to 10 MHz (``bin/ronotasizer extracted sky130``). The plots below are its output at this commit, and CI builds them again for the sign-off's rebuilt check. The tables behind them are written to build/compare/sky130/.
+``make extracted`` has ``signoff extract`` extract the layout, with capacitance only as in the sign-off, and runs the project's ac and noise benches on that netlist at tt with sweeps of their own, 1 Hz to 1 GHz and 1 Hz to 10 MHz (``bin/ronotasizer extracted sky130``). The plots below are its output at commit d24ac97, and CI builds them again for the sign-off's rebuilt check. The tables behind them are written to build/compare/sky130/.
 
 .. image:: fdota_sky130/bode_gain.svg
 .. image:: fdota_sky130/bode_phase.svg
 .. image:: fdota_sky130/noise.svg
 
-The gain at 10 Hz is 81.64 dB, as in the sign-off's table. The input-referred noise is 84.4 nV/rtHz at 1 kHz, 39.3 nV/rtHz at 10 kHz and 24.6 nV/rtHz at 10 MHz, flicker noise up to about 100 kHz.
+The gain at 10 Hz is 79.57 dB, as in the sign-off's table. The input-referred noise is 84.6 nV/rtHz at 1 kHz, 39.4 nV/rtHz at 10 kHz, 27.9 nV/rtHz at 100 kHz and 24.7 nV/rtHz at 10 MHz. Flicker noise dominates below about 17 kHz, where the density is the square root of two times its value at 10 MHz.
 
 Benches
 -------
@@ -261,33 +262,33 @@ Each bench is an xschem testbench written by ``bin/ronotasizer schematic sky130`
      - operating point, and AC from 1 Hz to 1 GHz, with the outputs held apart by {vdiff}
      - cm_error_swing_mv, gain_swing_db at 10 Hz, pm_swing_deg
 
-cmloop does not break the loop, because the loop runs inside the cell and no bench can cut it without an ideal element in the cell. It takes the closed-loop response H from vcm to the output common mode, which is T/(1+T) for the loop gain T since vcm enters the CMFB pairs exactly as the output common mode does, and computes T = H/(1-H). A second simulation checks the method: runs/cmloop_sky130/run.tcl breaks the loop at the gates of M3B and M4B in a copy of the netlisted bench and measures it with Middlebrook's voltage and current injection. At tt on the schematic of commit ea8204c the two give 0.680 and 0.729 MHz of crossover and 78.5 and 78.8 degrees of margin (runs/cmloop_sky130/report.txt). The closed-loop figure is 7 % lower in frequency because the vcm path through the gates of M12 and M14 is not quite the sensing path.
+cmloop does not break the loop, because the loop runs inside the cell and no bench can cut it without an ideal element in the cell. It takes the closed-loop response H from vcm to the output common mode, which is T/(1+T) for the loop gain T since vcm enters the CMFB pairs exactly as the output common mode does, and computes T = H/(1-H). A second simulation checks the method: runs/cmloop_sky130/run.tcl breaks the loop at the gates of M3B and M4B in a copy of the netlisted bench and measures it with Middlebrook's voltage and current injection. At tt on the schematic of commit ea8204c the two give 0.680 and 0.729 MHz of crossover and 78.5 and 78.8 degrees of margin, as the report of that script gives them. The closed-loop figure is 7 % lower in frequency because the vcm path through the gates of M12 and M14 is not quite the sensing path.
 
 The swing bench puts a DC source of vdiff/2 in series with each feedback inductor, one with each sign, so that the outputs sit at vcm plus and minus vdiff/2 while the input common mode stays at the output common mode.
 
 Sizing
 ------
 
-The sizes come from ``make sizing``, which runs ``bin/ronotasizer size signoff/fdota_sky130.limits.toml -config signoff/fdota_sky130.toml`` (doc/sizer.rst). Its first round met every row in its own model but missed the phase margin on the extracted layout at ff_cold by 0.3 degrees, and the second round, with a guard band of 3.5 degrees on the phase margin rows, met every row there. designs/fdota_sky130/predicted.tsv holds the model's figure, the guard band and the figure of signoff sim on the extracted layout for every row and corner, and CI writes it again. The sizer's table of figures per row is in doc/sizer.rst.
+The sizes come from ``make sizing``, which runs ``bin/ronotasizer size signoff/fdota_sky130.limits.toml -config signoff/fdota_sky130.toml`` (Sizer). At commit f92760e its first round met every row in its own model and on the extracted layout, so it raised no guard band and needed no second round. designs/fdota_sky130/predicted.tsv holds the model's figure, the guard band and the figure of signoff sim on the extracted layout for every row and corner, and CI writes it again. The sizer's table of figures per row is in Sizer, section Sized SKY130 block.
 
-The rows that bind are the noise at ss_hot, 97.1 nV/rtHz against 100, which sets the input pair's 768 um2, and the phase margin at ff_cold, which sets the capacitors' 416 um2. The common-mode error over mismatch, 19.1 mV by the model with three times a sigma of 6.1 mV, sets the tail's and the references' lengths. The hand calculation of the first cut, which this block replaces, is in the history of this file.
+The model takes each corner's passives, the degeneration resistor at the corner's resistor corner and temperature and the MiM capacitors at its capacitor corner. The rows closest to their limits are the noise at ss_hot, 97.3 nV/rtHz on the layout against 100, the phase margin at ff_cold, 61.5 degrees against 60, which sets the capacitors' side of 28 um, and the common-mode error over mismatch, 19.4 mV by the model with four times a sigma of 4.73 mV. The CMFB pairs' steering with the outputs 0.2 V apart at ff_cold, where the degeneration is at its least, sets their size and the degeneration's length. The hand calculation of the first cut, which this block replaces, is in the history of this file.
 
 Layout
 ------
 
 ``bin/ronotasizer layout sky130`` draws the cell with the kit's Magic device generators into build/sky130/fdota.gds and prints its size from the same placement model. With ``-out FOLDER -sizing FILE`` it draws another sizing into FOLDER. All PMOS devices share one n-well with n-tap rings to vdd.
 
-Outside the input pair, the two halves of the signal path are mirror images about the cell's vertical centre line, so that f1 and f2, outn and outp, and s1 and s2 see the same wiring. The f1 half holds M3A, M3B, M5, M7, M9 and MC1, and of the CMFB the side that senses outn: M13, M14, R2, M16A and M16B. The f2 half holds their mirror images. Each unit of a device in one half has a unit of its mirror image at the mirror position in the same row, with source and drain strips and resistor ends mirrored. The two nets of each mirrored pair run on metal 3 spines at mirror positions and share a metal 2 track height in each row where their tracks do not overlap. A device that serves both halves, such as M0, M17, M18 and the bias devices, puts half of its fingers into each half, and an odd finger sits on the centre line. Within a half, a device is interdigitated finger by finger with the other devices of its type, gate net and length, and a device that is alone there is drawn as one unit of all its fingers.
+Outside the input pair, the two halves of the signal path are mirror images about the cell's vertical centre line, so that f1 and f2, outn and outp, and s1 and s2 see the same wiring. The f1 half holds M3A, M3B, M5, M7 and M9, and of the CMFB the side that senses outn, which is M13, M14, R2, M16A and M16B. The f2 half holds their mirror images. Each unit of a device in one half has a unit of its mirror image at the mirror position in the same row, with source and drain strips and resistor ends mirrored. The two nets of each mirrored pair run on metal 3 spines at mirror positions and share a metal 2 track height in each row where their tracks do not overlap. A device that serves both halves, such as M0, M17, M18 and the bias devices, puts half of its fingers into each half, and an odd finger sits on the centre line. Within a half, a device is interdigitated finger by finger with the other devices of its type, gate net and length, and a device that is alone there is drawn as one unit of all its fingers.
 
-The input pair is a two-row common-centroid array, ABBA over BAAB in units of eight fingers, with a one-finger dummy at each end of each row and its own p-tap guard ring. The array sits on the centre line, and the mirror image of each row is the other row with M1 and M2 exchanged. The wiring has the same symmetry. The spines of f1 and f2 lie at mirror positions, and each net of the upper row runs on the metal 2 track height of its image net in the lower row, so that the drain tracks of M1 in one row are the mirror image of those of M2 in the other. In the extraction of commit 9b5c2ad, f1 carries 110.9 fF of wiring and f2 111.1 fF, 0.2 % apart (SKY130 fdota with wire resistance, section Wiring of the signal nets). The resistors are folded into five series segments within one row. Wires run on metal 1 and metal 2 within rows and on vertical metal 3 spines between rows, and every port is labelled on metal in the top cell, as are the inner nets tail, f1, f2, s1, s2, cmc and cmo.
+The input pair is a two-row common-centroid array, ABBA over BAAB in units of six fingers, with a one-finger dummy at each end of each row and its own p-tap guard ring. The array sits on the centre line, and the mirror image of each row is the other row with M1 and M2 exchanged. The wiring has the same symmetry. The spines of f1 and f2 lie at mirror positions, and each net of the upper row runs on the metal 2 track height of its image net in the lower row, so that the drain tracks of M1 in one row are the mirror image of those of M2 in the other. In the capacitive extraction of ``make extracted`` at commit d24ac97, f1 carries 77.10 fF of wiring and f2 77.14 fF, less than 0.1 % apart, and outp and outn 85.25 and 85.24 fF, each net summed as in SKY130 fdota with wire resistance, section Wiring of the signal nets. The resistors are folded into five series segments within one row. Wires run on metal 1 and metal 2 within rows and on vertical metal 3 spines between rows, and every port is labelled on metal in the top cell, as are the inner nets tail, f1, f2, s1, s2, cmc and cmo.
 
-The printed area, 4382.1 um2, equals the area that signoff's LVS reports for the cell. The drawn area is above the stretch row of 3000 um2 although the gate area, 2228 um2, is below it: the rows of the placement leave about half the cell to taps, rings, spacing and routing, and the output capacitors are MOS capacitors in the rows.
+The output capacitors take no place in the rows. The generator's cap_mim_m3_2 cells lie over the devices on metal 4 and metal 5, which the routing leaves free, MC1 over the f1 half and MC2 as its mirror image. Each lies beside the spine of its output, and its top plate reaches over that spine on metal 5 and drops to it through via 4, a metal 4 island clear of both bottom plates, and via 3. The bottom plate takes stacks of via 3 and via 2 down to the vss tracks of the rows under its contact edge. Both capacitors with their contacts lie within the transistors' outline, so the outline does not grow for them. A capacitor that stuck out would widen the outline on both sides alike. signoff 1.6c passed its drc, lvs and pex checks on this layout in the sign-off of commit d24ac97.
 
-A sizing may mark MC1 and MC2 as the kit's MiM capacitors, ``{type mim w W l L}``, as tests/cases/layout_mim.tcl does with 28 um by 28 um. They then take no place in the rows. The generator's cap_mim_m3_2 cells lie over the devices on metal 4 and metal 5, which the routing leaves free, MC1 over the f1 half and MC2 as its mirror image. Each lies beside the spine of its output, and its top plate reaches over that spine on metal 5 and drops to it through via 4, a metal 4 island clear of both bottom plates, and via 3. The bottom plate takes stacks of via 3 and via 2 down to the vss tracks of the rows under its contact edge. Where the capacitors stick out of the transistors' outline, the outline grows on both sides alike. With that sizing the cell is 116.2 um by 32.9 um, 3821.9 um2 against 4382.1 um2 with MOS capacitors, and signoff 1.6c passes its drc, lvs and pex checks.
+The printed area, 4315.2 um2, equals the area that signoff's LVS reports for the cell. The drawn area is above the stretch row of 3000 um2 although the gate area, 1974 um2, is below it, because the rows of the placement leave about half the cell to taps, rings, spacing and routing. A sizing whose output capacitors are MOS capacitors, as the sizer chooses where two MiM capacitors would not fit, has them drawn as transistors in the rows.
 
 Weaknesses
 ----------
 
-- The sizer sizes to the edge of the table. The noise at ss_hot is 2.9 % below its limit, the phase margin at ff_cold 3.8 degrees above its limit, the guard band that the second round added, and the common-mode error over mismatch 15 mV against 20. The unity-gain frequency at ss_hot is 22 % above its limit.
+- The sizer sizes to the edge of the table. The noise at ss_hot is 2.7 % below its limit, the phase margin at ff_cold 1.5 degrees above its limit with no guard band, and the common-mode error over mismatch 19.4 mV by the model against 20, though the worst of the layout's 20 samples is 8.94 mV. The unity-gain frequency at ss_hot is 9.6 % above its limit.
 - The mirrored sources and sinks, M3A and M4A, M3B and M4B, and M9 and M10, lie in opposite halves. A process gradient across the cell therefore adds to their mismatch, which only the input pair's array cancels.
-- CI extracts capacitance only. One run with wire resistance outside CI, on the layout of commit eac8329, met every row, with the worst gain, unity-gain frequency, phase margin, noise and supply current within 0.1 % of those with capacitance only (runs/rc_extraction_sky130.md), but it takes 34 times as long, so CI does not repeat it.
+- CI extracts capacitance only. One run with wire resistance outside CI, on the layout of commit eac8329, which still had MOS output capacitors, met every row, with the worst gain, unity-gain frequency, phase margin, noise and supply current within 0.1 % of those with capacitance only (SKY130 fdota with wire resistance), but it takes 34 times as long, so CI does not repeat it.

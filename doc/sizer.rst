@@ -427,7 +427,7 @@ Beyond the prediction check the predictor also gives the phase margin, the suppl
 Comparison with the sign-off
 ----------------------------
 
-``ronotasizer compare KIT`` runs the predictor on the committed sizing at every corner of the kit's limits file and sets its figures beside those of the last ``signoff run`` (build/signoff/fdota_KIT/spec/values.csv), with their ratio. CI runs it after the sign-off. The table below is runs/compare_sky130/compare.tsv, from ``signoff run signoff/fdota_sky130.toml`` and ``make compare`` on this commit. The measured figures are those of the extracted layout.
+``ronotasizer compare KIT`` runs the predictor on the committed sizing at every corner of the kit's limits file and sets its figures beside those of the last ``signoff run`` (build/signoff/fdota_KIT/spec/values.csv), with their ratio. CI runs it after the sign-off. The table below is runs/compare_sky130/compare.tsv, which ``make compare`` wrote after ``make signoff`` at commit d24ac97, whose verdict was SIGNOFF PASS. The measured figures are those of the extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -437,27 +437,27 @@ Comparison with the sign-off
      - ss_hot
      - ff_cold
    * - gain (dB)
-     - 79.74 / 81.41
-     - 77.84 / 78.84
-     - 79.88 / 82.14
+     - 78.36 / 79.57
+     - 76.92 / 77.77
+     - 78.25 / 80.03
    * - ugbw (MHz)
-     - 7.35 / 7.31
-     - 5.93 / 5.94
-     - 8.64 / 8.53
+     - 7.69 / 7.37
+     - 6.06 / 5.48
+     - 9.22 / 9.39
    * - phase_margin (deg)
-     - 68.82 / 67.14
-     - 70.21 / 68.30
-     - 67.10 / 66.03
+     - 65.91 / 64.34
+     - 67.81 / 67.45
+     - 64.62 / 61.48
    * - noise (nV/rtHz)
-     - 68.62 / 68.14
-     - 79.42 / 78.47
-     - 62.46 / 62.53
+     - 85.09 / 84.59
+     - 98.44 / 97.31
+     - 77.45 / 77.73
    * - supply_current (uA)
-     - 35.17 / 35.09
-     - 35.12 / 35.09
-     - 35.16 / 35.04
+     - 27.56 / 27.39
+     - 27.57 / 27.51
+     - 27.67 / 27.46
 
-Each cell is predicted / measured. The predictor leaves out the layout's wiring, so it reads the phase margin 1 to 2 degrees high. The unity-gain frequency agrees within 1.3 %. The schematic's phase margin at tt is 70.8 degrees, above the prediction. The gain is 1 to 2.3 dB low. The common-mode error is printed without a prediction.
+Each cell is predicted / measured. Unlike the sizer's row models, the predictor takes the MiM capacitors at their typical capacitance at every corner and leaves out the layout's wiring. It reads the unity-gain frequency 10.7 % high at ss_hot, where the capacitors are at their high corner, 4.5 % high at tt and 1.8 % low at ff_cold, where they are at their low corner. It reads the phase margin 0.4 to 3.1 degrees high, the most at ff_cold. On the sized schematic, which has no wiring, ``signoff sim --schematic`` gave 69.99 degrees at tt (section Sized SKY130 block), above the prediction. The gain is 0.9 to 1.8 dB low, the noise agrees within 1.2 % and the supply current within 0.8 %. The common-mode error is printed without a prediction.
 
 Search
 ------
