@@ -126,7 +126,7 @@ The benches set vcm to 0.56 of vdd, the sizer's choice in the middle of the wind
 Results
 -------
 
-The figures below were measured by ``signoff run signoff/fdota_sky130.toml`` (signoff 1.6c) on the extracted layout of commit d24ac97, which holds the sizing of commit f92760e, and the verdict of that run was SIGNOFF PASS. Extraction is capacitive only, signoff's default for a cell. The limits of the locked rows are in signoff/fdota_sky130.limits.toml, and those of the project's rows in signoff/fdota_sky130.toml.
+The figures below were measured by ``signoff run signoff/fdota_sky130.toml`` (signoff 1.6c) on the extracted layout of commit 6452d09, which holds the sizing of commit f92760e, and the verdict of that run was SIGNOFF PASS. Extraction is capacitive only, signoff's default for a cell. The limits of the locked rows are in signoff/fdota_sky130.limits.toml, and those of the project's rows in signoff/fdota_sky130.toml.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -224,7 +224,7 @@ Every row also ran at the four corner crossings on the extracted layout of commi
 Response of the extracted layout
 --------------------------------
 
-``make extracted`` has ``signoff extract`` extract the layout, with capacitance only as in the sign-off, and runs the project's ac and noise benches on that netlist at tt with sweeps of their own, 1 Hz to 1 GHz and 1 Hz to 10 MHz (``bin/ronotasizer extracted sky130``). The plots below are its output at commit d24ac97, and CI builds them again for the sign-off's rebuilt check. The tables behind them are written to build/compare/sky130/.
+``make extracted`` has ``signoff extract`` extract the layout, with capacitance only as in the sign-off, and runs the project's ac and noise benches on that netlist at tt with sweeps of their own, 1 Hz to 1 GHz and 1 Hz to 10 MHz (``bin/ronotasizer extracted sky130``). The plots below are its output at commit 6452d09, and CI builds them again for the sign-off's rebuilt check. The tables behind them are written to build/compare/sky130/.
 
 .. image:: fdota_sky130/bode_gain.svg
 .. image:: fdota_sky130/bode_phase.svg
@@ -280,9 +280,9 @@ Layout
 
 Outside the input pair, the two halves of the signal path are mirror images about the cell's vertical centre line, so that f1 and f2, outn and outp, and s1 and s2 see the same wiring. The f1 half holds M3A, M3B, M5, M7 and M9, and of the CMFB the side that senses outn, which is M13, M14, R2, M16A and M16B. The f2 half holds their mirror images. Each unit of a device in one half has a unit of its mirror image at the mirror position in the same row, with source and drain strips and resistor ends mirrored. The two nets of each mirrored pair run on metal 3 spines at mirror positions and share a metal 2 track height in each row where their tracks do not overlap. A device that serves both halves, such as M0, M17, M18 and the bias devices, puts half of its fingers into each half, and an odd finger sits on the centre line. Within a half, a device is interdigitated finger by finger with the other devices of its type, gate net and length, and a device that is alone there is drawn as one unit of all its fingers.
 
-The input pair is a two-row common-centroid array, ABBA over BAAB in units of six fingers, with a one-finger dummy at each end of each row and its own p-tap guard ring. The array sits on the centre line, and the mirror image of each row is the other row with M1 and M2 exchanged. The wiring has the same symmetry. The spines of f1 and f2 lie at mirror positions, and each net of the upper row runs on the metal 2 track height of its image net in the lower row, so that the drain tracks of M1 in one row are the mirror image of those of M2 in the other. In the capacitive extraction of ``make extracted`` at commit d24ac97, f1 carries 77.10 fF of wiring and f2 77.14 fF, less than 0.1 % apart, and outp and outn 85.25 and 85.24 fF, each net summed as in SKY130 fdota with wire resistance, section Wiring of the signal nets. The resistors are folded into five series segments within one row. Wires run on metal 1 and metal 2 within rows and on vertical metal 3 spines between rows, and every port is labelled on metal in the top cell, as are the inner nets tail, f1, f2, s1, s2, cmc and cmo.
+The input pair is a two-row common-centroid array, ABBA over BAAB in units of six fingers, with a one-finger dummy at each end of each row and its own p-tap guard ring. The array sits on the centre line, and the mirror image of each row is the other row with M1 and M2 exchanged. The wiring has the same symmetry. The spines of f1 and f2 lie at mirror positions, and each net of the upper row runs on the metal 2 track height of its image net in the lower row, so that the drain tracks of M1 in one row are the mirror image of those of M2 in the other. In the capacitive extraction of ``make extracted`` at commit 6452d09, f1 carries 77.10 fF of wiring and f2 77.14 fF, less than 0.1 % apart, and outp and outn 85.25 and 85.24 fF, each net summed as in SKY130 fdota with wire resistance, section Wiring of the signal nets. The resistors are folded into five series segments within one row. Wires run on metal 1 and metal 2 within rows and on vertical metal 3 spines between rows, and every port is labelled on metal in the top cell, as are the inner nets tail, f1, f2, s1, s2, cmc and cmo.
 
-The output capacitors take no place in the rows. The generator's cap_mim_m3_2 cells lie over the devices on metal 4 and metal 5, which the routing leaves free, MC1 over the f1 half and MC2 as its mirror image. Each lies beside the spine of its output, and its top plate reaches over that spine on metal 5 and drops to it through via 4, a metal 4 island clear of both bottom plates, and via 3. The bottom plate takes stacks of via 3 and via 2 down to the vss tracks of the rows under its contact edge. Both capacitors with their contacts lie within the transistors' outline, so the outline does not grow for them. A capacitor that stuck out would widen the outline on both sides alike. signoff 1.6c passed its drc, lvs and pex checks on this layout in the sign-off of commit d24ac97.
+The output capacitors take no place in the rows. The generator's cap_mim_m3_2 cells lie over the devices on metal 4 and metal 5, which the routing leaves free, MC1 over the f1 half and MC2 as its mirror image. Each lies beside the spine of its output, and its top plate reaches over that spine on metal 5 and drops to it through via 4, a metal 4 island clear of both bottom plates, and via 3. The bottom plate takes stacks of via 3 and via 2 down to the vss tracks of the rows under its contact edge. Both capacitors with their contacts lie within the transistors' outline, so the outline does not grow for them. A capacitor that stuck out would widen the outline on both sides alike. signoff 1.6c passed its drc, lvs and pex checks on this layout in the sign-off of commit 6452d09.
 
 The printed area, 4315.2 um2, equals the area that signoff's LVS reports for the cell. The drawn area is above the stretch row of 3000 um2 although the gate area, 1974 um2, is below it, because the rows of the placement leave about half the cell to taps, rings, spacing and routing. A sizing whose output capacitors are MOS capacitors, as the sizer chooses where two MiM capacitors would not fit, has them drawn as transistors in the rows.
 

@@ -427,7 +427,7 @@ Beyond the prediction check the predictor also gives the phase margin, the suppl
 Comparison with the sign-off
 ----------------------------
 
-``ronotasizer compare KIT`` runs the predictor on the committed sizing at every corner of the kit's limits file and sets its figures beside those of the last ``signoff run`` (build/signoff/fdota_KIT/spec/values.csv), with their ratio. CI runs it after the sign-off. The table below is runs/compare_sky130/compare.tsv, which ``make compare`` wrote after ``make signoff`` at commit d24ac97, whose verdict was SIGNOFF PASS. The measured figures are those of the extracted layout.
+``ronotasizer compare KIT`` runs the predictor on the committed sizing at every corner of the kit's limits file and sets its figures beside those of the last ``signoff run`` (build/signoff/fdota_KIT/spec/values.csv), with their ratio. CI runs it after the sign-off. The table below is runs/compare_sky130/compare.tsv, which ``make compare`` wrote after ``make signoff`` at commit 6452d09, whose verdict was SIGNOFF PASS. The measured figures are those of the extracted layout.
 
 .. list-table::
    :header-rows: 1
