@@ -209,7 +209,7 @@ proc ::ronotasizer::predict::whole {state name row column} {
 }
 
 # figures of a sizing at a table corner, with the operating point behind them
-proc ::ronotasizer::predict::figures {kit sizing corner vdd cload} {
+proc ::ronotasizer::predict::figures {kit sizing corner vdd cload {cap typical}} {
     set state [dict create kit $kit sizing $sizing vdd $vdd tables {} bodies {}]
     foreach type {nmos pmos} {
         dict set state tables $type [::ronotasizer::tables::kit_table $kit $type $corner]
@@ -236,7 +236,7 @@ proc ::ronotasizer::predict::figures {kit sizing corner vdd cload} {
     set vcm [dict get $point vcm]
     if {[dict exists $sizing devices MC1 type]} {
         set load [expr {$cload + [::ronotasizer::sizing::mim_capacitance $kit \
-            [dict get $sizing devices MC1 w] [dict get $sizing devices MC1 l]]}]
+            [dict get $sizing devices MC1 w] [dict get $sizing devices MC1 l] $cap]}]
     } else {
         set capacitor [at_vgs $state MC1 $vcm [lindex [dict get [::ronotasizer::tables::grid [dict get $state tables nmos]] vds] 0]]
         set load [expr {$cload + [whole $state MC1 $capacitor cgg]}]
@@ -403,7 +403,7 @@ proc ::ronotasizer::predict::comparison {limits sizing measured} {
     set predicted {}
     dict for {corner settings} [dict get $limits corners] {
         dict set predicted $corner [figures $kit $sizing [dict get $settings table] \
-            [dict get $settings vdd] [dict get $settings cload]]
+            [dict get $settings vdd] [dict get $settings cload] [dict get $settings cap]]
     }
     set lines {}
     dict for {row spec} [dict get $limits rows] {
