@@ -427,7 +427,7 @@ Beyond the prediction check the predictor also gives the phase margin, the suppl
 Comparison with the sign-off
 ----------------------------
 
-``ronotasizer compare KIT`` runs the predictor on the committed sizing at every corner of the kit's limits file and sets its figures beside those of the last ``signoff run`` (build/signoff/fdota_KIT/spec/values.csv), with their ratio. CI runs it after the sign-off. The table below is runs/compare_sky130/compare.tsv, which ``make compare`` wrote after ``make signoff`` at commit 6452d09, whose verdict was SIGNOFF PASS. The measured figures are those of the extracted layout.
+``ronotasizer compare KIT`` runs the predictor on the committed sizing at every corner of the kit's limits file and sets its figures beside those of the last ``signoff run`` (build/signoff/fdota_KIT/spec/values.csv), with their ratio. CI runs it after the sign-off. The table below is runs/compare_sky130/compare.tsv, which ``make compare`` wrote at commit 4a198d8 from the figures of ``make signoff`` at commit 6452d09, whose verdict was SIGNOFF PASS, on the same block. The measured figures are those of the extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -442,12 +442,12 @@ Comparison with the sign-off
      - 78.25 / 80.03
    * - ugbw (MHz)
      - 7.69 / 7.37
-     - 6.06 / 5.48
-     - 9.22 / 9.39
+     - 5.65 / 5.48
+     - 9.92 / 9.39
    * - phase_margin (deg)
      - 65.91 / 64.34
-     - 67.81 / 67.45
-     - 64.62 / 61.48
+     - 69.31 / 67.45
+     - 62.77 / 61.48
    * - noise (nV/rtHz)
      - 85.09 / 84.59
      - 98.44 / 97.31
@@ -457,7 +457,7 @@ Comparison with the sign-off
      - 27.57 / 27.51
      - 27.67 / 27.46
 
-Each cell is predicted / measured. Unlike the sizer's row models, the predictor takes the MiM capacitors at their typical capacitance at every corner and leaves out the layout's wiring. It reads the unity-gain frequency 10.7 % high at ss_hot, where the capacitors are at their high corner, 4.5 % high at tt and 1.8 % low at ff_cold, where they are at their low corner. It reads the phase margin 0.4 to 3.1 degrees high, the most at ff_cold. On the sized schematic, which has no wiring, ``signoff sim --schematic`` gave 69.99 degrees at tt (section Sized SKY130 block), above the prediction. The gain is 0.9 to 1.8 dB low, the noise agrees within 1.2 % and the supply current within 0.8 %. The common-mode error is printed without a prediction.
+Each cell is predicted / measured. The predictor takes the MiM capacitors at each corner's capacitor corner, as the sizer's row models do, but leaves out the layout's wiring. It reads the unity-gain frequency 3.1 to 5.6 % high and the phase margin 1.3 to 1.9 degrees high. On the sized schematic, which has no wiring, ``signoff sim --schematic`` gave 69.99 degrees at tt (section Sized SKY130 block), above the prediction. The gain is 0.9 to 1.8 dB low, the noise agrees within 1.2 % and the supply current within 0.8 %. The common-mode error is printed without a prediction.
 
 Search
 ------
