@@ -6,10 +6,10 @@
 # takes the typical ones. A MiM capacitor takes its side plus 2 um of the layout, for the met4 plate around it and
 # the space to the next one.
 # The wiring capacitance on each output and folding node is the sizer's estimate of the extracted layout's. On the
-# outputs it is the 62 fF that signoff's extraction gave outp of the first block with MiM output capacitors, the layout
-# that the sizer chooses where they fit; the committed block, wider by 15 um, has 85 fF. On the folding nodes it is
-# 40 fF, below the 74 fF that the extraction sums for f1 of the first block, because with it the sizer's phase margin
-# of that block lies 0.3 to 0.7 degrees below signoff sim at every corner.
+# outputs it is the 62 fF that signoff's extraction gave outp of a 2030 um2 block with MiM output capacitors, the
+# layout that the sizer chooses where they fit; the committed block, wider by 15 um, has 85 fF. On the folding nodes
+# it is 40 fF, below the 74 fF that the same extraction sums for f1, because with it the sizer's phase margin of the
+# 1820 um2 block of commit 3a94cd6 lies 0.3 to 0.7 degrees below signoff sim at every corner.
 dict create \
     name sky130 \
     signoff_kit sky130 \
