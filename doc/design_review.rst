@@ -189,8 +189,8 @@ These came up while the sizer's blocks were checked on their schematics and extr
      - Each corner carries its passives' corner, and the kit gives the resistor by corner and temperature and the MiM capacitance by corner (doc/sizer.rst, Row models).
      - tests/sizer.test: sizer-5.8 (the MiM capacitance against ngspice at three corners), 5.8.1 (the resistor against ngspice at ss_hot's and ff_cold's passives and temperatures), 5.8.2 and 5.8.3.
    * - SB-3
-     - The wiring estimate of the layout with MOS output capacitors, 150 fF on each output, reads the MiM layout's outputs too heavy: signoff's extraction gives 62 fF. The sizer's first round then read the unity-gain frequency 8 % low and the phase margin at ff_cold 1.9 degrees high, its 1798 um2 block missed the phase margin at ff_cold on the extracted layout by 1.1 degrees, and the guard band of the second round gave 2030 um2.
+     - The wiring estimate of the layout with MOS output capacitors, 150 fF on each output, reads the MiM layout's outputs too heavy: signoff's extraction gives 62 fF on outp of the 2030 um2 block below and 85 fF on that of the committed block. With the old estimate the sizer's first round read the phase margin at ff_cold 1.9 degrees high, its 1798 um2 block missed the phase margin at ff_cold on the extracted layout by 1.1 degrees, and the guard band of the second round gave 2030 um2.
      - minor
-     - The kit's estimate takes the extracted 62 fF on the outputs. The folding nodes keep 40 fF, below the 74 fF that the extraction sums for f1, because with it the phase margin model lies within 0.3 to 0.7 degrees below the extracted MiM layout.
+     - The kit's estimate takes the 62 fF of the 2030 um2 block on the outputs. The folding nodes keep 40 fF, below the 74 fF that the same extraction sums for f1, because with it the phase margin model of the 1820 um2 block of commit 3a94cd6 lies 0.3 to 0.7 degrees below its extracted layout.
      - designs/fdota_sky130/predicted.tsv, where the model's phase margin lies 0.4 to 1.1 degrees below the extracted layout at every corner.
 
