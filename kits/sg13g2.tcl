@@ -1,4 +1,9 @@
 # The threshold mismatch coefficients A_VT in mV um are measured on single fingers at tt in runs/mismatch_sky130/report.txt.
+# The resistor's ohms per um and its two heads' ohms at 30 C, and the factor of temperature on both, are fits to
+# ngspice runs of 5 um and 45 um of rhigh, 0.5 um wide, in the library's res_typ, res_bcs and res_wcs sections at -40,
+# 30 and 125 C, within 0.01 %. The MiM capacitor's capacitance per um2 is cap_carea of cap_typ, cap_bcs and cap_wcs,
+# and the width added to each side stands for the sidewall's 40 aF/um; at 28 um by 12 um it agrees with ngspice
+# within 0.2 %. The sizer's lengths are those of the tables that lie in the ranges of the SKY130 choices.
 dict create \
     name sg13g2 \
     signoff_kit ihp-sg13g2 \
@@ -15,6 +20,7 @@ dict create \
         init {
             {osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi}
             {osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi}
+            {osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi}
         }
     } \
     characterisation {
@@ -33,7 +39,43 @@ dict create \
         noise_vector {onoise_n.x@name.n@model@source}
         noise {flicker _flicker thermal {_idid _igig}}
     } \
+    wiring {output 62e-15 fold 40e-15} \
+    choices {
+        tail {lengths {2 4 6} densities {1 2}}
+        src {lengths {4 6 10} densities {1 2 4}}
+        srcctl {lengths {1 2 4} densities {1 2 4}}
+        pcas {lengths {0.5 1} densities {1 2 4}}
+        ncas {lengths {0.5 1} densities {1 2 4}}
+        sink {lengths {4 6 10} densities {1 2 4}}
+        pstack {lengths {4 6 10} fingers {1} currents {1 2 3 4 6}}
+        nstack {lengths {4 6 10} fingers {1} currents {1 2 3 4 6}}
+        cmdeg {lengths {15 30 60}}
+    } \
     devices {
-        nmos {polarity 1 model sg13_lv_nmos}
-        pmos {polarity -1 model sg13_lv_pmos}
+        nmos {
+            polarity 1
+            model sg13_lv_nmos symbol sg13g2_pr/sg13_lv_nmos.sym generator sg13g2::sg13_lv_nmos
+            terminals {d D g G s S b B} properties {w @wu l @lu ng @nf m 1}
+        }
+        pmos {
+            polarity -1
+            model sg13_lv_pmos symbol sg13g2_pr/sg13_lv_pmos.sym generator sg13g2::sg13_lv_pmos
+            terminals {d D g G s S b B} properties {w @wu l @lu ng @nf m 1}
+        }
+        res {
+            model rhigh symbol sg13g2_pr/rhigh.sym generator sg13g2::rhigh
+            terminals {d P g M} properties {w 0.5u l @lu body vss b 0 m 1 value @ohms} width 0.5
+            ohms_per_um {typical 3215.81 bcs 2411.86 wcs 4019.77} contact_ohms {typical 317.8 bcs 317.8 wcs 317.8}
+            temperature {nominal 30 linear -2.3032e-3 quadratic 2.1146e-6}
+        }
+        mim {
+            model cap_cmim symbol sg13g2_pr/cap_cmim.sym generator sg13g2::cap_cmim
+            terminals {g c0 d c1} properties {w @wu l @lu m 1}
+            area_capacitance {typical 1.5e-15 bcs 1.35e-15 wcs 1.65e-15} width_offset {typical 0.053 bcs 0.059 wcs 0.049}
+            side_min 2 side_max 30 pitch_extra 2.0
+        }
+    } \
+    xschem {
+        rc {$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc}
+        library {$PDK_ROOT/ihp-sg13g2/libs.tech/xschem}
     }

@@ -989,6 +989,20 @@ proc ::ronotasizer::sizer::least_capacitor {figures margin_rows steps} {
 # area and on the nominal noise, phase margin and gain of the path so far.
 proc ::ronotasizer::sizer::search {kit corners rows guards {report puts} {stages 2}} {
     variable choices
+    set saved $choices
+    if {[dict exists $kit choices]} {
+        set choices [dict merge $choices [dict get $kit choices]]
+    }
+    try {
+        return [explore $kit $corners $rows $guards $report $stages]
+    } finally {
+        set choices $saved
+    }
+}
+
+# the search over the choices in force, which a kit may narrow to its own lengths
+proc ::ronotasizer::sizer::explore {kit corners rows guards report stages} {
+    variable choices
     variable count
     variable cache
     variable rules
