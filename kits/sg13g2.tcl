@@ -3,7 +3,11 @@
 # ngspice runs of 5 um and 45 um of rhigh, 0.5 um wide, in the library's res_typ, res_bcs and res_wcs sections at -40,
 # 30 and 125 C, within 0.01 %. The MiM capacitor's capacitance per um2 is cap_carea of cap_typ, cap_bcs and cap_wcs,
 # and the width added to each side stands for the sidewall's 40 aF/um; at 28 um by 12 um it agrees with ngspice
-# within 0.2 %. The sizer's lengths are those of the tables that lie in the ranges of the SKY130 choices.
+# within 0.2 %. The sizer's lengths are those of the tables that lie in the ranges of the SKY130 choices, with lower
+# current densities and more current in the cascode bias stacks, which the 1.08 V corners need.
+# PSP's saturation voltage lies near four thermal voltages in weak inversion, where a device already keeps about half of
+# its gm/gds; BSIM4's on SKY130 lies where it keeps a fifth of it even 50 mV above. The sizer therefore holds every
+# stack at the table's saturation voltage on this kit, with no margin above it.
 dict create \
     name sg13g2 \
     signoff_kit ihp-sg13g2 \
@@ -17,6 +21,10 @@ dict create \
     models {
         library {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib}
         corners {tt mos_tt ss mos_ss ff mos_ff}
+        passives {
+            {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ}
+            {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ}
+        }
         init {
             {osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi}
             {osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi}
@@ -40,15 +48,14 @@ dict create \
         noise {flicker _flicker thermal {_idid _igig}}
     } \
     wiring {output 62e-15 fold 40e-15} \
+    headroom 0.0 \
     choices {
         tail {lengths {2 4 6} densities {1 2}}
-        src {lengths {4 6 10} densities {1 2 4}}
-        srcctl {lengths {1 2 4} densities {1 2 4}}
-        pcas {lengths {0.5 1} densities {1 2 4}}
-        ncas {lengths {0.5 1} densities {1 2 4}}
-        sink {lengths {4 6 10} densities {1 2 4}}
-        pstack {lengths {4 6 10} fingers {1} currents {1 2 3 4 6}}
-        nstack {lengths {4 6 10} fingers {1} currents {1 2 3 4 6}}
+        src {lengths {4 6 10} densities {1 2}}
+        srcctl {lengths {1 2 4} densities {1 2}}
+        sink {lengths {4 6 10} densities {1 2}}
+        pstack {lengths {4 6 10} fingers {1} currents {1 2 3 4}}
+        nstack {lengths {4 6 10} fingers {1} currents {1 2 3 4}}
         cmdeg {lengths {15 30 60}}
     } \
     devices {

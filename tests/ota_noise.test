@@ -44,10 +44,27 @@ test ota_noise-1.3 {the SKY130 models have no gate current, so the OTA current n
     dict get $prediction current
 } -result 0.0
 
+test ota_noise-1.4 {the predicted voltage noise of the SG13G2 schematic at 1 kHz and tt is within 20 % of ngspice's} -body {
+    set sg13g2 [::ronotasizer::kit::load sg13g2]
+    set other [::ronotasizer::noise::design_prediction sg13g2 [file join $work predicted_sg13g2]]
+    set predicted [expr {sqrt([dict get [::ronotasizer::noise::ota_at $other 1e3] voltage]) * 1e9}]
+    set deck [file join $root build sg13g2 tb_noise.spice]
+    set simulated [dict get [::ronotasizer::predict::run_bench $sg13g2 $deck [file join $work bench_sg13g2] vn_1k_nv] vn_1k_nv]
+    set error [expr {abs($predicted - $simulated) / $simulated}]
+    expr {$error < 0.2 ? "within" : "$predicted against $simulated nV/rtHz"}
+} -result within
+
 # command inputs
 test ota_noise-2.1 {a kit without an fdota design is refused} -body {
-    run_tool noise sg13g2 -rf 1e9
-} -match glob -result {1 {ronotasizer: there is no fdota design for kit 'sg13g2': *designs/fdota_sg13g2/sizing.tcl is missing}}
+    set tree [file join $work tree]
+    file delete -force $tree
+    file mkdir $tree
+    foreach folder {bin lib kits} {
+        file copy [file join $root $folder] $tree
+    }
+    set status [catch {exec tclsh [file join $tree bin ronotasizer] noise sg13g2 -rf 1e9 2>@1} output]
+    list $status $output
+} -match glob -result {1 {ronotasizer: there is no fdota design for kit 'sg13g2': *designs/fdota_sg13g2/sizing.tcl is missing*}}
 
 test ota_noise-2.2 {an unknown kit is refused} -body {
     run_tool noise nokit -rf 1e9

@@ -26,6 +26,15 @@ proc ::ronotasizer::kit::load {name} {
     return $kit
 }
 
+# A key of a kit description that a step needs, given as a path of dictionary keys; a
+# description without it stops that step with the key's name.
+proc ::ronotasizer::kit::key {kit step args} {
+    if {![dict exists $kit {*}$args]} {
+        error "kit description [dict get $kit name] has no '[join $args { }]', which the $step needs"
+    }
+    return [dict get $kit {*}$args]
+}
+
 # resolve the kit of a limits file through its signoff name
 proc ::ronotasizer::kit::by_signoff_name {signoff_name} {
     foreach name [names] {

@@ -167,10 +167,7 @@ proc ::ronotasizer::schematic::cell_symbol {kit_name} {
 }
 
 proc ::ronotasizer::schematic::xschem_key {kit key} {
-    if {![dict exists $kit xschem $key]} {
-        error "kit description [dict get $kit name] has no xschem '$key'"
-    }
-    return [dict get $kit xschem $key]
+    ::ronotasizer::kit::key $kit schematic xschem $key
 }
 
 # one row of devices for each group of the topology
@@ -196,9 +193,9 @@ proc ::ronotasizer::schematic::cell_schematic {kit sizing} {
         foreach name $names {
             set device [::ronotasizer::fdota::device $name $sizing]
             set type [dict get $device type]
-            set symbol [dict get $kit devices $type symbol]
-            set terminals [dict get $kit devices $type terminals]
-            set template [dict get $kit devices $type properties]
+            set symbol [::ronotasizer::kit::key $kit schematic devices $type symbol]
+            set terminals [::ronotasizer::kit::key $kit schematic devices $type terminals]
+            set template [::ronotasizer::kit::key $kit schematic devices $type properties]
             set pins [symbol_pins [file join $library $symbol]]
 
             set l [number [dict get $sizing devices $name l]]
@@ -287,10 +284,20 @@ proc ::ronotasizer::schematic::control_text {bench} {
 
 # Models for a standalone run at tt. xschem's tcleval expands PDK_ROOT when it netlists,
 # so the schematic holds no path of this machine.
+# The kit's MOS library at tt, and the typical sections of any libraries of its passives, which
+# the MOS library leaves out on some kits.
 proc ::ronotasizer::schematic::model_text {kit} {
-    set library [string map [list {$PDK_ROOT} {$::env(PDK_ROOT)}] [dict get $kit models library]]
-    set section [dict get $kit models corners tt]
-    return ".lib $library $section\n.param vdd=[dict get $kit vdd] cload=1p"
+    set lines {}
+    set libraries [list [list [dict get $kit models library] [dict get $kit models corners tt]]]
+    if {[dict exists $kit models passives]} {
+        lappend libraries {*}[dict get $kit models passives]
+    }
+    foreach pair $libraries {
+        lassign $pair library section
+        lappend lines ".lib [string map [list {$PDK_ROOT} {$::env(PDK_ROOT)}] $library] $section"
+    }
+    lappend lines ".param vdd=[dict get $kit vdd] cload=1p"
+    return [join $lines \n]
 }
 
 proc ::ronotasizer::schematic::bench_schematic {bench kit sizing} {

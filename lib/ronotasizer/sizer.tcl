@@ -989,18 +989,23 @@ proc ::ronotasizer::sizer::least_capacitor {figures margin_rows steps} {
 # area and on the nominal noise, phase margin and gain of the path so far.
 proc ::ronotasizer::sizer::search {kit corners rows guards {report puts} {stages 2}} {
     variable choices
-    set saved $choices
+    variable rules
+    set saved [list $choices $rules]
     if {[dict exists $kit choices]} {
         set choices [dict merge $choices [dict get $kit choices]]
+    }
+    if {[dict exists $kit headroom]} {
+        dict set rules headroom [dict get $kit headroom]
     }
     try {
         return [explore $kit $corners $rows $guards $report $stages]
     } finally {
-        set choices $saved
+        lassign $saved choices rules
     }
 }
 
-# the search over the choices in force, which a kit may narrow to its own lengths
+# the search over the choices and rules in force, which a kit may set to its own lengths and
+# headroom
 proc ::ronotasizer::sizer::explore {kit corners rows guards report stages} {
     variable choices
     variable count
