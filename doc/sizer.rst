@@ -6,7 +6,7 @@ Sizer
 Variables
 ---------
 
-Every bias current is a whole number of units of ibias (1 uA). A group's density is its fingers per unit of current, and a mirror shares it with its reference, so that the ratio of finger counts is the ratio of currents at equal gate voltage. The cascode replicas MB8 and MB11 carry the cascodes' density, so the cascodes' sources sit where the middle of their bias stacks does, and the stacks' triode devices MB7 and MB10 set the drain voltages of the sources and sinks. The choices are those of ``::ronotasizer::sizer::choices``.
+Every bias current is a whole number of units of ibias (1 uA). A group's density is its fingers per unit of current, and a mirror shares it with its reference, so that the ratio of finger counts is the ratio of currents at equal gate voltage. The cascode replicas MB8 and MB11 carry the cascodes' density, so the cascodes' sources sit where the middle of their bias stacks does, and the stacks' triode devices MB7 and MB10 set the drain voltages of the sources and sinks. The choices are those of ``::ronotasizer::sizer::choices``, and a kit description may replace the choices of any group with its own under its key choices. The table below gives SKY130's.
 
 .. list-table::
    :header-rows: 1
@@ -48,6 +48,8 @@ Every bias current is a whole number of units of ibias (1 uA). A group's density
      - the benches' vcm fraction
      - the middle of the window that headroom leaves at every corner
 
+SG13G2's tables reach 10 um, so its description takes lengths of 4, 6 and 10 um for the sources, sinks and stacks and 2, 4 and 6 um for the tail, and 15, 30 and 60 um of rhigh for the degeneration. Its sources, sinks and cascodes may also run at two fingers a unit, and its stacks at up to 4 units, because the 1.08 V corners leave the cascode bias little room. A grid with four fingers a unit in every mirror and stacks of up to 6 units passed the bound of 10,000 candidates without an end.
+
 Where the kit describes a MiM capacitor, the output capacitors are MiM capacitors drawn over the transistors (sky130_fd_pr__cap_mim_m3_2 on SKY130, between metal4 and metal5, above the routing). They add no gate area. Two of them fit when their sides, each with the 2 um that the plate around it and the space to the next take, cover no more than the gate area of the other transistors, which the drawn outline always exceeds. A candidate whose capacitors would not fit takes MOS capacitors at L = 4 um instead. The MiM capacitance is the PDK's capacitance per um2 over each side plus a width of its own, 2 fF/um2 and 0.15 um at the typical corner, 2.23 fF/um2 and 0.245 um at the high one and 1.78 fF/um2 and 0.055 um at the low one. sizer-5.8 compares it with ngspice runs of the kit's model at the three corners.
 
 Row models
@@ -84,6 +86,8 @@ The sizer evaluates a candidate at every corner of the table, and holds headroom
      - the current through each degeneration resistor with the outputs 0.2 V apart leaves each CMFB device 30 % of its tail current
 
 Each corner of the table names its passives' corner by its res and cap keys, typical where it names none, and the sizer's own crossings take those of the table's corner of the same process. The degeneration resistor R takes that corner and the corner's temperature, and the MiM capacitors that corner. On SKY130, R of the sized block's 109 um is 110 kOhm at tt, 132 kOhm at ss_hot and 91 kOhm at ff_cold; sizer-5.8.1 compares the resistor with ngspice at ss_hot's and ff_cold's passives and temperatures.
+
+Headroom is held above the table's saturation voltage by 50 mV, or by the kit description's own headroom. SG13G2's is zero. PSP's saturation voltage lies near four thermal voltages in weak inversion. At ss_hot and about 0.25 uA per um, sg13_lv_nmos of L = 0.5 and 4 um keeps 52 and 42 % of its gm/gds at 0.5 V there, while nfet_01v8 keeps 17 and 12 % even 50 mV above BSIM4's saturation voltage. With 50 mV on SG13G2 no bias stack leaves a vcm window at ss_hot or at the hot crossing: with the signal path at its lowest current densities, the best NMOS stack needs vcm above 0.61 V at ss_hot and the best PMOS stack allows at most 0.49 V. With no margin the window there is 0.48 to 0.58 V (runs/headroom_sg13g2/run.tcl, whose report is beside it).
 
 A figure that a row has no model for ends the sizer with an error naming the row, before anything is written. The rows startup and settle of the configuration are judged by the benches alone.
 

@@ -5,9 +5,9 @@
 # and the width added to each side stands for the sidewall's 40 aF/um; at 28 um by 12 um it agrees with ngspice
 # within 0.2 %. The sizer's lengths are those of the tables that lie in the ranges of the SKY130 choices, with lower
 # current densities and more current in the cascode bias stacks, which the 1.08 V corners need.
-# PSP's saturation voltage lies near four thermal voltages in weak inversion, where a device already keeps about half of
-# its gm/gds; BSIM4's on SKY130 lies where it keeps a fifth of it even 50 mV above. The sizer therefore holds every
-# stack at the table's saturation voltage on this kit, with no margin above it.
+# PSP's saturation voltage lies near four thermal voltages in weak inversion, where a device keeps 42 to 52 % of its
+# gm/gds at 0.5 V; SKY130's devices keep 12 to 17 % even 50 mV above BSIM4's (runs/headroom_sg13g2). The sizer therefore
+# holds every stack at the table's saturation voltage on this kit, with no margin above it.
 dict create \
     name sg13g2 \
     signoff_kit ihp-sg13g2 \
