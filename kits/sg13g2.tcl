@@ -4,12 +4,20 @@
 # 30 and 125 C, within 0.01 %. The MiM capacitor's capacitance per um2 is cap_carea of cap_typ, cap_bcs and cap_wcs,
 # and the width added to each side stands for the sidewall's 40 aF/um; at 28 um by 12 um it agrees with ngspice
 # within 0.2 %. The sizer's lengths are those of the tables that lie in the ranges of the SKY130 choices.
+# The layout's rules are the Magic tech's DRC values and the generators' geometry, under SKY130's names: m5_width and
+# m5_space are TopMetal1's, the reach over a top plate; m4_wide_space keeps the Metal5 island off the bottom plate;
+# mim_via_space is MIM.i, Via4 to the MiM; mim_metal_space keeps the island's TopVia1 1.117 um from the MiM contact.
+# The generators go without vias over their contacts, where the tracks run, and the resistor without contact bars,
+# whose Metal1 enclosure (CntB.h1) they miss. The MiM contact fills the capacitor, because Magic's MIM.e takes any
+# TopMetal1 across the rim for unrelated metal; the kit's KLayout deck passes it. Magic writes rhigh without its
+# EXTBlock and nSD, which the layout adds to the GDS, grown like pSD.
 dict create \
     name sg13g2 \
     signoff_kit ihp-sg13g2 \
     tables sg13g2 \
     pdk ihp-sg13g2 \
     vdd 1.2 \
+    grid 0.005 \
     finger_width 2.0 \
     lengths {0.13 0.25 0.5 1 2 4 6 10} \
     length_max 10 \
@@ -78,4 +86,79 @@ dict create \
     xschem {
         rc {$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc}
         library {$PDK_ROOT/ihp-sg13g2/libs.tech/xschem}
+    } \
+    magic {
+        rc {$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc}
+        tech ihp-sg13g2
+        parameters {
+            nmos {guard 0 topc 0 botc 1 m 1 viasrc 0 viadrn 0 viagate 0}
+            pmos {guard 0 topc 0 botc 1 m 1 viasrc 0 viadrn 0 viagate 0}
+            res {guard 0 m 1 vias 0 bar 0}
+            mim {nx 1 ny 1 upcontact 1 cap_surround 0}
+        }
+        marks {res {{111 0} {7 0}}}
+    } \
+    layers {
+        m1 metal1 via1 via1 m2 metal2 via2 via2 m3 metal3
+        nwell nwell ptap psubdiff ntap nsubdiff ptapcont psubdiffcont ntapcont nsubdiffcont
+        tap_stack {m1}
+        poly poly channel {nmos nmos pmos pmos} diffusion {nmos ndiff pmos pdiff}
+        resistor xpolyres resistor_contact polycont
+        via3 via3 m4 metal4 via4 via4 m5 metal5 via5 via5 m6 metal6 mimcap mimcapcontact mim_contact mimcapcontact
+        mim_top {m6 via5 m5 via4 m4 via3} mim_bottom {via3 m4 via4}
+    } \
+    rules {
+        track_pitch 0.44
+        track_width 0.2
+        track_extension 0.36
+        track_gap 0.25
+        stub_width 0.16
+        strip_width 0.26
+        via1_size 0.2
+        via1_surround 0.005
+        via2_size 0.2
+        via_extension 0.05
+        m1_space 0.18
+        spine_pitch 0.68
+        spine_width 0.38
+        gate_to_contact 0.19
+        diffusion_end 0.34
+        gate_contact {nmos 0.22 pmos 0.22}
+        gate_contact_extent 0.15
+        gate_extension 0.18
+        resistor_contact 0.36
+        resistor_trim 0
+        resistor_mark 0.18
+        resistor_pitch 0.9
+        resistor_clearance 0.7
+        resistor_segment 2.0
+        resistor_margin 0.6
+        resistor_lane 0.2
+        unit_space 0.28
+        row_space 0.25
+        tap_width 0.3
+        tap_contact 0.16
+        tap_metal 0.26
+        ring_clearance 0.4
+        ring_space 0.3
+        well_enclosure 0.31
+        tap_implant 0.03
+        well_space 0.31
+        tap_distance 18
+        m3_space 0.21
+        m3_area 0.144
+        m4_wide_space 0.24
+        m5_width 1.64
+        m5_space 1.64
+        via3_size 0.2
+        via4_size 0.2
+        via5_size 0.62
+        via4_extension 0
+        mim_surround 0.6
+        mim_end 0.6
+        mim_contact 3.28
+        mim_contact_via 1.96
+        mim_top_inset 0
+        mim_via_space 0.81
+        mim_metal_space 1.12
     }

@@ -87,9 +87,11 @@ dict create \
     layers {
         li locali mcon viali m1 metal1 via1 via1 m2 metal2 via2 via2 m3 metal3
         nwell nwell ptap psubdiff ntap nsubdiff ptapcont psubdiffcont ntapcont nsubdiffcont
+        tap_stack {li mcon m1}
         poly poly channel {nmos nmos pmos pmos} diffusion {nmos ndiff pmos pdiff}
         resistor ppolyres resistor_contact xpolycontact
         via3 via3 m4 metal4 via4 via4 m5 metal5 mimcap mimcap2 mim_contact mim2cc
+        mim_top {m5 via4 m4 via3} mim_bottom {via3}
     } \
     rules {
         track_pitch 0.42
@@ -99,6 +101,7 @@ dict create \
         stub_width 0.17
         strip_width 0.23
         via1_size 0.26
+        via1_surround 0
         via2_size 0.28
         via_extension 0.05
         m1_space 0.14

@@ -25,7 +25,8 @@ proc ::ronotasizer::draw::capacitor_cell {kit rules w l} {
 
     set capacitor [extent [dict get $kit layers mimcap]]
     set contact [extent [dict get $kit layers mim_contact]]
-    set via [extent [dict get $kit layers via4]]
+    set plate_via [lindex [dict get $kit layers mim_top] 1]
+    set via [extent [dict get $kit layers $plate_via]]
     set outline [cell_box]
     lassign $capacitor x0 y0 x1 y1
     set inset [expr {[dict get $rules mim_top_inset] + [dict get $rules via4_extension]}]
@@ -54,25 +55,26 @@ proc ::ronotasizer::draw::capacitor_cell {kit rules w l} {
     return $name
 }
 
-# the capacitors over the transistors, the metal 5 reach and via stack from
-# each top plate down to its net's spine, and the vias from each bottom plate
-# down to the tracks of its net
+# the capacitors over the transistors, the reach on the top stack's metal
+# and its vias from each top plate down to its net's spine, and the vias
+# from each bottom plate down to the tracks of its net; a metal between two
+# vias of a stack gets a pad of the least metal 3 area first, which a
+# larger via then covers
 proc ::ronotasizer::draw::capacitors {kit rules plan} {
     variable cells
     set m3 [dict get $kit layers m3]
-    set m5 [dict get $kit layers m5]
-    set via3 [dict get $kit layers via3]
-    set via4 [dict get $kit layers via4]
-    set via3_size [dict get $rules via3_size]
+    set top [lassign [dict get $kit layers mim_top] reach]
+    set reach [dict get $kit layers $reach]
+    set bottom [dict get $kit layers mim_bottom]
     set half_pad [expr {[dict get $rules spine_width] / 2}]
     set pad [::ronotasizer::layout::pad_length $rules]
     set scale [expr {[cif scale out] * 1000.0}]
     foreach capacitor [dict get $plan capacitors] {
         set device [dict get $capacitor device]
         set name [capacitor_name [dict get $capacitor w] [dict get $capacitor l]]
-        lassign [dict get $cells $name] left right bottom
+        lassign [dict get $cells $name] left right bottom_offset
         lassign [dict get $capacitor box] x0 y0
-        set y [expr {$y0 + $bottom}]
+        set y [expr {$y0 + $bottom_offset}]
         if {[dict get $capacitor flip]} {
             set x [expr {$x0 - $right}]
             box values [um $x] [um $y] [um $x] [um $y]
@@ -92,15 +94,25 @@ proc ::ronotasizer::draw::capacitors {kit rules plan} {
         }
 
         lassign [dict get $capacitor island] x y
-        rectangle $m5 {*}[dict get $capacitor stub]
-        square $via4 $x $y [dict get $rules via4_size]
-        square $via3 $x $y $via3_size
+        rectangle $reach {*}[dict get $capacitor stub]
+        via_stack $kit $rules $top $x $y $half_pad $pad
 
         foreach contact [dict get $capacitor contacts] {
             lassign $contact x y
             rectangle $m3 [expr {$x - $half_pad}] [expr {$y - $pad / 2}] [expr {$x + $half_pad}] [expr {$y + $pad / 2}]
             via2 $kit $x $y [dict get $rules via2_size] [dict get $rules via_extension]
-            square $via3 $x $y $via3_size
+            via_stack $kit $rules $bottom $x $y $half_pad $pad
         }
+    }
+}
+
+# a stack that starts and ends with a cut: the metal pads between its cuts, then the cuts
+proc ::ronotasizer::draw::via_stack {kit rules stack x y half_pad pad} {
+    for {set i 1} {$i < [llength $stack] - 1} {incr i 2} {
+        rectangle [dict get $kit layers [lindex $stack $i]] [expr {$x - $half_pad}] [expr {$y - $pad / 2}] \
+            [expr {$x + $half_pad}] [expr {$y + $pad / 2}]
+    }
+    foreach cut [::ronotasizer::layout::stack_cuts $stack 0] {
+        square [dict get $kit layers $cut] $x $y [dict get $rules ${cut}_size]
     }
 }

@@ -1,5 +1,6 @@
 namespace eval ::ronotasizer::draw {
     variable cells {}
+    variable marks {}
     variable prefix fdota
 }
 
@@ -88,6 +89,7 @@ proc ::ronotasizer::draw::unit_cell {kit rules type l nf} {
 # placed turned by 90 degrees so that it lies along its row
 proc ::ronotasizer::draw::resistor_cell {kit rules name l} {
     variable cells
+    variable marks
     set body [extent [dict get $kit layers resistor]]
     set contacts [extent [dict get $kit layers resistor_contact]]
     set half_body [expr {$l / 2 - [dict get $rules resistor_trim]}]
@@ -99,6 +101,12 @@ proc ::ronotasizer::draw::resistor_cell {kit rules name l} {
     lassign [cell_box] x0 y0 x1 y1
     if {$x0 != -$x1 || $y0 != -$y1} {
         error "generator cell $name is not centred on its origin: {$x0 $y0 $x1 $y1} nm"
+    }
+    if {[dict exists $kit magic marks res]} {
+        set grow [dict get $rules resistor_mark]
+        foreach layer [dict get $kit magic marks res] {
+            dict lappend marks $name [list {*}$layer [expr {$x0 - $grow}] [expr {$y0 - $grow}] [expr {$x1 + $grow}] [expr {$y1 + $grow}]]
+        }
     }
     save $name
     dict set cells $name [list $x1 $y1]
@@ -143,7 +151,7 @@ proc ::ronotasizer::draw::place_resistor {kit rules row unit instance} {
     }
 
     set m1 [dict get $kit layers m1]
-    set half [expr {[dict get $rules via1_size] / 2}]
+    set half [expr {[dict get $rules via1_size] / 2 + [dict get $rules via1_surround]}]
     set reach [expr {[tcl::mathfunc::max {*}$lengths] / 2 - [dict get $rules resistor_trim] + [dict get $rules resistor_contact] / 2}]
     set side [expr {[dict exists $unit flip] && [dict get $unit flip] ? -1 : 1}]
     for {set j 0} {$j < [llength $offsets] - 1} {incr j} {

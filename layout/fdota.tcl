@@ -49,12 +49,16 @@ proc ::ronotasizer::draw::main {kit_name sizing_path output} {
     set sizing [::ronotasizer::sizing::load $sizing_path $kit]
     set cell [dict get $sizing cell]
     cd $output
+
+    # extents are read back in internal units, whatever units the kit's rc file chose
+    units internal
     set plan [top $kit $sizing]
 
     puts "cell_box_nm = [cell_box]"
     puts "plan_box_nm = [dict get $plan drawn]"
     save $cell
     gds write $cell.gds
+    ::ronotasizer::layout::gds_add_boxes $cell.gds $::ronotasizer::draw::marks
 
     drc style drc(full)
     drc check

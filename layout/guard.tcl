@@ -1,5 +1,6 @@
-# tap ring on the inside of a box: tap diffusion, contacts, local interconnect
-# and metal 1 all the way round
+# tap ring on the inside of a box: tap diffusion, its contacts and the
+# kit's tap stack up to metal 1 all the way round; the stack alternates
+# conductor and cut, the conductors below the top one as wide as a contact
 proc ::ronotasizer::draw::tap_ring {kit rules box tap contact} {
     lassign $box x0 y0 x1 y1
     set width [dict get $rules tap_width]
@@ -7,16 +8,24 @@ proc ::ronotasizer::draw::tap_ring {kit rules box tap contact} {
     set half_contact [expr {[dict get $rules tap_contact] / 2}]
     set half_metal [expr {[dict get $rules tap_metal] / 2}]
     set inset [expr {$width + [dict get $rules tap_contact] + $centre}]
-    set li [dict get $kit layers li]
-    set mcon [dict get $kit layers mcon]
-    set m1 [dict get $kit layers m1]
+    set conductors {}
+    set cuts [list $contact]
+    set index 0
+    foreach role [dict get $kit layers tap_stack] {
+        if {[incr index] % 2} {
+            lappend conductors [dict get $kit layers $role] $half_contact
+        } else {
+            lappend cuts [dict get $kit layers $role]
+        }
+    }
+    lset conductors end $half_metal
 
     rectangle $tap $x0 $y0 $x1 [expr {$y0 + $width}]
     rectangle $tap $x0 [expr {$y1 - $width}] $x1 $y1
     rectangle $tap $x0 $y0 [expr {$x0 + $width}] $y1
     rectangle $tap [expr {$x1 - $width}] $y0 $x1 $y1
 
-    foreach {layer half} [list $li $half_contact $m1 $half_metal] {
+    foreach {layer half} $conductors {
         foreach y [list [expr {$y0 + $centre}] [expr {$y1 - $centre}]] {
             rectangle $layer [expr {$x0 + $centre - $half}] [expr {$y - $half}] [expr {$x1 - $centre + $half}] [expr {$y + $half}]
         }
@@ -26,7 +35,7 @@ proc ::ronotasizer::draw::tap_ring {kit rules box tap contact} {
     }
 
     # contact rows stop short of the corners so that the cut arrays of two sides never meet
-    foreach layer [list $contact $mcon] {
+    foreach layer $cuts {
         foreach y [list [expr {$y0 + $centre}] [expr {$y1 - $centre}]] {
             rectangle $layer [expr {$x0 + $inset}] [expr {$y - $half_contact}] [expr {$x1 - $inset}] [expr {$y + $half_contact}]
         }

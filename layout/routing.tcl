@@ -13,6 +13,8 @@ proc ::ronotasizer::draw::routing {kit rules plan} {
     set via1_size [dict get $rules via1_size]
     set via2_size [dict get $rules via2_size]
     set extension [dict get $rules via_extension]
+    set surround [dict get $rules via1_surround]
+    set half_pad [expr {$half_via1 + $surround}]
 
     foreach row [dict get $plan rows] {
         set y [dict get $row y]
@@ -29,22 +31,22 @@ proc ::ronotasizer::draw::routing {kit rules plan} {
                 rectangle $m1 [expr {$x - $half_stub}] $contact_y [expr {$x + $half_stub}] [expr {$track_y + $reach}]
             } elseif {$kind eq "end"} {
                 set end_y [expr {$y + $offset}]
-                rectangle $m1 [expr {$x - $half_via1}] [expr {min($end_y, $track_y) - $reach}] \
-                    [expr {$x + $half_via1}] [expr {max($end_y, $track_y) + $reach}]
+                rectangle $m1 [expr {$x - $half_pad}] [expr {min($end_y, $track_y) - $reach}] \
+                    [expr {$x + $half_pad}] [expr {max($end_y, $track_y) + $reach}]
             } elseif {$track_y + $reach > $y + $width} {
                 rectangle $m1 [expr {$x - $half_strip}] [expr {$y + $width / 2}] [expr {$x + $half_strip}] [expr {$track_y + $reach}]
             }
-            via1 $kit $x $track_y $via1_size $extension
+            via1 $kit $x $track_y $via1_size $extension $surround
         }
         foreach join [::ronotasizer::layout::joined_pads $rules $row] {
             lassign $join net x0 x1
             set track_y [::ronotasizer::layout::track_y $rules $row $net]
-            rectangle $m1 [expr {$x0 - $half_via1}] [expr {$track_y - $reach}] [expr {$x1 + $half_via1}] [expr {$track_y + $reach}]
+            rectangle $m1 [expr {$x0 - $half_pad}] [expr {$track_y - $reach}] [expr {$x1 + $half_pad}] [expr {$track_y + $reach}]
         }
 
         set supply_y [::ronotasizer::layout::track_y $rules $row [dict get $row supply]]
         foreach x [dict get $row sides] {
-            via1 $kit $x $supply_y $via1_size $extension
+            via1 $kit $x $supply_y $via1_size $extension $surround
         }
     }
 
@@ -61,10 +63,12 @@ proc ::ronotasizer::draw::routing {kit rules plan} {
 }
 
 # the metal below a via reaches past it across the wire too, since a strip,
-# stub or track narrower than the via does not count as its enclosure
-proc ::ronotasizer::draw::via1 {kit x y size extension} {
+# stub or track narrower than the via does not count as its enclosure; some
+# kits want it past the sides as well
+proc ::ronotasizer::draw::via1 {kit x y size extension surround} {
     set half [expr {$size / 2}]
-    rectangle [dict get $kit layers m1] [expr {$x - $half}] [expr {$y - $half - $extension}] [expr {$x + $half}] [expr {$y + $half + $extension}]
+    rectangle [dict get $kit layers m1] [expr {$x - $half - $surround}] [expr {$y - $half - $extension}] \
+        [expr {$x + $half + $surround}] [expr {$y + $half + $extension}]
     square [dict get $kit layers via1] $x $y $size
 }
 

@@ -615,4 +615,112 @@ test layout-5.5 {a sizing with MiM capacitors fails on a kit that describes none
         [catch {::ronotasizer::layout::plan $mim $nokit} planned] $planned
 } -match glob -result {1 {sizing dictionary */nokit_sizing.tcl: device MC1 is a MiM capacitor, which kit nokit does not describe} 1 {device MC1 is a MiM capacitor, which kit nokit does not describe}}
 
+# SG13G2
+
+set sg13g2 [::ronotasizer::kit::load sg13g2]
+set sg13g2_rules [::ronotasizer::layout::rules $sg13g2]
+set sg13g2_sizing [::ronotasizer::sizing::load [file join $root tests cases layout_sg13g2.tcl] $sg13g2]
+
+# boundaries of a GDS file as {structure layer datatype}, once each
+proc gds_boundaries {path} {
+    set data [slurp_binary $path]
+    set found {}
+    set name ""
+    set boundary 0
+    set offset 0
+    while {$offset + 4 <= [string length $data]} {
+        binary scan $data @${offset}Sucu length type
+        if {$length < 4} {
+            break
+        }
+        switch -- $type {
+            6 {set name [string trimright [string range $data [expr {$offset + 4}] [expr {$offset + $length - 1}]] \0]}
+            8 {set boundary 1}
+            13 {binary scan $data @[expr {$offset + 4}]S layer}
+            14 {
+                binary scan $data @[expr {$offset + 4}]S datatype
+                if {$boundary} {
+                    lappend found [list $name $layer $datatype]
+                }
+            }
+            17 {set boundary 0}
+        }
+        incr offset $length
+    }
+    return [lsort -unique $found]
+}
+
+proc slurp_binary {path} {
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    return $data
+}
+
+test layout-6.1 {the SG13G2 plan places every finger of every transistor, both resistors and both capacitors} -body {
+    set plan [::ronotasizer::layout::plan $sg13g2_sizing $sg13g2]
+    set fingers [device_fingers $plan]
+    set wrong {}
+    foreach name [::ronotasizer::fdota::device_names] {
+        set entry [dict get $sg13g2_sizing devices $name]
+        if {[dict exists $entry type]} {
+            continue
+        }
+        if {![dict exists $fingers $name] || [dict get $fingers $name] != ([dict exists $entry nf] ? [dict get $entry nf] : 1)} {
+            lappend wrong $name
+        }
+    }
+    list $wrong [dict get $fingers dummy] [lmap capacitor [dict get $plan capacitors] {dict get $capacitor device}]
+} -result {{} 4 {MC1 MC2}}
+
+test layout-6.2 {the SG13G2 halves are mirror images about the centre and the pair has its point symmetry} -body {
+    set plan [::ronotasizer::layout::plan $sg13g2_sizing $sg13g2]
+    list [mirror_faults $plan $sg13g2_rules] [pair_faults $plan $sg13g2_rules] \
+        [lmap sequence [pair_sequences $plan] {lrange $sequence 1 end-1}]
+} -result {{} {} {{M1 M2 M2 M1} {M2 M1 M1 M2}}}
+
+test layout-6.3 {the SG13G2 capacitors lie within the outline, apart, each island clear of both and its plate via the kit's TopVia1} -body {
+    set plan [::ronotasizer::layout::plan $sg13g2_sizing $sg13g2]
+    lassign [dict get $plan drawn] x0 y0 x1 y1
+    set half [expr {[dict get $sg13g2_rules plate_via_size] / 2}]
+    set faults {}
+    foreach capacitor [dict get $plan capacitors] {
+        lassign [dict get $capacitor cell] left bottom right top
+        if {$left < $x0 || $bottom < $y0 || $right > $x1 || $top > $y1} {
+            lappend faults "[dict get $capacitor device] outside"
+        }
+        lassign [dict get $capacitor island] x y
+        foreach other [dict get $plan capacitors] {
+            lassign [dict get $other box] left bottom right top
+            set gap [expr {max($left - $x - $half, $x - $half - $right, $bottom - $y - $half, $y - $half - $top)}]
+            if {$gap < [dict get $sg13g2_rules mim_metal_space]} {
+                lappend faults "island of [dict get $capacitor device] at $gap nm from [dict get $other device]"
+            }
+        }
+    }
+    set space [expr {[lindex [dict get [capacitor_of $plan MC2] cell] 0] - [lindex [dict get [capacitor_of $plan MC1] cell] 2]}]
+    list [expr {$space >= [dict get $sg13g2_rules m5_space]}] $faults [dict get $sg13g2_rules plate_via_size] \
+        [::ronotasizer::layout::size_lines $plan]
+} -result {1 {} 620 {{width_um = 119.100} {height_um = 29.640} {area_um2 = 3530.12}}}
+
+test layout-6.4 {an SG13G2 kit description without a rule or layer that the layout needs is refused, naming it} -body {
+    lmap path {rules {rules tap_width} {rules resistor_mark} {rules via5_size} {layers tap_stack} {layers via5}} {
+        set partial $sg13g2
+        dict unset partial {*}$path
+        catch {::ronotasizer::layout::plan $sg13g2_sizing $partial} message
+        set message
+    }
+} -result {{kit description sg13g2 has no layout rules} {kit description sg13g2 has no rule tap_width for its layout} {kit description sg13g2 has no rule resistor_mark for its layout} {kit description sg13g2 has no rule via5_size for its MiM capacitors} {kit description sg13g2 has no layer tap_stack for its layout} {kit description sg13g2 has no layer via5 for its layout}}
+
+test layout-6.5 {Magic draws the SG13G2 block with no full DRC error and gives its resistors the marks that Magic leaves out} -body {
+    set path [file join $root tests cases layout_sg13g2.tcl]
+    set output [file join $work layout_sg13g2]
+    set lines [::ronotasizer::layout::build sg13g2 $output $path]
+    set plan [::ronotasizer::layout::plan $sg13g2_sizing $sg13g2]
+    set marks [lmap item [gds_boundaries [file join $output fdota.gds]] {
+        expr {[lindex $item 1] in {7 111} ? $item : [continue]}
+    }]
+    list [expr {$lines eq [::ronotasizer::layout::size_lines $plan]}] $marks
+} -result {1 {{fdota_res_l36_nf1 111 0} {fdota_res_l36_nf1 7 0}}}
+
 cleanupTests

@@ -1,4 +1,22 @@
-namespace eval ::ronotasizer::layout {}
+namespace eval ::ronotasizer::layout {
+    variable required_rules {
+        track_pitch track_width track_extension track_gap stub_width strip_width
+        via1_size via1_surround via2_size via_extension m1_space spine_pitch spine_width
+        gate_to_contact diffusion_end gate_contact gate_contact_extent gate_extension
+        resistor_contact resistor_trim resistor_pitch resistor_clearance resistor_segment resistor_margin resistor_lane
+        unit_space row_space tap_width tap_contact tap_metal ring_clearance ring_space
+        well_enclosure tap_implant well_space tap_distance
+    }
+    variable required_layers {
+        m1 via1 m2 via2 m3 nwell ptap ntap ptapcont ntapcont tap_stack
+        poly channel diffusion resistor resistor_contact
+    }
+    variable capacitor_rules {
+        mim_surround mim_end mim_contact mim_contact_via mim_top_inset mim_via_space mim_metal_space
+        m3_space m3_area m4_wide_space m5_width m5_space via4_extension
+    }
+    variable capacitor_layers {mimcap mim_contact mim_top mim_bottom}
+}
 
 # plan lengths are whole nanometres so that sums of rule values stay exact
 proc ::ronotasizer::layout::nm {um} {
@@ -10,8 +28,22 @@ proc ::ronotasizer::layout::um {nm} {
 }
 
 proc ::ronotasizer::layout::rules {kit} {
+    variable required_rules
+    variable required_layers
     if {![dict exists $kit rules]} {
         error "kit description [dict get $kit name] has no layout rules"
+    }
+    if {![dict exists $kit layers]} {
+        error "kit description [dict get $kit name] has no layout layers"
+    }
+    foreach key $required_rules {
+        if {![dict exists $kit rules $key]} {
+            error "kit description [dict get $kit name] has no rule $key for its layout"
+        }
+    }
+    require_layers $kit $required_layers
+    if {[dict exists $kit magic marks res] && [llength [dict get $kit magic marks res]] > 0 && ![dict exists $kit rules resistor_mark]} {
+        error "kit description [dict get $kit name] has no rule resistor_mark for its layout"
     }
     set rules {}
     dict for {key value} [dict get $kit rules] {
@@ -31,10 +63,45 @@ proc ::ronotasizer::layout::rules {kit} {
     if {[dict exists $kit devices res width]} {
         dict set rules resistor_width [nm [dict get $kit devices res width]]
     }
+
+    # capacitor vias by place: the plate via under the reach metal, the via
+    # that lands on a spine, and the widest via up from a bottom plate pad
+    if {[dict exists $kit layers mim_top] && [dict exists $kit layers mim_bottom]} {
+        set top [stack_cuts [dict get $kit layers mim_top] 1]
+        set bottom [stack_cuts [dict get $kit layers mim_bottom] 0]
+        set missing [lmap cut [concat $top $bottom] {expr {[dict exists $rules ${cut}_size] ? [continue] : $cut}}]
+        if {[llength $top] > 0 && [llength $bottom] > 0 && [llength $missing] == 0} {
+            dict set rules plate_via_size [dict get $rules [lindex $top 0]_size]
+            dict set rules spine_via_size [dict get $rules [lindex $top end]_size]
+            dict set rules bottom_via_size [tcl::mathfunc::max {*}[lmap cut $bottom {dict get $rules ${cut}_size}]]
+        }
+    }
     return $rules
 }
 
 # unit geometry
+
+# a stack role names a list of roles, each of which needs its layer too
+proc ::ronotasizer::layout::require_layers {kit roles} {
+    foreach role $roles {
+        if {![dict exists $kit layers $role]} {
+            error "kit description [dict get $kit name] has no layer $role for its layout"
+        }
+        if {$role in {tap_stack mim_top mim_bottom}} {
+            require_layers $kit [dict get $kit layers $role]
+        }
+    }
+}
+
+# metal and cut roles of a stack alternate; a capacitor's top stack starts
+# with the reach metal, its bottom stack with a cut
+proc ::ronotasizer::layout::stack_cuts {stack first} {
+    set cuts {}
+    for {set i $first} {$i < [llength $stack]} {incr i 2} {
+        lappend cuts [lindex $stack $i]
+    }
+    return $cuts
+}
 
 proc ::ronotasizer::layout::unit_width {rules l nf} {
     set step [expr {$l + 2 * [dict get $rules gate_to_contact]}]
@@ -885,8 +952,11 @@ proc ::ronotasizer::layout::capacitors {sizing kit} {
     if {![dict exists $kit devices mim]} {
         error "device [lindex $names 0] is a MiM capacitor, which kit [dict get $kit name] does not describe"
     }
-    foreach key {mim_surround mim_end mim_contact mim_contact_via mim_top_inset mim_via_space mim_metal_space
-            m3_space m3_area m4_wide_space m5_width m5_space via3_size via4_size via4_extension} {
+    variable capacitor_rules
+    variable capacitor_layers
+    require_layers $kit $capacitor_layers
+    set cuts [concat [stack_cuts [dict get $kit layers mim_top] 1] [stack_cuts [dict get $kit layers mim_bottom] 0]]
+    foreach key [concat $capacitor_rules [lmap cut [lsort -unique $cuts] {string cat $cut _size}]] {
         if {![dict exists $kit rules $key]} {
             error "kit description [dict get $kit name] has no rule $key for its MiM capacitors"
         }
@@ -960,9 +1030,10 @@ proc ::ronotasizer::layout::place_capacitors {rules pairs rows spines width draw
     set centre [expr {$width / 2}]
     set grid [dict get $rules grid]
     set pitch [dict get $rules spine_pitch]
-    set half_via3 [expr {[dict get $rules via3_size] / 2}]
+    set half_spine_via [expr {[dict get $rules spine_via_size] / 2}]
+    set half_bottom [expr {[dict get $rules bottom_via_size] / 2}]
     set half_m5 [expr {[dict get $rules m5_width] / 2}]
-    set island [expr {[dict get $rules via4_size] / 2}]
+    set island [expr {[dict get $rules plate_via_size] / 2}]
     set reach [expr {$island + max([dict get $rules mim_metal_space], [dict get $rules mim_surround] + [dict get $rules m4_wide_space])}]
     lassign $drawn low_x low_y high_x high_y
     set placed {}
@@ -1002,7 +1073,7 @@ proc ::ronotasizer::layout::place_capacitors {rules pairs rows spines width draw
         # along: the middle of the outline, as far as the island stays on the spine and under the top plate
         set spine [dict get $spines [dict get $first top]]
         set middle [expr {(($low_y + $high_y) / 2 / $grid) * $grid}]
-        set island_y [clamp $middle [expr {[dict get $spine y0] + $half_via3}] [expr {[dict get $spine y1] - $half_via3}]]
+        set island_y [clamp $middle [expr {[dict get $spine y0] + $half_spine_via}] [expr {[dict get $spine y1] - $half_spine_via}]]
         set hold [expr {$l / 2 - [dict get $rules mim_top_inset] - $half_m5}]
         set bottom [expr {[clamp $middle [expr {$island_y - $hold}] [expr {$island_y + $hold}]] - $l / 2}]
         set bottom [expr {(max($bottom, $low_y + [dict get $rules mim_end]) / $grid) * $grid}]
@@ -1022,8 +1093,8 @@ proc ::ronotasizer::layout::place_capacitors {rules pairs rows spines width draw
             [expr {max($x + $half_m5, $plate_edge)}] [expr {$island_y + $half_m5}]]
 
         # bottom plate vias between the capacitor and the plate contact's via, at spine slots free on both sides
-        set inner [expr {$contact + $sign * ([dict get $rules mim_via_space] + $half_via3)}]
-        set outer [expr {$contact + $sign * ([dict get $rules mim_contact_via] - $half_via3)}]
+        set inner [expr {$contact + $sign * ([dict get $rules mim_via_space] + $half_bottom)}]
+        set outer [expr {$contact + $sign * ([dict get $rules mim_contact_via] - $half_bottom)}]
         set low_slot [expr {int(ceil(double(min($inner, $outer) - $centre) / $pitch))}]
         set high_slot [expr {int(floor(double(max($inner, $outer) - $centre) / $pitch))}]
         set contacts {}
@@ -1469,4 +1540,62 @@ proc ::ronotasizer::layout::check_log {text log cell} {
     return [lmap key {width_um height_um area_um2} {
         format "%s = %s" $key [lindex [dict get $values $key] 0]
     }]
+}
+
+# GDS stream
+
+# an 8-byte GDS real: sign, excess-64 exponent of 16, 56-bit fraction
+proc ::ronotasizer::layout::gds_real {bytes} {
+    binary scan $bytes cu* values
+    set fraction 0.0
+    foreach value [lrange $values 1 end] {
+        set fraction [expr {$fraction * 256 + $value}]
+    }
+    set head [lindex $values 0]
+    set value [expr {$fraction / 2.0 ** 56 * 16.0 ** (($head & 0x7f) - 64)}]
+    return [expr {$head & 0x80 ? -$value : $value}]
+}
+
+# Magic leaves some of a kit's marker layers out of the GDS that it writes;
+# boxes adds them as boundaries, a dict of structure name to a list of
+# {layer datatype x0 y0 x1 y1} in nm, to the structures of that name
+proc ::ronotasizer::layout::gds_add_boxes {path boxes} {
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    set result {}
+    set metres 1e-9
+    set name ""
+    set offset 0
+    while {$offset + 4 <= [string length $data]} {
+        binary scan $data @${offset}Sucu length type
+        if {$length < 4} {
+            break
+        }
+        set record [string range $data $offset [expr {$offset + $length - 1}]]
+        if {$type == 0x03} {
+            set metres [gds_real [string range $record 12 19]]
+        } elseif {$type == 0x06} {
+            set name [string trimright [string range $record 4 end] \0]
+        } elseif {$type == 0x07 && [dict exists $boxes $name]} {
+            foreach box [dict get $boxes $name] {
+                lassign $box layer datatype x0 y0 x1 y1
+                set points [lmap nm [list $x0 $y0 $x1 $y0 $x1 $y1 $x0 $y1 $x0 $y0] {
+                    expr {int(round($nm * 1e-9 / $metres))}
+                }]
+                append result [binary format Scc 4 8 0] [binary format SccS 6 13 2 $layer] \
+                    [binary format SccS 6 14 2 $datatype] [binary format SccI* 44 16 3 $points] [binary format Scc 4 17 0]
+            }
+            dict unset boxes $name
+        }
+        append result $record
+        incr offset $length
+    }
+    if {[dict size $boxes] > 0} {
+        error "GDS file $path has no structure [lindex [dict keys $boxes] 0]"
+    }
+    append result [string range $data $offset end]
+    set channel [open $path wb]
+    puts -nonewline $channel $result
+    close $channel
 }

@@ -27,6 +27,7 @@ On a machine with the tools below and the kits under `PDK_ROOT`, these two comma
 | `bin/ronotasizer schematic sky130 ?-out FOLDER? ?-sizing SIZING?` | writes the schematics of a sizing, the committed one unless `-sizing` names another, into designs/fdota_sky130/ or FOLDER, and netlists them into build/sky130/ |
 | `bin/ronotasizer layout sky130` | runs the Magic generators and writes build/sky130/fdota.gds |
 | `bin/ronotasizer layout sky130 -out FOLDER -sizing FILE` | draws the layout of another sizing into FOLDER/fdota.gds |
+| `bin/ronotasizer layout sg13g2 -out build/sg13g2 -sizing tests/cases/layout_sg13g2.tcl` | draws the SG13G2 block of the provisional sizing, until the sizer writes designs/fdota_sg13g2/sizing.tcl |
 | `bin/ronotasizer area sky130` | prints the total gate area of the sizing dictionary |
 | `make designs` | copies the sizer's last sizing and predicted figures into designs/fdota_sky130/ and rewrites the committed schematics |
 | `make signoff` | builds and runs `signoff run signoff/fdota_sky130.toml` |
