@@ -14,7 +14,7 @@
 # The generators go without vias over their contacts, where the tracks run, and the resistor without contact bars,
 # whose Metal1 enclosure (CntB.h1) they miss. The MiM contact fills the capacitor, because Magic's MIM.e takes any
 # TopMetal1 across the rim for unrelated metal; the kit's KLayout deck passes it. Magic writes rhigh without its
-# EXTBlock and nSD, which the layout adds to the GDS, grown like pSD.
+# EXTBlock and nSD, which the layout adds to the GDS, grown like pSD. A MiM capacitor takes its side plus about 4 um.
 dict create \
     name sg13g2 \
     signoff_kit ihp-sg13g2 \
