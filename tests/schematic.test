@@ -326,4 +326,43 @@ test schematic-7.3 {netlisting fails when xschem is not on PATH} -setup {
     unset -nocomplain ::auto_execs(xschem)
 } -returnCodes error -match glob -result {xschem is not on PATH*}
 
+# SG13G2
+set sg13g2 [::ronotasizer::kit::load sg13g2]
+set sg13g2_sizing_path [::ronotasizer::sizing::default_path sg13g2]
+set sg13g2_sizing [::ronotasizer::sizing::load $sg13g2_sizing_path $sg13g2]
+
+test schematic-7.1 {an SG13G2 kit description without a key that the schematic needs is refused with the key's name} -body {
+    set bare $sg13g2
+    dict unset bare devices nmos symbol
+    set symbol [catch {::ronotasizer::schematic::cell_schematic $bare $sg13g2_sizing} first]
+    set bare $sg13g2
+    dict unset bare xschem library
+    set library [catch {::ronotasizer::schematic::cell_schematic $bare $sg13g2_sizing} second]
+    list $symbol $first $library $second
+} -result {1 {kit description sg13g2 has no 'devices nmos symbol', which the schematic needs} 1 {kit description sg13g2 has no 'xschem library', which the schematic needs}}
+
+test schematic-7.2 {every netlisted W of the SG13G2 block is a whole number of unit fingers, as many as its ng} -body {
+    set casedir [file join $work sg13g2]
+    file delete -force $casedir
+    ::ronotasizer::schematic::write sg13g2 [file join $casedir sch] $sg13g2_sizing_path
+    ::ronotasizer::schematic::netlist sg13g2 [file join $casedir sch] [file join $casedir build]
+    set text [slurp [file join $casedir build fdota.spice]]
+    set faults {}
+    set count 0
+    foreach line [regexp -all -inline -line {^\S+ .* sg13_lv_[np]mos .*$} $text] {
+        if {![regexp {\mw=([0-9.]+)u\M} $line -> w] || ![regexp {\mng=([0-9]+)\M} $line -> ng]} {
+            lappend faults "unparsed: $line"
+            continue
+        }
+        set fingers [expr {$w / [dict get $sg13g2 finger_width]}]
+        if {abs($fingers - round($fingers)) > 1e-9 || round($fingers) != $ng} {
+            lappend faults "[lindex $line 0] has w=${w}u and ng=$ng"
+        }
+        incr count
+    }
+    list [expr {$count == [llength [lmap name [::ronotasizer::fdota::device_names] {
+        expr {[::ronotasizer::fdota::is_transistor $name $sg13g2_sizing] ? $name : [continue]}
+    }]]}] $faults
+} -result {1 {}}
+
 cleanupTests
