@@ -28,7 +28,7 @@ R and C name the library's resistor and capacitor sections, which move the CMFB 
 
 ## Where vcm sits
 
-The sizer holds headroom at the two crossings of its own, slow devices at -40 C and fast devices at 125 C, both at 1.08 V, with the passives of the table's slow and fast corners, and puts vcm in the middle of the window that every corner leaves. The table below is runs/headroom_sg13g2/window.txt, which runs/headroom_sg13g2/window.tcl wrote at commit 11021f1 from the sizer's own model of the sized block with the outputs 0.1 V either side of vcm. No margin is held above PSP's saturation voltage on this kit (doc/sizer.rst, Row models).
+The sizer holds headroom at the two crossings of its own, slow devices at -40 C and fast devices at 125 C, both at 1.08 V, with the passives of the table's slow and fast corners, and puts vcm in the middle of the window that every corner leaves. The table below is runs/headroom_sg13g2/window.txt, which runs/headroom_sg13g2/window.tcl wrote at commit 11021f1 from the sizer's own model of the sized block with the outputs 0.1 V either side of vcm. No margin is held above PSP's saturation voltage on this kit (Sizer, section Row models).
 
 | corner | vdd (V) | window (V) | vcm (V) |
 |---|---|---|---|
@@ -38,4 +38,4 @@ The sizer holds headroom at the two crossings of its own, slow devices at -40 C 
 | ss_cold | 1.08 | 0.564 to 0.711 | 0.572 |
 | ff_hot | 1.08 | 0.524 to 0.588 | 0.572 |
 
-At ss, -40 C and 1.08 V the window opens at 0.564 V, near the 0.56 V that the plan reckoned, and vcm = 0.53 vdd sits 8 mV above that edge. The window's top at that corner, 0.711 V, lies above the plan's 0.61 V. The windows of all corners taken as fractions of their supplies overlap only from 0.522 to 0.539 of vdd, bounded by ss_cold from below and ss_hot from above, so vcm has about 9 mV to either edge at 1.08 V. The swing bench at ss_cold and at ss_hot_low_rc met every swing row with that vcm. The headroom of each transistor at the crossings was not read from the schematic; the sizer's model holds every stack at its saturation voltage there.
+At ss, -40 C and 1.08 V the window opens at 0.564 V, near the 0.56 V that the plan reckoned, and vcm = 0.53 vdd sits 8 mV above that edge. The window's top at that corner, 0.711 V, lies above the plan's 0.61 V. The windows of all corners taken as fractions of their supplies overlap only from 0.522 to 0.539 of vdd, bounded by ss_cold from below and ss_hot from above, so vcm keeps 8 mV to the lower edge and 10 mV to the upper one at 1.08 V. The swing bench at ss_cold and at ss_hot_low_rc met every swing row with that vcm. The headroom of each transistor at the crossings was not read from the schematic; the sizer's model holds every stack at its saturation voltage there.
