@@ -1,17 +1,17 @@
 # ronotasizer
 
-ronotasizer is a Tcl tool that takes the specification table of a fully differential OTA with common-mode feedback and returns its schematic, testbenches and layout. The block, `fdota`, is a folded cascode with an NMOS input pair and a differential-difference CMFB. It is drawn for SKY130 (nfet_01v8, pfet_01v8 at 1.8 V), and SG13G2 (sg13_lv_nmos, sg13_lv_pmos at 1.2 V) follows. The tool writes the xschem schematic and testbenches from a sizing dictionary, has xschem netlist them in batch mode, and draws the layout with the kit's Magic device generators.
+ronotasizer is a Tcl tool that takes the specification table of a fully differential OTA with common-mode feedback and returns its schematic, testbenches and layout. The block, `fdota`, is a folded cascode with an NMOS input pair and a differential-difference CMFB. It is drawn for SKY130 (nfet_01v8, pfet_01v8 at 1.8 V) and SG13G2 (sg13_lv_nmos, sg13_lv_pmos at 1.2 V). The tool writes the xschem schematic and testbenches from a sizing dictionary, has xschem netlist them in batch mode, and draws the layout with the kit's Magic device generators.
 
-`ronotasizer characterise` builds the gm/ID tables of both kits from ngspice sweeps (doc/tables.rst), and `ronotasizer noise` splits the input-referred current noise of a transimpedance stage around fdota as section 5.4.1 of *Electrochemical noise limits of femtoampere-sensing, CMOS-integrated transimpedance amplifiers* does, with the OTA's noise predicted from those tables (doc/noise_model.rst). `ronotasizer size` reads a limits table and returns the sizes of fdota with the least total gate area that meets every row of it at every corner (doc/sizer.rst). The committed SKY130 block comes from it, and its datasheet is doc/fdota_sky130.rst.
+`ronotasizer characterise` builds the gm/ID tables of both kits from ngspice sweeps (doc/tables.rst), and `ronotasizer noise` splits the input-referred current noise of a transimpedance stage around fdota as section 5.4.1 of *Electrochemical noise limits of femtoampere-sensing, CMOS-integrated transimpedance amplifiers* does, with the OTA's noise predicted from those tables (doc/noise_model.rst). `ronotasizer size` reads a limits table and returns the sizes of fdota with the least total gate area that meets every row of it at every corner (doc/sizer.rst). Both committed blocks come from it, and their datasheets are doc/fdota_sky130.rst and doc/fdota_sg13g2.rst.
 
 ## Setting up and running
 
-On a machine with the tools below and the kits under `PDK_ROOT`, these two commands build the SKY130 block from the locked table and run the tests:
+On a machine with the tools below and the kits under `PDK_ROOT`, these two commands build the SKY130 block from its committed sizing and run the tests:
 
     make
     make test
 
-`make` writes the schematics and netlists into build/sky130/ and the layout into build/sky130/fdota.gds. `make test` builds the device tables where they are missing or older than the characteriser, runs the tcltest suites and ends with a line `N passed, N failed`. Run it with `-j` to build the tables in parallel. `.ci/run` builds the tables, the block and the plots, runs the tests, the sign-off and the comparison of predicted and signed-off figures, and prints the pending list.
+`make` writes the schematics and netlists into build/sky130/ and the layout into build/sky130/fdota.gds, and `make KIT=sg13g2` does the same for the SG13G2 block in build/sg13g2/. Every make target below takes `KIT=sg13g2` in the same way. `make test` builds the device tables where they are missing or older than the characteriser, runs the tcltest suites and ends with a line `N passed, N failed`. Run it with `-j` to build the tables in parallel. `.ci/run` builds the tables, sizes and builds both blocks with their plots, runs the tests, both sign-offs and the comparisons of predicted and signed-off figures, and prints the pending list. It fails when either sign-off fails.
 
 | command | what it does |
 |---|---|
@@ -27,10 +27,11 @@ On a machine with the tools below and the kits under `PDK_ROOT`, these two comma
 | `bin/ronotasizer schematic sky130 ?-out FOLDER? ?-sizing SIZING?` | writes the schematics of a sizing, the committed one unless `-sizing` names another, into designs/fdota_sky130/ or FOLDER, and netlists them into build/sky130/ |
 | `bin/ronotasizer layout sky130` | runs the Magic generators and writes build/sky130/fdota.gds |
 | `bin/ronotasizer layout sky130 -out FOLDER -sizing FILE` | draws the layout of another sizing into FOLDER/fdota.gds |
-| `bin/ronotasizer layout sg13g2 -out build/sg13g2 -sizing tests/cases/layout_sg13g2.tcl` | draws the SG13G2 block of the provisional sizing, until the sizer writes designs/fdota_sg13g2/sizing.tcl |
+| `bin/ronotasizer layout sg13g2 -out build/sg13g2/case -sizing tests/cases/layout_sg13g2.tcl` | draws the SG13G2 layout case of the layout tests, a sizing taken from the SKY130 block with MiM capacitors |
 | `bin/ronotasizer area sky130` | prints the total gate area of the sizing dictionary |
 | `make designs` | copies the sizer's last sizing and predicted figures into designs/fdota_sky130/ and rewrites the committed schematics |
 | `make signoff` | builds and runs `signoff run signoff/fdota_sky130.toml` |
+| `make sizing KIT=sg13g2` and `make signoff KIT=sg13g2` | size and sign off the SG13G2 block from signoff/fdota_sg13g2.limits.toml and signoff/fdota_sg13g2.toml |
 
 ## Sign-off
 
