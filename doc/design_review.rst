@@ -194,3 +194,43 @@ These came up while the sizer's blocks were checked on their schematics and extr
      - The kit's estimate takes the 62 fF of the 2030 um2 block on the outputs. The folding nodes keep 40 fF, below the 74 fF that the same extraction sums for f1, because with it the phase margin model of the 1820 um2 block of commit 3a94cd6 lies 0.3 to 0.7 degrees below its extracted layout.
      - designs/fdota_sky130/predicted.tsv, where the model's phase margin lies 0.4 to 1.1 degrees below the extracted layout at every corner.
 
+Findings of the SG13G2 block
+----------------------------
+
+These came up while the SG13G2 block was sized, drawn and signed off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - SG-1
+     - With 50 mV held above the table's saturation voltage, no bias stack leaves a vcm window at ss_hot or at the hot crossing: the best NMOS stack needs vcm above 0.61 V at ss_hot and the best PMOS stack allows at most 0.49 V. PSP's saturation voltage lies near four thermal voltages in weak inversion, where sg13_lv_nmos keeps 42 to 52 % of its gm/gds at 0.5 V, while nfet_01v8 keeps 12 to 17 % 50 mV above BSIM4's.
+     - serious
+     - The kit description sets the headroom above the saturation voltage, zero on SG13G2 and 50 mV on SKY130 (doc/sizer.rst, Row models).
+     - runs/headroom_sg13g2 (the windows with both margins and the gm/gds of both kits), the swing rows in ``signoff run signoff/fdota_sg13g2.toml`` and at the four crossings (SG13G2 fdota at the corner crossings).
+   * - SG-2
+     - SKY130's grid has lengths that SG13G2's tables do not reach (8 to 20 um) and one finger a unit in the sources and sinks, whose current density leaves no headroom at 1.08 V. A grid with four fingers a unit in every mirror and stacks of up to 6 units passed the bound of 10,000 candidates without an end.
+     - serious
+     - The kit description replaces the grid of its groups under its key choices: lengths within its tables, up to two fingers a unit and stacks of up to 4 units. The sizer then judged 952 candidates on the SG13G2 table.
+     - The sizing stage of CI, which sizes both blocks, and tests/sizer.test 6.1 and 6.2 for the bound.
+   * - SG-3
+     - Magic writes rhigh into the GDS without its EXTBlock and nSD layers, so signoff's LVS found no resistor in the layout.
+     - serious
+     - The layout adds both layers to the resistor cells after Magic writes the GDS.
+     - The lvs check of ``signoff run signoff/fdota_sg13g2.toml``, and tests/layout.test, which reads the two layers in the GDS.
+   * - SG-4
+     - The output capacitors of the sized block need 1.2 to 1.4 pF, and one cap_cmim of the generator's largest side, 30 um, gives 1.35 pF at cap_typ and 1.22 pF at cap_bcs. Two of them would not fit within the gate area of the other transistors, so the sizer took MOS capacitors of 224 um2 of gate area.
+     - minor
+     - None yet. Arrays of MiM capacitors and a fit rule from the drawn outline rather than the gate area would remove that area.
+     - The sized block in the SG13G2 datasheet.
+   * - SG-5
+     - The sizer's supply current model reads 28 uA where signoff sim on the extracted layout gives 30.0 to 32.1 uA, and its gain reads 1.8 to 5.0 dB high.
+     - minor
+     - None yet. Neither row binds: the supply limit is 50 uA and the gain's 50 dB.
+     - designs/fdota_sg13g2/predicted.tsv.
+
