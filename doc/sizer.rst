@@ -351,6 +351,11 @@ The binding rows are the noise at ss_hot, 97.3 nV/rtHz on the layout against 100
 
 A sizing of commit 3a94cd6 gave 1820 um2 with the resistor and the MiM capacitors at their typical values at every corner. Its degeneration was then taken 11 % too high at tt and 34 % too high at ff_cold, where the library's low resistor corner and -40 C meet, so the steering rule held there only in the model: with the resistor at its corner the CMFB devices of that sizing steer 78 % of their tail current at ff_cold, past the rule's 70 %. Its extracted layout met every row, the swing rows included.
 
+Sized SG13G2 block
+------------------
+
+``make sizing KIT=sg13g2`` at commit 7e189a5 gave 1462 um2 of gate area in one round, 28 uA by the model, with MOS output capacitors of 14 fingers at L = 4 um. It judged 952 candidates and took 98 s on six cores, the layout and signoff sim included. designs/fdota_sg13g2/predicted.tsv holds the model's figure and signoff sim's on the extracted layout for every row and corner. The model reads the phase margin 1.7 to 2.9 degrees below the layout and the noise within 3 %, the common-mode loop's margin 3.6 to 5.0 degrees below it, the unity-gain frequency 2.6 to 10.6 % high, the gain 1.8 to 5.0 dB high and the supply current 7 to 13 % low. The rows closest to their limits on the layout are the noise at ss_hot, 99.69 nV/rtHz against 100, and the common-mode loop's phase margin, 64.4 to 65.6 degrees against 60, which the model held at 60.3 to 61.8 degrees. The SG13G2 datasheet gives the block's figures.
+
 Predictor
 ---------
 
