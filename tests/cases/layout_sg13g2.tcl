@@ -1,4 +1,4 @@
-# a provisional SG13G2 sizing from the SKY130 block, lengths clipped to the kit, for drawing the layout before the sizer runs
+# an SG13G2 sizing taken from the SKY130 block, lengths clipped to the kit, with MiM output capacitors, for the layout tests
 dict create \
     kit sg13g2 \
     cell fdota \
