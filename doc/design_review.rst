@@ -28,7 +28,7 @@ Findings of the first review
    * - DR-3
      - The sizer's grid of candidates passes its bound by orders of magnitude.
      - serious
-     - The search runs in stages: a first stage on the currents and the input pair, branch-and-bound over the signal groups with area bounds and nominal pruning, and a completion of the bias groups from bounds computed once per option. The sized block took about 8,000 candidates a round (doc/sizer.rst).
+     - The search runs in stages: a first stage on the currents and the input pair, branch-and-bound over the signal groups with area bounds and nominal pruning, and a completion of the bias groups from bounds computed once per option. The sized block took about 8,000 candidates a round (Sizer).
      - tests/sizer.test, sizer-6.1 and 6.2, and the sizing stage in CI, which reruns the sizer and compares its sizing with the committed one.
    * - DR-4
      - A swap_kit_tables fault whose build re-runs sizing is counted by signoff as no catch.
@@ -63,7 +63,7 @@ Findings of the first review
    * - DR-10
      - The noise budget did not close at ss_hot with the planned sizes.
      - serious
-     - The first cut is sized at ss_hot with all six signal-path devices (doc/fdota_sky130.rst, section Noise).
+     - The first cut was sized at ss_hot with all six signal-path devices, and the sizer holds the noise row at every corner with the same devices (Sizer, section Row models).
      - The noise row at every corner in ``signoff run``, and runs/sizing_sky130/run.sh for the figures of the calculation.
    * - DR-11
      - The area stretch row is missed on both kits.
@@ -94,7 +94,7 @@ Both cases were read against the plan. The first was simulated on the schematic 
      - A staged search that fixes the input pair before the sources and sinks can return a block far above the least area.
      - serious for the area goal
      - The currents and the input pair are variables of the branch-and-bound. The first stage only discards choices and bounds the area of each branch, and the area bound then weighs the sources' and sinks' area against the pair's.
-     - tests/sizer.test, sizer-6.3, and the sized block in doc/sizer.rst, where the input pair takes 768 um2 of 2228.
+     - tests/sizer.test, sizer-6.3, and the sized block in the sizer's reference (Sizer, section Sized SKY130 block), where the input pair takes 768 um2 of 1974.
 
 Findings of the review after the first block
 --------------------------------------------
@@ -111,12 +111,12 @@ Findings of the review after the first block
    * - DR-12
      - The planned tables have no Cdg, so the sizer cannot see the input pair's right-half-plane zero, and BSIM4 reports the drain junction apart from Cdd.
      - serious
-     - Every table row holds cdg, the magnitude of dQd/dVg with overlap, and cjd, the drain junction, per finger of a row of eight fingers (doc/tables.rst). The sizer's phase-margin model counts the zero at gm_in / Cdg, and its folding-node pole counts the junctions (doc/sizer.rst).
+     - Every table row holds cdg, the magnitude of dQd/dVg with overlap, and cjd, the drain junction, per finger of a row of eight fingers (Device tables). The sizer's phase-margin model counts the zero at gm_in / Cdg, and its folding-node pole counts the junctions (Sizer).
      - tests/characterise.test compares cgg and cdg with the AC gate and drain currents of a four-finger device within 3 %, and cdd plus cjd with its drain-driven AC current within 10 %, for each kit and device. tests/sizer.test, sizer-5.4, checks the sizer's phase margin with the zero against a hand calculation from the table rows.
    * - DR-13
      - The budget without output capacitors cannot meet the phase margin.
      - serious
-     - comp is a sized group: the sizer takes the least MC1 and MC2 that hold the phase margin rows, as the kit's MiM capacitors over the transistors where two of them fit within the gate area of the rest, and as MOS capacitors otherwise (doc/sizer.rst, Variables). The layout draws the MiM capacitors on metal 4 and metal 5 over the two halves as mirror images.
+     - comp is a sized group: the sizer takes the least MC1 and MC2 that hold the phase margin rows, as the kit's MiM capacitors over the transistors where two of them fit within the gate area of the rest, and as MOS capacitors otherwise (Sizer, section Variables). The layout draws the MiM capacitors on metal 4 and metal 5 over the two halves as mirror images.
      - The phase_margin and phase_margin_swing rows at every corner in ``signoff run``. tests/sizer.test: sizer-5.8 (the MiM capacitance against ngspice), 5.9 to 5.12 (equal capacitance gives equal figures, no gate area, the fit just inside and one micrometre past, the sizing written). tests/sizing.test 2.12 to 2.15 and 3.2, tests/schematic.test 2.4 and tests/layout.test 4.6 and 5.1 to 5.5.
    * - DR-14
      - The candidate bound does not fit CI, and an unmeetable table runs to it.
@@ -186,7 +186,7 @@ These came up while the sizer's blocks were checked on their schematics and extr
    * - SB-2
      - The sizer took the degeneration resistor at 1112 ohms per um and 590 ohms of heads at every corner, and the MiM capacitors at their typical value. In ngspice the resistor is 11 % lower at tt and 34 % lower at ff_cold, where the library's low resistor corner meets -40 C, and signoff's corners take the capacitors 11 % high at ss_hot and 11 % low at ff_cold. The CMFB devices of the 1820 um2 sizing of commit 3a94cd6 steer 78 % of their tail current at ff_cold, past the rule's 70 %, where the sizer read less.
      - serious
-     - Each corner carries its passives' corner, and the kit gives the resistor by corner and temperature and the MiM capacitance by corner (doc/sizer.rst, Row models).
+     - Each corner carries its passives' corner, and the kit gives the resistor by corner and temperature and the MiM capacitance by corner (Sizer, section Row models).
      - tests/sizer.test: sizer-5.8 (the MiM capacitance against ngspice at three corners), 5.8.1 (the resistor against ngspice at ss_hot's and ff_cold's passives and temperatures), 5.8.2 and 5.8.3.
    * - SB-3
      - The wiring estimate of the layout with MOS output capacitors, 150 fF on each output, reads the MiM layout's outputs too heavy: signoff's extraction gives 62 fF on outp of the 2030 um2 block below and 85 fF on that of the committed block. With the old estimate the sizer's first round read the phase margin at ff_cold 1.9 degrees high, its 1798 um2 block missed the phase margin at ff_cold on the extracted layout by 1.1 degrees, and the guard band of the second round gave 2030 um2.
@@ -211,7 +211,7 @@ These came up while the SG13G2 block was sized, drawn and signed off.
    * - SG-1
      - With 50 mV held above the table's saturation voltage, no bias stack leaves a vcm window at ss_hot or at the hot crossing: the best NMOS stack needs vcm above 0.61 V at ss_hot and the best PMOS stack allows at most 0.49 V. PSP's saturation voltage lies near four thermal voltages in weak inversion, where sg13_lv_nmos keeps 42 to 52 % of its gm/gds at 0.5 V, while nfet_01v8 keeps 12 to 17 % 50 mV above BSIM4's.
      - serious
-     - The kit description sets the headroom above the saturation voltage, zero on SG13G2 and 50 mV on SKY130 (doc/sizer.rst, Row models).
+     - The kit description sets the headroom above the saturation voltage, zero on SG13G2 and 50 mV on SKY130 (Sizer, section Row models).
      - runs/headroom_sg13g2 (the windows with both margins and the gm/gds of both kits), the swing rows in ``signoff run signoff/fdota_sg13g2.toml`` and at the four crossings (SG13G2 fdota at the corner crossings).
    * - SG-2
      - SKY130's grid has lengths that SG13G2's tables do not reach (8 to 20 um) and one finger a unit in the sources and sinks, whose current density leaves no headroom at 1.08 V. A grid with four fingers a unit in every mirror and stacks of up to 6 units passed the bound of 10,000 candidates without an end.
@@ -224,10 +224,10 @@ These came up while the SG13G2 block was sized, drawn and signed off.
      - The layout adds both layers to the resistor cells after Magic writes the GDS.
      - The lvs check of ``signoff run signoff/fdota_sg13g2.toml``, and tests/layout.test, which reads the two layers in the GDS.
    * - SG-4
-     - The output capacitors of the sized block need 1.2 to 1.4 pF, and one cap_cmim of the generator's largest side, 30 um, gives 1.35 pF at cap_typ and 1.22 pF at cap_bcs. Two of them would not fit within the gate area of the other transistors, so the sizer took MOS capacitors of 224 um2 of gate area.
+     - No single cap_cmim holds the common-mode loop's margin of the sized block. At the generator's largest side, 30 um, 1.22 pF at cap_bcs, the sizer's model gives 58.75 degrees at ff_cold against 60, where the block's MOS capacitors of 14 fingers give 60.85 (runs/headroom_sg13g2/window.txt). The sizer therefore took MOS capacitors, 224 um2 of the block's gate area.
      - minor
-     - None yet. Arrays of MiM capacitors and a fit rule from the drawn outline rather than the gate area would remove that area.
-     - The sized block in the SG13G2 datasheet.
+     - None yet. Arrays of MiM capacitors over the transistors would remove that area.
+     - The sized block in the SG13G2 datasheet, and the cm_phase_margin row of ``signoff run signoff/fdota_sg13g2.toml``.
    * - SG-5
      - The sizer's supply current model reads 28 uA where signoff sim on the extracted layout gives 30.0 to 32.1 uA, and its gain reads 1.8 to 5.0 dB high.
      - minor

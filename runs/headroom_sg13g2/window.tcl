@@ -28,3 +28,21 @@ dict for {name corner} $corners {
     puts [format "%-9s %6.2f %7.3f %7.3f %7.3f" $name $vdd [expr {$low * $vdd}] [expr {$high * $vdd}] \
         [expr {[dict get $candidate vcm_fraction] * $vdd}]]
 }
+
+# the margins that the output capacitors leave, as the sized MOS capacitors and as the largest MiM capacitor
+puts ""
+puts "# phase margins in degrees by the sizer's model with the outputs at vcm"
+puts [format "%-9s %-22s %8s %8s" corner capacitor margin cm_margin]
+set side [dict get $kit devices mim side_max]
+dict for {name corner} $corners {
+    if {![dict get $corner rows]} {
+        continue
+    }
+    set rest [::ronotasizer::sizer::evaluate $kit $candidate $corner 1e-6 0]
+    set fingers [dict get $candidate comp_fingers]
+    foreach {label complete} [list "MOS, $fingers fingers" [list $fingers 0.0] \
+            "MiM, $side um a side" [list 0 [::ronotasizer::sizing::mim_capacitance $kit $side $side [dict get $corner cap]]]] {
+        set figures [::ronotasizer::sizer::complete $rest {*}$complete]
+        puts [format "%-9s %-22s %8.2f %8.2f" $name $label [dict get $figures phase_margin] [dict get $figures cm_phase_margin]]
+    }
+}
