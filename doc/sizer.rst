@@ -354,7 +354,7 @@ A sizing of commit 3a94cd6 gave 1820 um2 with the resistor and the MiM capacitor
 Sized SG13G2 block
 ------------------
 
-``make sizing KIT=sg13g2`` at commit 7e189a5 gave 1462 um2 of gate area in one round, 28 uA by the model, with MOS output capacitors of 14 fingers at L = 4 um. It judged 952 candidates and took 98 s on six cores, the layout and signoff sim included. designs/fdota_sg13g2/predicted.tsv holds the model's figure and signoff sim's on the extracted layout for every row and corner. The model reads the phase margin 1.7 to 2.9 degrees below the layout and the noise within 3 %, the common-mode loop's margin 3.6 to 5.0 degrees below it, the unity-gain frequency 2.6 to 10.6 % high, the gain 1.8 to 5.0 dB high and the supply current 6.5 to 12.8 % low. The rows closest to their limits on the layout are the noise at ss_hot, 99.69 nV/rtHz against 100, and the common-mode loop's phase margin, 64.4 to 65.6 degrees against 60, which the model held at 60.3 to 61.8 degrees. The SG13G2 datasheet gives the block's figures.
+``make sizing KIT=sg13g2`` at commit 7e189a5 gave 1462 um2 of gate area in one round, 28 uA by the model, with MOS output capacitors of 14 fingers at L = 4 um, since no single MiM capacitor of the kit holds the common-mode loop's margin at ff_cold (Design review findings, SG-4). It judged 952 candidates and took 98 s on six cores, the layout and signoff sim included. designs/fdota_sg13g2/predicted.tsv holds the model's figure and signoff sim's on the extracted layout for every row and corner. The model reads the phase margin 1.7 to 2.9 degrees below the layout and the noise within 3 %, the common-mode loop's margin 3.6 to 5.0 degrees below it, the unity-gain frequency 2.6 to 10.6 % high, the gain 1.8 to 5.0 dB high and the supply current 6.5 to 12.8 % low. The rows closest to their limits on the layout are the noise at ss_hot, 99.69 nV/rtHz against 100, and the common-mode loop's phase margin, 64.4 to 65.6 degrees against 60, which the model held at 60.3 to 61.8 degrees. The SG13G2 datasheet gives the block's figures.
 
 Predictor
 ---------

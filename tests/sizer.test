@@ -240,6 +240,30 @@ test sizer-5.8.1 {the degeneration resistor agrees with ngspice at ss_hot's and 
     }
 } -result {agrees agrees}
 
+test sizer-5.8.4 {SG13G2's rhigh and cap_cmim agree with ngspice at their corners within 0.5 %} -body {
+    set sg13g2 [::ronotasizer::kit::load sg13g2]
+    set folder [file join $work sg13g2_passives]
+    set models [::ronotasizer::kit::path [file dirname [dict get $sg13g2 models library]]]
+    set results {}
+    foreach {corner temp} {typical 27 wcs 125 bcs -40} {
+        set section [dict get {typical typ wcs wcs bcs bcs} $corner]
+        set deck [join [list "* rhigh and cap_cmim at $corner" ".lib $models/cornerRES.lib res_$section" \
+            ".lib $models/cornerCAP.lib cap_$section" ".temp $temp" "XR1 a 0 0 rhigh w=0.5e-6 l=30e-6 m=1 b=0" \
+            "XC1 c 0 cap_cmim w=28e-6 l=12e-6" "V1 a 0 dc 0.1" "V2 c 0 dc 0 ac 1" \
+            .control op {let ohms = 0.1 / (-i(V1))} {print ohms} {ac lin 1 1e6 1e6} \
+            {let farads = imag(-i(V2)) / (2 * pi * 1e6)} {print farads} .endc .end] \n]
+        set output [::ronotasizer::kit::simulate $sg13g2 [file join $folder $corner] passives.spice $deck]
+        if {![regexp -line {^ohms\s+=\s+(\S+)} $output -> ohms] || ![regexp -line {^farads\s+=\s+(\S+)} $output -> farads]} {
+            error "ngspice printed no resistance or capacitance at $corner: $output"
+        }
+        set resistance [::ronotasizer::sizing::resistance $sg13g2 30 $corner $temp]
+        set capacitance [::ronotasizer::sizing::mim_capacitance $sg13g2 28 12 $corner]
+        lappend results [expr {abs($resistance / $ohms - 1) < 0.005 && abs($capacitance / $farads - 1) < 0.005 ? "agrees" \
+            : "$corner: $resistance against $ohms ohms, $capacitance against $farads F"}]
+    }
+    set results
+} -result {agrees agrees agrees}
+
 test sizer-5.8.2 {a passive corner that the kit does not give fails} -body {
     ::ronotasizer::sizing::resistance $kit 109 wcs 27
 } -returnCodes error -result {kit sky130 gives its res no ohms_per_um at the corner 'wcs'}
