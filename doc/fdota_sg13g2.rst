@@ -10,7 +10,7 @@ The circuit and its device names are those of the SKY130 block (fdota on SKY130,
 
 The CMFB compares outp and outn with vcm in two NMOS pairs, M11 with M12 and M13 with M14. Each transistor has its own tail (M15A, M15B, M16A, M16B), and a resistor (R1, R2) joins the two sources of each pair. The vcm-side drains meet in the PMOS diode M17, whose gate drives M3B and M4B, and the output-side drains meet in the diode M18. All bias currents come from the reference current sunk at ibias by the diode MB1. MB2 with MB3 sets vpb, MB4 with MB5 sets nb, and the stacks MB6 to MB8 and MB9 to MB11 set the cascode gate voltages vpc and vnc.
 
-R1 and R2 are each 30 um of rhigh, 0.5 um wide. By ``::ronotasizer::sizing::resistance`` with the resistor model of the SG13G2 kit description, a fit to ngspice runs of the library's res_typ, res_wcs and res_bcs sections, each is 97.5 kOhm at the typical section and 27 C, 96.8 kOhm at ss_hot, where res_wcs meets 125 C, and 85.1 kOhm at ff_cold, where res_bcs meets -40 C. At 125 C the resistor's negative temperature coefficient takes back what the high section adds, so the degeneration is at its least at ff_cold and near its typical value at the other two corners.
+R1 and R2 are each 30 um of rhigh, 0.5 um wide. By ``::ronotasizer::sizing::resistance`` with the resistor model of the SG13G2 kit description, a fit to ngspice runs of the library's res_typ, res_wcs and res_bcs sections that the test sizer-5.8.4 checks, each is 97.5 kOhm at the typical section and 27 C, 96.8 kOhm at ss_hot, where res_wcs meets 125 C, and 85.1 kOhm at ff_cold, where res_bcs meets -40 C. At 125 C the resistor's negative temperature coefficient takes back what the high section adds, so the degeneration is at its least at ff_cold and near its typical value at the other two corners.
 
 The output capacitors MC1 and MC2 are NMOS capacitors of 14 fingers at L = 4 um, each with its gate at its output and its source, drain and body at vss. By the SG13G2 device tables at the gate voltage vcm, as the predictor takes them, each is 1.31 pF at tt, 1.21 pF at ss_hot and 1.41 pF at ff_cold. The sizer took MOS capacitors because no MiM capacitor served (Sizer, section Variables). A cap_cmim of the generator's largest side, 30 um, is 1.35 pF at the typical corner but 1.22 pF at bcs, too little for the common-mode loop's phase margin at ff_cold in the sizer's model. Two MiM capacitors would also fit over the transistors by the sizer's rule only up to 20 um a side, 0.60 pF each at the typical corner, against the 1238 um2 of gate area of the other transistors.
 
@@ -332,4 +332,4 @@ Weaknesses
 - The MOS output capacitors take 224 um2 of the 1462 um2 of gate area. MiM capacitors would take none, but cap_cmim of the generator's largest side is too small at bcs for the common-mode loop in the sizer's model.
 - The drawn area, 3873.2 um2, is 873.2 um2 above the stretch row of 3000 um2.
 - The mirrored sources and sinks, M3A and M4A, M3B and M4B, and M9 and M10, lie in opposite halves, so a process gradient across the cell adds to their mismatch, which only the input pair's array cancels.
-- CI extracts capacitance only, and no run with wire resistance has been made on this block. No test of the suite compares the SG13G2 resistor model with ngspice.
+- CI extracts capacitance only, and no run with wire resistance has been made on this block.
