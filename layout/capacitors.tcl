@@ -1,9 +1,6 @@
 proc ::ronotasizer::draw::capacitor_name {w l} {
     variable prefix
-    set sizes [lmap length [list $w $l] {
-        string map {. p} [string trimright [string trimright [::ronotasizer::layout::um $length] 0] .]
-    }]
-    return [format "%s_mim_w%s_l%s" $prefix {*}$sizes]
+    return [format "%s_mim_w%s_l%s" $prefix [length_label $w] [length_label $l]]
 }
 
 # one generator cell for each capacitor size; its capacitor, top plate

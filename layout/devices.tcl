@@ -35,10 +35,14 @@ proc ::ronotasizer::draw::cell_box {} {
     return [lmap value [box values] {expr {int(round($value * $scale))}}]
 }
 
+# a length in nm as it appears in a cell name, 0.5 um as 0p5
+proc ::ronotasizer::draw::length_label {nm} {
+    string map {. p} [string trimright [string trimright [::ronotasizer::layout::um $nm] 0] .]
+}
+
 proc ::ronotasizer::draw::cell_name {type l nf} {
     variable prefix
-    set length [string trimright [string trimright [::ronotasizer::layout::um $l] 0] .]
-    return [format "%s_%s_l%s_nf%d" $prefix $type [string map {. p} $length] $nf]
+    return [format "%s_%s_l%s_nf%d" $prefix $type [length_label $l] $nf]
 }
 
 # one generator cell for each type, length and finger count; its drawn

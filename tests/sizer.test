@@ -208,11 +208,15 @@ test sizer-5.7 {the common-mode error's spread agrees with 200 mismatch samples 
 
 # MiM output capacitors
 # a passive device in ngspice at a section of the kit's library and a temperature, and what it printed
-proc passive_run {name section temp element measure} {
-    global kit work
-    set library [::ronotasizer::kit::path [dict get $kit models library]]
-    set deck [join [list "* $name" ".lib $library $section" ".temp $temp" $element "V1 top 0 dc 0.1 ac 1" \
-        .control {*}$measure .endc .end] \n]
+# one passive device in ngspice at sections of a kit's libraries, each a path and a section, and
+# a temperature, and the value that it printed
+proc passive_run {kit name libraries temp element measure} {
+    global work
+    set lines [list "* $name"]
+    foreach {library section} $libraries {
+        lappend lines ".lib [::ronotasizer::kit::path $library] $section"
+    }
+    set deck [join [list {*}$lines ".temp $temp" $element "V1 top 0 dc 0.1 ac 1" .control {*}$measure .endc .end] \n]
     set output [::ronotasizer::kit::simulate $kit [file join $work $name] $name.spice $deck]
     if {![regexp -line {^value\s+=\s+(\S+)} $output -> value]} {
         error "ngspice printed no value for $name: $output"
@@ -224,7 +228,7 @@ test sizer-5.8 {a MiM capacitor's capacitance agrees with ngspice on the kit's m
     set element "XC1 top 0 [dict get $kit devices mim model] W=28 L=12 MF=1"
     set measure {{ac lin 1 1e6 1e6} {let value = imag(-i(V1)) / (2 * pi * 1e6)} {print value}}
     lmap {corner section} {typical tt high hh low ll} {
-        set simulated [passive_run mim_$corner $section 27 $element $measure]
+        set simulated [passive_run $kit mim_$corner [list [dict get $kit models library] $section] 27 $element $measure]
         set model [::ronotasizer::sizing::mim_capacitance $kit 28 12 $corner]
         expr {abs($model / $simulated - 1) < 0.005 ? "agrees" : "$corner: model $model against $simulated"}
     }
@@ -234,7 +238,7 @@ test sizer-5.8.1 {the degeneration resistor agrees with ngspice at ss_hot's and 
     set element "XR1 top 0 0 [dict get $kit devices res model] l=109 mult=1"
     set measure {op {let value = 0.1 / (-i(V1))} {print value}}
     lmap {corner section temp} {high hh 125 low ll -40} {
-        set simulated [passive_run res_$corner $section $temp $element $measure]
+        set simulated [passive_run $kit res_$corner [list [dict get $kit models library] $section] $temp $element $measure]
         set model [::ronotasizer::sizing::resistance $kit 109 $corner $temp]
         expr {abs($model / $simulated - 1) < 0.005 ? "agrees" : "$corner: model $model against $simulated"}
     }
@@ -242,26 +246,19 @@ test sizer-5.8.1 {the degeneration resistor agrees with ngspice at ss_hot's and 
 
 test sizer-5.8.4 {SG13G2's rhigh and cap_cmim agree with ngspice at their corners within 0.5 %} -body {
     set sg13g2 [::ronotasizer::kit::load sg13g2]
-    set folder [file join $work sg13g2_passives]
-    set models [::ronotasizer::kit::path [file dirname [dict get $sg13g2 models library]]]
-    set results {}
-    foreach {corner temp} {typical 27 wcs 125 bcs -40} {
+    set models [file dirname [dict get $sg13g2 models library]]
+    lmap {corner temp} {typical 27 wcs 125 bcs -40} {
         set section [dict get {typical typ wcs wcs bcs bcs} $corner]
-        set deck [join [list "* rhigh and cap_cmim at $corner" ".lib $models/cornerRES.lib res_$section" \
-            ".lib $models/cornerCAP.lib cap_$section" ".temp $temp" "XR1 a 0 0 rhigh w=0.5e-6 l=30e-6 m=1 b=0" \
-            "XC1 c 0 cap_cmim w=28e-6 l=12e-6" "V1 a 0 dc 0.1" "V2 c 0 dc 0 ac 1" \
-            .control op {let ohms = 0.1 / (-i(V1))} {print ohms} {ac lin 1 1e6 1e6} \
-            {let farads = imag(-i(V2)) / (2 * pi * 1e6)} {print farads} .endc .end] \n]
-        set output [::ronotasizer::kit::simulate $sg13g2 [file join $folder $corner] passives.spice $deck]
-        if {![regexp -line {^ohms\s+=\s+(\S+)} $output -> ohms] || ![regexp -line {^farads\s+=\s+(\S+)} $output -> farads]} {
-            error "ngspice printed no resistance or capacitance at $corner: $output"
-        }
+        set libraries [list $models/cornerRES.lib res_$section $models/cornerCAP.lib cap_$section]
+        set ohms [passive_run $sg13g2 rhigh_$corner $libraries $temp "XR1 top 0 0 rhigh w=0.5e-6 l=30e-6 m=1 b=0" \
+            {op {let value = 0.1 / (-i(V1))} {print value}}]
+        set farads [passive_run $sg13g2 cmim_$corner $libraries $temp "XC1 top 0 cap_cmim w=28e-6 l=12e-6" \
+            {{ac lin 1 1e6 1e6} {let value = imag(-i(V1)) / (2 * pi * 1e6)} {print value}}]
         set resistance [::ronotasizer::sizing::resistance $sg13g2 30 $corner $temp]
         set capacitance [::ronotasizer::sizing::mim_capacitance $sg13g2 28 12 $corner]
-        lappend results [expr {abs($resistance / $ohms - 1) < 0.005 && abs($capacitance / $farads - 1) < 0.005 ? "agrees" \
-            : "$corner: $resistance against $ohms ohms, $capacitance against $farads F"}]
+        expr {abs($resistance / $ohms - 1) < 0.005 && abs($capacitance / $farads - 1) < 0.005 ? "agrees" \
+            : "$corner: $resistance against $ohms ohms, $capacitance against $farads F"}
     }
-    set results
 } -result {agrees agrees agrees}
 
 test sizer-5.8.2 {a passive corner that the kit does not give fails} -body {

@@ -201,7 +201,7 @@ proc ::ronotasizer::schematic::cell_schematic {kit sizing} {
             set l [number [dict get $sizing devices $name l]]
             set nf [expr {[dict exists $sizing devices $name nf] ? [dict get $sizing devices $name nf] : 1}]
             set w [number [::ronotasizer::sizing::width $sizing $kit $name]]
-            set ohms [expr {$type eq "res" ? [number [format %.6g [::ronotasizer::sizing::resistance $kit [dict get $sizing devices $name l]]]] : ""}]
+            set ohms [expr {$type eq "res" ? [number [::ronotasizer::sizing::resistance $kit [dict get $sizing devices $name l]]] : ""}]
             set pairs [list name $name]
             foreach {key value} $template {
                 lappend pairs $key [string map [list @nf $nf @l $l @w $w @ohms $ohms] $value]

@@ -837,43 +837,23 @@ proc ::ronotasizer::sizer::leaf {kit corners rows guards candidate} {
             lappend margin_rows $model $value
         }
     }
-    lassign [dict get $choices comp fingers] low high
-    set none [dict map {name pair} $figures {expr 0.0}]
-    set steps {}
-    for {set fingers $low} {$fingers <= $high} {incr fingers} {
-        lappend steps [list $fingers $none]
-    }
-    set least [least_capacitor $figures $margin_rows $steps]
-    if {$least ne ""} {
-        set least [expr {$low + $least}]
-    }
+    lassign [capacitor_steps $kit $corners [dict keys $figures]] mos mim sides
+    set least [least_capacitor $figures $margin_rows $mos]
     set side ""
-    if {[dict exists $kit devices mim]} {
-        set mim [dict get $kit devices mim]
-        set sides {}
-        set steps {}
-        for {set side [dict get $mim side_min]} {$side <= [dict get $mim side_max]} {set side [expr {$side + [dict get $choices mim_step]}]} {
-            lappend sides $side
-            lappend steps [list 0 [dict map {name corner} [dict filter $corners script {name corner} {dict exists $figures $name}] {
-                ::ronotasizer::sizing::mim_capacitance $kit $side $side [dict get $corner cap]
-            }]]
-        }
-        set index [least_capacitor $figures $margin_rows $steps]
-        set side [expr {$index eq "" ? "" : [lindex $sides $index]}]
-        if {$side ne "" && ![mim_fits $kit $candidate $side]} {
-            set side ""
+    if {[llength $mim]} {
+        set index [least_capacitor $figures $margin_rows $mim]
+        if {$index ne "" && [mim_fits $kit $candidate [lindex $sides $index]]} {
+            set side [lindex $sides $index]
+            set comp [lindex $mim $index]
         }
     }
     if {$side ne ""} {
         dict set candidate comp_type mim
         dict set candidate comp_side $side
-        set comp [list 0 [dict map {name pair} $figures {
-            ::ronotasizer::sizing::mim_capacitance $kit $side $side [dict get $corners $name cap]
-        }]]
     } elseif {$least ne ""} {
+        set comp [lindex $mos $least]
         dict set candidate comp_type mos
-        dict set candidate comp_fingers $least
-        set comp [list $least $none]
+        dict set candidate comp_fingers [lindex $comp 0]
     } else {
         incr rejected(phase_margin)
         return
@@ -935,6 +915,37 @@ proc ::ronotasizer::sizer::headroom_window {kit candidate corners ibias end firs
         return [list vcm_window]
     }
     return [list $low $high]
+}
+
+# The steps of the output capacitor, each a MOS finger count and a MiM capacitance at each corner
+# that rows are judged at: the MOS steps, the MiM steps where the kit describes a MiM capacitor,
+# and the MiM steps' sides. They are the same for every candidate of a search.
+proc ::ronotasizer::sizer::capacitor_steps {kit corners names} {
+    variable choices
+    variable cache
+    set key [list capacitor_steps [dict get $kit name] [dict get $choices comp fingers] [dict get $choices mim_step] \
+        [lmap name $names {list $name [dict get $corners $name cap]}]]
+    if {[info exists cache($key)]} {
+        return $cache($key)
+    }
+    set none [lmap name $names {list $name 0.0}]
+    lassign [dict get $choices comp fingers] low high
+    set mos {}
+    for {set fingers $low} {$fingers <= $high} {incr fingers} {
+        lappend mos [list $fingers [concat {*}$none]]
+    }
+    set mim {}
+    set sides {}
+    if {[dict exists $kit devices mim]} {
+        set device [dict get $kit devices mim]
+        for {set side [dict get $device side_min]} {$side <= [dict get $device side_max]} {set side [expr {$side + [dict get $choices mim_step]}]} {
+            lappend sides $side
+            lappend mim [list 0 [concat {*}[lmap name $names {
+                list $name [::ronotasizer::sizing::mim_capacitance $kit $side $side [dict get $corners $name cap]]
+            }]]]
+        }
+    }
+    set cache($key) [list $mos $mim $sides]
 }
 
 # Two MiM capacitors of a side fit over the transistors when they take no more than the
