@@ -11,3 +11,13 @@ proc slurp {path} {
     close $channel
     return $text
 }
+
+# A test of a procedure that the suite itself defines covers no part of lib/, so it is
+# named here and counted apart by tests/all.tcl.
+if {![info exists ::suite_tests]} {
+    set ::suite_tests {}
+}
+proc suite_test {name description args} {
+    lappend ::suite_tests $name
+    uplevel 1 [list test $name "$description (a test of the suite's own procedure)" {*}$args]
+}
