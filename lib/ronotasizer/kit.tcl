@@ -17,7 +17,12 @@ proc ::ronotasizer::kit::load {name} {
     if {$name ni [names]} {
         error "unknown kit '$name': the kits are [join [names] {, }]" {} [list RONOTASIZER KIT $name]
     }
-    set kit [uplevel #0 [list source $path]]
+    if {[catch {uplevel #0 [list source $path]} kit]} {
+        error "kit description $path cannot be read: $kit"
+    }
+    if {[catch {dict size $kit}]} {
+        error "kit description $path is not a dictionary"
+    }
     foreach key {name signoff_kit tables vdd finger_width devices} {
         if {![dict exists $kit $key]} {
             error "kit description $path has no '$key'"

@@ -9,6 +9,7 @@ proc ::ronotasizer::limits::read_toml {path} {
     }
     set script {import json, sys, tomllib; print(json.dumps(tomllib.load(open(sys.argv[1], "rb"))))}
     if {[catch {exec python3 -c $script $path 2>@1} text]} {
+        regsub {\nchild process exited abnormally$} $text {} text
         error "limits file $path cannot be read: [lindex [split [string trim $text] \n] end]"
     }
     return [::json::json2dict $text]

@@ -11,7 +11,7 @@ On a machine with the tools below and the kits under `PDK_ROOT`, these two comma
     make
     make test
 
-`make` writes the schematics and netlists into build/sky130/ and the layout into build/sky130/fdota.gds, and `make KIT=sg13g2` does the same for the SG13G2 block in build/sg13g2/. Every make target below takes `KIT=sg13g2` in the same way. `make test` builds the device tables where they are missing or older than the characteriser, runs the tcltest suites and ends with a line `N passed, N failed`. Run it with `-j` to build the tables in parallel. `.ci/run` builds the tables, sizes and builds both blocks with their plots, runs the tests, both sign-offs and the comparisons of predicted and signed-off figures, and prints the pending list. It fails when either sign-off fails.
+`make` writes the schematics and netlists into build/sky130/ and the layout into build/sky130/fdota.gds, and `make KIT=sg13g2` does the same for the SG13G2 block in build/sg13g2/. Every make target below takes `KIT=sg13g2` in the same way. `make test` builds the device tables where they are missing or older than the characteriser, runs the tcltest suites and ends with a line `N passed, N failed`. A test named in tests/misses fails on the product as it stands; it is printed with its reason and counted in neither total, and a full run fails when such a test passes or when any test is skipped. Run it with `-j` to build the tables in parallel. `.ci/run` builds the tables, sizes and builds both blocks with their plots, runs the tests, both sign-offs and the comparisons of predicted and signed-off figures, and prints the pending list. It fails when either sign-off fails.
 
 | command | what it does |
 |---|---|
