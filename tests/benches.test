@@ -1,8 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set cases [file join $::root tests cases]
-set netlists [file join $::root build sky130]
-set make_schematic [list make -C $::root schematic]
 set pi 3.141592653589793
 
 # The bench's ib draws the 1 uA reference from vdd, so idd_ua counts it as well as
@@ -15,20 +13,36 @@ proc spill {path text} {
     close $channel
 }
 
-# netlisted bench, made when missing
-proc netlisted_bench {bench folder make} {
-    set path [file join $folder tb_$bench.spice]
-    if {[file exists $path]} {
-        return $path
-    }
-    if {[catch {exec {*}$make 2>@1} output]} {
-        error "no netlisted bench $path, and '$make' failed: $output"
-    }
+# schematics and bench decks of the committed sizing, written afresh in the file's folder
+set work [makeDirectory benches]
+set schematics [file normalize [file join $work sch]]
+set netlists [file join $work build]
+file delete -force $schematics $netlists
+::ronotasizer::schematic::write sky130 $schematics
+::ronotasizer::schematic::netlist sky130 $schematics $netlists
+
+# netlisted bench, refused unless xschem wrote it from the given schematic folder
+proc netlisted_bench {bench netlists schematics} {
+    set path [file join $netlists tb_$bench.spice]
     if {![file exists $path]} {
-        error "no netlisted bench $path, and '$make' did not write it"
+        error "no netlisted bench $path"
+    }
+    set source [file join $schematics tb_$bench.sch]
+    if {![regexp -line {^\*\* sch_path: (.*)$} [slurp $path] -> written] || $written ne $source} {
+        error "netlisted bench $path is not from $source"
     }
     return $path
 }
+
+# Iteration limits at ngspice's defaults, stated in each deck because its .options win
+# over any option a spinit or .spiceinit sets. gminsteps and itl6 replace the adaptive gmin
+# and source stepping, which have no fixed count, with ladders of ten steps. A transient
+# that cannot hold its step stops with "Timestep too small", which run_bench refuses.
+set iteration_limits ".options itl1=100 itl2=50 itl4=10 gminsteps=10 itl6=10"
+
+# ngspice's words for an analysis that did not converge, and for a run it gave up
+set unconverged {^.*(?:doAnalyses:|simulation\(s\) aborted|Timestep too small|DC solution failed|could not be simulated successfully|Transient op failed).*$}
+set stopped {^.*(?:fatal error|Simulation interrupted due to error|no simulations run).*$}
 
 # bench deck with the stand-in in place of the cell and without the kit
 proc standin_deck {text standin parameters} {
@@ -72,7 +86,7 @@ proc standin_deck {text standin parameters} {
             lappend added ".param $name=$value"
         }
     }
-    return [join [linsert $lines 1 {*}$added] \n]
+    return [join [linsert $lines 1 $::iteration_limits {*}$added] \n]
 }
 
 # ngspice in batch mode in its own folder, one thread
@@ -83,7 +97,7 @@ proc simulate {folder deck} {
     set here [pwd]
     cd $folder
     try {
-        set status [catch {exec timeout 10 ngspice -b bench.spice 2>@1} output options]
+        set status [catch {exec ngspice -b bench.spice 2>@1} output options]
     } finally {
         cd $here
     }
@@ -99,14 +113,15 @@ proc simulate {folder deck} {
 
 # ngspice output of one bench with one stand-in, run in the test's own folder
 proc run_bench {test bench standin parameters} {
-    set path [netlisted_bench $bench $::netlists $::make_schematic]
+    set path [netlisted_bench $bench $::netlists $::schematics]
     set text [slurp [file join $::cases standin_$standin.spice]]
     set deck [standin_deck [slurp $path] $text $parameters]
     lassign [simulate [makeDirectory $test] $deck] status output
-    if {$status == 124} {
-        error "ngspice timed out on tb_$bench after 10 s"
+    set failures [regexp -all -inline -line $::unconverged $output]
+    if {[llength $failures]} {
+        error "ngspice did not converge on tb_$bench: [join [lmap line $failures {string trim $line}] {; }]"
     }
-    if {$status != 0} {
+    if {$status != 0 || [regexp -line $::stopped $output]} {
         error "ngspice failed on tb_$bench with exit status $status: [string trim $output]"
     }
     return $output
@@ -174,7 +189,7 @@ proc held_output {a0 vsat vdiff} {
 
 set amplifier {a0 1e5 vsat 0.4 f1 20 f2 4e6 rnoise 100e3 rpole 1e6 gpole 1000 idd 24e-6 cm0 0 cm1 0}
 set loop {t0 1e3 f1 1e3 f2 3e6}
-set startup {vgs0 0.6 shift 0 estart 0.1 tzero 20e-6 bump 0 tbump 50e-6 width 10e-6 eend 0}
+set startup {vgs0 0.6 shift 0 estart 0.1 tzero 20e-6 bump 0 tbump 50e-6 width 10e-6 eend 0 tstuck 1}
 
 # common-mode band of the startup bench (V)
 set band 0.02
@@ -339,19 +354,54 @@ test benches-6.7 {swing prints no pm_swing_deg for a gain that never reaches uni
 
 # failures
 
-test benches-7.1 {a deck whose ngspice run errors is refused with the error} -body {
+suite_test benches-7.1 {a deck whose ngspice run errors is refused with the error} -body {
     run_bench benches-7.1 op garbled {a0 1e4}
 } -returnCodes error -match glob -result {ngspice failed on tb_op with exit status 1: *syntax error*}
 
-test benches-7.2 {a missing netlisted bench that make cannot make fails} -body {
-    set empty [makeDirectory benches-7.2]
-    netlisted_bench op $empty [list make -C $empty schematic]
-} -returnCodes error -match glob -result {no netlisted bench */benches-7.2/tb_op.spice, and 'make -C */benches-7.2 schematic' failed: *No rule to make target*}
+suite_test benches-7.2 {a missing netlisted bench is refused} -body {
+    netlisted_bench op [makeDirectory benches-7.2] $::schematics
+} -returnCodes error -match glob -result {no netlisted bench */benches-7.2/tb_op.spice}
 
-test benches-7.3 {a missing netlisted bench that make does not write fails} -body {
-    set folder [makeDirectory benches-7.3]
-    spill [file join $folder Makefile] "schematic:\n"
-    netlisted_bench op $folder [list make -C $folder schematic]
-} -returnCodes error -match glob -result {no netlisted bench */benches-7.3/tb_op.spice, and 'make -C */benches-7.3 schematic' did not write it}
+suite_test benches-7.3 {a netlisted bench from another schematic folder is refused} -body {
+    netlisted_bench op $::netlists [file join [makeDirectory benches-7.3] sch]
+} -returnCodes error -match glob -result {netlisted bench */benches/build/tb_op.spice is not from */benches-7.3/sch/tb_op.sch}
+
+# The stand-in's node stuck has no solution from tstuck on.
+suite_test benches-7.4 {an operating point without a solution fails the run with ngspice's words} -body {
+    run_bench benches-7.4 op startup [dict merge $startup {tstuck 0}]
+} -returnCodes error -match glob -result {ngspice did not converge on tb_op: *op simulation(s) aborted*}
+
+suite_test benches-7.5 {a transient that stops converging at 100 us fails the run with ngspice's words} -body {
+    run_bench benches-7.5 startup startup [dict merge $startup {tstuck 100e-6}]
+} -returnCodes error -match glob -result {ngspice did not converge on tb_startup: *TRAN:*Timestep too small; time = 0.0001,*tran simulation(s) aborted*}
+
+suite_test benches-7.6 {the runner's deck states the iteration limits after its title} -body {
+    set deck [standin_deck [slurp [netlisted_bench op $::netlists $::schematics]] [slurp [file join $::cases standin_amp.spice]] $amplifier]
+    lindex [split $deck \n] 1
+} -result $iteration_limits
+
+# The stand-in ngspice runs the real one and exits 0 whatever happened.
+suite_test benches-7.7 {the runner reads a fatal error and a failed operating point from ngspice's words when ngspice exits 0} -setup {
+    set real [auto_execok ngspice]
+    set folder [makeDirectory benches-7.7]
+    spill [file join $folder ngspice] "#!/bin/sh\n$real \"\$@\"\nexit 0\n"
+    file attributes [file join $folder ngspice] -permissions 0755
+    set path $::env(PATH)
+    set ::env(PATH) $folder:$path
+} -body {
+    set faults {}
+    foreach {name standin parameters expected} [list \
+            garbled garbled {a0 1e4} {ngspice failed on tb_op with exit status 0: *syntax error*} \
+            stuck startup [dict merge $startup {tstuck 0}] {ngspice did not converge on tb_op: *op simulation(s) aborted*}] {
+        if {![catch {run_bench benches-7.7-$name op $standin $parameters} message]} {
+            lappend faults "$name was taken"
+        } elseif {![string match $expected $message]} {
+            lappend faults "$name: $message"
+        }
+    }
+    set faults
+} -cleanup {
+    set ::env(PATH) $path
+} -result {}
 
 cleanupTests

@@ -5,7 +5,12 @@ set sizing [::ronotasizer::sizing::load [::ronotasizer::sizing::default_path sky
 set work [makeDirectory schematic]
 set schdir [file join $work sch]
 set builddir [file join $work build]
+
+# Schematics and netlists of the committed sizing, written once for the file so that
+# every test can run alone.
 file delete -force $schdir $builddir
+set written [::ronotasizer::schematic::write sky130 $schdir]
+set netlisted [::ronotasizer::schematic::netlist sky130 $schdir $builddir]
 
 # transistors of the fdota subcircuit by name
 proc fdota_devices {text} {
@@ -126,9 +131,7 @@ proc write_sizing {path sizing} {
 }
 
 test schematic-1.1 {the writer and xschem give every schematic and netlist} -body {
-    set written [::ronotasizer::schematic::write sky130 $schdir]
-    set netlists [::ronotasizer::schematic::netlist sky130 $schdir $builddir]
-    list [lmap path $written {file tail $path}] [lmap path $netlists {file tail $path}]
+    list [lmap path $written {file tail $path}] [lmap path $netlisted {file tail $path}]
 } -result {{fdota.sch fdota.sym tb_op.sch tb_ac.sch tb_noise.sch tb_cmloop.sch tb_startup.sch tb_swing.sch} {fdota.spice tb_op.spice tb_ac.spice tb_noise.spice tb_cmloop.spice tb_startup.spice tb_swing.spice}}
 
 test schematic-1.2 {every written file says on its first line that ronotasizer wrote it} -body {
@@ -272,13 +275,13 @@ test schematic-6.3 {a kit without a description is refused} -body {
     ::ronotasizer::schematic::write nokit [file join $work refused]
 } -returnCodes error -match glob -result {unknown kit 'nokit'*}
 
-test schematic-6.4 {the comparison catches a missing device} -body {
+suite_test schematic-6.4 {the comparison catches a missing device} -body {
     set text [slurp [file join $builddir fdota.spice]]
     regsub -line {^XM5 .*\n} $text {} doctored
     netlist_differences $doctored $sizing $kit
 } -result {{M5 is missing}}
 
-test schematic-6.5 {the comparison catches a changed length, width and finger count} -body {
+suite_test schematic-6.5 {the comparison catches a changed length, width and finger count} -body {
     set text [slurp [file join $builddir fdota.spice]]
     set length [expr {[dict get $sizing devices M1 l] + 1}]
     set width [expr {[::ronotasizer::sizing::width $sizing $kit M9] + 4}]
@@ -287,13 +290,13 @@ test schematic-6.5 {the comparison catches a changed length, width and finger co
     lsort [netlist_differences $doctored $sizing $kit]
 } -match glob -result {{M1 has L=*, the sizing gives *} {M9 has W=*, the sizing gives *} {MB9 has nf=*, the sizing gives *}}
 
-test schematic-6.6 {the comparison catches a garbled size and a moved terminal} -body {
+suite_test schematic-6.6 {the comparison catches a garbled size and a moved terminal} -body {
     set text [slurp [file join $builddir fdota.spice]]
     regsub -line {^XM0 tail ibias} [doctor $text M2 W 6x4] {XM0 tail vcm} doctored
     lsort [netlist_differences $doctored $sizing $kit]
 } -match glob -result {{M0 is on tail vcm vss vss, the topology gives tail ibias vss vss} {M2 has W=6x4, the sizing gives *}}
 
-test schematic-6.7 {the gate area count refuses a netlist without transistors} -body {
+suite_test schematic-6.7 {the gate area count refuses a netlist without transistors} -body {
     netlist_gate_area ".subckt fdota vdd vss\n.ends\n"
 } -returnCodes error -result {no transistor lines in the fdota subcircuit}
 
@@ -331,7 +334,7 @@ set sg13g2 [::ronotasizer::kit::load sg13g2]
 set sg13g2_sizing_path [::ronotasizer::sizing::default_path sg13g2]
 set sg13g2_sizing [::ronotasizer::sizing::load $sg13g2_sizing_path $sg13g2]
 
-test schematic-7.1 {an SG13G2 kit description without a key that the schematic needs is refused with the key's name} -body {
+test schematic-8.1 {an SG13G2 kit description without a key that the schematic needs is refused with the key's name} -body {
     set bare $sg13g2
     dict unset bare devices nmos symbol
     set symbol [catch {::ronotasizer::schematic::cell_schematic $bare $sg13g2_sizing} first]
@@ -341,7 +344,7 @@ test schematic-7.1 {an SG13G2 kit description without a key that the schematic n
     list $symbol $first $library $second
 } -result {1 {kit description sg13g2 has no 'devices nmos symbol', which the schematic needs} 1 {kit description sg13g2 has no 'xschem library', which the schematic needs}}
 
-test schematic-7.2 {every netlisted W of the SG13G2 block is a whole number of unit fingers, as many as its ng} -body {
+test schematic-8.2 {every netlisted W of the SG13G2 block is a whole number of unit fingers, as many as its ng} -body {
     set casedir [file join $work sg13g2]
     file delete -force $casedir
     ::ronotasizer::schematic::write sg13g2 [file join $casedir sch] $sg13g2_sizing_path

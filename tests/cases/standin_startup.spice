@@ -13,6 +13,12 @@ gtailload tail vss tail vss 1
 * height bump and half width width peaks at tbump, and a ramp from 150 us to 160 us
 * ends at eend.
 verror error vss pwl(0 {estart} {tzero} 0 {tbump - width} 0 {tbump} {bump} {tbump + width} 0 150u 0 160u {eend} 1 {eend})
+
+* From tstuck on, no voltage satisfies the node stuck. Below zero it is driven up by 1 A,
+* and at or above zero it is pulled down by 1 A. A tstuck past the run leaves it at 0 V.
+bstuck vss stuck i = time >= {tstuck} ? (v(stuck) < 0 ? 1 : -1) : 0
+gstuckload stuck vss stuck vss 1
+
 boutp vss outp i = v(vcm) + v(error)
 goutpload outp vss outp vss 1
 boutn vss outn i = v(vcm) + v(error)
