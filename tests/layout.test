@@ -37,10 +37,20 @@ proc terminals {rules unit} {
     return [lsort [lmap terminal [::ronotasizer::layout::unit_terminals $rules $unit] {lrange $terminal 0 2}]]
 }
 
-# faults of the mirror image about the block centre outside the input pair:
-# each unit of a mirrored pair needs its mate at the mirror position, within
-# the grid, with the terminals mirrored onto the mirror nets, and each
-# mirrored net pair needs spines at mirror positions over the same length
+# the rows with a terminal on a net
+proc net_rows {plan net} {
+    lmap row [dict get $plan rows] {
+        set nets [concat {*}[lmap unit [dict get $row units] {list [dict get $unit d] [dict get $unit g] [dict get $unit s]}]]
+        expr {$net in $nets ? [dict get $row name] : [continue]}
+    }
+}
+
+# faults of the mirror image about the block centre outside the input pair.
+# Each unit of a mirrored pair needs its mate at the mirror position, within
+# the grid, with the terminals mirrored onto the mirror nets. Each mirrored
+# net pair needs spines at mirror positions over the same length, or no spine
+# on either net with each net in one row. A plan with no unit or no pair of
+# spines to compare is a fault too.
 proc mirror_faults {plan rules} {
     set centre [expr {[dict get $plan width] / 2}]
     set grid [dict get $rules grid]
@@ -52,6 +62,7 @@ proc mirror_faults {plan rules} {
     }
     set nets [image_nets]
     set faults {}
+    set units_compared 0
     foreach row [dict get $plan rows] {
         if {[dict get $row section] eq "pair"} {
             continue
@@ -62,6 +73,7 @@ proc mirror_faults {plan rules} {
             if {![dict exists $devices $device]} {
                 continue
             }
+            incr units_compared
             set image [expr {2 * $centre - [dict get $unit x] - [::ronotasizer::layout::unit_length $rules $unit]}]
             set mates [lmap other $units {
                 expr {[dict get $other device] eq [dict get $devices $device] && [dict get $other nf] == [dict get $unit nf]
@@ -77,14 +89,32 @@ proc mirror_faults {plan rules} {
         }
     }
     set spines [dict get $plan spines]
-    dict for {a b} $nets {
-        if {![dict exists $spines $a] || ![dict exists $spines $b]} {
-            continue
+    set spines_compared 0
+    foreach pair [::ronotasizer::layout::mirrored_nets] {
+        lassign $pair a b
+        set found [lmap net $pair {expr {[dict exists $spines $net] ? $net : [continue]}}]
+        if {[llength $found] == 1} {
+            lappend faults "$found has a spine and its mirror net [lsearch -inline -not -exact $pair $found] none"
+        } elseif {[llength $found] == 0} {
+            foreach net $pair {
+                set rows [net_rows $plan $net]
+                if {[llength $rows] != 1} {
+                    lappend faults "$net has no spine and lies in the rows {$rows}"
+                }
+            }
+        } else {
+            incr spines_compared
+            if {abs([dict get $spines $a x] + [dict get $spines $b x] - 2 * $centre) > $grid
+                    || [dict get $spines $a y0] != [dict get $spines $b y0] || [dict get $spines $a y1] != [dict get $spines $b y1]} {
+                lappend faults "spines of $a and $b"
+            }
         }
-        if {abs([dict get $spines $a x] + [dict get $spines $b x] - 2 * $centre) > $grid
-                || [dict get $spines $a y0] != [dict get $spines $b y0] || [dict get $spines $a y1] != [dict get $spines $b y1]} {
-            lappend faults "spines of $a and $b"
-        }
+    }
+    if {$units_compared == 0} {
+        lappend faults "no mirrored unit outside the pair"
+    }
+    if {$spines_compared == 0} {
+        lappend faults "no mirrored pair of spines"
     }
     return $faults
 }
@@ -158,8 +188,8 @@ proc with_path {path script} {
     }
 }
 
-# a stand-in for Magic that prints a fixed log
-proc fake_magic {name lines} {
+# a stand-in for Magic that prints a fixed log and ends with the given status
+proc fake_magic {name lines {status 0}} {
     set folder [makeDirectory $name $::work]
     set path [file join $folder magic]
     set channel [open $path w]
@@ -167,6 +197,7 @@ proc fake_magic {name lines} {
     foreach line $lines {
         puts $channel "echo '$line'"
     }
+    puts $channel "exit $status"
     close $channel
     file attributes $path -permissions 0755
     return $folder
@@ -299,30 +330,32 @@ test layout-2.3 {each transistor outside the pair is in one cluster, with all of
     set faults
 } -result {}
 
-test layout-2.4 {a device given a length of its own leaves its mirror} -body {
-    foreach cluster [::ronotasizer::layout::clusters $sizing] {
-        if {[llength [dict get $cluster devices]] > 2} {
-            break
-        }
+test layout-2.4 {in each cluster of more than two devices, the last device given a length of its own leaves the others together} -body {
+    set large [lmap cluster [::ronotasizer::layout::clusters $sizing] {
+        expr {[llength [dict get $cluster devices]] > 2 ? $cluster : [continue]}
+    }]
+    if {[llength $large] == 0} {
+        error "no cluster of the sizing has more than two devices"
     }
-    set moved [lindex [dict get $cluster devices] end]
-    set rest [lrange [dict get $cluster devices] 0 end-1]
-    set changed $sizing
-    dict set changed devices $moved l [expr {[tcl::mathfunc::max {*}[lmap name [::ronotasizer::fdota::device_names] {
-        dict get $sizing devices $name l
-    }]] + 1}]
-    set found {}
-    set kept {}
-    foreach other [::ronotasizer::layout::clusters $changed] {
-        if {$moved in [dict get $other devices]} {
-            set found [dict get $other devices]
+    set longest [tcl::mathfunc::max {*}[lmap name [::ronotasizer::fdota::device_names] {dict get $sizing devices $name l}]]
+    lmap cluster $large {
+        set moved [lindex [dict get $cluster devices] end]
+        set rest [lrange [dict get $cluster devices] 0 end-1]
+        set changed $sizing
+        dict set changed devices $moved l [expr {$longest + 1}]
+        set found {}
+        set kept {}
+        foreach other [::ronotasizer::layout::clusters $changed] {
+            if {$moved in [dict get $other devices]} {
+                set found [dict get $other devices]
+            }
+            if {[lindex $rest 0] in [dict get $other devices]} {
+                set kept [dict get $other devices]
+            }
         }
-        if {[lindex $rest 0] in [dict get $other devices]} {
-            set kept [dict get $other devices]
-        }
+        list $moved [expr {$found eq [list $moved]}] [expr {$kept eq $rest}]
     }
-    list [expr {$found eq [list $moved]}] [expr {$kept eq $rest}]
-} -result {1 1}
+} -result {{MB6 1 1} {MB9 1 1} {M17 1 1} {MB8 1 1} {MB11 1 1} {MB5 1 1}}
 
 test layout-2.5 {resistors lie in the rows whose body net is theirs} -body {
     set plan [::ronotasizer::layout::plan $sizing $kit]
@@ -373,15 +406,19 @@ test layout-3.2 {the units of every device add up to its finger count} -body {
     list $wrong [dict get $fingers dummy]
 } -result {{} 4}
 
-test layout-3.3 {units of a row neither overlap nor leave their ring} -body {
+test layout-3.3 {each row lies in one ring, and its units neither overlap nor leave the ring} -body {
     set plan [::ronotasizer::layout::plan $sizing $kit]
     set faults {}
+    set units 0
     foreach row [dict get $plan rows] {
-        foreach ring [dict get $plan rings] {
-            if {[dict get $row name] in [dict get $ring rows]} {
-                lassign [dict get $ring box] x0 y0 x1 y1
-            }
+        set boxes [lmap ring [dict get $plan rings] {
+            expr {[dict get $row name] in [dict get $ring rows] ? [dict get $ring box] : [continue]}
+        }]
+        if {[llength $boxes] != 1} {
+            lappend faults "[dict get $row name] in [llength $boxes] rings"
+            continue
         }
+        lassign [lindex $boxes 0] x0 y0 x1 y1
         set edge [expr {$x0 + [::ronotasizer::layout::ring_margin $rules]}]
         foreach unit [dict get $row units] {
             set left [dict get $unit x]
@@ -389,32 +426,45 @@ test layout-3.3 {units of a row neither overlap nor leave their ring} -body {
                 lappend faults "[dict get $row name] [dict get $unit device] at $left"
             }
             set edge [expr {$left + [::ronotasizer::layout::unit_length $rules $unit] + [dict get $rules unit_space]}]
+            incr units
         }
         if {$edge - [dict get $rules unit_space] > $x1 - [::ronotasizer::layout::ring_margin $rules]} {
             lappend faults "[dict get $row name] ends at $edge"
         }
     }
-    set faults
-} -result {}
+    list [llength [dict get $plan rows]] [expr {$units > 0}] $faults
+} -result {6 1 {}}
 
-test layout-3.4 {mirrored nets get spines at mirror slots and of one length, or neither gets one} -body {
-    set plan [::ronotasizer::layout::plan $sizing $kit]
+# each mirrored net pair as {a b spines} when both nets have spines at mirror
+# slots off the centre and over one length, as {a b {one row}} when neither
+# has a spine and both lie in the same single row, and otherwise with what is
+# wrong
+proc spine_pairs {plan rules} {
     set spines [dict get $plan spines]
     set centre [expr {[dict get $plan width] / 2}]
-    lmap pair {{f1 f2} {outn outp} {s1 s2}} {
+    set pitch [dict get $rules spine_pitch]
+    lmap pair [::ronotasizer::layout::mirrored_nets] {
         lassign $pair a b
-        # s1 and s2 stay within one row when the cascodes and sinks share it
-        if {![dict exists $spines $a] && ![dict exists $spines $b] && $a eq "s1"} {
-            set checks {1 1 1}
-        } else {
+        set found [lmap net $pair {dict exists $spines $net}]
+        if {$found eq {0 0}} {
+            set rows [lmap net $pair {net_rows $plan $net}]
+            list $a $b [expr {[llength [lindex $rows 0]] == 1 && [lindex $rows 0] eq [lindex $rows 1] ? "one row" : "no spines over rows $rows"}]
+        } elseif {$found eq {1 1}} {
             set offset [expr {[dict get $spines $a x] - $centre}]
-            set checks [list [expr {$offset != 0 && ($offset / [dict get $rules spine_pitch]) * [dict get $rules spine_pitch] == $offset}] \
-                [expr {[dict get $spines $b x] - $centre == -$offset}] \
-                [expr {[dict get $spines $a y0] == [dict get $spines $b y0] && [dict get $spines $a y1] == [dict get $spines $b y1]}]]
+            list $a $b [expr {$offset != 0 && $offset % $pitch == 0 && [dict get $spines $b x] - $centre == -$offset
+                && [dict get $spines $a y0] == [dict get $spines $b y0] && [dict get $spines $a y1] == [dict get $spines $b y1]
+                ? "spines" : "spines at [dict get $spines $a x] [dict get $spines $b x]"}]
+        } else {
+            list $a $b "spine on one net"
         }
-        set checks
     }
-} -result {{1 1 1} {1 1 1} {1 1 1}}
+}
+
+test layout-3.4 {mirrored nets get spines at mirror slots and of one length, or neither gets one and both stay in one row} -body {
+    lmap path [list [::ronotasizer::sizing::default_path sky130] [file join $root tests cases layout_sized.tcl]] {
+        spine_pairs [::ronotasizer::layout::plan [::ronotasizer::sizing::load $path $kit] $kit] $rules
+    }
+} -result {{{f1 f2 spines} {inp inn spines} {outn outp spines} {s1 s2 {one row}} {cb1 ca1 spines} {cb2 ca2 spines}} {{f1 f2 spines} {inp inn spines} {outn outp spines} {s1 s2 spines} {cb1 ca1 spines} {cb2 ca2 spines}}}
 
 test layout-3.5 {the two halves of the signal path outside the pair are mirror images about the centre} -body {
     set plan [::ronotasizer::layout::plan $sizing $kit]
@@ -456,6 +506,17 @@ test layout-3.9 {the gate and drain pads of a short diode are joined, those of a
         ::ronotasizer::layout::joined_pads $rules [dict create units [list $unit]]
     }
 } -result {{{a 540 935} {a 935 1330}} {}}
+
+suite_test layout-3.10 {a plan with one spine of a mirrored pair taken away, with both taken away, with no rows and with no spines gives faults} -body {
+    set plan [::ronotasizer::layout::plan $sizing $kit]
+    set one [dict remove $plan spines]
+    dict set one spines [dict remove [dict get $plan spines] ca1]
+    set both [dict remove $plan spines]
+    dict set both spines [dict remove [dict get $plan spines] cb1 ca1]
+    list [mirror_faults $one $rules] [mirror_faults $both $rules] \
+        [mirror_faults [dict replace $plan rows {}] $rules] [lindex [mirror_faults [dict replace $plan spines {}] $rules] end] \
+        [lindex [spine_pairs $one $rules] 4] [lindex [spine_pairs $both $rules] 4]
+} -result {{{cb1 has a spine and its mirror net ca1 none}} {{cb1 has no spine and lies in the rows {nmos0 nmos1}} {ca1 has no spine and lies in the rows {nmos0 nmos1}}} {{s1 has no spine and lies in the rows {}} {s2 has no spine and lies in the rows {}} {no mirrored unit outside the pair}} {no mirrored pair of spines} {cb1 ca1 {spine on one net}} {cb1 ca1 {no spines over rows {nmos0 nmos1} {nmos0 nmos1}}}}
 
 # Magic run
 
@@ -519,6 +580,57 @@ test layout-4.6 {Magic draws the MiM capacitors over the placement with no full 
     list [expr {$lines eq [::ronotasizer::layout::size_lines $plan]}] \
         [lmap {match name} [regexp -all -inline -line {^use fdota_mim_w28_l28 +(\S+)$} $text] {set name}]
 } -result {1 {MC1 MC2}}
+
+set clean_log [slurp [file join $root tests cases layout_magic.log]]
+
+# the Magic log of the SKY130 block with its lines changed by regsub pairs,
+# written to the tests' folder
+proc changed_log {name args} {
+    set text $::clean_log
+    foreach {pattern replacement} $args {
+        set text [regsub -line $pattern $text $replacement]
+    }
+    return [makeFile $text $name.log $::work]
+}
+
+proc judged {path} {
+    catch {::ronotasizer::layout::check_log $path fdota} result
+    return $result
+}
+
+test layout-4.7 {the Magic log of the SKY130 block gives its size lines} -body {
+    ::ronotasizer::layout::check_log [file join $root tests cases layout_magic.log] fdota
+} -result {{width_um = 131.220} {height_um = 32.885} {area_um2 = 4315.17}}
+
+test layout-4.8 {a log with the driver's error line or with Magic's error in the driver fails, naming the error} -body {
+    list [judged [changed_log driver_error {^drc_count = 0$} "layout_error = no free spine slot for vnc\n&"]] \
+        [judged [changed_log script_error {^cell_box_nm.*$} {Error parsing "run.tcl": invalid command name "cellbox"}]]
+} -match glob -result {{Magic could not draw fdota: no free spine slot for vnc (log */driver_error.log)} {Magic could not run the layout driver of fdota: Error parsing "run.tcl": invalid command name "cellbox" (log */script_error.log)}}
+
+test layout-4.9 {a missing log fails} -body {
+    judged [file join $work no_run magic.log]
+} -match glob -result {Magic left no log for fdota at */no_run/magic.log}
+
+test layout-4.10 {a log cut short fails, whether it stops before a size line or within one} -body {
+    list [judged [changed_log cut_lines {^width_um(.|\n)*} {}]] \
+        [judged [changed_log cut_area {^area_um2 = .*$} {area_um2 = 43}]] \
+        [judged [changed_log cut_height {^height_um = .*$} {height_um = 32.8}]]
+} -match glob -result {{Magic ended without printing width_um for fdota (log *)} {Magic printed the area_um2 '43' for fdota, which is not in the form of the size lines (log *)} {Magic printed the height_um '32.8' for fdota, which is not in the form of the size lines (log *)}}
+
+test layout-4.11 {a garbled log fails: a DRC count that is no number, a figure printed twice, a box of three numbers, a DRC error under a count of 0 and an area that is not the width times the height} -body {
+    list [judged [changed_log word_count {^drc_count = 0$} {drc_count = none}]] \
+        [judged [changed_log twice {^drc_count = 0$} "drc_count = 0\ndrc_count = 3"]] \
+        [judged [changed_log short_box {^cell_box_nm = .*$} {cell_box_nm = 0 125 131220}]] \
+        [judged [changed_log stray_error {^drc_count = 0$} "drc_count = 0\ndrc_error = Metal2 spacing < 0.14um (met2.2) (1)"]] \
+        [judged [changed_log swapped_area {^area_um2 = .*$} {area_um2 = 4351.17}]]
+} -match glob -result {{Magic printed the DRC count 'none' for fdota, which is not a number (log *)} {Magic printed drc_count 2 times for fdota (log *)} {Magic printed the cell_box_nm '0 125 131220' for fdota, which is not four whole numbers (log *)} {Magic printed a DRC count of 0 and the DRC error Metal2 spacing < 0.14um (met2.2) (1) for fdota (log *)} {Magic printed an area of 4351.17 um2 for fdota, which is not its width times its height (log *)}}
+
+test layout-4.12 {the build fails when Magic ends abnormally after a complete log} -body {
+    set folder [fake_magic abnormal [regexp -all -inline -line {^\w+ = .*$} $clean_log] 3]
+    with_path $folder {
+        ::ronotasizer::layout::build sky130 [file join $work abnormal_run]
+    }
+} -returnCodes error -match glob -result {Magic ended abnormally for fdota: child process exited abnormally (log *)}
 
 # MiM capacitors
 
@@ -722,5 +834,75 @@ test layout-6.5 {Magic draws the SG13G2 block with no full DRC error and gives i
     }]
     list [expr {$lines eq [::ronotasizer::layout::size_lines $plan]}] $marks
 } -result {1 {{fdota_res_l36_nf1 111 0} {fdota_res_l36_nf1 7 0}}}
+
+# area search
+
+# a row length's value in a table, and a plan with the table's area that
+# records the row lengths planned
+proc table_value {table capacity} {
+    return [dict get $table $capacity]
+}
+
+proc table_plan {table capacity} {
+    lappend ::planned $capacity
+    return [dict create area [dict get $table $capacity] capacity $capacity]
+}
+
+proc search {capacities bounds areas} {
+    set ::planned {}
+    set plan [::ronotasizer::layout::least_area $capacities [list table_value $bounds] [list table_plan $areas]]
+    return [list [dict get $plan capacity] $::planned]
+}
+
+test layout-7.1 {the smaller of two unequal areas is taken in either order, and the row lengths are planned in the order of their bounds} -body {
+    list [search {1000 2000} {1000 30 2000 30} {1000 50 2000 40}] \
+        [search {1000 2000} {1000 30 2000 30} {1000 40 2000 50}] \
+        [search {1000 2000} {1000 10 2000 20} {1000 50 2000 40}] \
+        [search {1000 2000} {1000 20 2000 10} {1000 40 2000 50}]
+} -result {{2000 {1000 2000}} {1000 {1000 2000}} {2000 {1000 2000}} {1000 {2000 1000}}}
+
+test layout-7.2 {a row length whose bound reaches the best area is not planned, and one whose bound is 1 nm2 below it is} -body {
+    list [search {1000 2000} {1000 10 2000 40} {1000 40 2000 40}] \
+        [search {1000 2000} {1000 10 2000 39} {1000 40 2000 39}]
+} -result {{1000 1000} {2000 {1000 2000}}}
+
+test layout-7.3 {among equal bounds and equal areas the shorter row is planned first and kept} -body {
+    search {2000 1000} {1000 30 2000 30} {1000 40 2000 40}
+} -result {1000 {1000 2000}}
+
+test layout-7.4 {no row length, a bound that is no number, a plan without an area and a plan below its bound fail} -body {
+    lmap case {
+        {{} {} {}}
+        {{1000} {1000 many} {1000 40}}
+        {{1000} {1000 30} {1000 {}}}
+        {{1000 2000} {1000 30 2000 45} {1000 50 2000 40}}
+    } {
+        catch {search {*}$case} message
+        set message
+    }
+} -result {{no row length to plan the layout at} {row length '1000' has the area bound 'many', and both must be whole numbers} {the plan at a row length of 1000 nm has no area} {the plan at a row length of 2000 nm has an area of 40 nm2, below its bound of 45 nm2}}
+
+test layout-7.5 {row lengths run from the shortest in steps of 1 um, a quarter percent past 400 um, and end at the longest once} -body {
+    list [::ronotasizer::layout::row_lengths 10000 12000] [::ronotasizer::layout::row_lengths 10000 12500] \
+        [::ronotasizer::layout::row_lengths 10000 10000] [::ronotasizer::layout::row_lengths 10001 10000] \
+        [lrange [::ronotasizer::layout::row_lengths 400399 410000] 0 1] [lrange [::ronotasizer::layout::row_lengths 400400 410000] 0 1]
+} -result {{10000 11000 12000} {10000 11000 12000 12500} 10000 {} {400399 401399} {400400 401401}}
+
+test layout-7.6 {the plan of the SKY130 block has the least area of the plans at every row length of the search, and none of them is below its area bound} -body {
+    set sections [::ronotasizer::layout::sections $rules $sizing]
+    dict set sections capacitors [::ronotasizer::layout::capacitors $sizing $kit]
+    set lengths [::ronotasizer::layout::search_lengths $rules $sections]
+    set areas {}
+    set below {}
+    foreach capacity $lengths {
+        set area [dict get [::ronotasizer::layout::plan_at $rules $sections $capacity] area]
+        lappend areas $area
+        if {$area < [::ronotasizer::layout::area_bound $rules $sections $capacity]} {
+            lappend below $capacity
+        }
+    }
+    set plan [::ronotasizer::layout::plan $sizing $kit]
+    list [expr {[llength $lengths] > 1}] [expr {[dict get $plan area] == [tcl::mathfunc::min {*}$areas]}] $below
+} -result {1 1 {}}
 
 cleanupTests

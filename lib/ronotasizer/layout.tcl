@@ -882,7 +882,7 @@ proc ::ronotasizer::layout::plan_at {rules sections capacity} {
 }
 
 # outline of a packing before routing, which can only make it taller
-proc ::ronotasizer::layout::least_area {rules sections capacity} {
+proc ::ronotasizer::layout::area_bound {rules sections capacity} {
     set width [outline_width $rules $sections $capacity]
     set rows {}
     foreach section {nmos pair pmos} {
@@ -896,13 +896,60 @@ proc ::ronotasizer::layout::least_area {rules sections capacity} {
     return [expr {wide($width) * [dict get [stack $rules $rows $width] height]}]
 }
 
-# the row length of least area, searched from the shortest row that holds
-# the pair and the widest unit of each half beside the longest centre unit,
-# up to all units of a type in one row, in steps of 1 um or a quarter percent
-proc ::ronotasizer::layout::plan {sizing kit} {
-    set rules [rules $kit]
-    set sections [sections $rules $sizing]
-    dict set sections capacitors [capacitors $sizing $kit]
+# row lengths from the shortest to the longest in steps of 1 um or a quarter
+# percent, the longest always among them
+proc ::ronotasizer::layout::row_lengths {shortest longest} {
+    set lengths {}
+    for {set capacity $shortest} {$capacity < $longest} {incr capacity [expr {max(1000, $capacity / 400)}]} {
+        lappend lengths $capacity
+    }
+    if {$shortest <= $longest} {
+        lappend lengths $longest
+    }
+    return $lengths
+}
+
+# the plan of least area over the row lengths, tried in the order of their
+# area bounds and shorter rows first among equal bounds. BOUND and PLANNER are
+# command prefixes that take a row length. The search stops at the first bound
+# that reaches the best area so far. That is sound only while no plan comes
+# out below its bound, so such a plan fails the search.
+proc ::ronotasizer::layout::least_area {capacities bound planner} {
+    if {[llength $capacities] == 0} {
+        error "no row length to plan the layout at"
+    }
+    set candidates {}
+    foreach capacity $capacities {
+        set lower [{*}$bound $capacity]
+        if {![string is wide -strict $capacity] || ![string is wide -strict $lower]} {
+            error "row length '$capacity' has the area bound '$lower', and both must be whole numbers"
+        }
+        lappend candidates [list $lower $capacity]
+    }
+    set best {}
+    foreach candidate [lsort -integer -index 0 [lsort -integer -index 1 $candidates]] {
+        lassign $candidate lower capacity
+        if {$best ne "" && $lower >= [dict get $best area]} {
+            break
+        }
+        set plan [{*}$planner $capacity]
+        if {![dict exists $plan area] || ![string is wide -strict [dict get $plan area]]} {
+            error "the plan at a row length of $capacity nm has no area"
+        }
+        if {[dict get $plan area] < $lower} {
+            error "the plan at a row length of $capacity nm has an area of [dict get $plan area] nm2, below its bound of $lower nm2"
+        }
+        if {$best eq "" || [dict get $plan area] < [dict get $best area]} {
+            set best $plan
+        }
+    }
+    return $best
+}
+
+# row lengths of the search, from the shortest row that holds the pair and
+# the widest unit of each half beside the longest centre unit up to all
+# units of a type in one row
+proc ::ronotasizer::layout::search_lengths {rules sections} {
     set shortest 0
     foreach half [dict get $sections pair] {
         set shortest [expr {max($shortest, 2 * ([sequence_length $rules [dict get $half left]] + [inner_gap $rules {}]))}]
@@ -919,23 +966,15 @@ proc ::ronotasizer::layout::plan {sizing kit} {
         set units [concat {*}[dict get $section halves]]
         set longest [expr {max($longest, 2 * ([sequence_length $rules $units] + [inner_gap $rules [dict get $section centre]]))}]
     }
-    set candidates {}
-    for {set capacity $shortest} {$capacity <= $longest} {incr capacity [expr {max(1000, $capacity / 400)}]} {
-        lappend candidates [list [least_area $rules $sections $capacity] $capacity]
-    }
-    lappend candidates [list [least_area $rules $sections $longest] $longest]
-    set best {}
-    foreach candidate [lsort -integer -index 0 [lsort -integer -index 1 $candidates]] {
-        lassign $candidate bound capacity
-        if {$best ne "" && $bound >= [dict get $best area]} {
-            break
-        }
-        set plan [plan_at $rules $sections $capacity]
-        if {$best eq "" || [dict get $plan area] < [dict get $best area]} {
-            set best $plan
-        }
-    }
-    return $best
+    return [row_lengths $shortest $longest]
+}
+
+proc ::ronotasizer::layout::plan {sizing kit} {
+    set rules [rules $kit]
+    set sections [sections $rules $sizing]
+    dict set sections capacitors [capacitors $sizing $kit]
+    return [least_area [search_lengths $rules $sections] \
+        [list [namespace current]::area_bound $rules $sections] [list [namespace current]::plan_at $rules $sections]]
 }
 
 # output capacitors
@@ -1499,16 +1538,27 @@ proc ::ronotasizer::layout::build {kit_name {output ""} {sizing_path ""}} {
     close $channel
 
     set log [file join $run magic.log]
-    if {[catch {exec {*}$magic -dnull -noconsole -rcfile $rc $driver < /dev/null >& $log} message] && ![file exists $log]} {
+    set failed [catch {exec {*}$magic -dnull -noconsole -rcfile $rc $driver < /dev/null >& $log} message]
+    if {$failed && ![file exists $log]} {
         error "Magic did not start: $message"
+    }
+    set lines [check_log $log $cell]
+    if {$failed} {
+        error "Magic ended abnormally for $cell: $message (log $log)"
+    }
+    return $lines
+}
+
+# the size lines from a Magic log that shows the cell drawn with no full DRC
+# error. A missing log, a missing or repeated figure, a figure out of form and
+# an error line all fail.
+proc ::ronotasizer::layout::check_log {log cell} {
+    if {![file readable $log]} {
+        error "Magic left no log for $cell at $log"
     }
     set channel [open $log r]
     set text [read $channel]
     close $channel
-    return [check_log $text $log $cell]
-}
-
-proc ::ronotasizer::layout::check_log {text log cell} {
     set values {}
     foreach line [split $text \n] {
         if {[regexp {^(\w+) = (.*)$} $line -> key value]} {
@@ -1518,13 +1568,21 @@ proc ::ronotasizer::layout::check_log {text log cell} {
     if {[dict exists $values layout_error]} {
         error "Magic could not draw $cell: [lindex [dict get $values layout_error] 0] (log $log)"
     }
+
+    # Magic reports an error in the driver script itself with this line and carries on
+    if {[regexp -line {^Error parsing .*$} $text line]} {
+        error "Magic could not run the layout driver of $cell: $line (log $log)"
+    }
     foreach key {drc_count cell_box_nm plan_box_nm width_um height_um area_um2} {
         if {![dict exists $values $key]} {
             error "Magic ended without printing $key for $cell (log $log)"
         }
+        if {[llength [dict get $values $key]] > 1} {
+            error "Magic printed $key [llength [dict get $values $key]] times for $cell (log $log)"
+        }
     }
     set count [lindex [dict get $values drc_count] 0]
-    if {![string is integer -strict $count]} {
+    if {![string is integer -strict $count] || $count < 0} {
         error "Magic printed the DRC count '$count' for $cell, which is not a number (log $log)"
     }
     if {$count != 0} {
@@ -1534,11 +1592,32 @@ proc ::ronotasizer::layout::check_log {text log cell} {
         }
         error "Magic full DRC finds $count errors in $cell: $kinds (log $log)"
     }
-    if {[dict get $values cell_box_nm] ne [dict get $values plan_box_nm]} {
-        error "$cell is drawn over [dict get $values cell_box_nm] nm but placed over [dict get $values plan_box_nm] nm (log $log)"
+    if {[dict exists $values drc_error]} {
+        error "Magic printed a DRC count of 0 and the DRC error [lindex [dict get $values drc_error] 0] for $cell (log $log)"
+    }
+    foreach key {cell_box_nm plan_box_nm} {
+        set box [lindex [dict get $values $key] 0]
+        if {![regexp {^-?[0-9]+( -?[0-9]+){3}$} $box]} {
+            error "Magic printed the $key '$box' for $cell, which is not four whole numbers (log $log)"
+        }
+    }
+    lassign [lmap key {cell_box_nm plan_box_nm} {lindex [dict get $values $key] 0}] drawn placed
+    if {$drawn ne $placed} {
+        error "$cell is drawn over $drawn nm but placed over $placed nm (log $log)"
+    }
+    set sizes {}
+    foreach key {width_um height_um area_um2} pattern {{^[0-9]+\.[0-9]{3}$} {^[0-9]+\.[0-9]{3}$} {^[0-9]+\.[0-9]{2}$}} {
+        set value [lindex [dict get $values $key] 0]
+        if {![regexp $pattern $value]} {
+            error "Magic printed the $key '$value' for $cell, which is not in the form of the size lines (log $log)"
+        }
+        dict set sizes $key $value
+    }
+    if {abs([dict get $sizes width_um] * [dict get $sizes height_um] - [dict get $sizes area_um2]) > 0.005 + 1e-9} {
+        error "Magic printed an area of [dict get $sizes area_um2] um2 for $cell, which is not its width times its height (log $log)"
     }
     return [lmap key {width_um height_um area_um2} {
-        format "%s = %s" $key [lindex [dict get $values $key] 0]
+        format "%s = %s" $key [dict get $sizes $key]
     }]
 }
 
