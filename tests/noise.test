@@ -169,4 +169,36 @@ test noise-4.10 {a zero temperature fails} -body {
     ::ronotasizer::noise::terms 1 $ota $feedback $input 0
 } -returnCodes error -result {the temperature '0' is not a positive number of kelvin}
 
+# the OTA's densities over frequency
+test noise-5.1 {the OTA's voltage density takes flicker noise as 1/f from its value at 1 kHz and adds the white noise, at 10 Hz and 100 kHz} -body {
+    set prediction {voltage_flicker_1k 1e-15 voltage_white 1e-16 current 3e-31}
+    set low [::ronotasizer::noise::ota_at $prediction 10]
+    set high [::ronotasizer::noise::ota_at $prediction 1e5]
+    list [within [dict get $low voltage] 1.001e-13 1e-12] [within [dict get $high voltage] 1.1e-16 1e-12] \
+        [dict get $low current] [dict get $high current]
+} -result {1 1 3e-31 3e-31}
+
+test noise-5.2 {the spectrum runs from 10 mHz to 100 kHz at ten points a decade} -body {
+    set frequencies [::ronotasizer::noise::spectrum_frequencies]
+    list [llength $frequencies] [lindex $frequencies 0] [lindex $frequencies 10] [lindex $frequencies 40] [lindex $frequencies end]
+} -result {71 0.01 0.1 100 1e+05}
+
+test noise-5.3 {the spectrum's plot leaves out a term that is zero at every frequency, and its table keeps it} -body {
+    set rows [list \
+        1 {current 0.0 voltage 4e-31 input 1e-31 feedback 2e-31 total 7e-31} \
+        10 {current 0.0 voltage 5e-31 input 1e-31 feedback 2e-31 total 8e-31}]
+    set written [::ronotasizer::noise::write_spectrum test $rows {r 72.4e9} {} 300 [file join $work spectrum]]
+    set table [split [string trim [slurp [dict get $written table]]] \n]
+    set plot [slurp [dict get $written plot]]
+    list [dict get $written left_out] [llength $table] [lindex $table 1] [lindex $table 3] \
+        [regexp -all {<polyline } $plot]
+} -result [list current 4 [join {frequency current voltage input feedback total} \t] [join {10 0 5e-31 1e-31 2e-31 8e-31} \t] 4]
+
+test noise-5.4 {a term that is zero at only some frequencies is refused by the plot's log axis} -body {
+    set rows [list \
+        1 {current 0.0 voltage 4e-31 input 1e-31 feedback 2e-31 total 7e-31} \
+        10 {current 1e-31 voltage 5e-31 input 1e-31 feedback 2e-31 total 9e-31}]
+    ::ronotasizer::noise::write_spectrum test $rows {r 72.4e9} {} 300 [file join $work spectrum_gap]
+} -returnCodes error -match glob -result {plot */noise_test.svg: series 'current' has y = 0.0, which a log axis cannot show}
+
 cleanupTests

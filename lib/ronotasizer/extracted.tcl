@@ -41,15 +41,23 @@ proc ::ronotasizer::extracted::save {path header names rows} {
     close $channel
 }
 
-# AC and noise of the extracted cell at tt in the project's own benches, as tables and plots
-proc ::ronotasizer::extracted::characterise {kit_name folder} {
+# AC and noise of the extracted cell at tt in the project's own benches, as tables and plots.
+# The cell, the folder of netlisted benches and the run folder default to those of the build.
+proc ::ronotasizer::extracted::characterise {kit_name folder {netlist ""} {benches ""} {runs ""}} {
     set kit [::ronotasizer::kit::load $kit_name]
     set root $::ronotasizer::kit::root
-    set netlist [file join $root build extracted fdota.spice]
+    if {$netlist eq ""} {
+        set netlist [file join $root build extracted fdota.spice]
+    }
+    if {$benches eq ""} {
+        set benches [file join $root build $kit_name]
+    }
+    if {$runs eq ""} {
+        set runs [file join $root build compare $kit_name]
+    }
     set cell [::ronotasizer::characterise::read_file $netlist "extracted netlist (made by signoff extract)"]
-    set runs [file join $root build compare $kit_name]
 
-    set ac [bench [file join $root build $kit_name tb_ac.spice] $cell {
+    set ac [bench [file join $benches tb_ac.spice] $cell {
         {ac dec 20 1 1g}
         {let gain = db(v(outp) - v(outn))}
         {let phase = 180/PI*cph(v(outp) - v(outn))}
@@ -59,7 +67,7 @@ proc ::ronotasizer::extracted::characterise {kit_name folder} {
     ::ronotasizer::kit::simulate $kit [file join $runs ac] tb_ac.spice $ac
     set bode [columns [file join $runs ac bode.txt] 3]
 
-    set noise [bench [file join $root build $kit_name tb_noise.spice] $cell {
+    set noise [bench [file join $benches tb_noise.spice] $cell {
         {noise v(outp,outn) vin dec 10 1 10meg}
         {setplot previous}
         {let density = inoise_spectrum}
@@ -69,7 +77,11 @@ proc ::ronotasizer::extracted::characterise {kit_name folder} {
     ::ronotasizer::kit::simulate $kit [file join $runs noise] tb_noise.spice $noise
     set spectrum [columns [file join $runs noise noise.txt] 2]
 
-    set source "ronotasizer extracted $kit_name from build/extracted/fdota.spice at tt"
+    set named [file normalize $netlist]
+    if {[string first $root/ $named] == 0} {
+        set named [string range $named [string length $root/] end]
+    }
+    set source "ronotasizer extracted $kit_name from $named at tt"
     file mkdir $folder
     save [file join $runs bode.tsv] "# written by $source" {frequency gain_db phase_deg} $bode
     save [file join $runs noise.tsv] "# written by $source" {frequency density_v_rthz} $spectrum

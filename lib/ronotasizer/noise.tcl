@@ -147,15 +147,19 @@ proc ::ronotasizer::noise::predict {kit sizing points corner tables} {
         devices $devices kelvin $kelvin
 }
 
-# OTA noise of the committed design of a kit at tt
-proc ::ronotasizer::noise::design_prediction {kit_name folder} {
+# OTA noise of the committed design of a kit at tt, from the op bench netlisted into a
+# folder, build/KIT unless given
+proc ::ronotasizer::noise::design_prediction {kit_name folder {netlists ""}} {
     set kit [::ronotasizer::kit::load $kit_name]
     set path [::ronotasizer::sizing::default_path $kit_name]
     if {![file exists $path]} {
         error "there is no fdota design for kit '$kit_name': $path is missing"
     }
     set sizing [::ronotasizer::sizing::load $path $kit]
-    set deck [file join $::ronotasizer::kit::root build $kit_name tb_op.spice]
+    if {$netlists eq ""} {
+        set netlists [file join $::ronotasizer::kit::root build $kit_name]
+    }
+    set deck [file join $netlists tb_op.spice]
     set points [operating_point $kit $deck [file join $folder op]]
     set tables {}
     foreach type {nmos pmos} {
