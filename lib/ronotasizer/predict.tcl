@@ -305,7 +305,7 @@ proc ::ronotasizer::predict::compare {predicted simulated} {
             set off [expr {abs($p - $s)}]
             set text [format "%.2f dB" $off]
         } else {
-            set off [expr {abs($p - $s) / abs($s)}]
+            set off [expr {abs($p - $s) / abs(double($s))}]
             set text [format "%.1f %%" [expr {100 * $off}]]
         }
         if {$off > $bound} {
