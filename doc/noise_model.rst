@@ -47,9 +47,9 @@ S_v is the differential input-referred voltage noise of fdota, the figure that t
 
 and it is referred to the input by (gm / gm_in)^2, where gm_in is the transconductance of the input device of the same half. The two halves add. The cascodes, the tail, the CMFB and the bias branches are left out. The tail and the bias gates move both halves alike and cancel in the differential output to first order, and a cascode's noise current is divided down by the source impedance below it.
 
-flicker_wl and gamma come from the tables at tt, looked up at each device's length, gm/ID and VDS. The operating points come from an ngspice operating point of the netlisted op bench (build/KIT/tb_op.spice) at tt, whose control block is replaced by one that prints gm, the drain current and VDS of the eight devices. The tables are swept with the source at the body, while the input pair and the cascodes sit above theirs. Taking gm/ID from the simulated operating point keeps the body effect out of the lookup, but the flicker density at a given gm/ID is still that of a device without body bias. Flicker noise is taken as 1/f from its value at 1 kHz. The tables do not record the models' own flicker exponents, so away from 1 kHz the prediction departs from the models by as much as those exponents differ from 1.
+flicker_wl and gamma come from the tables at tt, looked up at each device's length, gm/ID and VDS. The operating points come from an ngspice operating point of the netlisted op bench (build/KIT/tb_op.spice for the command, the tests' own netlist for the tests) at tt, whose control block is replaced by one that prints gm, the drain current and VDS of the eight devices. The tables are swept with the source at the body, while the input pair and the cascodes sit above theirs. Taking gm/ID from the simulated operating point keeps the body effect out of the lookup, but the flicker density at a given gm/ID is still that of a device without body bias. Flicker noise is taken as 1/f from its value at 1 kHz. The tables do not record the models' own flicker exponents, so away from 1 kHz the prediction departs from the models by as much as those exponents differ from 1.
 
-S_i is the shot noise 2q I_g of the input device's gate current from the tables, the mean of the two inputs. The SKY130 models have no gate leakage, so S_i is zero on SKY130.
+S_i is the shot noise 2q I_g of the input device's gate current from the tables, the mean of the two inputs. The SKY130 models have no gate leakage, so S_i is zero on SKY130. The tables' gate current is swept with the source at the body, and the SG13G2 input pair's sources sit 0.39 V above their body in the schematic at tt. There ngspice gives M1 4.41 pA of gate current against the table's 1.36 pA, so the predicted S_i of the SG13G2 block is 3.2 times low (ota_noise-1.8, a listed miss in tests/misses). With the pair's bodies tied to their sources the prediction and ngspice agree within 0.1 % (ota_noise-1.7).
 
 Command
 -------
@@ -119,8 +119,17 @@ Checks
      - the split against ngspice .noise of a transimpedance stage with ideal elements at 1 Hz and 1 kHz
      - 2 %
    * - tests/ota_noise.test
-     - the predicted S_v of the SKY130 schematic against ngspice .noise on the noise bench at tt and 1 kHz
+     - the predicted S_v of the SKY130 and SG13G2 schematics against ngspice .noise on the noise bench at tt and 1 kHz
      - 20 %
+   * - tests/ota_noise.test
+     - the predicted flicker and white parts of S_v at 1 kHz apart, against the sums of ngspice's per-device parts referred to the input, and device by device
+     - 10 %, 25 % a device
+   * - tests/ota_noise.test
+     - each device's referral factor against (gm/gm_in)^2 from ngspice's operating point, on both kits
+     - 1 %
+   * - tests/ota_noise.test
+     - the SG13G2 S_i against 2q times ngspice's gate current of M1, with the pair's bodies on their sources and in the schematic
+     - 5 %, 25 %
    * - tests/noise.test
      - with C_in = 10 pF at 1 Hz and only the voltage term noisy, ngspice against the form used here and against the thesis's form, which is 22.6 % lower
      - 2 %
