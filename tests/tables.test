@@ -63,6 +63,10 @@ test tables-1.2 {an unknown corner is refused} -body {
     ::ronotasizer::tables::path sky130 nmos typical
 } -returnCodes error -result {unknown corner 'typical': the corners are tt, ss_hot, ff_cold, ss_cold, ff_hot}
 
+test tables-1.3 {a folder given as an absolute path is used as it stands} -body {
+    ::ronotasizer::tables::path [file join $work own] pmos ff_cold
+} -result [file join $work own pmos_ff_cold.tsv]
+
 # loading
 test tables-2.1 {the test table loads with its grid and header} -body {
     set grid [::ronotasizer::tables::grid $table]
@@ -195,6 +199,15 @@ test tables-5.2 {an L off the grid is refused by node} -body {
     ::ronotasizer::tables::node $table 1.5 0.1
 } -returnCodes error -match glob -result {L 1.5 um is not a length of table *, whose lengths are 0.5, 1, 2 um}
 
+test tables-5.3 {a node gives each column from its own field, cdd and cjd of a row apart} -body {
+    set node [::ronotasizer::tables::node $table 1 0.1]
+    set index [lsearch -exact -real [dict get $node vgs] 0.3]
+    set row [row 1 0.3 0.1]
+    lmap name {cgg cdd cdg cjd ig} {
+        expr {[lindex [dict get $node $name] $index] == [lindex $row [lsearch -exact $columns $name]]}
+    }
+} -result {1 1 1 1 1}
+
 test tables-4.7 {a whole-number length between two whole-number nodes is weighed as a fraction} -body {
     list [::ronotasizer::tables::bracket {8 12 16 20} 14] [::ronotasizer::tables::bracket {8 12 16 20} 13.0]
 } -result {{1 0.5 2 0.5} {1 0.75 2 0.25}}
@@ -268,8 +281,8 @@ test tables-8.3 {a missing body table, one of another kit, garbled numbers and a
 
 # tables of a kit description
 test tables-6.1 {a built table filed under another corner is refused} -setup {
-    set kit [dict create name testkit tables testkit finger_width 4]
-    set folder [file join $root build tables testkit]
+    set folder [file join $work testkit]
+    set kit [dict create name testkit tables $folder finger_width 4]
     file mkdir $folder
     file copy -force [variant testkit {kit=sky130} {kit=testkit}] [file join $folder nmos_ss_hot.tsv]
 } -body {
@@ -279,8 +292,8 @@ test tables-6.1 {a built table filed under another corner is refused} -setup {
 } -returnCodes error -match glob -result {table *nmos_ss_hot.tsv is for corner 'tt', not 'ss_hot'}
 
 test tables-6.2 {a built table of another unit finger width is refused} -setup {
-    set kit [dict create name testkit tables testkit finger_width 2]
-    set folder [file join $root build tables testkit]
+    set folder [file join $work testkit]
+    set kit [dict create name testkit tables $folder finger_width 2]
     file mkdir $folder
     file copy -force [variant testkit {kit=sky130} {kit=testkit}] [file join $folder nmos_tt.tsv]
 } -body {
@@ -290,8 +303,8 @@ test tables-6.2 {a built table of another unit finger width is refused} -setup {
 } -returnCodes error -match glob -result {table *nmos_tt.tsv has fingers of 4 um, but the kit description's unit finger width is 2 um}
 
 test tables-6.3 {a built table of the right corner and width loads} -setup {
-    set kit [dict create name testkit tables testkit finger_width 4.0]
-    set folder [file join $root build tables testkit]
+    set folder [file join $work testkit]
+    set kit [dict create name testkit tables $folder finger_width 4.0]
     file mkdir $folder
     file copy -force [variant testkit {kit=sky130} {kit=testkit}] [file join $folder nmos_tt.tsv]
 } -body {

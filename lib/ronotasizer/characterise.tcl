@@ -124,11 +124,21 @@ proc ::ronotasizer::characterise::body_vectors {kit device} {
     return $vectors
 }
 
-# drain voltage of the body sweep, the grid's VDS nearest half the nominal supply
+# Drain voltage of the body sweep, the grid's VDS nearest half the nominal supply. A half
+# supply midway between two grid values takes the lower one.
 proc ::ronotasizer::characterise::body_drain {kit} {
-    set half [expr {[dict get $kit vdd] * 500}]
+    set vdd [::ronotasizer::kit::key $kit "body sweep" vdd]
+    if {![::ronotasizer::tables::finite $vdd] || $vdd <= 0} {
+        error "kit description [dict get $kit name] has vdd = '$vdd', which is not a positive supply"
+    }
+    set half [expr {$vdd * 500}]
+    set vds [dict get [grid $kit] vds]
+    if {$half < [lindex $vds 0] || $half > [lindex $vds end]} {
+        error "half the supply of kit [dict get $kit name], [format %g $half] mV, is outside the swept VDS of\
+            [lindex $vds 0] to [lindex $vds end] mV"
+    }
     set best ""
-    foreach v [dict get [grid $kit] vds] {
+    foreach v $vds {
         if {$best eq "" || abs($v - $half) < abs($best - $half)} {
             set best $v
         }
@@ -339,7 +349,8 @@ proc ::ronotasizer::characterise::table {kit device corner} {
     set kelvin [expr {[dict get $settings temp] + 273.15}]
     set pi [expr {acos(-1)}]
 
-    set folder [file join $::ronotasizer::kit::root build tables [dict get $kit name] run ${device}_$corner]
+    set path [::ronotasizer::tables::path [dict get $kit tables] $device $corner]
+    set folder [file join [file dirname $path] run ${device}_$corner]
     set output [simulate $kit $device $corner $folder]
 
     # sweep: vgs inner, vds outer, each length's quantities side by side
@@ -453,8 +464,6 @@ proc ::ronotasizer::characterise::table {kit device corner} {
         incr n
     }
 
-    set path [::ronotasizer::tables::path [dict get $kit tables] $device $corner]
-    file mkdir [file dirname $path]
     write_file $path.part [join $lines \n]
     file rename -force $path.part $path
 

@@ -4,6 +4,7 @@ namespace eval ::ronotasizer::tables {
 
 # The folder is the kit description's 'tables' key, which names the kit's tables apart from
 # the kit, so that the loader's header check is what stands between a kit and another's tables.
+# A folder given as an absolute path is used as it stands.
 proc ::ronotasizer::tables::path {folder device corner} {
     ::ronotasizer::characterise::check_device $device
     ::ronotasizer::characterise::corner $corner
