@@ -38,6 +38,22 @@ test sizer-1.4 {equal areas and margins go to the candidate that sorts first, in
     list [::ronotasizer::sizer::better $first $second] [::ronotasizer::sizer::better $second $first]
 } -result {1 0}
 
+test sizer-1.5 {areas a thousandth of a square micrometre apart still tie, and just past that the smaller wins, in either order} -body {
+    set small [candidate 1000.0 0.01 {in_l 1}]
+    set inside [candidate 1000.0009 0.20 {in_l 2}]
+    set past [candidate 1000.0011 0.20 {in_l 2}]
+    list [::ronotasizer::sizer::better $small $inside] [::ronotasizer::sizer::better $inside $small] \
+        [::ronotasizer::sizer::better $small $past] [::ronotasizer::sizer::better $past $small]
+} -result {0 1 1 0}
+
+test sizer-1.6 {a candidate whose area or margin is not a number, or that has no margin, fails as either argument} -body {
+    set good [candidate 1000.0 0.10 {in_l 1}]
+    lmap bad [list [candidate wide 0.10 {in_l 2}] [candidate 1000.0 nan {in_l 2}] [candidate NaN 0.10 {in_l 2}] \
+            [dict remove [candidate 1000.0 0.10 {in_l 2}] margin]] {
+        list [catch {::ronotasizer::sizer::better $good $bad}] [catch {::ronotasizer::sizer::better $bad $good}]
+    }
+} -result {{1 1} {1 1} {1 1} {1 1}}
+
 # margins and limits
 test sizer-2.1 {a figure just past a minimum or a maximum has a negative margin} -body {
     set low [dict create min 60]
@@ -57,6 +73,46 @@ test sizer-2.3 {the tightest limit of a model's rows, with guard bands, in eithe
         [::ronotasizer::sizer::limit {a {model noise max 100} b {model noise max 90}} {} noise max] \
         [::ronotasizer::sizer::limit {b {model noise max 90} a {model noise max 100}} {} noise max]
 } -result {56 56 90.0 90.0}
+
+# two rows at two corners, each margin a fraction of its limit
+set judged_rows {
+    gain {model gain figure ac.gain_db corners {tt ss_hot} samples 0 min 50}
+    noise {model noise figure noise.vn_1k_nv corners {tt ss_hot} samples 0 max 100}
+}
+set reversed_rows {
+    noise {model noise figure noise.vn_1k_nv corners {ss_hot tt} samples 0 max 100}
+    gain {model gain figure ac.gain_db corners {ss_hot tt} samples 0 min 50}
+}
+
+test sizer-2.4 {judge keeps the least margin of two rows at two corners, with rows, corners and figures in either order} -body {
+    # margins: gain 0.2 at tt and 0.04 at ss_hot, noise 0.2 at tt and 0.03 at ss_hot
+    set figures {tt {gain 60 noise 80} ss_hot {gain 52 noise 97}}
+    set reversed {ss_hot {noise 97 gain 52} tt {noise 80 gain 60}}
+    lmap {rows values} [list $judged_rows $figures $reversed_rows $reversed $judged_rows $reversed $reversed_rows $figures] {
+        lassign [::ronotasizer::sizer::judge $rows {} $values] worst misses
+        list [format %.4f $worst] $misses
+    }
+} -result {{0.0300 {}} {0.0300 {}} {0.0300 {}} {0.0300 {}}}
+
+test sizer-2.5 {judge keeps the least margin when it is the other row's, at the other corner, in either order} -body {
+    # margins: gain 0.02 at tt and 0.1 at ss_hot, noise 0.05 at tt and 0.3 at ss_hot
+    set figures {tt {gain 51 noise 95} ss_hot {gain 55 noise 70}}
+    lmap rows [list $judged_rows $reversed_rows] {
+        format %.4f [lindex [::ronotasizer::sizer::judge $rows {} $figures] 0]
+    }
+} -result {0.0200 0.0200}
+
+test sizer-2.6 {a figure just past its limit, or a guard band that it does not clear, is a miss at that corner only} -body {
+    set figures {tt {gain 60 noise 100.01} ss_hot {gain 51.9 noise 90}}
+    lassign [::ronotasizer::sizer::judge $judged_rows {} $figures] worst plain
+    lassign [::ronotasizer::sizer::judge $judged_rows {gain 2} $figures] guarded_worst guarded
+    list [expr {$worst < 0}] $plain [format %.4f $guarded_worst] $guarded
+} -result {1 {noise tt} -0.0020 {gain ss_hot noise tt}}
+
+test sizer-2.7 {a corner without figures, or figures without the row's, fails} -body {
+    list [catch {::ronotasizer::sizer::judge $judged_rows {} {tt {gain 60 noise 80}}}] \
+        [catch {::ronotasizer::sizer::judge $judged_rows {} {tt {gain 60 noise 80} ss_hot {gain 55}}}]
+} -result {1 1}
 
 # what signoff sim printed
 test sizer-3.1 {signoff sim lines are read per corner, per 'at' value and over samples} -body {
@@ -89,6 +145,77 @@ test sizer-3.5 {a mismatch row takes the worst sample, and a missing figure give
     list [::ronotasizer::sizer::worst_simulated $row [dict create op $figures] tt] \
         [::ronotasizer::sizer::worst_simulated $row [dict create op $figures] ss_hot]
 } -result {13.2 {}}
+
+test sizer-3.6 {a garbled pair over the mismatch samples fails} -body {
+    lmap pair {{gain_db=80.9..x(sigma 0.2)} {gain_db 80.9..81.9(sigma 0.2)} {gain_db=80.9..81.9(sigma}
+            {3 of 20 runs failed: no convergence}} {
+        list [catch {::ronotasizer::sizer::simulated ac "ac tt: gain_db=81.4\nac tt mismatch: $pair"} message] \
+            [string match "*printed '$pair' over the samples of ac at tt, *" $message]
+    }
+} -result {{1 1} {1 1} {1 1} {1 1}}
+
+test sizer-3.7 {a bound of nan or none over the mismatch samples fails} -body {
+    lmap pair {{gain_db=nan..81.9(sigma 0.2)} {gain_db=80.9..nan(sigma 0.2)} gain_db=none gain_db=inf..81.9} {
+        list [catch {::ronotasizer::sizer::simulated ac "ac tt mismatch: $pair"} message] \
+            [string match "*whose bound * is not a number" $message]
+    }
+} -result {{1 1} {1 1} {1 1} {1 1}}
+
+test sizer-3.8 {mismatch lines in signoff sim's order, with 'at' values before the word, keep the extremes over every line} -body {
+    set text "swing tt vdiff=-0.2 mismatch: gain_swing_db=77.5..78.9(sigma 0.3), pm_swing_deg=61\nswing tt vdiff=0.2 mismatch: gain_swing_db=77.9..79.2(sigma 0.3), pm_swing_deg=60.5..62\nswing tt vdd=1.7 vdiff=0.2: gain_swing_db=78.1"
+    ::ronotasizer::sizer::simulated swing $text
+} -result {tt {samples {gain_swing_db {77.5 79.2} pm_swing_deg {60.5 62}} gain_swing_db 78.1}}
+
+# A fake signoff on PATH that prints the given lines and writes its arguments beside itself. It
+# exits 1, as signoff sim does when a row misses.
+proc fake_signoff {name lines} {
+    global work
+    set folder [file join $work $name]
+    file delete -force $folder
+    file mkdir $folder
+    set script [list #!/bin/sh "printf '%s\\n' \"\$*\" > [file join $folder arguments]"]
+    foreach line $lines {
+        lappend script "printf '%s\\n' '$line'"
+    }
+    lappend script {exit 1}
+    set path [file join $folder signoff]
+    set channel [open $path w]
+    puts $channel [join $script \n]
+    close $channel
+    file attributes $path -permissions 0755
+    return $folder
+}
+
+set bench_rows {gain {model gain figure ac.gain_db corners {tt ss_hot} samples 0 min 50}}
+
+test sizer-3.9 {signoff sim's figures at every corner of a row are read, from a fake signoff that gives both} -setup {
+    set saved_path $env(PATH)
+    set folder [fake_signoff both {{ac tt: gain_db=60, ugbw_mhz=7} {ac ss_hot: gain_db=55, ugbw_mhz=6} {row gain, met: 55 dB}}]
+    set env(PATH) $folder:$saved_path
+} -body {
+    set figures [::ronotasizer::sizer::run_benches signoff/fdota_sky130.toml $bench_rows]
+    list $figures [string trim [slurp [file join $folder arguments]]]
+} -cleanup {
+    set env(PATH) $saved_path
+} -result {{ac {tt {gain_db 60 ugbw_mhz 7} ss_hot {gain_db 55 ugbw_mhz 6}}} {sim signoff/fdota_sky130.toml ac --samples 0}}
+
+test sizer-3.10 {a fake signoff that prints one corner of the two fails} -setup {
+    set saved_path $env(PATH)
+    set env(PATH) [fake_signoff one {{ac tt: gain_db=60, ugbw_mhz=7}}]:$saved_path
+} -body {
+    ::ronotasizer::sizer::run_benches signoff/fdota_sky130.toml $bench_rows
+} -cleanup {
+    set env(PATH) $saved_path
+} -returnCodes error -match glob -result {*gave no figures at ss_hot*}
+
+test sizer-3.11 {no signoff on PATH fails} -setup {
+    set saved_path $env(PATH)
+    set env(PATH) [makeDirectory sizer_empty_path]
+} -body {
+    ::ronotasizer::sizer::run_benches signoff/fdota_sky130.toml $bench_rows
+} -cleanup {
+    set env(PATH) $saved_path
+} -returnCodes error -match glob -result {*gave no figures at tt*signoff*}
 
 # inputs that end in an error and write nothing
 foreach {number case expected} {
@@ -206,6 +333,45 @@ test sizer-5.7 {the common-mode error's spread agrees with 200 mismatch samples 
     expr {abs([dict get $figures cm_sigma] / 4.21 - 1) < 0.3 ? "agrees" : "model [dict get $figures cm_sigma] against 4.21"}
 } -result agrees
 
+test sizer-5.7.1 {common-mode loop: its pole at cmc from M17, both M3B gates and both CMFB drains, and its margin, within 0.1 degree} -body {
+    set two_pi [expr {2 * acos(-1)}]
+    set vsg $vcm
+    for {set pass 0} {$pass < 20} {incr pass} {
+        set vsg [dict get [::ronotasizer::tables::at_current [dict get $tt tables pmos] 4 1e-6 $vsg] vgs]
+    }
+    set m17 [whole pmos 4 2 2e-6 $vsg]
+    set m12 [whole nmos 1 2 1e-6 [expr {1.8 - $vsg - [dict get $figures ca]}]]
+    set cmc [expr {[dict get $m17 cgg] + [dict get $m17 cdd] + [dict get $m17 cjd] + 2 * [dict get $m3b cgg] \
+        + 2 * ([dict get $m12 cdd] + [dict get $m12 cjd])}]
+    set pole [expr {[dict get $m17 gm] / ($two_pi * $cmc)}]
+    set ohms [::ronotasizer::sizing::resistance $kit 109 typical 27]
+    set loop_gm [expr {2 * [dict get $m3b gm] / [dict get $m17 gm] / ($ohms + 2 / [dict get $m12 gm])}]
+
+    set comp [::ronotasizer::tables::at_vgs [dict get $tt tables nmos] 4 $vcm 0.05]
+    set load [expr {1e-12 + [dict get $kit wiring output] + 22 * [dict get $comp cgg] + [dict get $m5 cdd] + [dict get $m5 cjd] \
+        + [dict get $m7 cdd] + [dict get $m7 cjd] + [dict get $m12 cgg]}]
+    set fold [expr {[dict get $kit wiring fold] + [dict get $m1 cdd] + [dict get $m1 cjd] + [dict get $m3a cdd] + [dict get $m3a cjd] \
+        + [dict get $m3b cdd] + [dict get $m3b cjd] + [dict get $m5 cgg] + [dict get $m5 cjd]}]
+    set fold_pole [expr {[dict get $m5 gm] / ($two_pi * $fold)}]
+    set u [expr {$loop_gm / ($two_pi * $load)}]
+    set hand [expr {90 - (atan($u / $pole) + atan($u / $fold_pole)) * 360 / $two_pi}]
+    list [format %.1f [expr {$pole / 1e6}]] \
+        [expr {abs([dict get $figures cm_phase_margin] - $hand) < 0.1 ? "agrees" : "model [dict get $figures cm_phase_margin] against $hand"}]
+} -result {4.1 agrees}
+
+test sizer-5.7.2 {headroom of the cascodes with each output at its end of the range, M5 at vcm + 0.1 V and M7 at vcm - 0.1 V, within 0.1 mV} -body {
+    set swung [::ronotasizer::sizer::evaluate $kit $point $tt 1e-6 0.1]
+    set high [expr {$vcm + 0.1}]
+    set low [expr {$vcm - 0.1}]
+    set m5_end [::ronotasizer::tables::at_current [dict get $tt tables pmos] 0.5 1e-6 [expr {$f1 - $high}]]
+    set m7_end [::ronotasizer::tables::at_current [dict get $tt tables nmos] 1 1e-6 [expr {$low - $y}]]
+    set hand [dict create M5 [expr {$f1 - $high - [dict get $m5_end vdsat]}] M7 [expr {$low - $y - [dict get $m7_end vdsat]}]]
+    lmap name {M5 M7} {
+        set model [dict get $swung headroom $name]
+        expr {abs($model - [dict get $hand $name]) < 1e-4 ? "agrees" : "$name: model $model against [dict get $hand $name]"}
+    }
+} -result {agrees agrees}
+
 # MiM output capacitors
 # a passive device in ngspice at a section of the kit's library and a temperature, and what it printed
 # one passive device in ngspice at sections of a kit's libraries, each a path and a section, and
@@ -281,16 +447,29 @@ test sizer-5.9 {a MiM capacitance equal to a MOS capacitor's sets the same figur
         [expr {[dict get [::ronotasizer::sizer::complete $rest 0 [expr {44 * $unit}]] ugbw] < [dict get $mos ugbw]}]
 } -result {1 1 1}
 
-set rest_area [::ronotasizer::sizer::area $kit [dict merge $point {comp_type mim}]]
-set widest [expr {int(floor(sqrt($rest_area / 2.0) - [dict get $kit devices mim pitch_extra]))}]
+# gate area of the sizer-5 point counted by hand, fingers of 4 um times length in um
+set hand_count {
+    M0 16 8  M1 32 4  M2 32 4  M3A 8 16  M4A 8 16  M3B 4 4  M4B 4 4  M5 4 0.5  M6 4 0.5
+    M7 4 1  M8 4 1  M9 4 20  M10 4 20  M11 2 1  M12 2 1  M13 2 1  M14 2 1
+    M15A 1 8  M15B 1 8  M16A 1 8  M16B 1 8  M17 2 4  M18 2 4
+    MB1 1 8  MB2 1 8  MB6 1 8  MB3 1 16  MB4 1 16  MB9 3 16  MB5 1 20
+    MB7 1 20  MB8 1 0.5  MB10 1 20  MB11 3 1
+}
+set transistor_area 0.0
+foreach {name fingers l} $hand_count {
+    set transistor_area [expr {$transistor_area + $fingers * 4.0 * $l}]
+}
 
-test sizer-5.10 {MiM capacitors add no gate area to a candidate} -body {
-    expr {[::ronotasizer::sizer::area $kit $point] - $rest_area}
-} -result [expr {2 * 22 * 4.0 * 4}]
+test sizer-5.10 {gate area against a hand count, with MOS output capacitors of 22 fingers at 4 um and with MiM ones} -body {
+    list $transistor_area [::ronotasizer::sizer::area $kit $point] [::ronotasizer::sizer::area $kit [dict merge $point {comp_type mim}]]
+} -result [list 4270.0 [expr {4270.0 + 2 * 22 * 4.0 * 4}] 4270.0]
 
-test sizer-5.11 {two MiM capacitors fit up to the transistors' gate area, and one micrometre more does not} -body {
-    list [::ronotasizer::sizer::mim_fits $kit $point $widest] [::ronotasizer::sizer::mim_fits $kit $point [expr {$widest + 1}]]
-} -result {1 0}
+test sizer-5.11 {two MiM capacitors, each with 2 um around its side, fit up to the transistors' gate area and not just past it} -body {
+    # 2 (side + 2)^2 = 4270 um2 at a side of 44.206 um
+    set widest [expr {sqrt($transistor_area / 2) - 2}]
+    list [format %.3f $widest] [::ronotasizer::sizer::mim_fits $kit $point 44.20] [::ronotasizer::sizer::mim_fits $kit $point 44.21] \
+        [::ronotasizer::sizer::mim_fits $kit $point 2] [::ronotasizer::sizer::mim_fits $kit $point 45]
+} -result {44.206 1 0 1 0}
 
 test sizer-5.12 {a MiM candidate's sizing loads as a sizing of the kit} -body {
     set sizing [::ronotasizer::sizer::sizing $kit [dict merge $point {comp_type mim comp_side 20}] 1e-6]
@@ -342,5 +521,180 @@ test sizer-6.3 {the grid's order does not change the choice} -body {
 
 set ::ronotasizer::sizer::choices $saved_choices
 set ::ronotasizer::sizer::bound $saved_bound
+
+# picks of the search
+proc bias_item {name area cost} {
+    list [dict create option $name] $area {} $cost [expr {-$cost}]
+}
+
+test sizer-7.1 {pareto keeps the items that no item of less or equal area beats on cost, given in either order} -body {
+    # C is beaten by B, D ties A's cost and G B's with more area, E has A's area at a higher cost, and F is just
+    # below B's cost
+    set items [list [bias_item A 10 5] [bias_item B 20 3] [bias_item C 30 4] [bias_item D 20 5] [bias_item E 10 6] \
+        [bias_item F 40 2.999] [bias_item G 25 3]]
+    lmap order [list $items [lreverse $items]] {
+        lmap item [::ronotasizer::sizer::pareto $order] {list [dict get [lindex $item 0] option] [lindex $item 1] [lindex $item 3]}
+    }
+} -result {{{A 10 -5} {B 20 -3} {F 40 -2.999}} {{A 10 -5} {B 20 -3} {F 40 -2.999}}}
+
+test sizer-7.2 {pareto fails on an item whose area is not a number or that lacks its bound} -body {
+    list [catch {::ronotasizer::sizer::pareto [list [bias_item A wide 5] [bias_item B 20 3]]}] \
+        [catch {::ronotasizer::sizer::pareto [list [bias_item A 10 5] [lrange [bias_item B 20 3] 0 3]]}] \
+        [::ronotasizer::sizer::pareto {}]
+} -result {1 1 {}}
+
+proc branch {input fold controlled density l} {
+    list [dict create input_current $input fold_current $fold controlled_current $controlled in_density $density in_l $l] 0.0
+}
+
+test sizer-7.3 {the dive takes the most current first, then the most input-pair gate area, then the branch that sorts first, given in either order} -body {
+    # 16 units against 14, then densities times lengths of 16 against 12, and two of 12 that tie
+    set branches [list [branch 6 4 4 3 4] [branch 8 4 4 2 1] [branch 6 4 4 2 6] [branch 6 4 4 4 4]]
+    lmap order [list $branches [lreverse $branches]] {
+        lmap item [lsort -decreasing -command ::ronotasizer::sizer::dive_order $order] {
+            set partial [lindex $item 0]
+            list [expr {[dict get $partial input_current] + [dict get $partial fold_current] + [dict get $partial controlled_current]}] \
+                [dict get $partial in_density] [dict get $partial in_l]
+        }
+    }
+} -result {{{16 2 1} {14 4 4} {14 2 6} {14 3 4}} {{16 2 1} {14 4 4} {14 2 6} {14 3 4}}}
+
+test sizer-7.4 {a branch without its input pair's length fails the dive's order} -body {
+    ::ronotasizer::sizer::dive_order [branch 6 4 4 3 4] [list [dict remove [lindex [branch 8 4 4 2 1] 0] in_l] 0.0]
+} -returnCodes error -match glob -result {*in_l*}
+
+proc crossings {limits} {
+    set settings [::ronotasizer::sizer::corner_settings $limits]
+    lmap name {ss_cold ff_hot} {
+        lmap key {process table vdd temp res cap rows} {dict get $settings $name $key}
+    }
+}
+
+test sizer-7.5 {the crossings take the lowest supply, the coldest and hottest temperatures and their process's passives, with the corners in either order} -body {
+    set given [dict get $limits corners]
+    set reversed [dict create]
+    foreach name [lreverse [dict keys $given]] {
+        dict set reversed $name [dict get $given $name]
+    }
+    set lowered $given
+    dict set lowered ff_cold vdd 1.6199
+    list [crossings $limits] [crossings [dict replace $limits corners $reversed]] [crossings [dict replace $limits corners $lowered]]
+} -result {{{ss ss_cold 1.62 -40 high high 0} {ff ff_hot 1.62 125 low low 0}} {{ss ss_cold 1.62 -40 high high 0} {ff ff_hot 1.62 125 low low 0}} {{ss ss_cold 1.6199 -40 high high 0} {ff ff_hot 1.6199 125 low low 0}}}
+
+test sizer-7.6 {a corner without vdd fails} -body {
+    set given [dict get $limits corners]
+    dict set given tt [dict remove [dict get $given tt] vdd]
+    ::ronotasizer::sizer::corner_settings [dict replace $limits corners $given]
+} -returnCodes error -result {corner tt of the limits has no 'vdd'}
+
+# the grid's candidate at tt and ff_cold, at rest and with the outputs at the ends of the range
+set chosen [dict get $found candidate]
+set at_corners {}
+foreach name {tt ff_cold} {
+    dict set at_corners $name [list [::ronotasizer::sizer::evaluate $kit $chosen [dict get $corners $name] 1e-6 0] \
+        [::ronotasizer::sizer::evaluate $kit $chosen [dict get $corners $name] 1e-6 0.1]]
+}
+set reversed_corners [dict create ff_cold [dict get $at_corners ff_cold] tt [dict get $at_corners tt]]
+set mos_steps {}
+for {set fingers 1} {$fingers <= 64} {incr fingers} {
+    lappend mos_steps [list $fingers {tt 0.0 ff_cold 0.0}]
+}
+proc margin_at {name fingers} {
+    global at_corners
+    dict get [::ronotasizer::sizer::complete [lindex [dict get $at_corners $name] 0] $fingers] phase_margin
+}
+
+test sizer-7.7 {the least capacitor holds the phase margin at the corner that needs most, at its margin and just past it, in either order} -body {
+    # ff_cold's margin is the lower, so at 40 fingers tt holds with room and ff_cold just holds
+    set limit [margin_at ff_cold 40]
+    lmap figures [list $at_corners $reversed_corners] {
+        list [::ronotasizer::sizer::least_capacitor $figures [list phase_margin $limit] $mos_steps] \
+            [::ronotasizer::sizer::least_capacitor $figures [list phase_margin [expr {$limit + 1e-9}]] $mos_steps] \
+            [expr {[margin_at tt 39] >= $limit}]
+    }
+} -result {{39 40 1} {39 40 1}}
+
+test sizer-7.8 {no step holds where one corner misses at the greatest, in either order, and steps without a corner fail} -body {
+    # 64 fingers hold the limit at tt but not at ff_cold
+    set limit [expr {[margin_at ff_cold 64] + 1e-9}]
+    list [expr {[margin_at tt 64] > $limit}] \
+        {*}[lmap figures [list $at_corners $reversed_corners] {
+            ::ronotasizer::sizer::least_capacitor $figures [list phase_margin $limit] $mos_steps
+        }] \
+        [catch {::ronotasizer::sizer::least_capacitor $at_corners {phase_margin 60} [lmap step $mos_steps {list [lindex $step 0] {tt 0.0}}]}]
+} -result {1 {} {} 1}
+
+test sizer-7.9 {the nstack's bound on vcm: its drain voltage y, the swing, the NMOS cascode's saturation voltage at vcm - 0.1 V and 50 mV, within 0.1 mV} -body {
+    # the bias bounds take vcm at 0.53 of the supply
+    set low [expr {0.53 * 1.8 - 0.1}]
+    set cascode [::ronotasizer::tables::at_current [dict get $tt tables nmos] 1 1e-6 [expr {$low - $y}]]
+    set hand [expr {$y + 0.1 + [dict get $cascode vdsat] + 0.05}]
+    lassign [lindex [::ronotasizer::sizer::bias_bounds $kit [dict create tt $tt] $point nstack [dict filter $point key nstack_*] 1e-6] 0] \
+        lower upper
+    list [expr {abs($lower - $hand) < 1e-4 ? "agrees" : "model $lower against $hand"}] $upper
+} -result {agrees Inf}
+
+# fractions of vcm at which every stack keeps its headroom at every corner, in steps of 0.002
+proc headroom_fractions {candidate} {
+    global kit corners
+    set kept {}
+    for {set step 250} {$step <= 310} {incr step} {
+        set fraction [expr {$step * 0.002}]
+        set worst Inf
+        dict for {name corner} $corners {
+            set figures [::ronotasizer::sizer::evaluate $kit [dict replace $candidate vcm_fraction $fraction] $corner 1e-6 0.1]
+            set worst [expr {min($worst, [tcl::mathfunc::min {*}[dict values [dict get $figures headroom]]])}]
+        }
+        if {$worst >= 0.05} {
+            lappend kept $fraction
+        }
+    }
+    return $kept
+}
+set window [headroom_fractions $chosen]
+set window_middle [expr {([lindex $window 0] + [lindex $window end]) / 2}]
+set leaf_candidate [dict merge [dict remove $chosen comp_type comp_side] {comp_fingers 1}]
+
+test sizer-7.10 {vcm goes to the step nearest the middle of its window, or to the middle itself where the window is narrower than a step} -setup {
+    set saved_choices $::ronotasizer::sizer::choices
+} -body {
+    set fine [dict get [::ronotasizer::sizer::leaf $kit $corners $rows {} $leaf_candidate] candidate vcm_fraction]
+    dict set ::ronotasizer::sizer::choices vcm_step 0.1
+    set coarse [dict get [::ronotasizer::sizer::leaf $kit $corners $rows {} $leaf_candidate] candidate vcm_fraction]
+    list [format %.3f $window_middle] [expr {abs($fine / 0.005 - round($fine / 0.005)) < 1e-9}] \
+        [expr {abs($fine - $window_middle) <= 0.0035}] [expr {abs($coarse * 1e4 - round($coarse * 1e4)) < 1e-6}] \
+        [expr {abs($coarse / 0.1 - round($coarse / 0.1)) > 0.01}] [expr {abs($coarse - $window_middle) <= 0.002}] \
+        [expr {[lindex $window 0] <= $coarse && $coarse <= [lindex $window end]}]
+} -cleanup {
+    set ::ronotasizer::sizer::choices $saved_choices
+} -result {0.560 1 1 1 1 1 1}
+
+# the least phase margin over the three corners with a MOS capacitor of some fingers
+proc least_margin {candidate fingers} {
+    global kit corners
+    tcl::mathfunc::min {*}[lmap name {tt ss_hot ff_cold} {
+        dict get [::ronotasizer::sizer::complete [::ronotasizer::sizer::evaluate $kit $candidate [dict get $corners $name] 1e-6 0] \
+            $fingers] phase_margin
+    }]
+}
+
+test sizer-7.11 {without a MiM capacitor the default steps give the least MOS capacitor up to 64 fingers, none just past 64, and MOS where a MiM one would have held} -body {
+    set mos_kit $kit
+    dict unset mos_kit devices mim
+    set row {model phase_margin figure ac.pm_deg corners {tt ss_hot ff_cold} samples 0}
+    set limit [least_margin [dict replace $leaf_candidate vcm_fraction 0.56] 48]
+    set result [::ronotasizer::sizer::leaf $mos_kit $corners [dict create phase_margin [dict merge $row [list min $limit]]] {} \
+        $leaf_candidate]
+    set sized [dict get $result candidate]
+    set past [expr {[least_margin $sized 64] + 1e-9}]
+    # The search above cached the capacitor steps of this kit's name with its MiM steps, which hold the
+    # margin of 8 MOS fingers, about 1 pF.
+    set small [least_margin $sized 8]
+    list [dict get $sized vcm_fraction] [dict get $sized comp_type] [dict get $sized comp_fingers] \
+        [expr {[least_margin $sized 47] < $limit}] \
+        [::ronotasizer::sizer::leaf $mos_kit $corners [dict create phase_margin [dict merge $row [list min $past]]] {} $leaf_candidate] \
+        [dict get [::ronotasizer::sizer::leaf $mos_kit $corners [dict create phase_margin [dict merge $row [list min $small]]] {} \
+            $leaf_candidate] candidate comp_type]
+} -result {0.56 mos 48 1 {} mos}
 
 cleanupTests

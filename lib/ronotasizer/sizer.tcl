@@ -68,13 +68,17 @@ proc ::ronotasizer::sizer::mirror_error {output reference current} {
     expr {[dict get $output gm] / $current * ([dict get $reference vgs] - [dict get $output vgs])}
 }
 
-# tables, body tables and settings of each corner the sizer evaluates
-proc ::ronotasizer::sizer::corners {limits} {
-    set kit [dict get $limits kit]
+# settings of each corner the sizer evaluates: the table's corners and the crossings
+proc ::ronotasizer::sizer::corner_settings {limits} {
     set table_corners {}
     set temperatures {}
     set supplies {}
     dict for {name corner} [dict get $limits corners] {
+        foreach key {process table vdd temp cload res cap} {
+            if {![dict exists $corner $key]} {
+                error "corner $name of the limits has no '$key'"
+            }
+        }
         lappend temperatures [dict get $corner temp]
         lappend supplies [dict get $corner vdd]
         dict set table_corners $name [dict merge $corner {headroom 1 rows 1}]
@@ -105,7 +109,13 @@ proc ::ronotasizer::sizer::corners {limits} {
         dict set table_corners $name [dict merge [dict create process $process table $table vdd $low temp $temp \
             cload [dict get $typical cload] headroom 1 rows 0] $passives]
     }
+    return $table_corners
+}
 
+# tables, body tables and settings of each corner the sizer evaluates
+proc ::ronotasizer::sizer::corners {limits} {
+    set kit [dict get $limits kit]
+    set table_corners [corner_settings $limits]
     dict for {name corner} $table_corners {
         foreach type {nmos pmos} {
             dict set table_corners $name tables $type [::ronotasizer::tables::kit_table $kit $type [dict get $corner table]]
@@ -608,6 +618,16 @@ proc ::ronotasizer::sizer::judge {rows guards figures} {
 # Equal areas, within a square micrometre's thousandth, go to the larger worst margin, and
 # equal margins to the candidate that sorts first, so the grid's order cannot choose.
 proc ::ronotasizer::sizer::better {first second} {
+    foreach item [list $first $second] {
+        if {![::ronotasizer::tables::finite [dict get $item area]]} {
+            error "candidate [dict get $item candidate] has the area '[dict get $item area]', which is not a number"
+        }
+        # a candidate judged on no row has the margin Inf
+        set margin [dict get $item margin]
+        if {![string is double -strict $margin] || !($margin > -Inf)} {
+            error "candidate [dict get $item candidate] has the margin '$margin', which is not a number"
+        }
+    }
     set difference [expr {[dict get $first area] - [dict get $second area]}]
     if {abs($difference) > 1e-3} {
         return [expr {$difference < 0}]
@@ -923,7 +943,8 @@ proc ::ronotasizer::sizer::headroom_window {kit candidate corners ibias end firs
 proc ::ronotasizer::sizer::capacitor_steps {kit corners names} {
     variable choices
     variable cache
-    set key [list capacitor_steps [dict get $kit name] [dict get $choices comp fingers] [dict get $choices mim_step] \
+    set described [expr {[dict exists $kit devices mim] ? [dict get $kit devices mim] : {}}]
+    set key [list capacitor_steps [dict get $kit name] $described [dict get $choices comp fingers] [dict get $choices mim_step] \
         [lmap name $names {list $name [dict get $corners $name cap]}]]
     if {[info exists cache($key)]} {
         return $cache($key)
@@ -1461,18 +1482,32 @@ proc ::ronotasizer::sizer::bias {kit corners rows guards partial currents incumb
 }
 
 # What signoff sim printed for a bench: the figures of each corner, at each 'at' value, and the
-# greatest and least over the mismatch samples.
+# greatest and least over the mismatch samples. A line of the samples reads name=least..greatest,
+# with the sigma where there are several runs, or name=value where every sample gave the same.
 proc ::ronotasizer::sizer::simulated {bench text} {
     set figures {}
     foreach line [split $text \n] {
-        if {![regexp "^$bench (\\S+)( mismatch)?(?: (\\S+=\\S+))?: (.*)$" $line -> corner mismatch at values]} {
+        if {![regexp "^$bench (\\S+)((?: \\S+=\\S+)*)( mismatch)?: (.*)$" $line -> corner at mismatch values]} {
             continue
         }
         foreach pair [split $values ,] {
             set pair [string trim $pair]
             if {$mismatch ne ""} {
-                if {![regexp {^(\w+)=(\S+)\.\.(\S+)\(sigma} $pair -> name least greatest]} {
-                    continue
+                if {![regexp {^(\w+)=(\S+?)\.\.(\S+?)(?:\(sigma [^)]*\))?$} $pair -> name least greatest]} {
+                    if {![regexp {^(\w+)=(\S+)$} $pair -> name least]} {
+                        error "signoff sim printed '$pair' over the samples of $bench at $corner, which is not name=least..greatest"
+                    }
+                    set greatest $least
+                }
+                foreach value [list $least $greatest] {
+                    if {![::ronotasizer::tables::finite $value]} {
+                        error "signoff sim printed '$pair' over the samples of $bench at $corner, whose bound '$value' is not a number"
+                    }
+                }
+                if {[dict exists $figures $corner samples $name]} {
+                    lassign [dict get $figures $corner samples $name] low high
+                    set least [expr {min($least, $low)}]
+                    set greatest [expr {max($greatest, $high)}]
                 }
                 dict set figures $corner samples $name [list $least $greatest]
                 continue
@@ -1527,7 +1562,12 @@ proc ::ronotasizer::sizer::simulate {kit config sizing_path rows} {
     ::ronotasizer::schematic::write $kit_name [file join $build schematic] $sizing_path
     ::ronotasizer::schematic::netlist $kit_name [file join $build schematic] $build
     ::ronotasizer::layout::build $kit_name "" $sizing_path
+    return [run_benches $config $rows]
+}
 
+# The figures that signoff sim gives for every bench that a row reads, run from the project's
+# root. A corner of a row without figures fails.
+proc ::ronotasizer::sizer::run_benches {config rows} {
     set benches {}
     dict for {name row} $rows {
         set bench [lindex [split [dict get $row figure] .] 0]
@@ -1682,10 +1722,14 @@ proc ::ronotasizer::sizer::write_predicted {path rows guards result simulated li
     close $channel
 }
 
-# items {option area bounds costs} that no other item beats on area and every cost
 # Items {option area bounds cost bound} that no item of less or equal area beats on cost, each
 # returned as {option area bounds bound}.
 proc ::ronotasizer::sizer::pareto {items} {
+    foreach item $items {
+        if {[llength $item] != 5} {
+            error "a bias option's item has [llength $item] fields, not option, area, bounds, cost and bound: $item"
+        }
+    }
     set kept {}
     set best Inf
     foreach item [lsort -real -index 1 [lsort -real -index 3 $items]] {
