@@ -112,12 +112,12 @@ Findings of the review after the first block
      - The planned tables have no Cdg, so the sizer cannot see the input pair's right-half-plane zero, and BSIM4 reports the drain junction apart from Cdd.
      - serious
      - Every table row holds cdg, the magnitude of dQd/dVg with overlap, and cjd, the drain junction, per finger of a row of eight fingers (Device tables). The sizer's phase-margin model counts the zero at gm_in / Cdg, and its folding-node pole counts the junctions (Sizer).
-     - tests/characterise.test compares cgg and cdg with the AC gate and drain currents of a four-finger device within 3 %, and cdd plus cjd with its drain-driven AC current within 10 %, for each kit and device. tests/sizer.test, sizer-5.4, checks the sizer's phase margin with the zero against a hand calculation from the table rows.
+     - tests/characterise.test compares cgg and cdg with the AC gate and drain currents of a four-finger device within 3 %, and cdd plus cjd with its drain-driven AC current within 10 %, cjd with ngspice's junction capacitance within 1 % and cdd with the rest within 8 %, for each kit and device. tests/sizer.test, sizer-5.4, checks the sizer's phase margin with the zero against a hand calculation from the table rows.
    * - DR-13
      - The budget without output capacitors cannot meet the phase margin.
      - serious
      - comp is a sized group: the sizer takes the least MC1 and MC2 that hold the phase margin rows, as the kit's MiM capacitors over the transistors where two of them fit within the gate area of the rest, and as MOS capacitors otherwise (Sizer, section Variables). The layout draws the MiM capacitors on metal 4 and metal 5 over the two halves as mirror images.
-     - The phase_margin and phase_margin_swing rows at every corner in ``signoff run``. tests/sizer.test: sizer-5.8 (the MiM capacitance against ngspice), 5.9 to 5.12 (equal capacitance gives equal figures, no gate area, the fit just inside and one micrometre past, the sizing written). tests/sizing.test 2.12 to 2.15 and 3.2, tests/schematic.test 2.4 and tests/layout.test 4.6 and 5.1 to 5.5.
+     - The phase_margin and phase_margin_swing rows at every corner in ``signoff run``. tests/sizer.test: sizer-5.8 (the MiM capacitance against ngspice), 5.9 to 5.12 (equal capacitance gives equal figures, the gate area against a hand count with MiM and with MOS capacitors, the fit against a hand-computed side just inside and 0.01 um past, the sizing written). tests/sizing.test 2.12 to 2.15 and 3.2, tests/schematic.test 2.4 and tests/layout.test 4.6 and 5.1 to 5.5.
    * - DR-14
      - The candidate bound does not fit CI, and an unmeetable table runs to it.
      - serious

@@ -164,6 +164,12 @@ tests/tables.test holds the loader's tests on the small tables: each bound just 
    * - cdd + cjd
      - imaginary part of the drain current at 1 MHz with the drain driven
      - 10 %
+   * - cjd
+     - the junction capacitance that ngspice reports for the four-finger device in the operating point run
+     - 1 %
+   * - cdd
+     - the drain-driven capacitance above less that junction capacitance
+     - 8 %
    * - flicker_wl and gamma at 1 kHz
      - gate-referred noise of the same device with its drain fed through an inductor into a noiseless resistor
      - 10 %
@@ -172,7 +178,7 @@ tests/tables.test holds the loader's tests on the small tables: each bound just 
      - 10 %
    * - ig
      - DC current of the gate source in the operating point run
-     - 2 %, or both below 1 fA
+     - 2 % on SG13G2, both below 1 fA on SKY130
    * - vdsat
      - the saturation voltage of the four-finger device in the operating point run
      - 2 %
@@ -182,6 +188,8 @@ tests/tables.test holds the loader's tests on the small tables: each bound just 
    * - ft
      - gm / (2 pi cgg) of the same row
      - 0.01 %
+
+The test also builds small SG13G2 tables of its own at ss_hot under its temporary folder, one length with VGS in steps of 0.2 V and VDS in steps of 0.15 V, with the characteriser's own procedures, and compares every column at nine points with a second ngspice run of the same eight fingers, within 0.1 % for id, gm/ID, gm/gds and vdsat and 1 % for the rest, and the body table at 0.3 and 0.6 V against ngspice. It does so because the suite must catch a change to the characteriser even where the built tables are not rebuilt. SKY130 has no such small table, since loading its model library takes about 7 s a run.
 
 The four-finger device differs from the swept row of eight, so the SG13G2 fringe capacitance, which the kit divides by the finger count, leaves 4.1 % in the drain capacitance of sg13_lv_nmos and 2.4 % in its cdg. Every other figure agrees within 1.7 %, and id, gm, gds, vdsat, ig and the body table's current agree within 0.3 %. runs/tables_check/report.txt lists each figure against its second simulation, written by runs/tables_check/run.tcl from the benches of the test file.
 
