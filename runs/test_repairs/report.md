@@ -24,5 +24,5 @@ The two mutants of characterise.tcl that only the table build caught were not re
 ## Limits of this record
 
 - A test that the issue found unable to fail is shown able to by a change that it now catches. For the relabelled tests of the suite's own procedures (benches-7.1 to 7.7, schematic-6.4 to 6.7, layout-3.10) the patch changes that procedure, not lib/.
-- The refused stale netlist of benches.test was shown by hand on a copy, with a stale build/sky130/tb_ac.spice, and is not among the patches, because build/ is not in the tree that `run.sh` copies.
+- The refused stale netlist of benches.test was shown once on a copy with a stale build/sky130/tb_ac.spice, and is not among the patches, because build/ is not in the tree that `run.sh` copies.
 - `sizer::simulate` itself is not run by any test, because it writes into build/KIT and runs xschem and Magic. Its signoff sim part, `run_benches`, is tested with a stand-in signoff on PATH.
