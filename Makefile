@@ -1,19 +1,26 @@
-KIT ?= sky130
 KITS := sky130 sg13g2
+# the blocks that make builds: both, or the one that KIT names
+BLOCKS := $(or $(KIT),$(KITS))
+KIT ?= sky130
 BUILD := build/$(KIT)
 TABLES := $(shell bin/ronotasizer tables $(KITS))
 PLOTS ?= doc/tables
 DATASHEET ?= doc/fdota_$(KIT)
 
-.PHONY: all sizing schematic layout designs tables plots extracted compare test signoff clean
+.PHONY: all sizing schematic layout designs tables plots extracted compare test signoff clean FORCE
 
 all: schematic layout
 
-schematic:
-	bin/ronotasizer schematic $(KIT) -out $(BUILD)/schematic
+schematic: $(BLOCKS:%=schematic-%)
 
-layout:
-	bin/ronotasizer layout $(KIT)
+layout: $(BLOCKS:%=layout-%)
+
+# a kit that has no description is named by the tool, so these stay pattern rules
+schematic-%: FORCE
+	bin/ronotasizer schematic $* -out build/$*/schematic
+
+layout-%: FORCE
+	bin/ronotasizer layout $*
 
 # size fdota from the locked table, with the guard-band rounds on the extracted layout
 sizing: tables
@@ -39,7 +46,7 @@ plots: tables
 	bin/ronotasizer plot sg13g2 -out $(PLOTS)
 
 # AC and noise of the extracted layout at tt, for the datasheet
-extracted: all
+extracted: schematic-$(KIT) layout-$(KIT)
 	signoff extract signoff/fdota_$(KIT).toml
 	bin/ronotasizer extracted $(KIT) -out $(DATASHEET)
 
@@ -50,8 +57,10 @@ compare:
 test: tables
 	tclsh tests/all.tcl
 
-signoff: all
+signoff: schematic-$(KIT) layout-$(KIT)
 	signoff run signoff/fdota_$(KIT).toml
 
 clean:
 	rm -rf build
+
+FORCE:

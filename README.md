@@ -6,12 +6,12 @@ ronotasizer is a Tcl tool that takes the specification table of a fully differen
 
 ## Setting up and running
 
-On a machine with the tools below and the kits under `PDK_ROOT`, these two commands build the SKY130 block from its committed sizing and run the tests:
+On a machine with the tools below and the kits under `PDK_ROOT`, these two commands build both blocks from their committed sizings and run the tests:
 
     make
     make test
 
-`make` writes the schematics and netlists into build/sky130/ and the layout into build/sky130/fdota.gds, and `make KIT=sg13g2` does the same for the SG13G2 block in build/sg13g2/. Every make target below takes `KIT=sg13g2` in the same way. `make test` builds the device tables where they are missing or older than the characteriser, runs the tcltest suites and ends with a line `N passed, N failed`. A test named in tests/misses fails on the product as it stands; it is printed with its reason and counted in neither total, and a full run fails when such a test passes or when any test is skipped. Run it with `-j` to build the tables in parallel. `.ci/run` builds the tables, sizes and builds both blocks with their plots, runs the tests, both sign-offs and the comparisons of predicted and signed-off figures, and prints the pending list. It fails when either sign-off fails.
+`make` writes the schematics and netlists of the SKY130 block into build/sky130/ and its layout into build/sky130/fdota.gds, and those of the SG13G2 block into build/sg13g2/. `make KIT=sky130` or `make KIT=sg13g2` builds one block alone. The other make targets below work on the SKY130 block, and on the SG13G2 block when given `KIT=sg13g2`. Some tests read the netlists and layouts of both blocks, so `make test` needs a `make` without `KIT` first. `make test` builds the device tables where they are missing or older than the characteriser, runs the tcltest suites and ends with a line `N passed, N failed`. A test named in tests/misses fails on the product as it stands; it is printed with its reason and counted in neither total, and a full run fails when such a test passes or when any test is skipped. Run it with `-j` to build the tables in parallel. `.ci/run` builds the tables, sizes and builds both blocks with their plots, runs the tests, both sign-offs and the comparisons of predicted and signed-off figures, and prints the pending list. It fails when either sign-off fails.
 
 | command | what it does |
 |---|---|
@@ -21,6 +21,7 @@ On a machine with the tools below and the kits under `PDK_ROOT`, these two comma
 | `bin/ronotasizer noise sky130 -rf 72.4e9 -cf 453e-15 -cin 1e-11` | prints the noise split of a transimpedance stage around the committed block and writes its spectrum into build/noise/sky130/ |
 | `make sizing` | sizes fdota from the locked table with `bin/ronotasizer size signoff/fdota_sky130.limits.toml -config signoff/fdota_sky130.toml`, checking each round on the extracted layout, and writes build/sky130/sizer/ |
 | `bin/ronotasizer size LIMITS -stages 1` | reads a limits table and the device tables and runs only the search's first stage, which reports a table out of reach |
+| `bin/ronotasizer size LIMITS ?-config CONFIG? ?-out FOLDER?` | sizes fdota for any limits table of the locked form. Before the search it passes the table, and the configuration where one is given, through `signoff validate` and stops with signoff's message when signoff refuses either. It also stops before the search on two corners or rows of one name, a row without a bound, a limit written as a string, a configuration that does not include the table, and an output folder that is a file or cannot be written |
 | `bin/ronotasizer check-prediction sky130 tests/cases/prediction_sky130.tcl` | compares the predictor's figures of a sizing with ngspice on its schematic at tt (doc/sizer.rst) |
 | `make extracted` | extracts the layout with `signoff extract` and writes the Bode and noise plots of the datasheet into doc/fdota_sky130/ |
 | `make compare` | sets the predictor's figures of the committed sizing beside those of the last sign-off |
