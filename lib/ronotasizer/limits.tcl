@@ -35,14 +35,18 @@ print(json.dumps({"data": data, "strings": strings}))
     return [::json::json2dict $text]
 }
 
-proc ::ronotasizer::limits::number {path what value {quoted 0}} {
-    if {$quoted} {
-        error "limits file $path has $what = \"$value\", which is a string and not a number"
-    }
+proc ::ronotasizer::limits::number {path what value} {
     if {![::ronotasizer::tables::finite $value]} {
         error "limits file $path has $what = '$value', which is not a number"
     }
     return $value
+}
+
+proc ::ronotasizer::limits::unquoted_number {path what value place strings} {
+    if {$place in $strings} {
+        error "limits file $path has $what = \"$value\", which is a string and not a number"
+    }
+    number $path $what $value
 }
 
 # A load may be written as SPICE writes it ("1p", "500fF"), since signoff hands the corner's
@@ -77,8 +81,8 @@ proc ::ronotasizer::limits::spec_rows {what path specs strings} {
         set row [dict create figure [dict get $spec figure]]
         foreach bound {min max} {
             if {[dict exists $spec $bound]} {
-                dict set row $bound [number $path "$bound of $name" [dict get $spec $bound] \
-                    [expr {"spec.$index.$bound" in $strings}]]
+                dict set row $bound [unquoted_number $path "$bound of $name" [dict get $spec $bound] \
+                    spec.$index.$bound $strings]
             }
         }
         if {![dict exists $row min] && ![dict exists $row max] && ![dict exists $spec stretch]} {
@@ -123,7 +127,7 @@ proc ::ronotasizer::limits::load {path} {
             error "limits file $path has two corners named $name"
         }
         foreach key {vdd temp} {
-            set $key [number $path "$key of $name" [dict get $corner $key] [expr {"corner.$index.$key" in $strings}]]
+            set $key [unquoted_number $path "$key of $name" [dict get $corner $key] corner.$index.$key $strings]
         }
         if {$vdd <= 0} {
             error "limits file $path gives corner $name a vdd of $vdd V, which is not above zero"
