@@ -223,7 +223,7 @@ proc ::ronotasizer::limits::validate {path} {
 }
 
 # Everything that the size command reads is checked before the search. Where signoff refuses
-# a limits file, the sizer's own reading follows its message, since signoff's names no row.
+# a limits file, the sizer's own reading follows its message, since signoff's often names no row.
 proc ::ronotasizer::limits::check_inputs {limits_path config_path} {
     try {
         validate $limits_path
