@@ -3,8 +3,8 @@
 # ngspice runs of 5 um and 45 um of rhigh, 0.5 um wide, in the library's res_typ, res_bcs and res_wcs sections at -40,
 # 30 and 125 C, within 0.01 %. The MiM capacitor's capacitance per um2 is cap_carea of cap_typ, cap_bcs and cap_wcs,
 # and the width added to each side stands for the sidewall's 40 aF/um; at 28 um by 12 um it agrees with ngspice
-# within 0.2 %. The sizer's lengths are those of the tables that lie in the ranges of the SKY130 choices, with lower
-# current densities and more current in the cascode bias stacks, which the 1.08 V corners need.
+# within 0.2 %. The choices narrow each group's lengths to those of the tables that lie in the ranges of SKY130's
+# choices, with lower current densities and more current in the cascode bias stacks, which the 1.08 V corners need.
 # PSP's saturation voltage lies near four thermal voltages in weak inversion, where a device keeps 42 to 52 % of its
 # gm/gds at 0.5 V; SKY130's devices keep 12 to 17 % even 50 mV above BSIM4's (runs/headroom_sg13g2). The sizer therefore
 # holds every stack at the table's saturation voltage on this kit, with no margin above it.
@@ -58,12 +58,16 @@ dict create \
     wiring {output 62e-15 fold 40e-15} \
     headroom 0.0 \
     choices {
+        in {lengths {1 2 4}}
         tail {lengths {2 4 6} densities {1 2}}
         src {lengths {4 6 10} densities {1 2}}
         srcctl {lengths {1 2 4} densities {1 2}}
         sink {lengths {4 6 10} densities {1 2}}
         pstack {lengths {4 6 10} fingers {1} currents {1 2 3 4}}
         nstack {lengths {4 6 10} fingers {1} currents {1 2 3 4}}
+        pcas {lengths {0.5 1}}
+        ncas {lengths {0.5 1}}
+        cmfb {lengths {0.5 1}}
         cmdeg {lengths {15 30 60}}
     } \
     devices {

@@ -10,6 +10,8 @@
 # layout that the sizer chooses where they fit; the committed block, wider by 15 um, has 85 fF. On the folding nodes
 # it is 40 fF, below the 74 fF that the same extraction sums for f1, because with it the sizer's phase margin of the
 # 1820 um2 block of commit 3a94cd6 lies 0.3 to 0.7 degrees below signoff sim at every corner.
+# The choices narrow each group's lengths, which the sizer otherwise takes from every length of the tables, to the
+# grid on which the first blocks were sized; a wider grid passes the count bound on the locked table.
 dict create \
     name sky130 \
     signoff_kit sky130 \
@@ -22,6 +24,18 @@ dict create \
     length_max 20 \
     mismatch {nmos {avt 3.68} pmos {avt 5.76}} \
     wiring {output 62e-15 fold 40e-15} \
+    choices {
+        in {lengths {1 2 4}}
+        tail {lengths {2 4 8}}
+        src {lengths {8 12 16 20}}
+        srcctl {lengths {1 2 4}}
+        pcas {lengths {0.5 1}}
+        ncas {lengths {0.5 1}}
+        sink {lengths {8 12 16 20}}
+        pstack {lengths {4 8 12 16 20}}
+        nstack {lengths {4 8 12 16 20}}
+        cmfb {lengths {0.5 1}}
+    } \
     models {
         library {$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice}
         corners {tt tt ss ss ff ff}

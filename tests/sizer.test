@@ -480,44 +480,72 @@ test sizer-5.12 {a MiM candidate's sizing loads as a sizing of the kit} -body {
     dict get [::ronotasizer::sizing::load $path $kit] devices MC2
 } -result {type mim w 20 l 20}
 
-# the candidate bound, on a grid around the sized block
+# the candidate bound, on a grid around the sized block, with the kit's own narrowing left out
 set project [::ronotasizer::limits::project [file join $root signoff fdota_sky130.toml] [file join $root signoff fdota_sky130.limits.toml]]
 set rows [::ronotasizer::sizer::rows $limits $project]
 set saved_choices $::ronotasizer::sizer::choices
 set saved_bound $::ronotasizer::sizer::bound
+set saved_shares $::ronotasizer::sizer::shares
+set grid_kit [dict remove $kit choices]
 set ::ronotasizer::sizer::choices {
     ibias 1e-6
-    input_current {6} fold_current {2} controlled_current {4}
-    in {lengths {4} densities {3 4}} tail {lengths {2} densities {1 2}} src {lengths {8} densities {1}}
+    input_current {6} fold_ratios {0.3333} controlled_ratios {0.6667}
+    in {lengths {4} fingers {20 24}} tail {lengths {2} densities {1 2}} src {lengths {8} densities {1}}
     srcctl {lengths {4} densities {1}} pcas {lengths {0.5} densities {1}} ncas {lengths {0.5} densities {2}}
     sink {lengths {8} densities {1}} pstack {lengths {4} fingers {1} currents {3}}
     nstack {lengths {16} fingers {1} currents {2}} cmfb {lengths {0.5} fingers {2}} cmdeg {lengths {109}}
     comp {lengths {4} fingers {1 64}} mim_step 1 vcm_step 0.005
 }
-set ::ronotasizer::sizer::bound 1000
+set ::ronotasizer::sizer::bound 10000
 set quiet {apply {{line} {}}}
-set found [::ronotasizer::sizer::search $kit $corners $rows {} $quiet]
-set needed $::ronotasizer::sizer::count
+set found [::ronotasizer::sizer::search $grid_kit $corners $rows {} $quiet]
+set needed $::ronotasizer::sizer::passes
 
-test sizer-6.1 {a bound equal to the candidates that the search evaluates lets it finish} -body {
-    set ::ronotasizer::sizer::bound $needed
-    set result [::ronotasizer::sizer::search $kit $corners $rows {} $quiet]
-    list [expr {$needed > 0}] [expr {[dict get $result area] == [dict get $found area]}]
+# a search with each pass's share of a bound of 10,000 set to a count
+proc search_with {coarse fine} {
+    global grid_kit corners rows quiet
+    set ::ronotasizer::sizer::shares [dict create coarse [expr {$coarse / 10000.0}] fine [expr {$fine / 10000.0}]]
+    ::ronotasizer::sizer::search $grid_kit $corners $rows {} $quiet
+}
+
+test sizer-6.1 {a coarse share equal to the candidates that the coarse pass evaluates lets it finish} -body {
+    set result [search_with [dict get $needed coarse] 5000]
+    list [expr {[dict get $needed coarse] > 0}] [expr {[dict get $result area] == [dict get $found area]}]
+} -cleanup {
+    set ::ronotasizer::sizer::shares $saved_shares
 } -result {1 1}
 
-test sizer-6.2 {a bound one short of it stops the search with the bound's message} -body {
-    set ::ronotasizer::sizer::bound [expr {$needed - 1}]
-    ::ronotasizer::sizer::search $kit $corners $rows {} $quiet
-} -returnCodes error -match glob -result "the search passed its bound of [expr {$needed - 1}] evaluated candidates*"
+test sizer-6.2 {a coarse share one short of it stops the search with the bound's message} -body {
+    search_with [expr {[dict get $needed coarse] - 1}] 5000
+} -cleanup {
+    set ::ronotasizer::sizer::shares $saved_shares
+} -returnCodes error -match glob -result "the search passed its bound of 10000 evaluated candidates: a pass reached its share of [expr {[dict get $needed coarse] - 1}] *"
 
 test sizer-6.3 {the grid's order does not change the choice} -body {
-    set ::ronotasizer::sizer::bound 1000
     set choices $::ronotasizer::sizer::choices
-    dict set choices in densities {4 3}
+    dict set choices tail densities {2 1}
+    dict set choices in fingers {24 20}
     set ::ronotasizer::sizer::choices $choices
-    set reordered [::ronotasizer::sizer::search $kit $corners $rows {} $quiet]
+    set reordered [::ronotasizer::sizer::search $grid_kit $corners $rows {} $quiet]
     expr {[dict get $reordered candidate] eq [dict get $found candidate]}
+} -cleanup {
+    dict set ::ronotasizer::sizer::choices tail densities {1 2}
+    dict set ::ronotasizer::sizer::choices in fingers {20 24}
 } -result 1
+
+test sizer-6.4 {a fine share equal to the candidates that the fine pass evaluates returns its block without a note} -body {
+    set result [search_with [dict get $needed coarse] [dict get $needed fine]]
+    list [expr {[dict get $needed fine] > 0}] [dict exists $result note] [expr {[dict get $result candidate] eq [dict get $found candidate]}]
+} -cleanup {
+    set ::ronotasizer::sizer::shares $saved_shares
+} -result {1 0 1}
+
+test sizer-6.5 {a fine share one short of it returns the coarse pass's block with a note naming the bound} -body {
+    set result [search_with [dict get $needed coarse] [expr {[dict get $needed fine] - 1}]]
+    list [dict get $result note] [expr {[dict get $result area] >= [dict get $found area]}]
+} -cleanup {
+    set ::ronotasizer::sizer::shares $saved_shares
+} -match glob -result [list "the fine pass reached its share of [expr {[dict get $needed fine] - 1}] of the bound of 10000 *" 1]
 
 set ::ronotasizer::sizer::choices $saved_choices
 set ::ronotasizer::sizer::bound $saved_bound
@@ -543,25 +571,28 @@ test sizer-7.2 {pareto fails on an item whose area is not a number or that lacks
         [::ronotasizer::sizer::pareto {}]
 } -result {1 1 {}}
 
-proc branch {input fold controlled density l} {
-    list [dict create input_current $input fold_current $fold controlled_current $controlled in_density $density in_l $l] 0.0
+proc branch {input fold controlled density l room} {
+    list [dict create input_current $input fold_current $fold controlled_current $controlled in_density $density in_l $l] 0.0 $room
 }
 
-test sizer-7.3 {the dive takes the most current first, then the most input-pair gate area, then the branch that sorts first, given in either order} -body {
-    # 16 units against 14, then densities times lengths of 16 against 12, and two of 12 that tie
-    set branches [list [branch 6 4 4 3 4] [branch 8 4 4 2 1] [branch 6 4 4 2 6] [branch 6 4 4 4 4]]
+test sizer-7.3 {the dive takes the most room on the first stage's rows first, then the branch that sorts first, given in either order} -body {
+    # rooms of 0.3 against 0.2, a room just above 0.1, and two of 0.1 that tie
+    set branches [list [branch 6 4 4 3 4 0.1] [branch 8 4 4 2 1 0.3] [branch 6 4 4 2 6 0.1000001] [branch 6 4 4 4 4 0.1] \
+        [branch 4 2 2 4 2 0.2]]
     lmap order [list $branches [lreverse $branches]] {
         lmap item [lsort -decreasing -command ::ronotasizer::sizer::dive_order $order] {
             set partial [lindex $item 0]
-            list [expr {[dict get $partial input_current] + [dict get $partial fold_current] + [dict get $partial controlled_current]}] \
-                [dict get $partial in_density] [dict get $partial in_l]
+            list [dict get $partial input_current] [dict get $partial in_density] [lindex $item 2]
         }
     }
-} -result {{{16 2 1} {14 4 4} {14 2 6} {14 3 4}} {{16 2 1} {14 4 4} {14 2 6} {14 3 4}}}
+} -result {{{8 2 0.3} {4 4 0.2} {6 2 0.1000001} {6 3 0.1} {6 4 0.1}} {{8 2 0.3} {4 4 0.2} {6 2 0.1000001} {6 3 0.1} {6 4 0.1}}}
 
-test sizer-7.4 {a branch without its input pair's length fails the dive's order} -body {
-    ::ronotasizer::sizer::dive_order [branch 6 4 4 3 4] [list [dict remove [lindex [branch 8 4 4 2 1] 0] in_l] 0.0]
-} -returnCodes error -match glob -result {*in_l*}
+test sizer-7.4 {a branch without a room, or with a room that is not a number, fails the dive's order in either place} -body {
+    set good [branch 6 4 4 3 4 0.1]
+    lmap bad [list [lrange [branch 8 4 4 2 1 0.3] 0 1] [branch 8 4 4 2 1 wide] [branch 8 4 4 2 1 NaN]] {
+        list [catch {::ronotasizer::sizer::dive_order $good $bad}] [catch {::ronotasizer::sizer::dive_order $bad $good}]
+    }
+} -result {{1 1} {1 1} {1 1}}
 
 proc crossings {limits} {
     set settings [::ronotasizer::sizer::corner_settings $limits]
@@ -696,5 +727,114 @@ test sizer-7.11 {without a MiM capacitor the default steps give the least MOS ca
         [dict get [::ronotasizer::sizer::leaf $mos_kit $corners [dict create phase_margin [dict merge $row [list min $small]]] {} \
             $leaf_candidate] candidate comp_type]
 } -result {0.56 mos 48 1 {} mos}
+
+# the first stage on a fixed list of choices, every tenth of the locked table's coarse grid
+set stage_rows [::ronotasizer::sizer::rows $limits]
+set ranges [::ronotasizer::sizer::ranges $kit $corners $stage_rows {}]
+set stage_choices {}
+foreach choice [::ronotasizer::sizer::first_choices $ranges coarse {}] {
+    if {[incr every] % 10 == 0} {
+        lappend stage_choices $choice
+    }
+}
+
+# one row of the table alone, with a limit
+proc stage_row {model side limit} {
+    set figure [dict get {gain ac.gain_db ugbw ac.ugbw_mhz phase_margin ac.pm_deg noise noise.vn_1k_nv
+        supply_current op.idd_ua} $model]
+    dict create $model [dict create model $model figure $figure corners {tt ss_hot ff_cold} samples 0 $side $limit]
+}
+
+# the first stage on rows, as the kept count or the refusal
+proc stage {rows {choices ""}} {
+    global kit corners ranges stage_choices
+    if {$choices eq ""} {
+        set choices $stage_choices
+    }
+    if {[catch {::ronotasizer::sizer::first_stage $kit $corners $rows {} $ranges $choices} result]} {
+        return $result
+    }
+    return "kept [llength $result]"
+}
+
+# the best figure of a row over the choices, each at its own worst corner
+proc best_of {rows name} {
+    stage $rows
+    dict get $::ronotasizer::sizer::first_best $name
+}
+
+test sizer-8.1 {the refusal's best figure is the best of each choice's worst corner, for two choices that meet the row at one corner and miss it at another, in either order} -body {
+    set pair [list [lindex $stage_choices 0] [lindex $stage_choices 20]]
+    set worsts {}
+    set bests {}
+    foreach choice $pair {
+        set figures [lmap name {tt ss_hot ff_cold} {
+            dict get [::ronotasizer::sizer::choice_bounds $kit [dict get $corners $name] $choice 1e-6 "" \
+                [::ronotasizer::sizer::extremes $kit [dict get $corners $name] 1e-6]] ugbw
+        }]
+        lappend worsts [tcl::mathfunc::min {*}$figures]
+        lappend bests [tcl::mathfunc::max {*}$figures]
+    }
+    # a limit above both worst corners and below both best ones
+    set limit [expr {[tcl::mathfunc::max {*}$worsts] + 0.01}]
+    set ugbw_rows [stage_row ugbw min $limit]
+    lmap order [list $pair [lreverse $pair]] {
+        set message [stage $ugbw_rows $order]
+        list [expr {$limit < [tcl::mathfunc::min {*}$bests]}] \
+            [string match "*bind on ugbw: 2 of 2 choices miss it, best [format %.4g [tcl::mathfunc::max {*}$worsts]] against at least*" $message] \
+            [expr {[dict get $::ronotasizer::sizer::first_best ugbw] == [tcl::mathfunc::max {*}$worsts]}]
+    }
+} -result {{1 1 1} {1 1 1}}
+
+# Each bounded row just past the first stage's edge, where no choice reaches it at its own worst
+# corner, and just inside. The gain keeps the first stage's slack of 3 dB. The phase margin is
+# bounded at the least unity-gain frequency, so it comes with a row of 1 MHz that every choice
+# meets.
+foreach {number model side slack} {
+    8.2 ugbw min 0 8.3 ugbw max 0 8.4 noise max 0 8.5 phase_margin min 0 8.6 gain min 3 8.7 gain max 3
+    8.8 supply_current max 0
+} {
+    test sizer-$number "$model as a $side row just past the first stage's edge is refused naming it, and just inside keeps a choice" -body {
+        set extra [expr {$model eq "phase_margin" ? [stage_row ugbw min 1] : {}}]
+        # the row is given once with a limit that every choice meets, to find the best figure
+        set free [dict get {min -1e9 max 1e9} $side]
+        set best [best_of [dict merge $extra [stage_row $model $side $free]] $model]
+        set step [expr {max(1e-6, abs($best) * 1e-9)}]
+        if {$side eq "min"} {
+            set past [expr {$best + $slack + $step}]
+            set inside [expr {$best + $slack - $step}]
+        } else {
+            set past [expr {$best - $slack - $step}]
+            set inside [expr {$best - $slack + $step}]
+        }
+        list [expr {$model ne "phase_margin" || $best < 90}] \
+            [string match "*bind on $model: * choices miss it, best *" [stage [dict merge $extra [stage_row $model $side $past]]]] \
+            [string match "kept *" [stage [dict merge $extra [stage_row $model $side $inside]]]]
+    } -result {1 1 1}
+}
+
+test sizer-8.9 {a row whose minimum lies above its maximum is refused naming it} -body {
+    stage [dict create ugbw {model ugbw figure ac.ugbw_mhz corners {tt ss_hot ff_cold} samples 0 min 5 max 2}]
+} -match glob -result {*bind on ugbw: no figure is at least 5 and at most 2*}
+
+test sizer-8.10 {an input pair of 3 fingers a unit at 6 units, 18 fingers, is refused by the layout's finger rule, and 24 fingers are kept} -body {
+    set base {input_current 6 fold_current 2 controlled_current 4 in_l 4}
+    list [stage $stage_rows [list [dict merge $base {in_density 3}]]] [stage $stage_rows [list [dict merge $base {in_density 4}]]]
+} -match glob -result {{*bind on layout_pair_fingers: 1 of 1 choices, the layout cannot draw the input pair*} {kept 1}}
+
+test sizer-8.11 {the leaf rejects a candidate whose pair the layout cannot draw by name, and judges it at 4 fingers a unit} -body {
+    array unset ::ronotasizer::sizer::rejected
+    set ::ronotasizer::sizer::limit 10
+    set ::ronotasizer::sizer::count 0
+    set drawn [::ronotasizer::sizer::leaf $kit $corners $rows {} $leaf_candidate]
+    set undrawn [::ronotasizer::sizer::leaf $kit $corners $rows {} [dict merge $leaf_candidate {in_density 3}]]
+    list [expr {[::ronotasizer::sizer::pair_fingers $leaf_candidate] % 4}] [dict size $drawn] $undrawn \
+        [::ronotasizer::sizer::rejections] $::ronotasizer::sizer::count
+} -result {0 4 {} {layout_pair_fingers 1} 2}
+
+test sizer-8.12 {a supply row below what the reference, the mirror branches, the stacks and the CMFB tails draw is refused naming it, and one just above them is ranged} -body {
+    list [catch {::ronotasizer::sizer::ranges $kit $corners [stage_row supply_current max 8.99] {}} message] $message \
+        [dict get [::ronotasizer::sizer::ranges $kit $corners [stage_row supply_current max 15] {}] input_coarse]
+} -match glob -result {1 {*bind on supply_current: the reference, the mirror branches, the stacks and the CMFB tails alone draw 9 uA against at most 8.99} 2}
 
 cleanupTests

@@ -26,31 +26,41 @@ namespace eval ::ronotasizer::sizer {
     variable rules {headroom 0.05 steering 0.7 sigmas 4 swing 0.2 window 0.01 dives 10}
 
     # One candidate costs about 12 ms in tclsh with the first stage and the bias bounds shared
-    # out over it (runs/sizer_sky130), so 10,000 candidates keep a pass near two minutes on one
-    # core.
+    # out over it (runs/sizer_sky130), so 10,000 candidates keep a search near two minutes on one
+    # core. The coarse pass and the fine pass each have their share of it.
     variable bound 10000
+    variable shares {coarse 0.8 fine 0.2}
+    variable limit 10000
 
-    # exact evaluations of the bias groups for one signal path before it is given up
-    variable tries 10
+    # Exact evaluations of the bias groups for one signal path before it is given up. Ten tries
+    # judged thousands of candidates that missed the mismatch row on the tables with a lighter
+    # load; four give the same locked blocks.
+    variable tries 4
 
     # Choices of the search. Currents are in units of ibias. A density is the fingers per unit
     # of current, which each mirror shares with its reference, so that the ratio of finger
     # counts is the ratio of currents.
+    # Choices of the search. Currents are in units of ibias, and the folding and controlled
+    # currents are ratios of the input current, rounded to whole units. A density is the fingers
+    # per unit of current, which each mirror shares with its reference, so that the ratio of
+    # finger counts is the ratio of currents. A group without lengths takes every length of the
+    # kit's tables, and a kit description may narrow them under its key choices, as it may the
+    # input currents that the table gives (input_current) and the pair's finger counts (in
+    # fingers).
     variable choices {
         ibias 1e-6
-        input_current {4 6 8}
-        fold_current {2 4 6}
-        controlled_current {2 4}
-        in {lengths {1 2 4} densities {2 3 4 6}}
-        tail {lengths {2 4 8} densities {1 2}}
-        src {lengths {8 12 16 20} densities {1}}
-        srcctl {lengths {1 2 4} densities {1 2}}
-        pcas {lengths {0.5 1} densities {1 2}}
-        ncas {lengths {0.5 1} densities {1 2}}
-        sink {lengths {8 12 16 20} densities {1}}
-        pstack {lengths {4 8 12 16 20} fingers {1} currents {1 2 3}}
-        nstack {lengths {4 8 12 16 20} fingers {1} currents {1 2 3}}
-        cmfb {lengths {0.5 1} fingers {1 2 4}}
+        fold_ratios {0.3333 0.6667 1}
+        controlled_ratios {0.3333 0.6667 1}
+        in {}
+        tail {densities {1 2}}
+        src {densities {1}}
+        srcctl {densities {1 2}}
+        pcas {densities {1 2}}
+        ncas {densities {1 2}}
+        sink {densities {1}}
+        pstack {fingers {1} currents {1 2 3}}
+        nstack {fingers {1} currents {1 2 3}}
+        cmfb {fingers {1 2 4}}
         cmdeg {lengths {55 109 218}}
         comp {lengths {4} fingers {1 64}}
         mim_step 1
@@ -58,8 +68,11 @@ namespace eval ::ronotasizer::sizer {
     }
 
     variable cache
+    variable groups
     variable count 0
+    variable passes {}
     variable rejected
+    variable cut
 }
 
 # Relative current error of a mirror's output device against its reference at the same
@@ -245,10 +258,20 @@ proc ::ronotasizer::sizer::stack {corner type l fingers replica_l replica_curren
     return $lower
 }
 
+# Fingers of one input device. A density of the pair is its finger count over the input
+# current, so the product is taken whole where it lies within a millionth of a whole number.
+proc ::ronotasizer::sizer::pair_fingers {candidate} {
+    set fingers [expr {[dict get $candidate in_density] * [dict get $candidate input_current]}]
+    if {abs($fingers - round($fingers)) < 1e-6} {
+        return [expr {round($fingers)}]
+    }
+    return $fingers
+}
+
 # finger counts of every device, from the candidate's currents and densities
 proc ::ronotasizer::sizer::fingers {candidate} {
     dict with candidate {
-        set in_fingers [expr {$in_density * $input_current}]
+        set in_fingers [pair_fingers $candidate]
         set counts [dict create \
             M0 [expr {$tail_density * 2 * $input_current}] \
             M1 $in_fingers M2 $in_fingers \
@@ -324,14 +347,155 @@ proc ::ronotasizer::sizer::area {kit candidate} {
 
 # Figures of a candidate at one corner. Swing is the offset of each output from vcm, zero
 # for the rows at rest.
-proc ::ronotasizer::sizer::evaluate {kit candidate corner ibias swing} {
+proc ::ronotasizer::sizer::evaluate {kit candidate corner ibias swing {only ""}} {
     variable rules
-    set counts [fingers $candidate]
     set vdd [dict get $corner vdd]
     set vcm [expr {[dict get $candidate vcm_fraction] * $vdd}]
+    set two_pi [expr {2 * acos(-1)}]
+    # the keys become variables without the write-back of dict with
+    foreach {field value} $candidate {
+        set $field $value
+    }
+    foreach {field value} [group_figures $kit $candidate $corner $ibias] {
+        set $field $value
+    }
+
+    # input pair and tail node
+    set tail 0.3
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set r1 [row $corner nmos $in_l $j_in [expr {$f1 - $tail}]]
+        set vgs_in [expr {[dict get $r1 vgs] + [body $corner nmos $in_l $j_in $tail]}]
+        set tail [expr {$vcm - $vgs_in}]
+    }
+    set r0 [row $corner nmos $tail_l $j_tail $tail]
+
+    # CMFB pairs and their tails
+    set ca 0.3
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set r11 [row $corner nmos $cmfb_l $j_cmfb [expr {$vdd - $vsg_load - $ca}]]
+        set vgs_cm [expr {[dict get $r11 vgs] + [body $corner nmos $cmfb_l $j_cmfb $ca]}]
+        set ca [expr {$vcm - $vgs_cm}]
+    }
+    set r15 [row $corner nmos $tail_l $j_tail $ca]
+
+    # each output at its end of the range: a at vcm + swing, b at vcm - swing
+    foreach side {a b} sign {1 -1} {
+        set out [expr {$vcm + $sign * $swing}]
+        set r5($side) [row $corner pmos $pcas_l $j_pcas [expr {$f1 - $out}]]
+        set r7($side) [row $corner nmos $ncas_l $j_ncas [expr {$out - $y}]]
+    }
+
+    # Headroom of every stack, each output at the end of its range where that is worse. The
+    # stacks' lower devices run in triode by design and are not held. The CMFB inputs M11 and
+    # M13 are held with their gates at vcm: at the high end of the range one may leave
+    # saturation while its tail and the degeneration still set its current, and the vcm side
+    # that drives the loop stays saturated.
+    set swing_end [expr {[dict get $rules swing] / 2.0}]
+    set headroom [dict create \
+        M3A $headroom_m3a \
+        M3B $headroom_m3b \
+        M5 [expr {$f1 - $vcm - $swing_end - [dict get $r5(a) vdsat]}] \
+        M7 [expr {$vcm - $swing_end - $y - [dict get $r7(b) vdsat]}] \
+        M9 $headroom_m9 \
+        M1 [expr {$f1 - $tail - [dict get $r1 vdsat]}] \
+        M0 [expr {$tail - [dict get $r0 vdsat]}] \
+        M15A [expr {$ca - $swing_end - [dict get $r15 vdsat]}] \
+        M11 [expr {$vdd - $vsg_load - $ca - [dict get $r11 vdsat]}]]
+    if {$only eq "headroom"} {
+        return [dict create headroom $headroom]
+    }
+
+    set gm_in [expr {[dict get $counts M1] * [dict get $r1 gm]}]
+    set gds_in [expr {[dict get $counts M1] * [dict get $r1 gds]}]
+
+    # output resistance of each side and the gain of the two in parallel
+    set source [expr {1.0 / ($gds_in + $gds_sources)}]
+    set resistances {}
+    set m5 [dict get $counts M5]
+    set m7 [dict get $counts M7]
+    foreach side {a b} {
+        set gm5 [expr {$m5 * [dict get $r5($side) gm]}]
+        set gds5 [expr {$m5 * [dict get $r5($side) gds]}]
+        set gm7 [expr {$m7 * [dict get $r7($side) gm]}]
+        set gds7 [expr {$m7 * [dict get $r7($side) gds]}]
+        set up [expr {$source + (1 + $gm5 * $source) / $gds5}]
+        set down [expr {$sink + (1 + $gm7 * $sink) / $gds7}]
+        lappend resistances [expr {$up * $down / ($up + $down)}]
+    }
+    set gain [expr {20 * log10($gm_in * ([lindex $resistances 0] + [lindex $resistances 1]) / 2)}]
+
+    # load of one output without its capacitor: bench load, cascode drains, the CMFB gate
+    # and wiring
+    set base_load [expr {$output_fixed + $m5 * ([dict get $r5(a) cdd] + [dict get $r5(a) cjd]) \
+        + $m7 * ([dict get $r7(a) cdd] + [dict get $r7(a) cjd]) + $cmfb_fingers * [dict get $r11 cgg]}]
+
+    # folding-node pole on each side and the input pair's right-half-plane zero
+    set fold [expr {$fold_fixed + [dict get $counts M1] * ([dict get $r1 cdd] + [dict get $r1 cjd])}]
+    set poles {}
+    foreach side {a b} {
+        set gm5 [expr {$m5 * [dict get $r5($side) gm]}]
+        set node [expr {$fold + $m5 * ([dict get $r5($side) cgg] + [dict get $r5($side) cjd])}]
+        lappend poles [expr {$gm5 / ($two_pi * $node)}]
+    }
+    set zero [expr {$gm_in / ($two_pi * [dict get $counts M1] * [dict get $r1 cdg])}]
+
+    # noise of both halves at 1 kHz, referred to the input by (gm / gm_in)^2
+    set density [expr {[noise_density $kit $r1 [dict get $counts M1] $in_l $gm_in $kelvin] + 2 * $noise_fixed / $gm_in ** 2}]
+
+    # transconductance of one degenerated CMFB pair, and the common-mode loop: pairs, the diode
+    # at cmc, the controlled sources and the output load
+    set gm_cm [expr {$cmfb_fingers * [dict get $r11 gm]}]
+    set pair [expr {1.0 / ($ohms + 2 / $gm_cm)}]
+    set cmc [expr {$cmc_fixed + 2 * $cmfb_fingers * ([dict get $r11 cdd] + [dict get $r11 cjd])}]
+
+    # Systematic common-mode error: the current that the folding node lacks, from each mirror's
+    # VGS at its own drain voltage against its reference's, over the loop's transconductance.
+    set mirror_m0 [mirror_error $r0 $reference_tail $j_tail]
+    set mirror_m15 [mirror_error $r15 $reference_tail $j_tail]
+    set controlled [expr {$ibias * $controlled_current * (1 + $mirror_m15) * (1 + $mirror_m3b)}]
+    set needed [expr {$ibias * $input_current * (1 + $mirror_m0) + $needed_fold}]
+    set loop [expr {2 * $ratio * $pair}]
+    set cm_error [expr {abs($fixed_source + $controlled - $needed) / $loop}]
+
+    # Random part. Each pair's offset, from its devices and from its two tails through the
+    # degeneration, averages over the two pairs. Each mirror device's own threshold error
+    # moves the current that the loop must make up, by the sensitivity of the folding node's
+    # balance to that device's current. The ibias diode MB1 moves every branch alike and
+    # cancels, and the two halves' devices count by their mean.
+    set width [dict get $kit finger_width]
+    set tail_offset [expr {$ibias * [dict get $r15 gm] / $j_tail * $avt_nmos \
+        * sqrt(2.0 / ([dict get $counts M15A] * $width * $tail_l)) / (2 * $pair)}]
+    set sigma_m0 [expr {$avt_nmos / sqrt([dict get $counts M0] * $width * $tail_l)}]
+    set current_m0 [expr {$ibias * $input_current * [dict get $r0 gm] / $j_tail * $sigma_m0}]
+    set spread [expr {($pair_offset ** 2 + $tail_offset ** 2) / 2 + ($mirror_currents + $current_m0 ** 2) / $loop ** 2}]
+    set cm_sigma [expr {sqrt($spread)}]
+
+    set parts [dict create gm_in $gm_in base_load $base_load comp_unit [capacitance $corner $comp_l $vcm] \
+        poles $poles zero $zero cm_gm $loop cm_pole [expr {$gm17 / ($two_pi * $cmc)}]]
+    dict create gain $gain noise [expr {sqrt($density) * 1e9}] cm_error [expr {$cm_error * 1e3}] \
+        cm_sigma [expr {$cm_sigma * 1e3}] supply_current [expr {$supply * 1e6}] \
+        steering [expr {$swing * $pair / $ibias}] headroom $headroom parts $parts \
+        fold $fold x $x y $y tail $tail ca $ca
+}
+
+# Figures of a candidate's groups at one corner that do not move with vcm: the bias nodes,
+# the sources, the sink and the controlled sources' diode, the mirrors' references, and the
+# parts of the noise, the load, the common-mode loop and the mismatch that they give. They
+# are kept for the candidate in hand, whose leaf evaluates each corner many times over.
+proc ::ronotasizer::sizer::group_figures {kit candidate corner ibias} {
+    variable groups
+    set key [list [dict get $kit name] [dict get $corner table] [dict get $corner vdd] [dict get $corner cload] [dict get $corner res] \
+        [dict get $corner temp] [dict remove $candidate vcm_fraction comp_type comp_side]]
+    if {[info exists groups($key)]} {
+        return $groups($key)
+    }
+    set counts [fingers $candidate]
+    foreach {field value} $candidate {
+        set $field $value
+    }
+    set vdd [dict get $corner vdd]
     set kelvin [expr {[dict get $corner temp] + 273.15}]
     set two_pi [expr {2 * acos(-1)}]
-    dict with candidate {}
     foreach group {in tail src srcctl pcas ncas sink} {
         set j($group) [expr {$ibias / [set ${group}_density]}]
     }
@@ -340,135 +504,54 @@ proc ::ronotasizer::sizer::evaluate {kit candidate corner ibias swing} {
     # bias nodes: the stacks set the sources' and sinks' drain voltages
     set x [stack $corner pmos $pstack_l $pstack_fingers $pcas_l $j(pcas) [expr {$ibias * $pstack_current}]]
     set y [stack $corner nmos $nstack_l $nstack_fingers $ncas_l $j(ncas) [expr {$ibias * $nstack_current}]]
-    set f1 [expr {$vdd - $x}]
-
-    # input pair and tail node
-    set tail 0.3
-    for {set pass 0} {$pass < 3} {incr pass} {
-        set r1 [row $corner nmos $in_l $j(in) [expr {$f1 - $tail}]]
-        set vgs_in [expr {[dict get $r1 vgs] + [body $corner nmos $in_l $j(in) $tail]}]
-        set tail [expr {$vcm - $vgs_in}]
-    }
-    set r0 [row $corner nmos $tail_l $j(tail) $tail]
-
-    # CMFB pairs and their tails
     set vsg_load [diode $corner pmos $srcctl_l $j(srcctl)]
-    set ca 0.3
-    for {set pass 0} {$pass < 3} {incr pass} {
-        set r11 [row $corner nmos $cmfb_l $j(cmfb) [expr {$vdd - $vsg_load - $ca}]]
-        set vgs_cm [expr {[dict get $r11 vgs] + [body $corner nmos $cmfb_l $j(cmfb) $ca]}]
-        set ca [expr {$vcm - $vgs_cm}]
-    }
-    set r15 [row $corner nmos $tail_l $j(tail) $ca]
     set r17 [row $corner pmos $srcctl_l $j(srcctl) $vsg_load]
-
-    # each output at its end of the range: a at vcm + swing, b at vcm - swing
     set r3a [row $corner pmos $src_l $j(src) $x]
     set r3b [row $corner pmos $srcctl_l $j(srcctl) $x]
     set r9 [row $corner nmos $sink_l $j(sink) $y]
-    foreach side {a b} sign {1 -1} {
-        set out [expr {$vcm + $sign * $swing}]
-        set r5($side) [row $corner pmos $pcas_l $j(pcas) [expr {$f1 - $out}]]
-        set r7($side) [row $corner nmos $ncas_l $j(ncas) [expr {$out - $y}]]
-    }
-
-    # gm and gds of whole devices
-    foreach {name r} [list M1 $r1 M3A $r3a M3B $r3b M9 $r9] {
+    foreach {name r} [list M3A $r3a M3B $r3b M9 $r9] {
         set gm($name) [expr {[dict get $counts $name] * [dict get $r gm]}]
         set gds($name) [expr {[dict get $counts $name] * [dict get $r gds]}]
     }
 
-    # output resistance of each side and the gain of the two in parallel
-    set source [expr {1.0 / ($gds(M1) + $gds(M3A) + $gds(M3B))}]
-    set sink [expr {1.0 / $gds(M9)}]
-    set resistances {}
-    foreach side {a b} {
-        set gm5 [expr {[dict get $counts M5] * [dict get $r5($side) gm]}]
-        set gds5 [expr {[dict get $counts M5] * [dict get $r5($side) gds]}]
-        set gm7 [expr {[dict get $counts M7] * [dict get $r7($side) gm]}]
-        set gds7 [expr {[dict get $counts M7] * [dict get $r7($side) gds]}]
-        set up [expr {$source + (1 + $gm5 * $source) / $gds5}]
-        set down [expr {$sink + (1 + $gm7 * $sink) / $gds7}]
-        lappend resistances [expr {$up * $down / ($up + $down)}]
+    # noise of the sources and the sink, as gm^2 times their input-referred density
+    set noise 0.0
+    foreach {name r l} [list M3A $r3a $src_l M3B $r3b $srcctl_l M9 $r9 $sink_l] {
+        set noise [expr {$noise + $gm($name) ** 2 * [noise_density $kit $r [dict get $counts $name] $l $gm($name) $kelvin] / 2}]
     }
-    set gain [expr {20 * log10($gm(M1) * ([lindex $resistances 0] + [lindex $resistances 1]) / 2)}]
 
-    # load of one output without its capacitor: bench load, cascode drains, the CMFB gate
-    # and wiring
-    set wiring [dict get $kit wiring]
-    set base_load [expr {[dict get $corner cload] + [dict get $wiring output] \
-        + [dict get $counts M5] * ([dict get $r5(a) cdd] + [dict get $r5(a) cjd]) \
-        + [dict get $counts M7] * ([dict get $r7(a) cdd] + [dict get $r7(a) cjd]) \
-        + $cmfb_fingers * [dict get $r11 cgg]}]
-
-    # folding-node pole on each side and the input pair's right-half-plane zero
-    set fold [dict get $wiring fold]
-    foreach {name r} [list M1 $r1 M3A $r3a M3B $r3b] {
+    set output [expr {[dict get $corner cload] + [dict get $kit wiring output]}]
+    set fold [dict get $kit wiring fold]
+    foreach {name r} [list M3A $r3a M3B $r3b] {
         set fold [expr {$fold + [dict get $counts $name] * ([dict get $r cdd] + [dict get $r cjd])}]
     }
-    set poles {}
-    foreach side {a b} {
-        set gm5 [expr {[dict get $counts M5] * [dict get $r5($side) gm]}]
-        set node [expr {$fold + [dict get $counts M5] * ([dict get $r5($side) cgg] + [dict get $r5($side) cjd])}]
-        lappend poles [expr {$gm5 / ($two_pi * $node)}]
-    }
-    set zero [expr {$gm(M1) / ($two_pi * [dict get $counts M1] * [dict get $r1 cdg])}]
-
-    # noise of both halves at 1 kHz, referred to the input by (gm / gm_in)^2
-    set density 0.0
-    foreach {name r l} [list M1 $r1 $in_l M3A $r3a $src_l M3B $r3b $srcctl_l M9 $r9 $sink_l] {
-        set density [expr {$density + [noise_density $kit $r [dict get $counts $name] $l $gm(M1) $kelvin]}]
-    }
-
-    # transconductance of one degenerated CMFB pair
-    set ohms [::ronotasizer::sizing::resistance $kit $cmdeg_l [dict get $corner res] [dict get $corner temp]]
-    set gm_cm [expr {$cmfb_fingers * [dict get $r11 gm]}]
-    set pair [expr {1.0 / ($ohms + 2 / $gm_cm)}]
-
-    # common-mode loop: pairs, the diode at cmc, the controlled sources and the output load
     set gm17 [expr {[dict get $counts M17] * [dict get $r17 gm]}]
-    set ratio [expr {$gm(M3B) / $gm17}]
     set cmc [expr {[dict get $counts M17] * ([dict get $r17 cgg] + [dict get $r17 cdd] + [dict get $r17 cjd]) \
-        + 2 * [dict get $counts M3B] * [dict get $r3b cgg] + 2 * $cmfb_fingers * ([dict get $r11 cdd] + [dict get $r11 cjd])}]
+        + 2 * [dict get $counts M3B] * [dict get $r3b cgg]}]
 
-    # Systematic common-mode error: the current that the folding node lacks, from each mirror's
-    # VGS at its own drain voltage against its reference's, over the loop's transconductance.
+    # mirrors against their references
     set vgs_tail [diode $corner nmos $tail_l $j(tail)]
     set vsg_src [diode $corner pmos $src_l $j(src)]
     set vgs_sink [diode $corner nmos $sink_l $j(sink)]
     set reference_tail [row $corner nmos $tail_l $j(tail) $vgs_tail]
     set reference_src [row $corner pmos $src_l $j(src) $vsg_src]
     set reference_sink [row $corner nmos $sink_l $j(sink) $vgs_sink]
-    set mirror(M0) [mirror_error $r0 $reference_tail $j(tail)]
     set mirror(MB2) [mirror_error [row $corner nmos $tail_l $j(tail) [expr {$vdd - $vsg_src}]] $reference_tail $j(tail)]
     set mirror(M3A) [mirror_error $r3a $reference_src $j(src)]
     set mirror(MB4) [mirror_error [row $corner pmos $src_l $j(src) [expr {$vdd - $vgs_sink}]] $reference_src $j(src)]
     set mirror(M9) [mirror_error $r9 $reference_sink $j(sink)]
-    set mirror(M15) [mirror_error $r15 $reference_tail $j(tail)]
     set mirror(M3B) [mirror_error $r3b $r17 $j(srcctl)]
     set fixed_current [expr {$input_current + $fold_current - $controlled_current}]
-    set fixed [expr {$ibias * $fixed_current * (1 + $mirror(MB2)) * (1 + $mirror(M3A))}]
-    set controlled [expr {$ibias * $controlled_current * (1 + $mirror(M15)) * (1 + $mirror(M3B))}]
-    set needed [expr {$ibias * ($input_current * (1 + $mirror(M0)) \
-        + $fold_current * (1 + $mirror(MB2)) * (1 + $mirror(MB4)) * (1 + $mirror(M9)))}]
-    set loop [expr {2 * $ratio * $pair}]
-    set cm_error [expr {abs($fixed + $controlled - $needed) / $loop}]
+    set fixed_source [expr {$ibias * $fixed_current * (1 + $mirror(MB2)) * (1 + $mirror(M3A))}]
+    set needed_fold [expr {$ibias * $fold_current * (1 + $mirror(MB2)) * (1 + $mirror(MB4)) * (1 + $mirror(M9))}]
 
-    # Random part. Each pair's offset, from its devices and from its two tails through the
-    # degeneration, averages over the two pairs. Each mirror device's own threshold error
-    # moves the current that the loop must make up, by the sensitivity of the folding node's
-    # balance to that device's current. The ibias diode MB1 moves every branch alike and
-    # cancels, and the two halves' devices count by their mean.
+    # random part of the mirrors other than the tail
     set mismatch [dict get $kit mismatch]
     set width [dict get $kit finger_width]
     set avt(nmos) [expr {[dict get $mismatch nmos avt] * 1e-3}]
     set avt(pmos) [expr {[dict get $mismatch pmos avt] * 1e-3}]
-    set pair_offset [expr {$avt(nmos) * sqrt(2.0 / ($cmfb_fingers * $width * $cmfb_l))}]
-    set tail_offset [expr {$ibias * [dict get $r15 gm] / $j(tail) * $avt(nmos) \
-        * sqrt(2.0 / ([dict get $counts M15A] * $width * $tail_l)) / (2 * $pair)}]
-    set spread [expr {($pair_offset ** 2 + $tail_offset ** 2) / 2}]
+    set currents 0.0
     foreach {name type r l group halves sensitivity} [list \
-            M0 nmos $r0 $tail_l tail 1 $input_current \
             MB2 nmos $reference_tail $tail_l tail 1 [expr {$fixed_current - $fold_current}] \
             MB3 pmos $reference_src $src_l src 1 [expr {$fixed_current - $fold_current}] \
             M3A pmos $r3a $src_l src 2 $fixed_current \
@@ -478,38 +561,23 @@ proc ::ronotasizer::sizer::evaluate {kit candidate corner ibias swing} {
             M17 pmos $r17 $srcctl_l srcctl 1 $controlled_current \
             M3B pmos $r3b $srcctl_l srcctl 2 $controlled_current] {
         set sigma_vt [expr {$avt($type) / sqrt($halves * [dict get $counts $name] * $width * $l)}]
-        set current [expr {$ibias * $sensitivity * [dict get $r gm] / $j($group) * $sigma_vt}]
-        set spread [expr {$spread + ($current / $loop) ** 2}]
+        set currents [expr {$currents + ($ibias * $sensitivity * [dict get $r gm] / $j($group) * $sigma_vt) ** 2}]
     }
-    set cm_sigma [expr {sqrt($spread)}]
 
     # supply: reference, the two mirror branches, both stacks, both folding nodes and four CMFB
     # tails
     set supply [expr {$ibias * (1 + 2 + $pstack_current + $nstack_current + 2 * ($input_current + $fold_current) + 4)}]
 
-    # Headroom of every stack, each output at the end of its range where that is worse. The
-    # stacks' lower devices run in triode by design and are not held. The CMFB inputs M11 and
-    # M13 are held with their gates at vcm: at the high end of the range one may leave
-    # saturation while its tail and the degeneration still set its current, and the vcm side
-    # that drives the loop stays saturated.
-    set swing_end [expr {[dict get $rules swing] / 2.0}]
-    set headroom [dict create \
-        M3A [expr {$x - [dict get $r3a vdsat]}] \
-        M3B [expr {$x - [dict get $r3b vdsat]}] \
-        M5 [expr {$f1 - $vcm - $swing_end - [dict get $r5(a) vdsat]}] \
-        M7 [expr {$vcm - $swing_end - $y - [dict get $r7(b) vdsat]}] \
-        M9 [expr {$y - [dict get $r9 vdsat]}] \
-        M1 [expr {$f1 - $tail - [dict get $r1 vdsat]}] \
-        M0 [expr {$tail - [dict get $r0 vdsat]}] \
-        M15A [expr {$ca - $swing_end - [dict get $r15 vdsat]}] \
-        M11 [expr {$vdd - $vsg_load - $ca - [dict get $r11 vdsat]}]]
-
-    set parts [dict create gm_in $gm(M1) base_load $base_load comp_unit [capacitance $corner $comp_l $vcm] \
-        poles $poles zero $zero cm_gm [expr {2 * $ratio * $pair}] cm_pole [expr {$gm17 / ($two_pi * $cmc)}]]
-    dict create gain $gain noise [expr {sqrt($density) * 1e9}] cm_error [expr {$cm_error * 1e3}] \
-        cm_sigma [expr {$cm_sigma * 1e3}] supply_current [expr {$supply * 1e6}] \
-        steering [expr {$swing * $pair / $ibias}] headroom $headroom parts $parts \
-        fold $fold x $x y $y tail $tail ca $ca
+    set groups($key) [dict create counts $counts x $x y $y f1 [expr {$vdd - $x}] vsg_load $vsg_load kelvin $kelvin \
+        j_in $j(in) j_tail $j(tail) j_pcas $j(pcas) j_ncas $j(ncas) j_cmfb $j(cmfb) \
+        headroom_m3a [expr {$x - [dict get $r3a vdsat]}] headroom_m3b [expr {$x - [dict get $r3b vdsat]}] \
+        headroom_m9 [expr {$y - [dict get $r9 vdsat]}] \
+        gds_sources [expr {$gds(M3A) + $gds(M3B)}] sink [expr {1.0 / $gds(M9)}] noise_fixed $noise \
+        output_fixed $output fold_fixed $fold gm17 $gm17 ratio [expr {$gm(M3B) / $gm17}] cmc_fixed $cmc \
+        ohms [::ronotasizer::sizing::resistance $kit $cmdeg_l [dict get $corner res] [dict get $corner temp]] \
+        reference_tail $reference_tail mirror_m3b $mirror(M3B) fixed_source $fixed_source needed_fold $needed_fold \
+        avt_nmos $avt(nmos) pair_offset [expr {$avt(nmos) * sqrt(2.0 / ($cmfb_fingers * $width * $cmfb_l))}] \
+        mirror_currents $currents supply $supply]
 }
 
 # the figures that the output capacitor sets, for a finger count of MOS capacitor or a MiM
@@ -643,7 +711,7 @@ proc ::ronotasizer::sizer::options {group kit currents} {
     variable choices
     set spec [dict get $choices $group]
     set options {}
-    foreach l [dict get $spec lengths] {
+    foreach l [group_lengths $kit $group] {
         if {$group eq "cmdeg"} {
             lappend options [list [dict create ${group}_l $l] 0.0]
             continue
@@ -796,11 +864,21 @@ proc ::ronotasizer::sizer::leaf {kit corners rows guards candidate} {
     variable rules
     variable choices
     variable bound
+    variable limit
     variable count
     variable rejected
-    if {[incr count] > $bound} {
-        error "the search passed its bound of $bound evaluated candidates (rejected by [rejections])"
+    variable path_missed 0
+    variable mismatch_missed 0
+    if {[incr count] > $limit} {
+        return -code error -errorcode {RONOTASIZER BOUND} "the search passed its bound of $bound evaluated candidates:\
+            a pass reached its share of $limit ([reasons])"
     }
+    if {![drawable $candidate]} {
+        incr rejected(layout_pair_fingers)
+        return
+    }
+    variable groups
+    array unset groups
     set ibias [dict get $choices ibias]
     set headroom [dict get $rules headroom]
     set end [expr {[dict get $rules swing] / 2.0}]
@@ -876,6 +954,7 @@ proc ::ronotasizer::sizer::leaf {kit corners rows guards candidate} {
         dict set candidate comp_fingers [lindex $comp 0]
     } else {
         incr rejected(phase_margin)
+        set path_missed 1
         return
     }
 
@@ -897,6 +976,12 @@ proc ::ronotasizer::sizer::leaf {kit corners rows guards candidate} {
     if {[llength $misses]} {
         foreach {name corner} $misses {
             incr rejected($name)
+            if {[dict get $rows $name model] in {ugbw noise phase_margin phase_margin_swing}} {
+                set path_missed 1
+            }
+            if {[dict get $rows $name model] eq "cm_error" && [dict get $rows $name samples]} {
+                set mismatch_missed 1
+            }
         }
         return
     }
@@ -912,9 +997,9 @@ proc ::ronotasizer::sizer::headroom_window {kit candidate corners ibias end firs
     set high Inf
     dict for {name corner} $corners {
         dict set candidate vcm_fraction $first
-        set at_first [dict get [evaluate $kit $candidate $corner $ibias $end] headroom]
+        set at_first [dict get [evaluate $kit $candidate $corner $ibias $end headroom] headroom]
         dict set candidate vcm_fraction $second
-        set at_second [dict get [evaluate $kit $candidate $corner $ibias $end] headroom]
+        set at_second [dict get [evaluate $kit $candidate $corner $ibias $end headroom] headroom]
         dict for {device value} $at_first {
             set slope [expr {([dict get $at_second $device] - $value) / ($second - $first)}]
             if {abs($slope) < 0.05} {
@@ -1015,16 +1100,24 @@ proc ::ronotasizer::sizer::least_capacitor {figures margin_rows steps} {
     return $least
 }
 
-# The search. The first stage discards currents and input pairs that cannot meet the
-# unity-gain frequency, noise, phase margin or supply rows at any corner and bounds each
-# branch's area. Branch-and-bound then takes the groups in turn, least area first, pruning on
-# area and on the nominal noise, phase margin and gain of the path so far.
+# The search. Its ranges come from the table. The first stage discards currents and input
+# pairs that cannot meet a modelled row at their worst corner and bounds each branch's area.
+# Branch-and-bound then takes the groups in turn, least area first, pruning on area and on the
+# nominal noise, phase margin and gain of the path so far. A coarse pass and a fine pass around
+# its block each have their share of the bound.
 proc ::ronotasizer::sizer::search {kit corners rows guards {report puts} {stages 2}} {
     variable choices
     variable rules
     set saved [list $choices $rules]
     if {[dict exists $kit choices]} {
-        set choices [dict merge $choices [dict get $kit choices]]
+        dict for {group entry} [dict get $kit choices] {
+            if {![dict exists $choices $group] || [llength [dict get $choices $group]] % 2} {
+                error "kit description [dict get $kit name] gives choices of '$group', which is not a group of the search"
+            }
+            dict for {key value} $entry {
+                dict set choices $group $key $value
+            }
+        }
     }
     if {[dict exists $kit headroom]} {
         dict set rules headroom [dict get $kit headroom]
@@ -1033,94 +1126,88 @@ proc ::ronotasizer::sizer::search {kit corners rows guards {report puts} {stages
         return [explore $kit $corners $rows $guards $report $stages]
     } finally {
         lassign $saved choices rules
+        variable limit
+        variable bound
+        set limit $bound
     }
 }
 
-# the search over the choices and rules in force, which a kit may set to its own lengths and
-# headroom
+# the coarse pass and, around its block, the fine pass
 proc ::ronotasizer::sizer::explore {kit corners rows guards report stages} {
-    variable choices
     variable count
-    variable cache
-    variable rules
     variable rejected
+    variable cut
+    variable bound
+    variable shares
+    variable passes
     set count 0
+    set passes {}
     array unset rejected
-    set ibias [dict get $choices ibias]
-    set row_corners [dict filter $corners script {name corner} {dict get $corner rows}]
+    array unset cut
 
-    set ugbw_min [limit $rows $guards ugbw min]
-    set noise_max [limit $rows $guards noise max]
-    set margin_min [limit $rows $guards phase_margin min]
-    set gain_min [limit $rows $guards gain min]
-    set supply_max [limit $rows $guards supply_current max]
+    set ranges [ranges $kit $corners $rows $guards]
+    {*}$report [format "ranges: ibias %g A, input current %s units, input pair %s" [dict get $ranges ibias] \
+        [join [dict get $ranges input_coarse] {, }] \
+        [join [lmap {l fingers} [dict get $ranges pair_coarse] {format "%s fingers at %s um" [join $fingers {, }] $l}] {; }]]
 
-    # first stage: currents and input pairs
-    set kept {}
-    set total 0
-    set best {ugbw -Inf noise Inf phase_margin -Inf supply_current Inf}
-    set failing {ugbw 0 noise 0 phase_margin 0 supply_current 0}
-    foreach input_current [dict get $choices input_current] {
-        foreach fold_current [dict get $choices fold_current] {
-            foreach controlled_current [dict get $choices controlled_current] {
-                if {$controlled_current >= $input_current + $fold_current} {
-                    continue
-                }
-                set currents [dict create input_current $input_current fold_current $fold_current \
-                    controlled_current $controlled_current]
-                # reference, two mirror branches, both stacks at their least and four CMFB tails
-                set supply [expr {$ibias * (9 + 2 * ($input_current + $fold_current)) * 1e6}]
-                foreach item [options in $kit $currents] {
-                    lassign $item option in_area
-                    incr total
-                    set fails {}
-                    dict set best supply_current [expr {min([dict get $best supply_current], $supply)}]
-                    if {$supply_max ne "" && $supply > $supply_max} {
-                        lappend fails supply_current
-                    }
-                    dict for {name corner} $row_corners {
-                        set bounds [reachable {pair_bounds $kit $corner $currents $option $ibias $ugbw_min}]
-                        if {![dict size $bounds]} {
-                            lappend fails unreachable
-                            continue
-                        }
-                        foreach {figure sense} {ugbw max noise min phase_margin max} {
-                            set value [dict get $bounds $figure]
-                            dict set best $figure [expr {$sense eq "max" ? max([dict get $best $figure], $value) : min([dict get $best $figure], $value)}]
-                        }
-                        if {$ugbw_min ne "" && [dict get $bounds ugbw] < $ugbw_min} {
-                            lappend fails ugbw
-                        }
-                        if {$noise_max ne "" && [dict get $bounds noise] > $noise_max} {
-                            lappend fails noise
-                        }
-                        if {$margin_min ne "" && [dict get $bounds phase_margin] < $margin_min} {
-                            lappend fails phase_margin
-                        }
-                    }
-                    foreach figure [lsort -unique $fails] {
-                        dict incr failing $figure
-                    }
-                    if {![llength $fails]} {
-                        lappend kept [list [dict merge $currents $option] $in_area]
-                    }
-                }
-            }
-        }
-    }
-    {*}$report "stage 1: $total choices of currents and input pair, [llength $kept] kept"
-    if {![llength $kept]} {
-        error [unmeetable $best $failing $total [dict create ugbw $ugbw_min noise $noise_max \
-            phase_margin $margin_min supply_current $supply_max]]
+    set coarse_choices [first_choices $ranges coarse {}]
+    set kept [first_stage $kit $corners $rows $guards $ranges $coarse_choices]
+    {*}$report "stage 1: [llength $coarse_choices] choices of currents and input pair, [llength $kept] kept"
+    set removed [cut_lengths $kit $corners $rows $guards $ranges $kept]
+    if {[llength $removed]} {
+        {*}$report "lengths that cannot reach the gain row: [join $removed {, }]"
     }
     if {$stages == 1} {
         return {}
     }
 
+    set share [expr {int(round($bound * [dict get $shares coarse]))}]
+    set coarse [pass $kit $corners $rows $guards $kept {} $share coarse $report]
+    if {![dict size $coarse]} {
+        error "no candidate meets every row: [llength $kept] input choices passed the first stage, and $count\
+            candidates were evaluated without one that holds every row and every stack's headroom; [reasons]"
+    }
+    {*}$report [format "coarse pass: %d candidates evaluated, %.1f um2" $count [dict get $coarse area]]
+
+    set fine_choices [first_choices $ranges fine [dict get $coarse candidate]]
+    set fine_kept [first_stage $kit $corners $rows $guards $ranges $fine_choices 0]
+    {*}$report "fine stage 1: [llength $fine_choices] choices around the coarse block, [llength $fine_kept] kept"
+    set coarse_count $count
+    dict set passes coarse $count
+    set share [expr {int(round($bound * [dict get $shares fine]))}]
+    set count 0
+    try {
+        set fine [pass $kit $corners $rows $guards $fine_kept $coarse $share fine $report]
+    } trap {RONOTASIZER BOUND} {message} {
+        set note "the fine pass reached its share of $share of the bound of $bound evaluated candidates,\
+            so the coarse pass's block is returned"
+        {*}$report "note: $note"
+        dict set passes fine $share
+        set count [expr {$coarse_count + $share}]
+        return [dict replace $coarse note $note]
+    }
+    {*}$report [format "fine pass: %d candidates evaluated, %.1f um2" $count [dict get $fine area]]
+    dict set passes fine $count
+    set count [expr {$coarse_count + $count}]
+    return $fine
+}
+
+# One pass of the branch-and-bound over the kept choices, from an incumbent or, without one,
+# from a dive into the branches with the most current. It stops at its share of the bound.
+proc ::ronotasizer::sizer::pass {kit corners rows guards kept incumbent share name report} {
+    variable choices
+    variable rules
+    variable count
+    variable limit
+    variable missed
+    set limit $share
+    set count 0
+    array unset missed
+
     # lower bound of each branch: its input pair and the least option of every other group
     set branches {}
     foreach item $kept {
-        lassign $item partial in_area
+        lassign $item partial in_area room
         set currents [dict filter $partial key *_current]
         set least $in_area
         foreach group {tail src srcctl pcas ncas sink pstack nstack cmfb} {
@@ -1130,87 +1217,608 @@ proc ::ronotasizer::sizer::explore {kit corners rows guards report stages} {
             set least [expr {$least + [units comp {comp_fingers 1} $currents] * [dict get $kit finger_width] \
                 * [lindex [dict get $choices comp lengths] 0]}]
         }
-        lappend branches [list $partial $least]
+        lappend branches [list $partial $least $room]
     }
     set branches [lsort -real -index 1 $branches]
 
-    # A dive into the branches of most current and input-pair gate area finds a first
+    # A dive into the branches with the most room on the first stage's rows finds a first
     # incumbent, so that the branch-and-bound prunes on area from its start.
-    set incumbent {}
-    foreach branch [lrange [lsort -decreasing -command dive_order $branches] 0 [dict get $rules dives]-1] {
-        lassign $branch partial least
-        set currents [dict filter $partial key *_current]
-        set result [descend $kit $corners $rows $guards $partial $least {src srcctl sink pcas ncas} $currents $incumbent]
-        if {[dict size $result]} {
-            set incumbent $result
-            break
+    if {![dict size $incumbent]} {
+        foreach branch [lrange [lsort -decreasing -command dive_order $branches] 0 [dict get $rules dives]-1] {
+            lassign $branch partial least
+            set currents [dict filter $partial key *_current]
+            set result [descend $kit $corners $rows $guards $partial $least {src srcctl sink pcas ncas} $currents $incumbent]
+            if {[dict size $result]} {
+                set incumbent $result
+                break
+            }
         }
+        {*}$report "$name dive: $count candidates evaluated, [expr {[dict size $incumbent] ? [format {first incumbent %.1f um2} [dict get $incumbent area]] : {no incumbent}}]"
     }
-    {*}$report "dive: $count candidates evaluated, [expr {[dict size $incumbent] ? [format {first incumbent %.1f um2} [dict get $incumbent area]] : {no incumbent}}]"
 
-    # branch-and-bound
     foreach branch $branches {
         lassign $branch partial least
         if {[dict size $incumbent] && $least > [dict get $incumbent area] + 1e-3} {
             break
         }
         set currents [dict filter $partial key *_current]
-        set result [descend $kit $corners $rows $guards $partial $least \
-            {src srcctl sink pcas ncas} $currents $incumbent]
+        set result [descend $kit $corners $rows $guards $partial $least {src srcctl sink pcas ncas} $currents $incumbent]
         if {[dict size $result] && (![dict size $incumbent] || [dict get $result area] != [dict get $incumbent area])} {
-            {*}$report [format "branch-and-bound: %d candidates evaluated, incumbent %.1f um2" $count [dict get $result area]]
+            {*}$report [format "%s branch-and-bound: %d candidates evaluated, incumbent %.1f um2" $name $count [dict get $result area]]
         }
         if {[dict size $result]} {
             set incumbent $result
         }
     }
-    {*}$report "branch-and-bound: $count candidates evaluated, rejected by [rejections]"
-    if {![dict size $incumbent]} {
-        error "no candidate meets every row: [llength $kept] input choices passed the first stage, and $count\
-            candidates were evaluated without one that holds every row and every stack's headroom"
-    }
+    {*}$report "$name branch-and-bound: $count candidates evaluated, [reasons]"
     return $incumbent
 }
 
-proc ::ronotasizer::sizer::rejections {} {
-    variable rejected
+# the rules that rejected candidates and the cuts of branches, with their counts
+proc ::ronotasizer::sizer::reasons {} {
+    return "rejected by [rejections]; branches cut by [rejections cut]"
+}
+
+proc ::ronotasizer::sizer::rejections {{name rejected}} {
+    variable $name
     set words {}
-    foreach reason [lsort [array names rejected]] {
-        lappend words "$reason $rejected($reason)"
+    foreach reason [lsort [array names $name]] {
+        lappend words "$reason [set ${name}($reason)]"
     }
     return [expr {[llength $words] ? [join $words {, }] : "nothing"}]
 }
 
-# order of the dive: most current first, then most input-pair gate area
+# Order of the dive: the most room on the rows that the first stage bounds, as the least margin
+# of any row at its own worst corner over its limit, and then the branch that sorts first. The
+# branches of most current were taken first before the ranges came from the table, and on the
+# wider ranges they missed the phase margin for thousands of candidates.
 proc ::ronotasizer::sizer::dive_order {first second} {
-    foreach item [list $first $second] name {a b} {
-        set partial [lindex $item 0]
-        set current($name) [expr {[dict get $partial input_current] + [dict get $partial fold_current] + [dict get $partial controlled_current]}]
-        set area($name) [expr {[dict get $partial in_density] * [dict get $partial in_l]}]
+    set a [lindex $first 2]
+    set b [lindex $second 2]
+    foreach room [list $a $b] {
+        if {![string is double -strict $room] || $room != $room} {
+            error "a branch has the room '$room' on the first stage's rows, which is not a number"
+        }
     }
-    if {$current(a) != $current(b)} {
-        return [expr {$current(a) < $current(b) ? -1 : 1}]
-    }
-    if {$area(a) != $area(b)} {
-        return [expr {$area(a) < $area(b) ? -1 : 1}]
+    if {$a != $b} {
+        return [expr {$a < $b ? -1 : 1}]
     }
     return [string compare [lindex $second 0] [lindex $first 0]]
 }
 
-# The message of a table that the first stage finds out of reach: the rows that removed
-# choices, how many each removed, and the best figure that any choice reached.
-proc ::ronotasizer::sizer::unmeetable {best failing total limits} {
-    set lines {}
-    foreach figure {supply_current ugbw noise phase_margin} {
-        if {[dict get $failing $figure] == 0} {
+# the tightest row of a model on one side, as its name and its limit with the guard band, or nothing
+proc ::ronotasizer::sizer::tightest {rows guards model side} {
+    set found {}
+    dict for {name row} $rows {
+        if {[dict get $row model] ne $model || ![dict exists $row $side]} {
             continue
         }
-        set limit [dict get $limits $figure]
-        set sense [expr {$figure eq "noise" || $figure eq "supply_current" ? "at most" : "at least"}]
-        lappend lines [format "%s: %d of %d choices miss it, best %.4g against %s %.4g" \
-            $figure [dict get $failing $figure] $total [dict get $best $figure] $sense $limit]
+        set guard [expr {[dict exists $guards $name] ? [dict get $guards $name] : 0.0}]
+        set value [expr {$side eq "min" ? [dict get $row min] + $guard : [dict get $row max] - $guard}]
+        if {![llength $found] || ($side eq "min" ? $value > [lindex $found 1] : $value < [lindex $found 1])} {
+            set found [list $name $value]
+        }
     }
-    return "no candidate can meet the table; the first stage's bounds bind on [join $lines {; }]"
+    return $found
+}
+
+# lengths of a group: its choices where given, otherwise every length of the kit's tables
+proc ::ronotasizer::sizer::group_lengths {kit group} {
+    variable choices
+    set spec [dict get $choices $group]
+    if {[dict exists $spec lengths]} {
+        return [dict get $spec lengths]
+    }
+    return [dict get $kit lengths]
+}
+
+# Input current range in units of ibias, from the gm that the unity-gain frequency needs into the
+# load, the wiring and the least capacitor at the table's highest gm/ID at each corner, up to
+# what the supply row leaves after the reference, the mirror branches, the least stacks and
+# the CMFB tails.
+proc ::ronotasizer::sizer::ranges {kit corners rows guards} {
+    variable choices
+    variable cache
+    set ibias [dict get $choices ibias]
+    set row_corners [dict filter $corners script {name corner} {dict get $corner rows}]
+    set ugbw [tightest $rows $guards ugbw min]
+    set noise [tightest $rows $guards noise max]
+    set supply [tightest $rows $guards supply_current max]
+    set least_fold [tcl::mathfunc::min {*}[dict get $choices fold_ratios]]
+
+    # least input current
+    set needed 0.0
+    if {[llength $ugbw]} {
+        set two_pi [expr {2 * acos(-1)}]
+        dict for {name corner} $row_corners {
+            set highest [highest_gm_id $corner [group_lengths $kit in]]
+            set load [expr {[dict get $corner cload] + [dict get $kit wiring output] + [least_capacitance $kit $corner]}]
+            set needed [expr {max($needed, $two_pi * [lindex $ugbw 1] * 1e6 * $load / $highest)}]
+        }
+    }
+    set low [expr {max(2, int(ceil($needed / $ibias - 1e-9)))}]
+
+    # greatest input current
+    set bias_units 9
+    if {[llength $supply]} {
+        lassign $supply name limit
+        set available [expr {$limit * 1e-6 / $ibias - $bias_units}]
+        set high $low
+        while {2 * ($high + max(1, round($least_fold * $high))) <= $available + 1e-9} {
+            incr high
+        }
+        incr high -1
+        if {$high < $low} {
+            set least [expr {($bias_units + 2 * ($low + max(1, round($least_fold * $low)))) * $ibias * 1e6}]
+            if {$available < 0} {
+                error "no candidate can meet the table; the first stage's bounds bind on $name: the reference, the mirror\
+                    branches, the stacks and the CMFB tails alone draw [format %.4g [expr {$bias_units * $ibias * 1e6}]] uA\
+                    against at most [format %.4g $limit]"
+            }
+            error "no candidate can meet the table; the first stage's bounds bind on $name: the least input and\
+                folding currents with the bias branches draw [format %.4g $least] uA against at most [format %.4g $limit]"
+        }
+    } else {
+        set high [expr {8 * $low}]
+    }
+    set coarse [steps $low $high 1.41]
+    set fine [steps $low $high 1.0]
+    if {[dict exists $choices input_current]} {
+        set coarse [narrowed $coarse [dict get $choices input_current]]
+        set fine [narrowed $fine [dict get $choices input_current]]
+    }
+
+    # input pair: the area below which its flicker noise alone misses the noise row at the worst
+    # corner, up to four times that; without a noise row from the least finger count
+    set width [dict get $kit finger_width]
+    set pair_coarse {}
+    set pair_fine {}
+    foreach l [group_lengths $kit in] {
+        if {$l ni [dict get $kit lengths]} {
+            continue
+        }
+        set least 4
+        if {[llength $noise]} {
+            set area 0.0
+            dict for {name corner} $row_corners {
+                set r [row $corner nmos $l [expr {$ibias / 4.0}] [nominal in $corner]]
+                set area [expr {max($area, 2 * [dict get $r flicker_wl] / ([lindex $noise 1] * 1e-9) ** 2)}]
+            }
+            set least [expr {max(4, 4 * int(ceil($area / ($width * $l) / 4 - 1e-9)))}]
+        }
+        set most [expr {4 * $least}]
+        set coarse_fingers [lmap f [steps [expr {$least / 4}] [expr {$most / 4}] 1.5] {expr {4 * $f}}]
+        set fine_fingers [lmap f [steps [expr {$least / 4}] [expr {$most / 4}] 1.0] {expr {4 * $f}}]
+        if {[dict exists $choices in fingers]} {
+            set coarse_fingers [narrowed $coarse_fingers [dict get $choices in fingers]]
+            set fine_fingers [narrowed $fine_fingers [dict get $choices in fingers]]
+        }
+        lappend pair_coarse $l $coarse_fingers
+        lappend pair_fine $l $fine_fingers
+    }
+    dict create ibias $ibias input_coarse $coarse input_fine $fine pair_coarse $pair_coarse pair_fine $pair_fine \
+        least_needed $needed
+}
+
+# the values of a range that a narrower list also holds
+proc ::ronotasizer::sizer::narrowed {values narrower} {
+    lmap value $values {expr {$value in $narrower ? $value : [continue]}}
+}
+
+# whole numbers from low to high, each the last times a ratio, rounded, and at least one more
+proc ::ronotasizer::sizer::steps {low high ratio} {
+    set values {}
+    for {set value $low} {$value <= $high} {set value [expr {max($value + 1, int(round($value * $ratio)))}]} {
+        lappend values $value
+    }
+    return $values
+}
+
+# the highest gm/ID that the table gives the input pair's lengths at a corner, at its nominal drain voltage
+proc ::ronotasizer::sizer::highest_gm_id {corner lengths} {
+    set table [dict get $corner tables nmos]
+    set steps [dict get $table vds]
+    set vds [lindex $steps [expr {max(0, min([llength $steps] - 1, [lsearch -bisect -real $steps [nominal in $corner]]))}]]
+    set highest 0.0
+    foreach l $lengths {
+        if {$l ni [dict get $table lengths]} {
+            continue
+        }
+        set highest [expr {max($highest, [tcl::mathfunc::max {*}[dict get [::ronotasizer::tables::node $table $l $vds] gm_id]])}]
+    }
+    if {$highest <= 0} {
+        error "table [dict get $table path] gives no gm/ID at the input pair's lengths [join $lengths {, }] um"
+    }
+    return $highest
+}
+
+# the least output capacitor of the kit at a corner: one MOS finger or the least MiM capacitor
+proc ::ronotasizer::sizer::least_capacitance {kit corner} {
+    variable choices
+    set vcm [expr {0.5 * [dict get $corner vdd]}]
+    set least [expr {[lindex [dict get $choices comp fingers] 0] * [capacitance $corner [lindex [dict get $choices comp lengths] 0] $vcm]}]
+    if {[dict exists $kit devices mim]} {
+        set side [dict get $kit devices mim side_min]
+        set least [expr {min($least, [::ronotasizer::sizing::mim_capacitance $kit $side $side [dict get $corner cap]])}]
+    }
+    return $least
+}
+
+# the greatest output capacitor of the kit at a corner
+proc ::ronotasizer::sizer::greatest_capacitance {kit corner} {
+    variable choices
+    set vcm [expr {0.5 * [dict get $corner vdd]}]
+    set greatest [expr {[lindex [dict get $choices comp fingers] end] * [capacitance $corner [lindex [dict get $choices comp lengths] 0] $vcm]}]
+    if {[dict exists $kit devices mim]} {
+        set side [dict get $kit devices mim side_max]
+        set greatest [expr {max($greatest, [::ronotasizer::sizing::mim_capacitance $kit $side $side [dict get $corner cap]])}]
+    }
+    return $greatest
+}
+
+# Choices of currents and input pair on the coarse grid, or around a block on the fine grid:
+# the block's own choice and each of its input current, folding current, controlled current and
+# pair's finger count moved one step of the fine grid either way, the others held. The folding
+# and controlled currents are ratios of the input current in whole units on the coarse grid.
+proc ::ronotasizer::sizer::first_choices {ranges grid around} {
+    variable choices
+    set result {}
+    if {$grid eq "fine"} {
+        dict with around {}
+        set fingers [pair_fingers $around]
+        set base [list $input_current $fold_current $controlled_current $fingers]
+        set moves [list $base]
+        foreach index {0 1 2 3} values [list [dict get $ranges input_fine] {} {} [dict get $ranges pair_fine $in_l]] {
+            set value [lindex $base $index]
+            if {[llength $values]} {
+                set near [neighbours $values $value]
+            } else {
+                set near [list [expr {$value - 1}] $value [expr {$value + 1}]]
+            }
+            foreach other $near {
+                if {$other != $value && $other >= 1} {
+                    lappend moves [lreplace $base $index $index $other]
+                }
+            }
+        }
+        foreach move $moves {
+            lassign $move input fold controlled count
+            if {$controlled >= $input + $fold} {
+                continue
+            }
+            lappend result [dict create input_current $input fold_current $fold controlled_current $controlled \
+                in_l $in_l in_density [expr {double($count) / $input}]]
+        }
+        return $result
+    }
+    foreach input [dict get $ranges input_coarse] {
+        set folds [lsort -integer -unique [lmap r [dict get $choices fold_ratios] {expr {max(1, int(round($r * $input)))}}]]
+        set controls [lsort -integer -unique [lmap r [dict get $choices controlled_ratios] {expr {max(1, int(round($r * $input)))}}]]
+        foreach fold $folds {
+            foreach controlled $controls {
+                if {$controlled >= $input + $fold} {
+                    continue
+                }
+                foreach {l counts} [dict get $ranges pair_coarse] {
+                    foreach fingers $counts {
+                        lappend result [dict create input_current $input fold_current $fold controlled_current $controlled \
+                            in_l $l in_density [expr {double($fingers) / $input}]]
+                    }
+                }
+            }
+        }
+    }
+    return $result
+}
+
+# a value of a sorted list with its neighbours, or the nearest values where it is not in the list
+proc ::ronotasizer::sizer::neighbours {values value} {
+    set index [lsearch -exact -real $values $value]
+    if {$index < 0} {
+        set index [expr {max(0, min([llength $values] - 1, [lsearch -bisect -real $values $value]))}]
+    }
+    lrange $values [expr {max(0, $index - 1)}] [expr {$index + 1}]
+}
+
+# whether the layout can draw a candidate's input pair: the ABBA over BAAB array of the
+# placement model takes a multiple of 4 fingers, at least 4
+proc ::ronotasizer::sizer::drawable {candidate} {
+    expr {![catch {::ronotasizer::layout::pair_rows M1 M2 [pair_fingers $candidate]}]}
+}
+
+# Bounds of the rows that the input pair and the currents set at one corner: the unity-gain
+# frequency with no capacitor and with the greatest, the pair's own noise, the phase margin
+# that its zero and the highest folding-node pole leave at the least unity-gain frequency, and
+# the gain with every other group at its best and at its worst option at nominal drain
+# voltages.
+proc ::ronotasizer::sizer::choice_bounds {kit corner choice ibias ugbw_min extremes} {
+    set currents [dict filter $choice key *_current]
+    set option [dict filter $choice key in_*]
+    set bounds [pair_bounds $kit $corner $currents $option $ibias $ugbw_min]
+    set two_pi [expr {2 * acos(-1)}]
+    set gm [expr {[dict get $bounds ugbw] * 1e6 * $two_pi * ([dict get $corner cload] + [dict get $kit wiring output])}]
+    dict set bounds ugbw_least [expr {$gm / ($two_pi * ([dict get $corner cload] + [dict get $kit wiring output] \
+        + [dict get $extremes capacitor])) / 1e6}]
+    set r [row $corner nmos [dict get $choice in_l] [expr {$ibias / [dict get $choice in_density]}] [nominal in $corner]]
+    dict with currents {}
+
+    # The folding-node pole is at most the PMOS cascode's greatest gm over the pair's drains
+    # and the wiring, which the margin at the least unity-gain frequency counts beside the zero.
+    if {$ugbw_min ne ""} {
+        set fingers [pair_fingers $choice]
+        set pole [expr {$fold_current * $ibias * [dict get $extremes best pcas gm_id] \
+            / ($two_pi * ([dict get $kit wiring fold] + $fingers * ([dict get $r cdd] + [dict get $r cjd])))}]
+        set zero [expr {$fingers * [dict get $r gm] / ($two_pi * $fingers * [dict get $r cdg])}]
+        set u [expr {$ugbw_min * 1e6}]
+        dict set bounds phase_margin [expr {90 - (atan($u / $pole) + atan($u / $zero)) * 360 / $two_pi}]
+    }
+    set in [dict create gm_id [expr {[dict get $r gm] * [dict get $choice in_density] / $ibias}] \
+        gds_id [expr {[dict get $r gds] * [dict get $choice in_density] / $ibias}]]
+    foreach end {best worst} {
+        dict set bounds gain_$end [gain_bound $in [dict get $extremes $end] \
+            [expr {$input_current * $ibias}] [expr {$fold_current * $ibias}] [expr {$controlled_current * $ibias}]]
+    }
+    dict set bounds supply_current [expr {$ibias * (9 + 2 * ($input_current + $fold_current)) * 1e6}]
+    return $bounds
+}
+
+# gain of the cascoded branches from the pair's gm/ID and gds/ID and each group's gds/ID and
+# gm/gds
+proc ::ronotasizer::sizer::gain_bound {in groups input fold controlled} {
+    set fixed [expr {$input + $fold - $controlled}]
+    set gds1 [expr {$input * [dict get $in gds_id]}]
+    set source [expr {1.0 / ($gds1 + $fixed * [dict get $groups src gds_id] + $controlled * [dict get $groups srcctl gds_id])}]
+    set gds5 [expr {$fold * [dict get $groups pcas gds_id]}]
+    set up [expr {$source + 1.0 / $gds5 + [dict get $groups pcas gm_gds] * $source}]
+    set sink [expr {1.0 / ($fold * [dict get $groups sink gds_id])}]
+    set gds7 [expr {$fold * [dict get $groups ncas gds_id]}]
+    set down [expr {$sink + 1.0 / $gds7 + [dict get $groups ncas gm_gds] * $sink}]
+    expr {20 * log10($input * [dict get $in gm_id] * $up * $down / ($up + $down))}
+}
+
+# Per unit of current, the least and greatest gds/ID and gm/gds of each signal group's options
+# at a corner, at nominal drain voltages, and the greatest output capacitor. Best is the end
+# that raises the gain.
+proc ::ronotasizer::sizer::extremes {kit corner ibias {fixed {}}} {
+    variable choices
+    set result [dict create capacitor [greatest_capacitance $kit $corner]]
+    foreach {group type} {src pmos srcctl pmos pcas pmos ncas nmos sink nmos} {
+        set gds_ids {}
+        set gm_gdss {}
+        set gm_ids {}
+        set lengths [expr {[dict exists $fixed $group] ? [list [dict get $fixed $group]] : [group_lengths $kit $group]}]
+        foreach l $lengths {
+            foreach density [dict get $choices $group densities] {
+                set current [expr {$ibias / $density}]
+                set r [reachable {row $corner $type $l $current [nominal $group $corner]}]
+                if {![llength $r]} {
+                    continue
+                }
+                lappend gds_ids [expr {[dict get $r gds] / $current}]
+                lappend gm_gdss [dict get $r gm_gds]
+                lappend gm_ids [expr {[dict get $r gm] / $current}]
+            }
+        }
+        if {![llength $gds_ids]} {
+            return {}
+        }
+        dict set result best $group [dict create gds_id [tcl::mathfunc::min {*}$gds_ids] gm_gds [tcl::mathfunc::max {*}$gm_gdss] \
+            gm_id [tcl::mathfunc::max {*}$gm_ids]]
+        dict set result worst $group [dict create gds_id [tcl::mathfunc::max {*}$gds_ids] gm_gds [tcl::mathfunc::min {*}$gm_gdss] \
+            gm_id [tcl::mathfunc::min {*}$gm_ids]]
+    }
+    return $result
+}
+
+# The first stage: every choice is bounded on every modelled row at every corner of the table,
+# and a choice that misses a row at its own worst corner is discarded. The gain keeps the slack
+# that the nominal drain voltages leave, as the branch-and-bound's pruning does. When no choice
+# is kept and REFUSE is set, the sizer ends naming every row that removed choices, how many each
+# removed and the best figure that any choice reached at its own worst corner.
+proc ::ronotasizer::sizer::first_stage {kit corners rows guards ranges choices_list {refuse 1}} {
+    set ibias [dict get $ranges ibias]
+    set row_corners [dict filter $corners script {name corner} {dict get $corner rows}]
+    set ugbw_min [limit $rows $guards ugbw min]
+
+    # each bounded row side: its name, limit, the choice's figure at a corner and the slack
+    set checks {}
+    foreach {model side figure slack} {
+        ugbw min ugbw 0 ugbw max ugbw_least 0 noise max noise 0 phase_margin min phase_margin 0
+        gain min gain_best 3 gain max gain_worst 3 supply_current max supply_current 0
+    } {
+        set found [tightest $rows $guards $model $side]
+        if {[llength $found]} {
+            lappend checks [list {*}$found $side $figure $slack]
+        }
+    }
+
+    # a figure that must be above a limit and below a lower one cannot be met by any choice
+    foreach model {ugbw noise phase_margin gain supply_current} {
+        set low [tightest $rows $guards $model min]
+        set high [tightest $rows $guards $model max]
+        if {[llength $low] && [llength $high] && [lindex $low 1] > [lindex $high 1]} {
+            error "no candidate can meet the table; the first stage's bounds bind on [lindex $low 0]: no figure is at least\
+                [format %.4g [lindex $low 1]] and at most [format %.4g [lindex $high 1]] ([lindex $high 0])"
+        }
+    }
+    set extremes {}
+    dict for {name corner} $row_corners {
+        set found [extremes $kit $corner $ibias]
+        if {![dict size $found]} {
+            error "no option of a signal group carries its current within the tables at $name"
+        }
+        dict set extremes $name $found
+    }
+
+    set kept {}
+    set failing {}
+    set best {}
+    foreach check $checks {
+        dict set failing [lindex $check 0] 0
+    }
+    set total [llength $choices_list]
+    foreach choice $choices_list {
+        set fails {}
+        if {![drawable $choice]} {
+            lappend fails layout_pair_fingers
+        }
+        set worst {}
+        dict for {name corner} $row_corners {
+            set bounds [reachable {choice_bounds $kit $corner $choice $ibias $ugbw_min [dict get $extremes $name]}]
+            if {![dict size $bounds]} {
+                lappend fails unreachable
+                set worst {}
+                break
+            }
+            foreach check $checks {
+                lassign $check row limit side figure
+                set value [dict get $bounds $figure]
+                if {![dict exists $worst $row]} {
+                    dict set worst $row $value
+                } elseif {$side eq "min"} {
+                    dict set worst $row [expr {min([dict get $worst $row], $value)}]
+                } else {
+                    dict set worst $row [expr {max([dict get $worst $row], $value)}]
+                }
+            }
+        }
+        set room Inf
+        dict for {row value} $worst {
+            set check [lsearch -inline -index 0 $checks $row]
+            lassign $check row limit side figure slack
+            set room [expr {min($room, ($side eq "min" ? $value - $limit + $slack : $limit + $slack - $value) / max(abs($limit), 1e-12))}]
+            if {![dict exists $best $row]} {
+                dict set best $row $value
+            } else {
+                dict set best $row [expr {$side eq "min" ? max([dict get $best $row], $value) : min([dict get $best $row], $value)}]
+            }
+            if {$side eq "min" ? $value < $limit - $slack : $value > $limit + $slack} {
+                lappend fails $row
+            }
+        }
+        foreach reason [lsort -unique $fails] {
+            dict incr failing $reason
+        }
+        if {![llength $fails]} {
+            set in_area [expr {[units in $choice $choice] * [dict get $kit finger_width] * [dict get $choice in_l]}]
+            lappend kept [list $choice $in_area $room]
+        }
+    }
+    variable first_best $best
+    if {![llength $kept] && $refuse} {
+        error [unmeetable $checks $best $failing $total]
+    }
+    return $kept
+}
+
+# The message of a table that the first stage finds out of reach: each row that removed
+# choices, how many it removed, and the best of the figures that the choices reached, each at
+# its own worst corner.
+proc ::ronotasizer::sizer::unmeetable {checks best failing total} {
+    set binding {}
+    set others {}
+    foreach check $checks {
+        lassign $check row limit side figure slack
+        if {[dict get $failing $row] == 0} {
+            continue
+        }
+        set sense [expr {$side eq "min" ? "at least" : "at most"}]
+        set edge [expr {$slack > 0 ? [format " and the first stage's slack of %g" $slack] : ""}]
+        set line [format "%s: %d of %d choices miss it, best %.4g against %s %.4g%s" \
+            $row [dict get $failing $row] $total [dict get $best $row] $sense $limit $edge]
+        if {[dict get $failing $row] == $total} {
+            lappend binding $line
+        } else {
+            lappend others $line
+        }
+    }
+    foreach reason {layout_pair_fingers unreachable} text {
+        "the layout cannot draw the input pair" "a device cannot carry its current within the tables"
+    } {
+        if {[dict exists $failing $reason]} {
+            set line "$reason: [dict get $failing $reason] of $total choices, $text"
+            if {[dict get $failing $reason] == $total} {
+                lappend binding $line
+            } else {
+                lappend others $line
+            }
+        }
+    }
+    # where no rule removes every choice alone, the rows bind together
+    if {![llength $binding]} {
+        set binding $others
+        set others {}
+    }
+    set message "no candidate can meet the table; the first stage's bounds bind on [join $binding {; }]"
+    if {[llength $others]} {
+        append message "; other rows removed choices: [join $others {; }]"
+    }
+    return $message
+}
+
+# Lengths of the signal groups cut to those that can reach the gain row: a length is kept where,
+# with the group at that length and every other group at its best, some kept choice reaches the
+# row at its own worst corner, with the first stage's slack.
+proc ::ronotasizer::sizer::cut_lengths {kit corners rows guards ranges kept} {
+    variable choices
+    set gain [tightest $rows $guards gain min]
+    if {![llength $gain]} {
+        return {}
+    }
+    set limit [expr {[lindex $gain 1] - 3}]
+    set ibias [dict get $ranges ibias]
+    set row_corners [dict filter $corners script {name corner} {dict get $corner rows}]
+    set pairs {}
+    foreach item $kept {
+        set choice [lindex $item 0]
+        set per_corner {}
+        dict for {name corner} $row_corners {
+            set r [row $corner nmos [dict get $choice in_l] [expr {$ibias / [dict get $choice in_density]}] [nominal in $corner]]
+            dict set per_corner $name [dict create gm_id [expr {[dict get $r gm] * [dict get $choice in_density] / $ibias}] \
+                gds_id [expr {[dict get $r gds] * [dict get $choice in_density] / $ibias}]]
+        }
+        lappend pairs [list $choice $per_corner]
+    }
+    set removed {}
+    foreach group {src srcctl pcas ncas sink} {
+        set lengths {}
+        foreach l [group_lengths $kit $group] {
+            set groups {}
+            dict for {name corner} $row_corners {
+                set found [extremes $kit $corner $ibias [dict create $group $l]]
+                if {![dict size $found]} {
+                    break
+                }
+                dict set groups $name [dict get $found best]
+            }
+            if {[dict size $groups] < [dict size $row_corners]} {
+                lappend removed "$group $l um"
+                continue
+            }
+            set best -Inf
+            foreach pair $pairs {
+                lassign $pair choice per_corner
+                dict with choice {}
+                set worst Inf
+                dict for {name corner} $row_corners {
+                    set worst [expr {min($worst, [gain_bound [dict get $per_corner $name] [dict get $groups $name] \
+                        [expr {$input_current * $ibias}] [expr {$fold_current * $ibias}] [expr {$controlled_current * $ibias}]])}]
+                }
+                set best [expr {max($best, $worst)}]
+            }
+            if {$best >= $limit} {
+                lappend lengths $l
+            } else {
+                lappend removed "$group $l um"
+            }
+        }
+        if {![llength $lengths]} {
+            error "no candidate can meet the table; the first stage's bounds bind on [lindex $gain 0]: no length of the\
+                group $group reaches at least [format %.4g [lindex $gain 1]] with the first stage's slack of 3 at every corner"
+        }
+        dict set choices $group lengths $lengths
+    }
+    return $removed
 }
 
 # A script in the caller's frame, or nothing where a device cannot carry its current
@@ -1228,8 +1836,13 @@ proc ::ronotasizer::sizer::reachable {script} {
 # one level of the branch-and-bound
 proc ::ronotasizer::sizer::descend {kit corners rows guards partial least groups currents incumbent} {
     variable choices
+    variable cut
     if {![llength $groups]} {
-        return [reachable {bias $kit $corners $rows $guards $partial $currents $incumbent}]
+        set result [reachable {bias $kit $corners $rows $guards $partial $currents $incumbent}]
+        if {$result eq ""} {
+            incr cut(unreachable)
+        }
+        return [expr {$result eq "" ? $incumbent : $result}]
     }
     set group [lindex $groups 0]
     set rest [lrange $groups 1 end]
@@ -1242,7 +1855,11 @@ proc ::ronotasizer::sizer::descend {kit corners rows guards partial least groups
             break
         }
         set candidate [dict merge $partial $option]
-        if {[reachable {promising $kit $corners $rows $guards $candidate $group}] ne "1"} {
+        set promise [reachable {promising $kit $corners $rows $guards $candidate $group}]
+        if {$promise eq ""} {
+            incr cut(unreachable)
+        }
+        if {$promise ne "1"} {
             continue
         }
         set incumbent [descend $kit $corners $rows $guards $candidate $bound $rest $currents $incumbent]
@@ -1254,6 +1871,7 @@ proc ::ronotasizer::sizer::descend {kit corners rows guards partial least groups
 # the nominal drain voltages can move it.
 proc ::ronotasizer::sizer::promising {kit corners rows guards candidate group} {
     variable choices
+    variable cut
     set ibias [dict get $choices ibias]
     set slack {noise 0.0 phase_margin 1 gain 3}
     dict for {name corner} $corners {
@@ -1266,6 +1884,7 @@ proc ::ronotasizer::sizer::promising {kit corners rows guards candidate group} {
                 set groups [lrange {in src srcctl sink} 0 [lsearch {in src srcctl sink} $group]]
                 if {$noise_max ne "" && [nominal_noise $kit $corner $candidate $ibias $groups] \
                         > $noise_max * (1 + [dict get $slack noise])} {
+                    incr cut(nominal_noise)
                     return 0
                 }
             }
@@ -1273,10 +1892,12 @@ proc ::ronotasizer::sizer::promising {kit corners rows guards candidate group} {
                 set path [nominal_path $kit $corner $candidate $ibias [limit $rows $guards ugbw min]]
                 set margin_min [limit $rows $guards phase_margin min]
                 if {$margin_min ne "" && [dict get $path phase_margin] < $margin_min - [dict get $slack phase_margin]} {
+                    incr cut(nominal_phase_margin)
                     return 0
                 }
                 set gain_min [limit $rows $guards gain min]
                 if {$gain_min ne "" && [dict get $path gain] < $gain_min - [dict get $slack gain]} {
+                    incr cut(nominal_gain)
                     return 0
                 }
             }
@@ -1362,6 +1983,7 @@ proc ::ronotasizer::sizer::bias {kit corners rows guards partial currents incumb
     variable rules
     variable tries
     variable cache
+    variable cut
     set ibias [dict get $choices ibias]
 
     # the signal groups that each bias group's bounds depend on
@@ -1437,8 +2059,14 @@ proc ::ronotasizer::sizer::bias {kit corners rows guards partial currents incumb
         }
     }
 
-    # the mismatch rows' common-mode error from its parts, before any leaf
-    set combinations [lsort -real -index 1 $combinations]
+    if {![llength $combinations]} {
+        incr cut(bias_vcm_window)
+        return $incumbent
+    }
+
+    # The mismatch rows' common-mode error from its parts, before any leaf. Combinations are
+    # taken least area first, and those that miss are passed over.
+    set mismatch_rows {}
     dict for {name row} $rows {
         if {[dict get $row model] ne "cm_error" || ![dict get $row samples] || ![dict exists $row max]} {
             continue
@@ -1446,37 +2074,68 @@ proc ::ronotasizer::sizer::bias {kit corners rows guards partial currents incumb
         set guard [expr {[dict exists $guards $name] ? [dict get $guards $name] : 0.0}]
         set limit [expr {([dict get $row max] - $guard) * 1e-3 / [dict get $rules sigmas]}]
         foreach corner_name [dict get $row corners] {
-            set parts [mismatch_parts $kit [dict get $corners $corner_name] $partial $ibias]
-            set combinations [lmap item $combinations {
-                set candidate [lindex $item 0]
-                set tail [mismatch_tail $kit [dict get $corners $corner_name] [dict merge $partial $candidate] $ibias]
-                set pair [mismatch_pair $kit [dict get $corners $corner_name] [dict merge $partial $candidate] $ibias]
-                lassign $pair offset conductance
-                set loop [expr {2 * [dict get $parts ratio] * $conductance}]
-                set sigma [expr {sqrt(([dict get $parts spread] + [lindex $tail 0]) / $loop ** 2 \
-                    + ($offset ** 2 + ([lindex $tail 1] / (2 * $conductance)) ** 2) / 2)}]
-                if {$sigma > $limit} {
-                    continue
-                }
-                set item
-            }]
+            lappend mismatch_rows $limit [dict get $corners $corner_name] \
+                [mismatch_parts $kit [dict get $corners $corner_name] $partial $ibias]
         }
     }
-
+    set combinations [lsort -real -index 1 $combinations]
     set comp [dict create comp_l [lindex [dict get $choices comp lengths] 0] comp_fingers 1]
     set tried 0
-    foreach item [lsort -real -index 1 $combinations] {
+    set passed 0
+    variable missed
+    foreach item $combinations {
+        set candidate [dict merge $partial [lindex $item 0]]
+        set loop_options [dict filter $candidate key input_current fold_current controlled_current src_* srcctl_* sink_* \
+            cmfb_* cmdeg_l tail_*]
+        if {[info exists missed($loop_options)]} {
+            incr cut(mismatch_row_missed)
+            continue
+        }
+        set holds 1
+        foreach {limit corner parts} $mismatch_rows {
+            lassign [mismatch_tail $kit $corner $candidate $ibias] tail_spread tail_current
+            lassign [mismatch_pair $kit $corner $candidate $ibias] offset conductance
+            set loop [expr {2 * [dict get $parts ratio] * $conductance}]
+            set sigma [expr {sqrt(([dict get $parts spread] + $tail_spread) / $loop ** 2 \
+                + ($offset ** 2 + ($tail_current / (2 * $conductance)) ** 2) / 2)}]
+            if {$sigma > $limit} {
+                set holds 0
+                break
+            }
+        }
+        if {!$holds} {
+            incr passed
+            continue
+        }
         if {[incr tried] > $tries} {
+            incr cut(bias_tries)
             break
         }
-        set result [reachable {leaf $kit $corners $rows $guards [dict merge $partial [lindex $item 0] $comp]}]
+        set result [reachable {leaf $kit $corners $rows $guards [dict merge $candidate $comp]}]
         if {![dict size $result]} {
+            # The unity-gain frequency, the noise and the phase margin are the signal path's, which
+            # the bias groups barely move, so a miss of one ends the path's tries.
+            variable path_missed
+            variable mismatch_missed
+            if {$path_missed} {
+                incr cut(signal_path_rows)
+                break
+            }
+            # The stacks and the cascodes barely move the common-mode error, so the mirrors,
+            # CMFB and tail of a candidate that missed the mismatch row are not tried again in
+            # this pass with other stacks or cascodes.
+            if {$mismatch_missed} {
+                set missed($loop_options) 1
+            }
             continue
         }
         if {![dict size $incumbent] || [better $result $incumbent]} {
             set incumbent $result
         }
-        break
+        return $incumbent
+    }
+    if {$tried == 0 && $passed} {
+        incr cut(bias_cm_error_mismatch)
     }
     return $incumbent
 }
@@ -1611,7 +2270,9 @@ proc ::ronotasizer::sizer::run_benches {config rows} {
 # at most four rounds. Nothing is written unless every round finishes.
 proc ::ronotasizer::sizer::size {limits_path config_path folder {report puts} {stages 2}} {
     variable cache
+    variable groups
     array unset cache
+    array unset groups
     set limits [::ronotasizer::limits::load $limits_path]
     set project {}
     if {$config_path ne ""} {
@@ -1779,6 +2440,11 @@ proc ::ronotasizer::sizer::mismatch_parts {kit corner candidate ibias} {
 
 # the tail group's squared current spread, M0 and MB2, and one CMFB tail's current spread
 proc ::ronotasizer::sizer::mismatch_tail {kit corner candidate ibias} {
+    variable cache
+    set key [list mismatch_tail [dict get $kit name] [dict get $corner table] [dict filter $candidate key *_current tail_*]]
+    if {[info exists cache($key)]} {
+        return $cache($key)
+    }
     dict with candidate {}
     set width [dict get $kit finger_width]
     set current [expr {$ibias / $tail_density}]
@@ -1788,16 +2454,22 @@ proc ::ronotasizer::sizer::mismatch_tail {kit corner candidate ibias} {
     set fixed_current [expr {$input_current + $fold_current - $controlled_current}]
     set spread [expr {($ibias * $input_current * $gm_id * $avt / sqrt($tail_density * 2 * $input_current * $width * $tail_l)) ** 2 \
         + ($ibias * ($fixed_current - $fold_current) * $gm_id * $avt / sqrt($tail_density * $width * $tail_l)) ** 2}]
-    list $spread [expr {$ibias * $gm_id * $avt * sqrt(2.0 / ($tail_density * $width * $tail_l))}]
+    set cache($key) [list $spread [expr {$ibias * $gm_id * $avt * sqrt(2.0 / ($tail_density * $width * $tail_l))}]]
 }
 
 # one CMFB pair's offset from its devices, and its transconductance
 proc ::ronotasizer::sizer::mismatch_pair {kit corner candidate ibias} {
+    variable cache
+    set key [list mismatch_pair [dict get $kit name] [dict get $corner table] [dict get $corner res] [dict get $corner temp] \
+        [dict filter $candidate key cmfb_* cmdeg_l]]
+    if {[info exists cache($key)]} {
+        return $cache($key)
+    }
     dict with candidate {}
     set width [dict get $kit finger_width]
     set current [expr {$ibias / $cmfb_fingers}]
     set r [row $corner nmos $cmfb_l $current [nominal in $corner]]
     set ohms [::ronotasizer::sizing::resistance $kit $cmdeg_l [dict get $corner res] [dict get $corner temp]]
-    list [expr {[dict get $kit mismatch nmos avt] * 1e-3 * sqrt(2.0 / ($cmfb_fingers * $width * $cmfb_l))}] \
-        [expr {1.0 / ($ohms + 2 / ($cmfb_fingers * [dict get $r gm]))}]
+    set cache($key) [list [expr {[dict get $kit mismatch nmos avt] * 1e-3 * sqrt(2.0 / ($cmfb_fingers * $width * $cmfb_l))}] \
+        [expr {1.0 / ($ohms + 2 / ($cmfb_fingers * [dict get $r gm]))}]]
 }
