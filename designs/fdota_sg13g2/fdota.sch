@@ -17,22 +17,22 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M1 w=72u l=2u ng=36 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M1 w=144u l=1u ng=72 m=1}
 C {lab_pin.sym} 20 170 0 1 {name=l5 lab=f1}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 200 0 0 {name=M2 w=72u l=2u ng=36 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 200 0 0 {name=M2 w=144u l=1u ng=72 m=1}
 C {lab_pin.sym} 260 170 0 1 {name=l9 lab=f2}
 C {lab_pin.sym} 220 200 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 260 230 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 260 200 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M3A w=16u l=6u ng=8 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M3A w=12u l=4u ng=6 m=1}
 C {lab_pin.sym} 20 430 0 1 {name=l13 lab=f1}
 C {lab_pin.sym} -20 400 0 0 {name=l14 lab=vpb}
 C {lab_pin.sym} 20 370 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 20 400 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 400 0 0 {name=M4A w=16u l=6u ng=8 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 400 0 0 {name=M4A w=12u l=4u ng=6 m=1}
 C {lab_pin.sym} 260 430 0 1 {name=l17 lab=f2}
 C {lab_pin.sym} 220 400 0 0 {name=l18 lab=vpb}
 C {lab_pin.sym} 260 370 0 1 {name=l19 lab=vdd}
@@ -47,32 +47,32 @@ C {lab_pin.sym} 260 630 0 1 {name=l25 lab=f2}
 C {lab_pin.sym} 220 600 0 0 {name=l26 lab=cmc}
 C {lab_pin.sym} 260 570 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 260 600 0 1 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M5 w=8u l=0.5u ng=4 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M5 w=4u l=0.5u ng=2 m=1}
 C {lab_pin.sym} 20 830 0 1 {name=l29 lab=outn}
 C {lab_pin.sym} -20 800 0 0 {name=l30 lab=vpc}
 C {lab_pin.sym} 20 770 0 1 {name=l31 lab=f1}
 C {lab_pin.sym} 20 800 0 1 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 800 0 0 {name=M6 w=8u l=0.5u ng=4 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 800 0 0 {name=M6 w=4u l=0.5u ng=2 m=1}
 C {lab_pin.sym} 260 830 0 1 {name=l33 lab=outp}
 C {lab_pin.sym} 220 800 0 0 {name=l34 lab=vpc}
 C {lab_pin.sym} 260 770 0 1 {name=l35 lab=f2}
 C {lab_pin.sym} 260 800 0 1 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M7 w=4u l=0.5u ng=2 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M7 w=2u l=0.5u ng=1 m=1}
 C {lab_pin.sym} 20 970 0 1 {name=l37 lab=outn}
 C {lab_pin.sym} -20 1000 0 0 {name=l38 lab=vnc}
 C {lab_pin.sym} 20 1030 0 1 {name=l39 lab=s1}
 C {lab_pin.sym} 20 1000 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 1000 0 0 {name=M8 w=4u l=0.5u ng=2 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 1000 0 0 {name=M8 w=2u l=0.5u ng=1 m=1}
 C {lab_pin.sym} 260 970 0 1 {name=l41 lab=outp}
 C {lab_pin.sym} 220 1000 0 0 {name=l42 lab=vnc}
 C {lab_pin.sym} 260 1030 0 1 {name=l43 lab=s2}
 C {lab_pin.sym} 260 1000 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M9 w=4u l=6u ng=2 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M9 w=2u l=4u ng=1 m=1}
 C {lab_pin.sym} 20 1170 0 1 {name=l45 lab=s1}
 C {lab_pin.sym} -20 1200 0 0 {name=l46 lab=nb}
 C {lab_pin.sym} 20 1230 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 20 1200 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 1200 0 0 {name=M10 w=4u l=6u ng=2 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 1200 0 0 {name=M10 w=2u l=4u ng=1 m=1}
 C {lab_pin.sym} 260 1170 0 1 {name=l49 lab=s2}
 C {lab_pin.sym} 220 1200 0 0 {name=l50 lab=nb}
 C {lab_pin.sym} 260 1230 0 1 {name=l51 lab=vss}
@@ -143,17 +143,17 @@ C {lab_pin.sym} 260 2170 0 1 {name=l101 lab=vpb}
 C {lab_pin.sym} 220 2200 0 0 {name=l102 lab=ibias}
 C {lab_pin.sym} 260 2230 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 260 2200 0 1 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 2200 0 0 {name=MB3 w=4u l=6u ng=2 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 2200 0 0 {name=MB3 w=4u l=4u ng=2 m=1}
 C {lab_pin.sym} 500 2230 0 1 {name=l105 lab=vpb}
 C {lab_pin.sym} 460 2200 0 0 {name=l106 lab=vpb}
 C {lab_pin.sym} 500 2170 0 1 {name=l107 lab=vdd}
 C {lab_pin.sym} 500 2200 0 1 {name=l108 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 2200 0 0 {name=MB4 w=4u l=6u ng=2 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 2200 0 0 {name=MB4 w=4u l=4u ng=2 m=1}
 C {lab_pin.sym} 740 2230 0 1 {name=l109 lab=nb}
 C {lab_pin.sym} 700 2200 0 0 {name=l110 lab=vpb}
 C {lab_pin.sym} 740 2170 0 1 {name=l111 lab=vdd}
 C {lab_pin.sym} 740 2200 0 1 {name=l112 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 2200 0 0 {name=MB5 w=2u l=6u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2200 0 0 {name=MB5 w=2u l=4u ng=1 m=1}
 C {lab_pin.sym} 980 2170 0 1 {name=l113 lab=nb}
 C {lab_pin.sym} 940 2200 0 0 {name=l114 lab=nb}
 C {lab_pin.sym} 980 2230 0 1 {name=l115 lab=vss}
@@ -173,7 +173,7 @@ C {lab_pin.sym} 1700 2230 0 1 {name=l125 lab=vpc}
 C {lab_pin.sym} 1660 2200 0 0 {name=l126 lab=vpc}
 C {lab_pin.sym} 1700 2170 0 1 {name=l127 lab=py}
 C {lab_pin.sym} 1700 2200 0 1 {name=l128 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 2200 0 0 {name=MB9 w=16u l=6u ng=8 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 2200 0 0 {name=MB9 w=16u l=4u ng=8 m=1}
 C {lab_pin.sym} 1940 2230 0 1 {name=l129 lab=vnc}
 C {lab_pin.sym} 1900 2200 0 0 {name=l130 lab=vpb}
 C {lab_pin.sym} 1940 2170 0 1 {name=l131 lab=vdd}
@@ -188,12 +188,12 @@ C {lab_pin.sym} 2420 2170 0 1 {name=l137 lab=vnc}
 C {lab_pin.sym} 2380 2200 0 0 {name=l138 lab=vnc}
 C {lab_pin.sym} 2420 2230 0 1 {name=l139 lab=nx}
 C {lab_pin.sym} 2420 2200 0 1 {name=l140 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MC1 w=28u l=4u ng=14 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MC1 w=34u l=4u ng=17 m=1}
 C {lab_pin.sym} 20 2370 0 1 {name=l141 lab=vss}
 C {lab_pin.sym} -20 2400 0 0 {name=l142 lab=outn}
 C {lab_pin.sym} 20 2430 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 20 2400 0 1 {name=l144 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 2400 0 0 {name=MC2 w=28u l=4u ng=14 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 2400 0 0 {name=MC2 w=34u l=4u ng=17 m=1}
 C {lab_pin.sym} 260 2370 0 1 {name=l145 lab=vss}
 C {lab_pin.sym} 220 2400 0 0 {name=l146 lab=outp}
 C {lab_pin.sym} 260 2430 0 1 {name=l147 lab=vss}

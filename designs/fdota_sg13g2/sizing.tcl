@@ -1,4 +1,4 @@
-# written by ronotasizer size from signoff/fdota_sg13g2.limits.toml; gate area 1462.0 um2
+# written by ronotasizer size from signoff/fdota_sg13g2.limits.toml; gate area 1324.0 um2
 dict create \
     kit sg13g2 \
     cell fdota \
@@ -6,18 +6,18 @@ dict create \
     vcm_fraction 0.53 \
     devices {
         M0    {l 4 nf 24}
-        M1    {l 2 nf 36}
-        M2    {l 2 nf 36}
-        M3A   {l 6 nf 8}
-        M4A   {l 6 nf 8}
+        M1    {l 1 nf 72}
+        M2    {l 1 nf 72}
+        M3A   {l 4 nf 6}
+        M4A   {l 4 nf 6}
         M3B   {l 4 nf 8}
         M4B   {l 4 nf 8}
-        M5    {l 0.5 nf 4}
-        M6    {l 0.5 nf 4}
-        M7    {l 0.5 nf 2}
-        M8    {l 0.5 nf 2}
-        M9    {l 6 nf 2}
-        M10   {l 6 nf 2}
+        M5    {l 0.5 nf 2}
+        M6    {l 0.5 nf 2}
+        M7    {l 0.5 nf 1}
+        M8    {l 0.5 nf 1}
+        M9    {l 4 nf 1}
+        M10   {l 4 nf 1}
         M11   {l 1 nf 2}
         M12   {l 1 nf 2}
         M13   {l 1 nf 2}
@@ -32,15 +32,15 @@ dict create \
         M18   {l 4 nf 4}
         MB1   {l 4 nf 2}
         MB2   {l 4 nf 2}
-        MB3   {l 6 nf 2}
-        MB4   {l 6 nf 2}
-        MB5   {l 6 nf 1}
+        MB3   {l 4 nf 2}
+        MB4   {l 4 nf 2}
+        MB5   {l 4 nf 1}
         MB6   {l 4 nf 2}
         MB7   {l 6 nf 1}
         MB8   {l 0.5 nf 2}
-        MB9   {l 6 nf 8}
+        MB9   {l 4 nf 8}
         MB10  {l 6 nf 1}
         MB11  {l 0.5 nf 4}
-        MC1   {l 4 nf 14}
-        MC2   {l 4 nf 14}
+        MC1   {l 4 nf 17}
+        MC2   {l 4 nf 17}
     }

@@ -12,7 +12,7 @@ C {opin.sym} -400 200 0 0 {name=p5 lab=outp}
 C {opin.sym} -400 240 0 0 {name=p6 lab=outn}
 C {ipin.sym} -400 280 0 0 {name=p7 lab=vcm}
 C {ipin.sym} -400 320 0 0 {name=p8 lab=ibias}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M0 L=2 W=96 nf=24 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M0 L=2 W=48 nf=12 mult=1}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
@@ -27,32 +27,32 @@ C {lab_pin.sym} 260 170 0 1 {name=l9 lab=f2}
 C {lab_pin.sym} 220 200 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 260 230 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 260 200 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M3A L=8 W=16 nf=4 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M3A L=8 W=12 nf=3 mult=1}
 C {lab_pin.sym} 20 430 0 1 {name=l13 lab=f1}
 C {lab_pin.sym} -20 400 0 0 {name=l14 lab=vpb}
 C {lab_pin.sym} 20 370 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 20 400 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 240 400 0 0 {name=M4A L=8 W=16 nf=4 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 240 400 0 0 {name=M4A L=8 W=12 nf=3 mult=1}
 C {lab_pin.sym} 260 430 0 1 {name=l17 lab=f2}
 C {lab_pin.sym} 220 400 0 0 {name=l18 lab=vpb}
 C {lab_pin.sym} 260 370 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 260 400 0 1 {name=l20 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M3B L=4 W=16 nf=4 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M3B L=4 W=20 nf=5 mult=1}
 C {lab_pin.sym} 20 630 0 1 {name=l21 lab=f1}
 C {lab_pin.sym} -20 600 0 0 {name=l22 lab=cmc}
 C {lab_pin.sym} 20 570 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 20 600 0 1 {name=l24 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 240 600 0 0 {name=M4B L=4 W=16 nf=4 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 240 600 0 0 {name=M4B L=4 W=20 nf=5 mult=1}
 C {lab_pin.sym} 260 630 0 1 {name=l25 lab=f2}
 C {lab_pin.sym} 220 600 0 0 {name=l26 lab=cmc}
 C {lab_pin.sym} 260 570 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 260 600 0 1 {name=l28 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M5 L=0.5 W=8 nf=2 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M5 L=1 W=8 nf=2 mult=1}
 C {lab_pin.sym} 20 830 0 1 {name=l29 lab=outn}
 C {lab_pin.sym} -20 800 0 0 {name=l30 lab=vpc}
 C {lab_pin.sym} 20 770 0 1 {name=l31 lab=f1}
 C {lab_pin.sym} 20 800 0 1 {name=l32 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 240 800 0 0 {name=M6 L=0.5 W=8 nf=2 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 240 800 0 0 {name=M6 L=1 W=8 nf=2 mult=1}
 C {lab_pin.sym} 260 830 0 1 {name=l33 lab=outp}
 C {lab_pin.sym} 220 800 0 0 {name=l34 lab=vpc}
 C {lab_pin.sym} 260 770 0 1 {name=l35 lab=f2}
@@ -105,22 +105,22 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 240 1600 0 0 {name=R2 L=109 mult=1}
 C {lab_pin.sym} 240 1570 0 1 {name=l72 lab=cb1}
 C {lab_pin.sym} 240 1630 0 1 {name=l73 lab=cb2}
 C {lab_pin.sym} 220 1600 0 0 {name=l74 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=M15A L=2 W=8 nf=2 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=M15A L=2 W=4 nf=1 mult=1}
 C {lab_pin.sym} 20 1770 0 1 {name=l75 lab=ca1}
 C {lab_pin.sym} -20 1800 0 0 {name=l76 lab=ibias}
 C {lab_pin.sym} 20 1830 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 20 1800 0 1 {name=l78 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 240 1800 0 0 {name=M15B L=2 W=8 nf=2 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 240 1800 0 0 {name=M15B L=2 W=4 nf=1 mult=1}
 C {lab_pin.sym} 260 1770 0 1 {name=l79 lab=ca2}
 C {lab_pin.sym} 220 1800 0 0 {name=l80 lab=ibias}
 C {lab_pin.sym} 260 1830 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} 260 1800 0 1 {name=l82 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 480 1800 0 0 {name=M16A L=2 W=8 nf=2 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1800 0 0 {name=M16A L=2 W=4 nf=1 mult=1}
 C {lab_pin.sym} 500 1770 0 1 {name=l83 lab=cb1}
 C {lab_pin.sym} 460 1800 0 0 {name=l84 lab=ibias}
 C {lab_pin.sym} 500 1830 0 1 {name=l85 lab=vss}
 C {lab_pin.sym} 500 1800 0 1 {name=l86 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1800 0 0 {name=M16B L=2 W=8 nf=2 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1800 0 0 {name=M16B L=2 W=4 nf=1 mult=1}
 C {lab_pin.sym} 740 1770 0 1 {name=l87 lab=cb2}
 C {lab_pin.sym} 700 1800 0 0 {name=l88 lab=ibias}
 C {lab_pin.sym} 740 1830 0 1 {name=l89 lab=vss}
@@ -135,12 +135,12 @@ C {lab_pin.sym} 260 2030 0 1 {name=l95 lab=cmo}
 C {lab_pin.sym} 220 2000 0 0 {name=l96 lab=cmo}
 C {lab_pin.sym} 260 1970 0 1 {name=l97 lab=vdd}
 C {lab_pin.sym} 260 2000 0 1 {name=l98 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=MB1 L=2 W=8 nf=2 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=MB1 L=2 W=4 nf=1 mult=1}
 C {lab_pin.sym} 20 2170 0 1 {name=l99 lab=ibias}
 C {lab_pin.sym} -20 2200 0 0 {name=l100 lab=ibias}
 C {lab_pin.sym} 20 2230 0 1 {name=l101 lab=vss}
 C {lab_pin.sym} 20 2200 0 1 {name=l102 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 240 2200 0 0 {name=MB2 L=2 W=8 nf=2 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 240 2200 0 0 {name=MB2 L=2 W=4 nf=1 mult=1}
 C {lab_pin.sym} 260 2170 0 1 {name=l103 lab=vpb}
 C {lab_pin.sym} 220 2200 0 0 {name=l104 lab=ibias}
 C {lab_pin.sym} 260 2230 0 1 {name=l105 lab=vss}
@@ -160,17 +160,17 @@ C {lab_pin.sym} 980 2170 0 1 {name=l115 lab=nb}
 C {lab_pin.sym} 940 2200 0 0 {name=l116 lab=nb}
 C {lab_pin.sym} 980 2230 0 1 {name=l117 lab=vss}
 C {lab_pin.sym} 980 2200 0 1 {name=l118 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2200 0 0 {name=MB6 L=2 W=24 nf=6 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2200 0 0 {name=MB6 L=2 W=12 nf=3 mult=1}
 C {lab_pin.sym} 1220 2170 0 1 {name=l119 lab=vpc}
 C {lab_pin.sym} 1180 2200 0 0 {name=l120 lab=ibias}
 C {lab_pin.sym} 1220 2230 0 1 {name=l121 lab=vss}
 C {lab_pin.sym} 1220 2200 0 1 {name=l122 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 2200 0 0 {name=MB7 L=4 W=4 nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 2200 0 0 {name=MB7 L=8 W=4 nf=1 mult=1}
 C {lab_pin.sym} 1460 2230 0 1 {name=l123 lab=py}
 C {lab_pin.sym} 1420 2200 0 0 {name=l124 lab=vpc}
 C {lab_pin.sym} 1460 2170 0 1 {name=l125 lab=vdd}
 C {lab_pin.sym} 1460 2200 0 1 {name=l126 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 2200 0 0 {name=MB8 L=0.5 W=12 nf=3 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 2200 0 0 {name=MB8 L=1 W=12 nf=3 mult=1}
 C {lab_pin.sym} 1700 2230 0 1 {name=l127 lab=vpc}
 C {lab_pin.sym} 1660 2200 0 0 {name=l128 lab=vpc}
 C {lab_pin.sym} 1700 2170 0 1 {name=l129 lab=py}

@@ -16,7 +16,7 @@ C {lab_pin.sym} -100 60 0 0 {name=l8 lab=ibias}
 C {vsource.sym} -600 -500 0 0 {name=vsup value=\{vdd\}}
 C {lab_pin.sym} -600 -530 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} -600 -470 0 1 {name=l10 lab=0}
-C {vsource.sym} -440 -500 0 0 {name=vcm value=\{vdd*0.56\}}
+C {vsource.sym} -440 -500 0 0 {name=vcm value=\{vdd*0.565\}}
 C {lab_pin.sym} -440 -530 0 1 {name=l11 lab=vcm}
 C {lab_pin.sym} -440 -470 0 1 {name=l12 lab=0}
 C {isource.sym} -280 -500 0 0 {name=ib value=1e-06}
