@@ -6,7 +6,7 @@ Sizer
 Variables
 ---------
 
-Every bias current is a whole number of units of ibias (1 uA). A group's density is its fingers per unit of current, and a mirror shares it with its reference, so that the ratio of finger counts is the ratio of currents at equal gate voltage. The cascode replicas MB8 and MB11 carry the cascodes' density, so the cascodes' sources sit where the middle of their bias stacks does, and the stacks' triode devices MB7 and MB10 set the drain voltages of the sources and sinks. The choices are those of ``::ronotasizer::sizer::choices``, and a kit description may replace the choices of any group with its own under its key choices. The table below gives SKY130's.
+Every bias current is a whole number of units of ibias (1 uA). A group's density is its fingers per unit of current, and a mirror shares it with its reference, so that the ratio of finger counts is the ratio of currents at equal gate voltage. The cascode replicas MB8 and MB11 carry the cascodes' density, so the cascodes' sources sit where the middle of their bias stacks does, and the stacks' triode devices MB7 and MB10 set the drain voltages of the sources and sinks. The input current, the folding and controlled currents and the input pair's finger count come from the table (section Ranges from the table). A group without lengths of its own takes every length of the kit's tables, and a kit description narrows the lengths of any group under its key choices, as it may narrow the input currents (input_current) and the pair's finger counts (in fingers). The table below gives the ranges on the locked SKY130 table.
 
 .. list-table::
    :header-rows: 1
@@ -16,10 +16,10 @@ Every bias current is a whole number of units of ibias (1 uA). A group's density
      - choices
    * - input, folding and controlled currents
      - M0 carries twice the input current; M9 and M10 the folding current; M3B and M4B the controlled current
-     - 4, 6, 8; 2, 4, 6; 2, 4 units
-   * - in: L, density
+     - 2, 3, 4, 6, 8 and 11 units on the coarse grid, every whole unit from 2 to 15 on the fine one; a third, two thirds and the whole of the input current, in whole units
+   * - in: L, fingers
      - M1, M2
-     - 1, 2, 4 um; 2, 3, 4, 6 fingers a unit
+     - 1, 2, 4 um; multiples of 4 from the noise row's least area up to four times it, 60 to 212 fingers at 1 um, 32 to 108 at 2 um and 16 to 56 at 4 um on the coarse grid
    * - tail: L, density
      - M0, M15A to M16B, MB1, MB2, MB6
      - 2, 4, 8 um; 1, 2
@@ -91,14 +91,156 @@ Headroom is held above the table's saturation voltage by 50 mV, or by the kit de
 
 A figure that a row has no model for ends the sizer with an error naming the row, before anything is written. The rows startup and settle of the configuration are judged by the benches alone.
 
+Ranges from the table
+---------------------
+
+The search's currents and input pair come from the table before the search starts, so that a table of the same form with other numbers gets ranges of its own. The kit description only narrows them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - variable
+     - range
+   * - ibias
+     - 1 uA, the unit of every current
+   * - input current
+     - whole units, from the gm that the unity-gain frequency row needs into cload, the output wiring and the least output capacitor at the table's highest gm/ID of the input pair's lengths, at the corner that needs most, and at least 2 units, up to what the supply row leaves after the reference, the two mirror branches, the least stacks and the four CMFB tails (9 units) with the least folding current; without a supply row up to eight times the least. The coarse grid grows by a factor of about 1.41 a step, the fine grid by one unit.
+   * - folding and controlled currents
+     - a third, two thirds and the whole of the input current, in whole units and at least one
+   * - input pair
+     - at each of its lengths, finger counts in multiples of 4 from the area below which the pair's own flicker noise misses the noise row at the worst corner up to four times that area, in steps of about 1.5 on the coarse grid and of 4 fingers on the fine grid; without a noise row from 4 fingers up to 16
+   * - signal group lengths
+     - the kit's table lengths, or the kit description's narrower choice, less those with which no kept choice reaches the gain row at its own worst corner with every other group at its best
+   * - comp
+     - as before, the least MiM or MOS capacitor that holds the phase margin rows
+
+The unit stays at 1 uA, where the plan takes a whole fraction of the least input current so that the least input current is at least two units. On the locked SKY130 table the unity-gain frequency needs 1.7 uA at ss_hot, which would give a unit below 1 uA and move both blocks off the grid they were sized on, and each halving of the unit doubles the count of input currents. The sizer instead starts the input current at 2 units of 1 uA where the table needs less.
+
+Every finger count is whole. The input pair's is a multiple of 4 and at least 4, because the ABBA over BAAB array needs it. The leaf asks the layout's own rule (``::ronotasizer::layout::pair_rows``) whether the pair can be drawn and counts a candidate that it refuses as the rejection layout_pair_fingers, and the first stage does the same for each choice. The whole placement model, ``::ronotasizer::layout::plan``, takes 0.47 s on the SKY130 block, about 80 times a leaf, so the leaf asks only the pair's rule, the one that the grid of fixed currents broke (Design review of the plan, R3-2). The plan's other rules are not checked for each candidate.
+
 Search and bound
 ----------------
 
-The first stage takes every choice of the three currents and the input pair and discards those whose input pair alone misses the supply current, the unity-gain frequency with no capacitor, the noise or the phase margin that the zero leaves at the least unity-gain frequency, at any corner. It fixes nothing. When no choice survives, the sizer ends with the rows that removed choices, how many each removed and the best figure that any choice reached, and writes nothing.
+The first stage takes every choice of the three currents and the input pair and bounds, at every corner of the table, each row that it models: the unity-gain frequency with no capacitor and with the greatest, the pair's own noise, the phase margin that the zero and the highest folding-node pole leave at the least unity-gain frequency, the gain with every other signal group at its best and at its worst option, and the supply current of the currents with the least stacks. A choice is discarded when it misses a row at its own worst corner. The gain keeps 3 dB of slack for the nominal drain voltages, as the branch-and-bound's pruning does. The first stage fixes nothing.
 
-The branch-and-bound then takes the signal groups src, srcctl, sink, pcas and ncas in turn, least area first. A branch is cut when its area bound, the area chosen so far and the least option of every group still open, passes the best area found, or when its nominal noise, phase margin or gain, from rows at fixed fractions of the supply, misses a row. At the end of a branch the bias groups (pstack, nstack, cmfb with cmdeg, and tail) are completed: each option's bounds on vcm are computed once and kept, options that break a stack's headroom on their own are dropped, and every combination whose vcm window is at least a hundredth of the supply wide and whose random common-mode error fits the mismatch row is judged, least area first, at most ten of them. Judging a candidate finds vcm from its headroom at two vcm fractions, the least capacitor that holds the phase margin rows, and every row at every corner. Before the branch-and-bound, a dive into the ten branches with the most current finds a first candidate, so that the area bound prunes from the start.
+The branch-and-bound then takes the signal groups src, srcctl, sink, pcas and ncas in turn, least area first. A branch is cut when its area bound, the area chosen so far and the least option of every group still open, passes the best area found, or when its nominal noise, phase margin or gain, from rows at fixed fractions of the supply, misses a row. At the end of a branch the bias groups (pstack, nstack, cmfb with cmdeg, and tail) are completed: each option's bounds on vcm are computed once and kept, options that break a stack's headroom on their own are dropped, and the combinations whose vcm window is at least a hundredth of the supply wide and whose random common-mode error fits the mismatch row are judged, least area first, at most four of them. A miss of the unity-gain frequency, the noise or the phase margin ends the signal path's tries, since the bias groups barely move those rows, and the mirrors, CMFB and tail of a candidate that misses the mismatch row are not tried again in the pass with other stacks or cascodes. Judging a candidate finds vcm from its headroom at two vcm fractions, the least capacitor that holds the phase margin rows, and every row at every corner. Before the branch-and-bound, a dive into the ten branches with the most room on the first stage's rows finds a first candidate, so that the area bound prunes from the start.
 
-The count of judged candidates is bounded at 10,000, about two minutes on one core at the 12 to 13 ms a candidate measured on the SKY130 table (Sizer run on the locked SKY130 table), and the sizer stops with an error naming the bound when it would pass it. Equal areas, within a thousandth of a square micrometre, go to the larger worst margin over every row and corner, and then to the candidate that sorts first, so the order of the grid does not decide.
+The search runs twice. The coarse pass takes the coarse grid of the ranges. The fine pass takes the coarse block's own choice and each of its input current, folding current, controlled current and pair's finger count one step of the fine grid either way, the others held, and starts from the coarse block as its incumbent. The pair's lengths are all on the coarse grid already.
+
+The count of judged candidates is bounded at 10,000. The coarse pass has 8,000 of them and the fine pass 2,000. A coarse pass that reaches its share ends the sizer with an error naming the bound. A fine pass that reaches its share returns the coarse block, which is the least on the coarse grid, and the sizer prints a note naming the bound. Equal areas, within a thousandth of a square micrometre, go to the larger worst margin over every row and corner, and then to the candidate that sorts first, so the order of the grid does not decide.
+
+The leaf keeps, for the candidate in hand and each corner, the figures of its groups that do not move with vcm: the bias nodes, the sources, the sinks and the controlled sources' diode, the mirrors' references, and their parts of the noise, the loads, the common-mode loop and the mismatch. Only the input pair, the tails, the CMFB pairs and the cascodes are looked up again at each vcm, and the headroom window asks for the headroom alone.
+
+Refusals
+--------
+
+A table that the first stage finds out of reach ends the sizer before the branch-and-bound, and nothing is written. The message names the rows that no choice meets, each with the count of choices it removed and the best figure that any choice reached at its own worst corner, that is the worst corner of each choice and then the best of those. The rows that removed only some choices follow. A row whose minimum lies above its maximum, and a supply row below what the reference, the mirror branches, the stacks and the CMFB tails draw alone, are refused by name before any choice is bounded. When the coarse branch-and-bound ends without a candidate, the message names every rule that rejected candidates with its count (each row, headroom of each device, the vcm window, steering, the layout's finger rule) and every cut of branches (the nominal noise, phase margin and gain, signal paths whose bias combinations leave no vcm window or miss the mismatch row, the count of bias combinations, and paths that a device cannot carry within the tables).
+
+Cost of the search
+------------------
+
+The search alone, with the tables loaded and without a configuration, so without a guard-band round, was timed on the locked tables in one run each on one core, the old search of the grid of fixed currents at commit bfa1f9d and the new one at commit 52c72e8, one after the other while the machine ran other work. The leaf was timed on the block of 1974 um2 with its rows cached, 50 times in a row, in the same way. Each run was ``tclsh cost.tcl ROOT KIT`` with ROOT a checkout of the commit, and cost.tcl, which is not kept in the repository, reads as follows.
+
+.. code-block:: tcl
+
+   lassign $argv root kit
+   lappend auto_path $root/lib
+   package require ronotasizer
+   set ::ronotasizer::kit::root $root
+   set limits [::ronotasizer::limits::load $root/signoff/fdota_$kit.limits.toml]
+   set corners [::ronotasizer::sizer::corners $limits]
+   set start [clock milliseconds]
+   set result [::ronotasizer::sizer::search [dict get $limits kit] $corners \
+       [::ronotasizer::sizer::rows $limits] {} {apply {{line} {}}}]
+   puts "[dict get $result area] um2, $::ronotasizer::sizer::count candidates,\
+       [expr {[clock milliseconds] - $start}] ms"
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - search
+     - area
+     - candidates
+     - time
+     - per candidate
+   * - SKY130, no configuration
+     - old
+     - 1974 um2
+     - 4,777
+     - 92.5 s
+     - 19.4 ms
+   * - SKY130, no configuration
+     - new
+     - 1742 um2
+     - 894
+     - 26.8 s
+     - 30.0 ms
+   * - SG13G2, no configuration
+     - old
+     - 1238 um2
+     - 697
+     - 69.4 s
+     - 99.5 ms
+   * - SG13G2, no configuration
+     - new
+     - 1058 um2
+     - 1,720
+     - 154.4 s
+     - 89.8 ms
+
+An earlier run of the old search on the SKY130 table took 68.6 s, so the machine's other work moves these times by up to a third.
+
+A leaf of the SKY130 block costs 6.0 ms in the new search against 6.8 ms in the old one, 11 % less. The new search judges fewer candidates on SKY130, because a signal path that misses the unity-gain frequency, the noise or the phase margin, or mirrors that miss the mismatch row, are not tried again, so the time that the bias stage spends on every signal path, which judges none, is a larger share of each candidate. On SG13G2 most of the time goes to signal paths whose stacks leave no vcm window, about 31,000 of them, which judges no candidate either.
+
+The search of ``make sizing``'s first round, with the project's rows of signoff/fdota_sky130.toml, judged 2,830 candidates in 56.9 s on the same machine, about 0.6 of the 96 s that a SKY130 sign-off takes (Design review of the plan, R3-4). SG13G2's first round judged 1,493 candidates in 128.0 s.
+
+Tables of the form
+------------------
+
+The failing tables of issue 15 are the locked SKY130 table with one change each, run with ``bin/ronotasizer size TABLE -out FOLDER`` at commit 52c72e8, without a configuration, one at a time on one core while the machine ran other work. The time is that of the whole command, the table loading of about 13 s included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - result
+     - candidates, coarse and fine
+     - time
+   * - ugbw at least 8 MHz
+     - 1962 um2
+     - 814 and 312
+     - 38 s
+   * - ugbw at least 10 MHz
+     - 2002 um2
+     - 537 and 35
+     - 25 s
+   * - cload 0.5 pF at every corner
+     - 1922 um2
+     - 2,657 and 1,209
+     - 94 s
+   * - cload 0 at every corner
+     - 2334 um2, the coarse block, with the note that the fine pass reached its share of 2,000
+     - 6,447 and 2,000
+     - 186 s
+   * - gain at least 94 dB
+     - refused: the first stage's bounds bind on gain, 588 of 588 choices miss it, best 86.35 dB against at least 94 dB and the slack of 3 dB
+     - none
+     - 12 s
+   * - gain at least 94 dB, ugbw at least 30 MHz
+     - refused on gain, 216 of 216 choices, best 85.7 dB; ugbw removed 108 of them, best 39.92 MHz at each choice's worst corner
+     - none
+     - 14 s
+   * - gain at most 50 dB
+     - refused on gain, 588 of 588 choices, best 78.26 dB against at most 50 dB
+     - none
+     - 15 s
+   * - ugbw at least 5 MHz and at most 2 MHz
+     - refused: no figure is at least 5 and at most 2 (ugbw)
+     - none
+     - 15 s
+
+The cload of 0 runs longest and is the one table whose fine pass reached its share. The input pair's flicker area and the unity-gain frequency leave it the same ranges as the locked table, and most of its coarse candidates miss the mismatch row.
 
 Guard bands
 -----------
@@ -108,7 +250,7 @@ With a configuration, each round sizes, writes the sizing, draws the schematic, 
 Sized SKY130 block
 ------------------
 
-``make sizing`` at commit f92760e gave 1974 um2 of gate area, against 4912 um2 for the hand-sized first cut, in one round: its block met every row on the extracted layout, so no guard band was raised. The output capacitors are 28 um by 28 um MiM capacitors over the transistors. The search took 62.6 s and 4,777 candidates on one core, about 13 ms a candidate, with the test suite running on the same cores. The table gives, for every row and corner, the sizer's model, the guard band, ``signoff sim --schematic`` on the sized schematic, and signoff sim on the extracted layout in the sizer's round, which the sign-off of commit f92760e gave again. The schematic's mismatch figures are the worst of its first 20 samples, from the 20-sample ac run and the first 20 of a 300-sample op run, whose seeds are those of a 20-sample run.
+``make sizing`` at commit 52c72e8 gave 1804 um2 of gate area, against 1974 um2 for the block of the grid search before it and 4912 um2 for the hand-sized first cut, in one round: its block met every row on the extracted layout, so no guard band was raised. The input current is 6 units, the folding current 2 and the controlled current 5, which the fine pass found one unit from the coarse block's 6, and the input pair is 24 fingers at L = 4 um. The output capacitors are 28 um by 28 um MiM capacitors over the transistors, which fit over 1800 um2 of gate. The search judged 2,262 candidates in the coarse pass and 568 in the fine one, and the whole of ``make sizing`` took 87 s, the table loading, the layout and signoff sim included. The table gives, for every row and corner, the sizer's model, the guard band and signoff sim on the extracted layout in the sizer's round, from build/sky130/sizer/predicted.tsv of that run. The schematic was not simulated on its own for this block.
 
 .. list-table:: Sized block, every row at every corner
    :header-rows: 1
@@ -117,244 +259,211 @@ Sized SKY130 block
      - corner
      - model
      - guard band
-     - schematic
      - extracted
      - limit
    * - gain
      - tt
-     - 78.55
+     - 86.01
      - 0
-     - 79.57
-     - 79.57
+     - 87.08
      - at least 50
    * - gain
      - ss_hot
-     - 77.15
+     - 82.53
      - 0
-     - 77.85
-     - 77.77
+     - 83.92
      - at least 50
    * - gain
      - ff_cold
-     - 78.25
+     - 86.72
      - 0
-     - 79.92
-     - 80.03
+     - 87.41
      - at least 50
    * - ugbw
      - tt
-     - 7.666
+     - 7.671
      - 0
-     - 7.761
-     - 7.365
+     - 7.477
      - at least 5
    * - ugbw
      - ss_hot
-     - 5.623
+     - 5.626
      - 0
-     - 5.781
-     - 5.478
+     - 5.527
      - at least 5
    * - ugbw
      - ff_cold
-     - 9.858
+     - 9.864
      - 0
-     - 9.822
-     - 9.387
+     - 9.564
      - at least 5
    * - phase_margin
      - tt
-     - 63.57
+     - 63.17
      - 0
-     - 69.99
-     - 64.34
+     - 63.45
      - at least 60
    * - phase_margin
      - ss_hot
-     - 67.03
+     - 66.01
      - 0
-     - 72.99
-     - 67.45
+     - 66.35
      - at least 60
    * - phase_margin
      - ff_cold
-     - 60.4
+     - 60.53
      - 0
-     - 66.81
-     - 61.48
+     - 60.77
      - at least 60
    * - noise
      - tt
-     - 84.86
+     - 85.81
      - 0
-     - 84.59
-     - 84.59
+     - 85.24
      - at most 100
    * - noise
      - ss_hot
-     - 98.18
+     - 99.37
      - 0
-     - 97.19
-     - 97.31
+     - 98.19
      - at most 100
    * - noise
      - ff_cold
-     - 77.22
+     - 78.01
      - 0
-     - 77.85
-     - 77.73
+     - 78.27
      - at most 100
    * - cm_error
      - tt
-     - 0.4743
+     - 0.1818
      - 0
-     - 0.6137
-     - 0.6287
+     - 0.2973
      - at most 20
    * - cm_error
      - ss_hot
-     - 0.8104
+     - 0.3456
      - 0
-     - 4.029
-     - 1.217
+     - 0.6643
      - at most 20
    * - cm_error
      - ff_cold
-     - 0.5787
+     - 0.335
      - 0
-     - 3.611
-     - 0.4293
+     - 0.2187
      - at most 20
    * - supply_current
      - tt
      - 28
      - 0
-     - 27.39
-     - 27.39
+     - 27.32
      - at most 50
    * - supply_current
      - ss_hot
      - 28
      - 0
-     - 27.64
-     - 27.51
+     - 27.39
      - at most 50
    * - supply_current
      - ff_cold
      - 28
      - 0
-     - 27.25
-     - 27.46
+     - 27.39
      - at most 50
    * - gain_mismatch
      - tt
-     - 78.55
+     - 86.01
      - 0
-     - 78.72
-     - 79.09
+     - 86.69
      - at least 50
    * - cm_error_mismatch
      - tt
-     - 19.38
+     - 18.47
      - 0
-     - 17.81
-     - 8.942
+     - 13.41
      - at most 20
    * - cm_phase_margin
      - tt
-     - 71.48
+     - 63.56
      - 0
-     - 73.75
-     - 70.2
+     - 63.25
      - at least 60
    * - cm_phase_margin
      - ss_hot
-     - 74.12
+     - 67.02
      - 0
-     - 75.9
-     - 72.19
+     - 65.86
      - at least 60
    * - cm_phase_margin
      - ff_cold
-     - 69
+     - 60.4
      - 0
-     - 71.8
-     - 68.54
+     - 61.1
      - at least 60
    * - cm_error_swing
      - tt
-     - 0.4743
+     - 0.1818
      - 0
-     - 0.994
-     - 0.9999
+     - 0.6094
      - at most 20
    * - cm_error_swing
      - ss_hot
-     - 0.8104
+     - 0.3456
      - 0
-     - 4.564
-     - 1.555
+     - 0.9366
      - at most 20
    * - cm_error_swing
      - ff_cold
-     - 0.5787
+     - 0.335
      - 0
-     - 3.745
-     - 0.1409
+     - 0.06577
      - at most 20
    * - gain_swing
      - tt
-     - 78.45
+     - 85.75
      - 0
-     - 79.45
-     - 79.44
+     - 86.76
      - at least 50
    * - gain_swing
      - ss_hot
-     - 76.82
+     - 81.49
      - 0
-     - 77.44
-     - 77.35
+     - 81.8
      - at least 50
    * - gain_swing
      - ff_cold
-     - 78.2
+     - 86.61
      - 0
-     - 79.85
-     - 79.96
+     - 87.29
      - at least 50
    * - phase_margin_swing
      - tt
-     - 63.55
+     - 63.13
      - 0
-     - 70
-     - 64.35
+     - 63.45
      - at least 60
    * - phase_margin_swing
      - ss_hot
-     - 66.99
+     - 65.87
      - 0
-     - 73
-     - 67.46
+     - 66.37
      - at least 60
    * - phase_margin_swing
      - ff_cold
-     - 60.38
+     - 60.5
      - 0
-     - 66.81
-     - 61.49
+     - 60.77
      - at least 60
 
-The model reads the phase margin 0.4 to 1.1 degrees below the extracted layout and the noise within 1 %. It reads the unity-gain frequency 2.6 to 5 % high, the common-mode loop's margin up to 1.9 degrees high and the gain 0.6 to 1.8 dB low. The common-mode error is the least certain figure: the systematic part is a difference of mirror errors of a few tenths of a percent, and the schematic, whose drain areas come from the schematic writer's estimate rather than the layout, gives 4.0 and 3.6 mV at ss_hot and ff_cold where the layout gives 1.2 and 0.4 mV. With the random part, four times a sigma of 4.73 mV, the model gives 19.4 mV. Over 300 samples of the schematic the spread is 5.17 mV, 9 % above the model, and the worst sample is 17.8 mV. The worst of the layout's 20 samples is 8.9 mV.
+The model reads the phase margin 0.2 to 0.3 degrees below the extracted layout and the noise within 1.2 %. It reads the unity-gain frequency 1.8 to 3.1 % high, the common-mode loop's margin from 0.7 degrees low to 1.2 degrees high and the gain 0.7 to 1.4 dB low. With the random part, four times its sigma, the model gives 18.5 mV on the common-mode error over mismatch, where the worst of the layout's 20 samples is 13.4 mV.
 
-The binding rows are the noise at ss_hot, 97.3 nV/rtHz on the layout against 100, the phase margin at ff_cold, 61.5 degrees against 60, and the common-mode error over mismatch, which holds four sigma within 20 mV. The CMFB pairs' steering with the outputs 0.2 V apart at ff_cold, where the degeneration is at its least, sets their size and the degeneration's length. The drawn area is 4315.2 um2, above the stretch row of 3000 um2: the sizer's area is the gate area, and the rows leave about half the cell to taps, rings, spacing and routing.
+The binding rows are the phase margin at ff_cold, 60.8 degrees on the layout against 60, the common-mode loop's margin at ff_cold, 61.1 degrees, the noise at ss_hot, 98.2 nV/rtHz against 100, and the common-mode error over mismatch, which holds four sigma within 20 mV.
 
-A sizing of commit 3a94cd6 gave 1820 um2 with the resistor and the MiM capacitors at their typical values at every corner. Its degeneration was then taken 11 % too high at tt and 34 % too high at ff_cold, where the library's low resistor corner and -40 C meet, so the steering rule held there only in the model: with the resistor at its corner the CMFB devices of that sizing steer 78 % of their tail current at ff_cold, past the rule's 70 %. Its extracted layout met every row, the swing rows included.
+The block of 1974 um2 that the grid of fixed currents gave at commit f92760e had a fixed source of 4 units and a controlled source of 4, and signed off. A sizing of commit 3a94cd6 gave 1820 um2 with the resistor and the MiM capacitors at their typical values at every corner. Its degeneration was then taken 11 % too high at tt and 34 % too high at ff_cold, where the library's low resistor corner and -40 C meet, so the steering rule held there only in the model: with the resistor at its corner the CMFB devices of that sizing steer 78 % of their tail current at ff_cold, past the rule's 70 %.
 
 Sized SG13G2 block
 ------------------
 
-``make sizing KIT=sg13g2`` at commit 7e189a5 gave 1462 um2 of gate area in one round, 28 uA by the model, with MOS output capacitors of 14 fingers at L = 4 um, since no single MiM capacitor of the kit holds the common-mode loop's margin at ff_cold (Design review findings, SG-4). It judged 952 candidates and took 98 s on six cores, the layout and signoff sim included. designs/fdota_sg13g2/predicted.tsv holds the model's figure and signoff sim's on the extracted layout for every row and corner. The model reads the phase margin 1.7 to 2.9 degrees below the layout and the noise within 3 %, the common-mode loop's margin 3.6 to 5.0 degrees below it, the unity-gain frequency 2.6 to 10.6 % high, the gain 1.8 to 5.0 dB high and the supply current 6.5 to 12.8 % low. The rows closest to their limits on the layout are the noise at ss_hot, 99.69 nV/rtHz against 100, and the common-mode loop's phase margin, 64.4 to 65.6 degrees against 60, which the model held at 60.3 to 61.8 degrees. The SG13G2 datasheet gives the block's figures.
+``make sizing KIT=sg13g2`` at commit 52c72e8 gave 1324 um2 of gate area in two rounds, against 1462 um2 for the block of the grid search before it, 26 uA by the model, with MOS output capacitors of 17 fingers at L = 4 um, since no single MiM capacitor of the kit holds the common-mode loop's margin at ff_cold (Design review findings, SG-4). The first round's block of 1076 um2 read the noise at ss_hot 104.4 nV/rtHz on the extracted layout against the model's 98.98, so the second round sized against a guard band of 10.4 nV/rtHz. The block has an input current of 6 units, a folding current of 1 and a controlled current of 4, and an input pair of 72 fingers at L = 1 um. The second round's search judged 1,827 candidates in the coarse pass and 316 in the fine one, and the whole of ``make sizing`` took 347 s, both rounds' layouts and signoff sim included. designs/fdota_sg13g2/predicted.tsv holds the model's figure and signoff sim's on the extracted layout for every row and corner. The model reads the phase margin 6.2 to 9.6 degrees below the layout and the noise 1.6 to 8.3 % low, the common-mode loop's margin 5.2 to 6.6 degrees below it, the unity-gain frequency 15 to 31 % high, the gain 3.5 to 7.5 dB high and the supply current 7.3 to 13.2 % low. The row closest to its limit on the layout is the noise at ss_hot, 97.25 nV/rtHz against 100. The SG13G2 datasheet gives the figures of the block before this one.
 
 Predictor
 ---------
@@ -471,7 +580,7 @@ Each cell is predicted / measured. The predictor takes the MiM capacitors at eac
 Search
 ------
 
-The input pair's finger count and length, the tail current and the folding current are variables of the branch-and-bound search, like the sizes of every other group. A first stage that fixes the input pair and the currents from the unity-gain frequency and the noise alone can return a block far above the least area, because it chooses before the area cost of the sources' and sinks' noise is known. The first stage only discards choices that cannot meet the unity-gain frequency or the noise row at the worst corner, and gives lower bounds on the area of each branch.
+The input pair's finger count and length, the tail current and the folding current are variables of the branch-and-bound search, like the sizes of every other group. A first stage that fixes the input pair and the currents from the unity-gain frequency and the noise alone can return a block far above the least area, because it chooses before the area cost of the sources' and sinks' noise is known. The first stage only discards choices that cannot meet a row that it bounds at their own worst corner, and gives lower bounds on the area of each branch.
 
 Rows beyond the specification
 -----------------------------

@@ -25,9 +25,9 @@ namespace eval ::ronotasizer::sizer {
     # about one draw of 20 samples in twenty; with four the SKY130 block grew by 8 um2.
     variable rules {headroom 0.05 steering 0.7 sigmas 4 swing 0.2 window 0.01 dives 10}
 
-    # One candidate costs about 12 ms in tclsh with the first stage and the bias bounds shared
-    # out over it (runs/sizer_sky130), so 10,000 candidates keep a search near two minutes on one
-    # core. The coarse pass and the fine pass each have their share of it.
+    # The count of judged candidates is bounded, not the time. On the locked tables a judged
+    # candidate costs 28 to 88 ms with the stages around it shared out over it (Sizer, section
+    # Cost of the search). The coarse pass and the fine pass each have their share of the bound.
     variable bound 10000
     variable shares {coarse 0.8 fine 0.2}
     variable limit 10000
@@ -71,6 +71,7 @@ namespace eval ::ronotasizer::sizer {
     variable groups
     variable count 0
     variable passes {}
+    variable first_best {}
     variable rejected
     variable cut
 }
@@ -1193,7 +1194,7 @@ proc ::ronotasizer::sizer::explore {kit corners rows guards report stages} {
 }
 
 # One pass of the branch-and-bound over the kept choices, from an incumbent or, without one,
-# from a dive into the branches with the most current. It stops at its share of the bound.
+# from a dive into the branches with the most room. It stops at its share of the bound.
 proc ::ronotasizer::sizer::pass {kit corners rows guards kept incumbent share name report} {
     variable choices
     variable rules
@@ -1318,7 +1319,6 @@ proc ::ronotasizer::sizer::group_lengths {kit group} {
 # the CMFB tails.
 proc ::ronotasizer::sizer::ranges {kit corners rows guards} {
     variable choices
-    variable cache
     set ibias [dict get $choices ibias]
     set row_corners [dict filter $corners script {name corner} {dict get $corner rows}]
     set ugbw [tightest $rows $guards ugbw min]
