@@ -139,21 +139,7 @@ A table that the first stage finds out of reach ends the sizer before the branch
 Cost of the search
 ------------------
 
-The search alone, with the tables loaded and without a configuration, so without a guard-band round, was timed on the locked tables in one run each on one core, the old search of the grid of fixed currents at commit bfa1f9d and the new one at commit 52c72e8, one after the other while the machine ran other work. The leaf was timed on the block of 1974 um2 with its rows cached, 50 times in a row, in the same way. Each run was ``tclsh cost.tcl ROOT KIT`` with ROOT a checkout of the commit, and cost.tcl, which is not kept in the repository, reads as follows.
-
-.. code-block:: tcl
-
-   lassign $argv root kit
-   lappend auto_path $root/lib
-   package require ronotasizer
-   set ::ronotasizer::kit::root $root
-   set limits [::ronotasizer::limits::load $root/signoff/fdota_$kit.limits.toml]
-   set corners [::ronotasizer::sizer::corners $limits]
-   set start [clock milliseconds]
-   set result [::ronotasizer::sizer::search [dict get $limits kit] $corners \
-       [::ronotasizer::sizer::rows $limits] {} {apply {{line} {}}}]
-   puts "[dict get $result area] um2, $::ronotasizer::sizer::count candidates,\
-       [expr {[clock milliseconds] - $start}] ms"
+The search alone, with the tables loaded and without a configuration, so without a guard-band round, was timed on the locked tables in one run each on one core, the old search of the grid of fixed currents at commit bfa1f9d and the new one at commit 52c72e8, one after the other while the machine ran other work. The leaf was timed on the block of 1974 um2 with its rows cached, 50 times in a row, in the same way. Each search run was ``tclsh runs/sizer_cost/cost.tcl ROOT KIT`` with ROOT a checkout of the commit, which loads the limits and the corners and times ``::ronotasizer::sizer::search`` alone. The leaf's time and the time of the first round below were taken by short scripts of the same kind that are not kept, so those two figures cannot be run again as they stand.
 
 .. list-table::
    :header-rows: 1
