@@ -234,3 +234,43 @@ These came up while the SG13G2 block was sized, drawn and signed off.
      - None yet. Neither row binds: the supply limit is 50 uA and the gain's 50 dB.
      - designs/fdota_sg13g2/predicted.tsv.
 
+
+Findings of the third review
+----------------------------
+
+These come from the third review of the plan, on the sizer at commit a81c565, and from its tables of the form that the grid search could not size. R3-1, R3-3 and R3-5 belong to the smallest-layout, comparison and cost-of-a-table work and are not fixed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R3-2
+     - The grid allowed 3 fingers a unit at 6 units, an input pair of 18 fingers, and the layout's plan stopped with "not a multiple of 4" outside the search.
+     - serious
+     - Every current is a whole number of units of ibias and every finger count whole. The input pair's finger count is a multiple of 4 and at least 4, and the first stage and the leaf ask the layout's own rule for the pair, a candidate it refuses being the named rejection layout_pair_fingers (Sizer, section Ranges from the table).
+     - tests/sizer.test, sizer-8.10 and 8.11 (18 fingers refused by name in the first stage and in the leaf).
+   * - R3-4
+     - A fine pass that needed more candidates than the bound left ended the sizer with an error, throwing away the coarse pass's block.
+     - serious
+     - The coarse pass has 8,000 of the bound of 10,000 and the fine pass 2,000. A fine pass that reaches its share returns the coarse block with a note naming the bound (Sizer, section Search and bound).
+     - tests/sizer.test, sizer-6.1, 6.2, 6.4 and 6.5 (each pass's share just enough and one short), and the table with cload 0 in Sizer, section Tables of the form, whose fine pass reached its share and returned the coarse block of 2334 um2.
+   * - R3-6
+     - Tables of the locked form with ugbw at least 8 or 10 MHz, or cload 0.5 pF or 0, passed the bound or ended with no row named, and tables with gain at least 94 dB, gain at least 94 dB with ugbw at least 30 MHz, or gain at most 50 dB were refused on the wrong row or not at all.
+     - serious
+     - The search's ranges come from the table (Sizer, section Ranges from the table), and the first stage bounds the gain and the supply as well as the unity-gain frequency, the noise and the phase margin, each with the best figure at each choice's own worst corner (Sizer, section Refusals).
+     - The runs of Sizer, section Tables of the form, at commit 52c72e8, where the four tables size (1962, 2002, 1922 and 2334 um2) and the three are refused on gain, and tests/sizer.test, sizer-8.1 to 8.9 and 8.12 to 8.17. The tables are kept in tests/cases/tables/.
+   * - R3-7
+     - A row with neither min nor max crashed after the whole search, two corners of one name merged silently, a limit written as a string and a table of one corner were sized although signoff refuses them, an ugbw of at least 5 and at most 2 MHz ran to the bound, garbled TOML lost the parser's line and column, and an -out that is a file was found after the search.
+     - minor
+     - The size command passes the limits file and any configuration through ``signoff validate`` before the search and ends with signoff's message, and the limits reader refuses each of these cases by name (README, section Setting up and running).
+     - tests/inputs.test, inputs-1.1 to 1.7, 2.1 to 2.3 and 3.1 to 3.3, each refused in a few seconds, and tests/limits.test, limits-2.10, 4.1 to 4.12 and 5.1 to 5.5.
+   * - R3-8
+     - On a fresh clone with an empty HOME the README's ``make`` built only the SKY130 block, and ``make test`` failed on ota_noise-1.4, which read build/sg13g2/.
+     - minor
+     - ``make`` builds both blocks, and the tests that netlist a block write their own netlists under their temporary folder.
+     - ``make`` and ``make test`` on a fresh clone of the inputs work at commit 935638b with an environment of PATH, PDK_ROOT and an empty HOME: both exited 0, the tests with 456 passed and 0 failed.
