@@ -273,4 +273,4 @@ These come from the third review of the plan, on the sizer at commit a81c565, an
      - On a fresh clone with an empty HOME the README's ``make`` built only the SKY130 block, and ``make test`` failed on ota_noise-1.4, which read build/sg13g2/.
      - minor
      - ``make`` builds both blocks, and the tests that netlist a block write their own netlists under their temporary folder.
-     - ``make`` and ``make test`` on a fresh clone of the inputs work at commit 935638b with an environment of PATH, PDK_ROOT and an empty HOME: both exited 0, the tests with 456 passed and 0 failed.
+     - ``make`` and ``make test`` on a fresh clone of commit 935638b with an environment of PATH, PDK_ROOT and an empty HOME: both exited 0, the tests with 456 passed and 0 failed.
