@@ -131,8 +131,8 @@ Findings of the review after the first block
    * - DR-16
      - The vcm window ignores the output range.
      - minor
-     - The sizer holds every stack 50 mV above VDSAT with the outputs at both ends of the range, at every corner and at both crossings, and puts vcm in the middle of the window that leaves (0.56 vdd on the sized block). The swing bench prints the phase margin at both ends.
-     - The phase_margin_swing row in ``signoff run``, and the crossings run outside CI, every row met at every crossing (SKY130 fdota at the corner crossings).
+     - The sizer holds every stack 50 mV above VDSAT with the outputs at both ends of the range, at every corner and at both crossings, and puts vcm in the middle of the window that leaves (0.565 vdd on the block sized at eafc498). The swing bench prints the phase margin at both ends.
+     - The phase_margin_swing row in ``signoff run``, and the crossings run outside CI (SKY130 fdota at the corner crossings), where the block sized at eafc498 meets every row at every crossing but the common-mode loop's phase margin at ss_hot_low_rc, 59.61 degrees, which stands on signoff/pending.
 
 Findings of the first cut
 -------------------------
