@@ -11,7 +11,7 @@ On a machine with the tools below and the kits under `PDK_ROOT`, these two comma
     make
     make test
 
-`make` writes the schematics and netlists of the SKY130 block into build/sky130/ and its layout into build/sky130/fdota.gds, and those of the SG13G2 block into build/sg13g2/. `make KIT=sky130` or `make KIT=sg13g2` builds one block alone. The other make targets below work on the SKY130 block, and on the SG13G2 block when given `KIT=sg13g2`. Some tests read the netlists and layouts of both blocks, so `make test` needs a `make` without `KIT` first. `make test` builds the device tables where they are missing or older than the characteriser, runs the tcltest suites and ends with a line `N passed, N failed`. A test named in tests/misses fails on the product as it stands; it is printed with its reason and counted in neither total, and a full run fails when such a test passes or when any test is skipped. Run it with `-j` to build the tables in parallel. `.ci/run` builds the tables, sizes and builds both blocks with their plots, runs the tests, both sign-offs and the comparisons of predicted and signed-off figures, and prints the pending list. It fails when either sign-off fails.
+`make` writes the schematics and netlists of the SKY130 block into build/sky130/ and its layout into build/sky130/fdota.gds, and those of the SG13G2 block into build/sg13g2/. `make KIT=sky130` or `make KIT=sg13g2` builds one block alone. The other make targets below work on the SKY130 block, and on the SG13G2 block when given `KIT=sg13g2`. The tests write their own netlists and layouts under build/tests/. `make test` builds the device tables where they are missing or older than the characteriser, runs the tcltest suites and ends with a line `N passed, N failed`. A test named in tests/misses fails on the product as it stands; it is printed with its reason and counted in neither total, and a full run fails when such a test passes or when any test is skipped. Run it with `-j` to build the tables in parallel. `.ci/run` builds the tables, sizes and builds both blocks with their plots, runs the tests, both sign-offs and the comparisons of predicted and signed-off figures, and prints the pending list. It fails when either sign-off fails.
 
 | command | what it does |
 |---|---|
