@@ -757,18 +757,7 @@ proc ::ronotasizer::sizer::units {group option currents} {
 
 # the tightest limit with its guard band of the rows of a model, or nothing
 proc ::ronotasizer::sizer::limit {rows guards model side} {
-    set values {}
-    dict for {name row} $rows {
-        if {[dict get $row model] ne $model || ![dict exists $row $side]} {
-            continue
-        }
-        set guard [expr {[dict exists $guards $name] ? [dict get $guards $name] : 0.0}]
-        lappend values [expr {$side eq "min" ? [dict get $row min] + $guard : [dict get $row max] - $guard}]
-    }
-    if {![llength $values]} {
-        return ""
-    }
-    return [expr {$side eq "min" ? [tcl::mathfunc::max {*}$values] : [tcl::mathfunc::min {*}$values]}]
+    lindex [tightest $rows $guards $model $side] 1
 }
 
 # drain voltage at which a group's devices are looked up before their stack is known, as a
