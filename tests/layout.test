@@ -581,16 +581,32 @@ test layout-4.6 {Magic draws the MiM capacitors over the placement with no full 
         [lmap {match name} [regexp -all -inline -line {^use fdota_mim_w28_l28 +(\S+)$} $text] {set name}]
 } -result {1 {MC1 MC2}}
 
-set clean_log [slurp [file join $root tests cases layout_magic.log]]
+# Magic's log of a fixed SKY130 sizing, drawn once in this file's folder on first use
+proc clean_log {} {
+    global work root
+    set output [file join $work log_source]
+    if {![info exists ::clean_log]} {
+        ::ronotasizer::layout::build sky130 $output [file join $root tests cases layout_sized.tcl]
+        set ::clean_log [slurp [file join $output layout magic.log]]
+    }
+    return $::clean_log
+}
 
-# the Magic log of the SKY130 block with its lines changed by regsub pairs,
-# written to the tests' folder
+# that log with its lines changed by regsub pairs, written to the tests' folder
 proc changed_log {name args} {
-    set text $::clean_log
+    set text [clean_log]
     foreach {pattern replacement} $args {
         set text [regsub -line $pattern $text $replacement]
     }
     return [makeFile $text $name.log $::work]
+}
+
+# an area in the log's form 0.015 to 0.025 um2 from its width times its height, just past
+# the check's rounding of 0.005
+proc off_area {} {
+    regexp -line {^width_um = (\S+)$} [clean_log] -> width
+    regexp -line {^height_um = (\S+)$} [clean_log] -> height
+    format %.2f [expr {$width * $height + 0.02}]
 }
 
 proc judged {path} {
@@ -598,9 +614,10 @@ proc judged {path} {
     return $result
 }
 
-test layout-4.7 {the Magic log of the SKY130 block gives its size lines} -body {
-    ::ronotasizer::layout::check_log [file join $root tests cases layout_magic.log] fdota
-} -result {{width_um = 131.220} {height_um = 32.885} {area_um2 = 4315.17}}
+test layout-4.7 {the Magic log of a SKY130 sizing gives the size lines of its plan} -body {
+    set plan [::ronotasizer::layout::plan [::ronotasizer::sizing::load [file join $root tests cases layout_sized.tcl] $kit] $kit]
+    expr {[::ronotasizer::layout::check_log [changed_log clean] fdota] eq [::ronotasizer::layout::size_lines $plan]}
+} -result 1
 
 test layout-4.8 {a log with the driver's error line or with Magic's error in the driver fails, naming the error} -body {
     list [judged [changed_log driver_error {^drc_count = 0$} "layout_error = no free spine slot for vnc\n&"]] \
@@ -620,13 +637,13 @@ test layout-4.10 {a log cut short fails, whether it stops before a size line or 
 test layout-4.11 {a garbled log fails: a DRC count that is no number, a figure printed twice, a box of three numbers, a DRC error under a count of 0 and an area that is not the width times the height} -body {
     list [judged [changed_log word_count {^drc_count = 0$} {drc_count = none}]] \
         [judged [changed_log twice {^drc_count = 0$} "drc_count = 0\ndrc_count = 3"]] \
-        [judged [changed_log short_box {^cell_box_nm = .*$} {cell_box_nm = 0 125 131220}]] \
+        [judged [changed_log short_box {^(cell_box_nm = \S+ \S+ \S+) \S+$} {\1}]] \
         [judged [changed_log stray_error {^drc_count = 0$} "drc_count = 0\ndrc_error = Metal2 spacing < 0.14um (met2.2) (1)"]] \
-        [judged [changed_log swapped_area {^area_um2 = .*$} {area_um2 = 4351.17}]]
-} -match glob -result {{Magic printed the DRC count 'none' for fdota, which is not a number (log *)} {Magic printed drc_count 2 times for fdota (log *)} {Magic printed the cell_box_nm '0 125 131220' for fdota, which is not four whole numbers (log *)} {Magic printed a DRC count of 0 and the DRC error Metal2 spacing < 0.14um (met2.2) (1) for fdota (log *)} {Magic printed an area of 4351.17 um2 for fdota, which is not its width times its height (log *)}}
+        [judged [changed_log off_area {^area_um2 = .*$} "area_um2 = [off_area]"]]
+} -match glob -result [list {Magic printed the DRC count 'none' for fdota, which is not a number (log *)} {Magic printed drc_count 2 times for fdota (log *)} {Magic printed the cell_box_nm '* * *' for fdota, which is not four whole numbers (log *)} {Magic printed a DRC count of 0 and the DRC error Metal2 spacing < 0.14um (met2.2) (1) for fdota (log *)} "Magic printed an area of [off_area] um2 for fdota, which is not its width times its height (log *)"]
 
 test layout-4.12 {the build fails when Magic ends abnormally after a complete log} -body {
-    set folder [fake_magic abnormal [regexp -all -inline -line {^\w+ = .*$} $clean_log] 3]
+    set folder [fake_magic abnormal [regexp -all -inline -line {^\w+ = .*$} [clean_log]] 3]
     with_path $folder {
         ::ronotasizer::layout::build sky130 [file join $work abnormal_run]
     }
