@@ -123,7 +123,7 @@ test limits-5.2 {a cload just below zero is refused and a cload of zero loads} -
 } -result {1 1 0}
 
 test limits-5.3 {a cload written as SPICE writes it is read with its scale, and a trailing F is femto} -body {
-    lmap text {1p 500fF 1F 0.5P 2e-1p 1e-12 1.5 3meg 2mil} {::ronotasizer::limits::spice_value $text}
+    lmap text {1p 500fF 1F 0.5P 2e-1p 1e-12 1.5 3meg 2mil} {::ronotasizer::predict::spice_number $text}
 } -result {1e-12 5e-13 1e-15 5e-13 2e-13 1e-12 1.5 3000000.0 5.08e-5}
 
 test limits-5.4 {a cload that is no SPICE number is refused by its corner} -body {

@@ -49,21 +49,6 @@ proc ::ronotasizer::limits::unquoted_number {path what value place strings} {
     number $path $what $value
 }
 
-# A load may be written as SPICE writes it ("1p", "500fF"), since signoff hands the corner's
-# params to ngspice as they stand. As in SPICE, a trailing F is femto, not farad.
-proc ::ronotasizer::limits::spice_value {text} {
-    if {[::ronotasizer::tables::finite $text]} {
-        return $text
-    }
-    set pattern {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|mil|[tgkmunpf])?[a-z]*$}
-    if {![regexp -nocase $pattern $text -> mantissa scale]} {
-        return ""
-    }
-    set factors {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    set factor [expr {$scale eq "" ? 1.0 : [dict get $factors [string tolower $scale]]}]
-    return [expr {$mantissa * $factor}]
-}
-
 # [[spec]] rows by name, with their figure, bounds and the keys that the sizer reads
 proc ::ronotasizer::limits::spec_rows {what path specs strings} {
     set rows {}
@@ -146,8 +131,8 @@ proc ::ronotasizer::limits::load {path} {
         if {![dict exists $parameters cload]} {
             error "limits file $path gives corner $name no cload"
         }
-        set cload [spice_value [dict get $parameters cload]]
-        if {$cload eq ""} {
+        # signoff hands the corner's params to ngspice as they stand, so a load may be "1p"
+        if {[catch {::ronotasizer::predict::spice_number [dict get $parameters cload]} cload]} {
             error "limits file $path has cload of $name = '[dict get $parameters cload]', which is not a number"
         }
         if {$cload < 0} {

@@ -317,11 +317,14 @@ proc ::ronotasizer::predict::compare {predicted simulated} {
     return $failures
 }
 
+# A value as SPICE writes it, such as 1p, 500fF or 2meg. As in SPICE, a lone trailing F is
+# femto, not farad.
 proc ::ronotasizer::predict::spice_number {text} {
-    if {![regexp -nocase {^([-+0-9.eE]+)(meg|[fpnumkgt])?$} $text -> mantissa suffix]} {
+    set pattern {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|mil|[tgkmunpf])?(?:f|v|a|s|hz|ohm|h)?$}
+    if {![regexp -nocase $pattern $text -> mantissa suffix]} {
         error "'$text' is not a SPICE number"
     }
-    set scale [dict get {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12} [string tolower $suffix]]
+    set scale [dict get {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 mil 25.4e-6 k 1e3 meg 1e6 g 1e9 t 1e12} [string tolower $suffix]]
     if {![::ronotasizer::tables::finite $mantissa]} {
         error "'$text' is not a SPICE number"
     }
