@@ -77,11 +77,7 @@ proc ::ronotasizer::extracted::characterise {kit_name folder {netlist ""} {bench
     ::ronotasizer::kit::simulate $kit [file join $runs noise] tb_noise.spice $noise
     set spectrum [columns [file join $runs noise noise.txt] 2]
 
-    set named [file normalize $netlist]
-    if {[string first $root/ $named] == 0} {
-        set named [string range $named [string length $root/] end]
-    }
-    set source "ronotasizer extracted $kit_name from $named at tt"
+    set source "ronotasizer extracted $kit_name from [::ronotasizer::kit::relative $netlist] at tt"
     file mkdir $folder
     save [file join $runs bode.tsv] "# written by $source" {frequency gain_db phase_deg} $bode
     save [file join $runs noise.tsv] "# written by $source" {frequency density_v_rthz} $spectrum

@@ -55,6 +55,13 @@ proc ::ronotasizer::kit::by_signoff_name {signoff_name} {
     error "no kit description serves the signoff kit '$signoff_name': the descriptions serve [join $served {, }]"
 }
 
+# a path within the project as it is named from the project's root
+proc ::ronotasizer::kit::relative {path} {
+    variable root
+    set path [file normalize $path]
+    expr {[string match $root/* $path] ? [string range $path [string length $root/] end] : $path}
+}
+
 # expand $PDK_ROOT in a path of the kit description
 proc ::ronotasizer::kit::path {text} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
