@@ -1321,7 +1321,7 @@ proc ::ronotasizer::sizer::ranges {kit corners rows guards} {
         set two_pi [expr {2 * acos(-1)}]
         dict for {name corner} $row_corners {
             set highest [highest_gm_id $corner [group_lengths $kit in]]
-            set load [expr {[dict get $corner cload] + [dict get $kit wiring output] + [least_capacitance $kit $corner]}]
+            set load [expr {[dict get $corner cload] + [dict get $kit wiring output] + [capacitance_end $kit $corner least]}]
             set needed [expr {max($needed, $two_pi * [lindex $ugbw 1] * 1e6 * $load / $highest)}]
         }
     }
@@ -1421,28 +1421,19 @@ proc ::ronotasizer::sizer::highest_gm_id {corner lengths} {
     return $highest
 }
 
-# the least output capacitor of the kit at a corner: one MOS finger or the least MiM capacitor
-proc ::ronotasizer::sizer::least_capacitance {kit corner} {
+# the least or greatest output capacitor of the kit at a corner, of the MOS steps and the
+# MiM capacitor's smallest or largest side
+proc ::ronotasizer::sizer::capacitance_end {kit corner end} {
     variable choices
     set vcm [expr {0.5 * [dict get $corner vdd]}]
-    set least [expr {[lindex [dict get $choices comp fingers] 0] * [capacitance $corner [lindex [dict get $choices comp lengths] 0] $vcm]}]
+    set index [expr {$end eq "least" ? 0 : "end"}]
+    set value [expr {[lindex [dict get $choices comp fingers] $index] * [capacitance $corner [lindex [dict get $choices comp lengths] 0] $vcm]}]
     if {[dict exists $kit devices mim]} {
-        set side [dict get $kit devices mim side_min]
-        set least [expr {min($least, [::ronotasizer::sizing::mim_capacitance $kit $side $side [dict get $corner cap]])}]
+        set side [dict get $kit devices mim [expr {$end eq "least" ? "side_min" : "side_max"}]]
+        set mim [::ronotasizer::sizing::mim_capacitance $kit $side $side [dict get $corner cap]]
+        set value [expr {$end eq "least" ? min($value, $mim) : max($value, $mim)}]
     }
-    return $least
-}
-
-# the greatest output capacitor of the kit at a corner
-proc ::ronotasizer::sizer::greatest_capacitance {kit corner} {
-    variable choices
-    set vcm [expr {0.5 * [dict get $corner vdd]}]
-    set greatest [expr {[lindex [dict get $choices comp fingers] end] * [capacitance $corner [lindex [dict get $choices comp lengths] 0] $vcm]}]
-    if {[dict exists $kit devices mim]} {
-        set side [dict get $kit devices mim side_max]
-        set greatest [expr {max($greatest, [::ronotasizer::sizing::mim_capacitance $kit $side $side [dict get $corner cap]])}]
-    }
-    return $greatest
+    return $value
 }
 
 # Choices of currents and input pair on the coarse grid, or around a block on the fine grid:
@@ -1570,7 +1561,7 @@ proc ::ronotasizer::sizer::gain_bound {in groups input fold controlled} {
 # that raises the gain.
 proc ::ronotasizer::sizer::extremes {kit corner ibias {fixed {}}} {
     variable choices
-    set result [dict create capacitor [greatest_capacitance $kit $corner]]
+    set result [dict create capacitor [capacitance_end $kit $corner greatest]]
     foreach {group type} {src pmos srcctl pmos pcas pmos ncas nmos sink nmos} {
         set gds_ids {}
         set gm_gdss {}
@@ -2329,7 +2320,7 @@ proc ::ronotasizer::sizer::size {limits_path config_path folder {report puts} {s
 
 proc ::ronotasizer::sizer::write_sizing {path kit result ibias limits_path} {
     set sizing [sizing $kit [dict get $result candidate] $ibias]
-    set lines [list "# written by ronotasizer size from [relative $limits_path]; gate area\
+    set lines [list "# written by ronotasizer size from [::ronotasizer::kit::relative $limits_path]; gate area\
         [format %.1f [dict get $result area]] um2" "dict create \\"]
     foreach key {kit cell ibias} {
         lappend lines "    $key [dict get $sizing $key] \\"
@@ -2345,14 +2336,8 @@ proc ::ronotasizer::sizer::write_sizing {path kit result ibias limits_path} {
     close $channel
 }
 
-proc ::ronotasizer::sizer::relative {path} {
-    set root $::ronotasizer::kit::root/
-    set path [file normalize $path]
-    expr {[string match $root* $path] ? [string range $path [string length $root] end] : $path}
-}
-
 proc ::ronotasizer::sizer::write_predicted {path rows guards result simulated limits_path} {
-    set lines [list "# written by ronotasizer size from [relative $limits_path]: predicted figures, guard bands\
+    set lines [list "# written by ronotasizer size from [::ronotasizer::kit::relative $limits_path]: predicted figures, guard bands\
         and signoff sim on the extracted layout" [join {row corner predicted guard simulated limit} \t]]
     dict for {name row} $rows {
         set guard [expr {[dict exists $guards $name] ? [dict get $guards $name] : 0.0}]
