@@ -464,7 +464,7 @@ test layout-3.4 {mirrored nets get spines at mirror slots and of one length, or 
     lmap path [list [::ronotasizer::sizing::default_path sky130] [file join $root tests cases layout_sized.tcl]] {
         spine_pairs [::ronotasizer::layout::plan [::ronotasizer::sizing::load $path $kit] $kit] $rules
     }
-} -result {{{f1 f2 spines} {inp inn spines} {outn outp spines} {s1 s2 {one row}} {cb1 ca1 spines} {cb2 ca2 {one row}}} {{f1 f2 spines} {inp inn spines} {outn outp spines} {s1 s2 spines} {cb1 ca1 spines} {cb2 ca2 spines}}}
+} -result {{{f1 f2 spines} {inp inn spines} {outn outp spines} {s1 s2 {one row}} {cb1 ca1 spines} {cb2 ca2 spines}} {{f1 f2 spines} {inp inn spines} {outn outp spines} {s1 s2 spines} {cb1 ca1 spines} {cb2 ca2 spines}}}
 
 test layout-3.5 {the two halves of the signal path outside the pair are mirror images about the centre} -body {
     set plan [::ronotasizer::layout::plan $sizing $kit]
@@ -516,7 +516,7 @@ suite_test layout-3.10 {a plan with one spine of a mirrored pair taken away, wit
     list [mirror_faults $one $rules] [mirror_faults $both $rules] \
         [mirror_faults [dict replace $plan rows {}] $rules] [lindex [mirror_faults [dict replace $plan spines {}] $rules] end] \
         [lindex [spine_pairs $one $rules] 4] [lindex [spine_pairs $both $rules] 4]
-} -result {{{cb1 has a spine and its mirror net ca1 none}} {{cb1 has no spine and lies in the rows {nmos0 nmos1}} {ca1 has no spine and lies in the rows {nmos0 nmos1}}} {{s1 has no spine and lies in the rows {}} {s2 has no spine and lies in the rows {}} {cb2 has no spine and lies in the rows {}} {ca2 has no spine and lies in the rows {}} {no mirrored unit outside the pair}} {no mirrored pair of spines} {cb1 ca1 {spine on one net}} {cb1 ca1 {no spines over rows {nmos0 nmos1} {nmos0 nmos1}}}}
+} -result {{{cb1 has a spine and its mirror net ca1 none}} {{cb1 has no spine and lies in the rows {nmos0 nmos1}} {ca1 has no spine and lies in the rows {nmos0 nmos1}}} {{s1 has no spine and lies in the rows {}} {s2 has no spine and lies in the rows {}} {no mirrored unit outside the pair}} {no mirrored pair of spines} {cb1 ca1 {spine on one net}} {cb1 ca1 {no spines over rows {nmos0 nmos1} {nmos0 nmos1}}}}
 
 # Magic run
 

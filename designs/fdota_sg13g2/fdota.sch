@@ -188,12 +188,12 @@ C {lab_pin.sym} 2420 2170 0 1 {name=l137 lab=vnc}
 C {lab_pin.sym} 2380 2200 0 0 {name=l138 lab=vnc}
 C {lab_pin.sym} 2420 2230 0 1 {name=l139 lab=nx}
 C {lab_pin.sym} 2420 2200 0 1 {name=l140 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MC1 w=34u l=4u ng=17 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MC1 w=40u l=4u ng=20 m=1}
 C {lab_pin.sym} 20 2370 0 1 {name=l141 lab=vss}
 C {lab_pin.sym} -20 2400 0 0 {name=l142 lab=outn}
 C {lab_pin.sym} 20 2430 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 20 2400 0 1 {name=l144 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 2400 0 0 {name=MC2 w=34u l=4u ng=17 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 2400 0 0 {name=MC2 w=40u l=4u ng=20 m=1}
 C {lab_pin.sym} 260 2370 0 1 {name=l145 lab=vss}
 C {lab_pin.sym} 220 2400 0 0 {name=l146 lab=outp}
 C {lab_pin.sym} 260 2430 0 1 {name=l147 lab=vss}

@@ -1,4 +1,4 @@
-# written by ronotasizer size from signoff/fdota_sg13g2.limits.toml; gate area 1324.0 um2
+# written by ronotasizer size from signoff/fdota_sg13g2.limits.toml; gate area 1372.0 um2
 dict create \
     kit sg13g2 \
     cell fdota \
@@ -41,6 +41,6 @@ dict create \
         MB9   {l 4 nf 8}
         MB10  {l 6 nf 1}
         MB11  {l 0.5 nf 4}
-        MC1   {l 4 nf 17}
-        MC2   {l 4 nf 17}
+        MC1   {l 4 nf 20}
+        MC2   {l 4 nf 20}
     }

@@ -47,22 +47,22 @@ C {lab_pin.sym} 260 630 0 1 {name=l25 lab=f2}
 C {lab_pin.sym} 220 600 0 0 {name=l26 lab=cmc}
 C {lab_pin.sym} 260 570 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 260 600 0 1 {name=l28 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M5 L=1 W=8 nf=2 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M5 L=0.5 W=16 nf=4 mult=1}
 C {lab_pin.sym} 20 830 0 1 {name=l29 lab=outn}
 C {lab_pin.sym} -20 800 0 0 {name=l30 lab=vpc}
 C {lab_pin.sym} 20 770 0 1 {name=l31 lab=f1}
 C {lab_pin.sym} 20 800 0 1 {name=l32 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 240 800 0 0 {name=M6 L=1 W=8 nf=2 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 240 800 0 0 {name=M6 L=0.5 W=16 nf=4 mult=1}
 C {lab_pin.sym} 260 830 0 1 {name=l33 lab=outp}
 C {lab_pin.sym} 220 800 0 0 {name=l34 lab=vpc}
 C {lab_pin.sym} 260 770 0 1 {name=l35 lab=f2}
 C {lab_pin.sym} 260 800 0 1 {name=l36 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M7 L=0.5 W=16 nf=4 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M7 L=1 W=16 nf=4 mult=1}
 C {lab_pin.sym} 20 970 0 1 {name=l37 lab=outn}
 C {lab_pin.sym} -20 1000 0 0 {name=l38 lab=vnc}
 C {lab_pin.sym} 20 1030 0 1 {name=l39 lab=s1}
 C {lab_pin.sym} 20 1000 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 240 1000 0 0 {name=M8 L=0.5 W=16 nf=4 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 240 1000 0 0 {name=M8 L=1 W=16 nf=4 mult=1}
 C {lab_pin.sym} 260 970 0 1 {name=l41 lab=outp}
 C {lab_pin.sym} 220 1000 0 0 {name=l42 lab=vnc}
 C {lab_pin.sym} 260 1030 0 1 {name=l43 lab=s2}
@@ -165,12 +165,12 @@ C {lab_pin.sym} 1220 2170 0 1 {name=l119 lab=vpc}
 C {lab_pin.sym} 1180 2200 0 0 {name=l120 lab=ibias}
 C {lab_pin.sym} 1220 2230 0 1 {name=l121 lab=vss}
 C {lab_pin.sym} 1220 2200 0 1 {name=l122 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 2200 0 0 {name=MB7 L=8 W=4 nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 2200 0 0 {name=MB7 L=4 W=4 nf=1 mult=1}
 C {lab_pin.sym} 1460 2230 0 1 {name=l123 lab=py}
 C {lab_pin.sym} 1420 2200 0 0 {name=l124 lab=vpc}
 C {lab_pin.sym} 1460 2170 0 1 {name=l125 lab=vdd}
 C {lab_pin.sym} 1460 2200 0 1 {name=l126 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 2200 0 0 {name=MB8 L=1 W=12 nf=3 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 2200 0 0 {name=MB8 L=0.5 W=24 nf=6 mult=1}
 C {lab_pin.sym} 1700 2230 0 1 {name=l127 lab=vpc}
 C {lab_pin.sym} 1660 2200 0 0 {name=l128 lab=vpc}
 C {lab_pin.sym} 1700 2170 0 1 {name=l129 lab=py}
@@ -185,7 +185,7 @@ C {lab_pin.sym} 2180 2170 0 1 {name=l135 lab=nx}
 C {lab_pin.sym} 2140 2200 0 0 {name=l136 lab=vnc}
 C {lab_pin.sym} 2180 2230 0 1 {name=l137 lab=vss}
 C {lab_pin.sym} 2180 2200 0 1 {name=l138 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 2200 0 0 {name=MB11 L=0.5 W=16 nf=4 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 2200 0 0 {name=MB11 L=1 W=16 nf=4 mult=1}
 C {lab_pin.sym} 2420 2170 0 1 {name=l139 lab=vnc}
 C {lab_pin.sym} 2380 2200 0 0 {name=l140 lab=vnc}
 C {lab_pin.sym} 2420 2230 0 1 {name=l141 lab=nx}

@@ -1,4 +1,4 @@
-# written by ronotasizer size from signoff/fdota_sky130.limits.toml; gate area 1804.0 um2
+# written by ronotasizer size from signoff/fdota_sky130.limits.toml; gate area 1812.0 um2
 dict create \
     kit sky130 \
     cell fdota \
@@ -12,10 +12,10 @@ dict create \
         M4A   {l 8 nf 3}
         M3B   {l 4 nf 5}
         M4B   {l 4 nf 5}
-        M5    {l 1 nf 2}
-        M6    {l 1 nf 2}
-        M7    {l 0.5 nf 4}
-        M8    {l 0.5 nf 4}
+        M5    {l 0.5 nf 4}
+        M6    {l 0.5 nf 4}
+        M7    {l 1 nf 4}
+        M8    {l 1 nf 4}
         M9    {l 8 nf 2}
         M10   {l 8 nf 2}
         M11   {l 0.5 nf 2}
@@ -36,11 +36,11 @@ dict create \
         MB4   {l 8 nf 1}
         MB5   {l 8 nf 1}
         MB6   {l 2 nf 3}
-        MB7   {l 8 nf 1}
-        MB8   {l 1 nf 3}
+        MB7   {l 4 nf 1}
+        MB8   {l 0.5 nf 6}
         MB9   {l 8 nf 2}
         MB10  {l 16 nf 1}
-        MB11  {l 0.5 nf 4}
+        MB11  {l 1 nf 4}
         MC1   {type mim w 28 l 28}
         MC2   {type mim w 28 l 28}
     }

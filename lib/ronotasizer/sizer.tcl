@@ -103,7 +103,8 @@ proc ::ronotasizer::sizer::corner_settings {limits} {
     set typical [lindex [dict values [dict get $limits corners]] 0]
 
     # The crossings take the slow devices cold and the fast devices hot at the lowest supply.
-    # They hold headroom only, as the crossings outside CI do.
+    # They hold headroom, and the leaf holds the differential loop's phase margin rows there
+    # with the passives of least capacitance. Their own passives move no figure that they hold.
     foreach {name process temp} [list ss_cold ss $cold ff_hot ff $hot] {
         set table ""
         foreach {candidate table_process temperature} $::ronotasizer::characterise::corners {
@@ -896,6 +897,7 @@ proc ::ronotasizer::sizer::leaf {kit corners rows guards candidate} {
 
         # figures at that vcm, at rest and with the outputs at the ends of the range
         set figures {}
+        set margins {}
         set missed ""
         dict for {name corner} $corners {
             set swing [evaluate $kit $candidate $corner $ibias $end]
@@ -904,8 +906,10 @@ proc ::ronotasizer::sizer::leaf {kit corners rows guards candidate} {
                     set missed headroom_$device
                 }
             }
+            set pair [list [evaluate $kit $candidate $corner $ibias 0] $swing]
+            dict set margins $name $pair
             if {[dict get $corner rows]} {
-                dict set figures $name [list [evaluate $kit $candidate $corner $ibias 0] $swing]
+                dict set figures $name $pair
             }
         }
         if {$missed eq ""} {
@@ -917,19 +921,28 @@ proc ::ronotasizer::sizer::leaf {kit corners rows guards candidate} {
         return
     }
 
-    # least capacitor that holds every phase margin row, then the unity-gain frequency
-    set margin_rows {}
-    foreach model {phase_margin phase_margin_swing cm_phase_margin} {
-        set value [limit $rows $guards $model min]
-        if {$value ne ""} {
-            lappend margin_rows $model $value
+    # Least capacitor that holds every phase margin row at the table's corners with their own
+    # passives, and the differential loop's rows at every corner and crossing with the passives
+    # of least capacitance, where its unity-gain frequency is highest. The common-mode loop's
+    # row is held at the table's corners only.
+    set checks {}
+    foreach {models passives} {{phase_margin phase_margin_swing cm_phase_margin} own {phase_margin phase_margin_swing} least} {
+        set margin_rows {}
+        foreach model $models {
+            set value [limit $rows $guards $model min]
+            if {$value ne ""} {
+                lappend margin_rows $model $value
+            }
+        }
+        dict for {name pair} [expr {$passives eq "own" ? $figures : $margins}] {
+            dict set checks [list $name $passives] [concat $pair [list $margin_rows]]
         }
     }
-    lassign [capacitor_steps $kit $corners [dict keys $figures]] mos mim sides
-    set least [least_capacitor $figures $margin_rows $mos]
+    lassign [capacitor_steps $kit $corners [dict keys $margins]] mos mim sides
+    set least [least_capacitor $checks $mos]
     set side ""
     if {[llength $mim]} {
-        set index [least_capacitor $figures $margin_rows $mim]
+        set index [least_capacitor $checks $mim]
         if {$index ne "" && [mim_fits $kit $candidate [lindex $sides $index]]} {
             set side [lindex $sides $index]
             set comp [lindex $mim $index]
@@ -1012,9 +1025,10 @@ proc ::ronotasizer::sizer::headroom_window {kit candidate corners ibias end firs
     return [list $low $high]
 }
 
-# The steps of the output capacitor, each a MOS finger count and a MiM capacitance at each corner
-# that rows are judged at: the MOS steps, the MiM steps where the kit describes a MiM capacitor,
-# and the MiM steps' sides. They are the same for every candidate of a search.
+# The steps of the output capacitor, each a MOS finger count, a MiM capacitance at each corner
+# that rows are judged at and the least of those capacitances: the MOS steps, the MiM steps
+# where the kit describes a MiM capacitor, and the MiM steps' sides. They are the same for every
+# candidate of a search.
 proc ::ronotasizer::sizer::capacitor_steps {kit corners names} {
     variable choices
     variable cache
@@ -1028,7 +1042,7 @@ proc ::ronotasizer::sizer::capacitor_steps {kit corners names} {
     lassign [dict get $choices comp fingers] low high
     set mos {}
     for {set fingers $low} {$fingers <= $high} {incr fingers} {
-        lappend mos [list $fingers [concat {*}$none]]
+        lappend mos [list $fingers [concat {*}$none] 0.0]
     }
     set mim {}
     set sides {}
@@ -1036,9 +1050,10 @@ proc ::ronotasizer::sizer::capacitor_steps {kit corners names} {
         set device [dict get $kit devices mim]
         for {set side [dict get $device side_min]} {$side <= [dict get $device side_max]} {set side [expr {$side + [dict get $choices mim_step]}]} {
             lappend sides $side
-            lappend mim [list 0 [concat {*}[lmap name $names {
+            set capacitances [concat {*}[lmap name $names {
                 list $name [::ronotasizer::sizing::mim_capacitance $kit $side $side [dict get $corners $name cap]]
-            }]]]
+            }]]
+            lappend mim [list 0 $capacitances [tcl::mathfunc::min {*}[dict values $capacitances]]]
         }
     }
     set cache($key) [list $mos $mim $sides]
@@ -1063,15 +1078,24 @@ proc ::ronotasizer::sizer::capacitor_holds {rest swing margin_rows fingers capac
     return 1
 }
 
-# Index of the least of a capacitor's steps, each a MOS finger count and the MiM capacitance at
-# each corner, that holds the phase margin rows at every corner, or nothing
-proc ::ronotasizer::sizer::least_capacitor {figures margin_rows steps} {
+# Index of the least of a capacitor's steps that holds every check, or nothing. A step is a MOS
+# finger count, the MiM capacitance at each corner and the least of those. A check, keyed by its
+# corner and by own or least passives, is the figures at rest and with the outputs apart and the
+# phase margin rows that it holds.
+proc ::ronotasizer::sizer::least_capacitor {checks steps} {
     set least 0
-    dict for {name pair} $figures {
-        lassign $pair rest swing
+    dict for {key check} $checks {
+        lassign $key name passives
+        lassign $check rest swing margin_rows
+        if {$passives ni {own least}} {
+            error "the capacitor check $key takes '$passives' passives, not own or least"
+        }
         set lower $least
         set upper [expr {[llength $steps] - 1}]
-        set at [lmap step $steps {list [lindex $step 0] [dict get [lindex $step 1] $name]}]
+        set at [lmap step $steps {
+            lassign $step fingers capacitances smallest
+            list $fingers [expr {$passives eq "least" ? $smallest : [dict get $capacitances $name]}]
+        }]
         if {![capacitor_holds $rest $swing $margin_rows {*}[lindex $at $upper]]} {
             return
         }
