@@ -131,8 +131,8 @@ Findings of the review after the first block
    * - DR-16
      - The vcm window ignores the output range.
      - minor
-     - The sizer holds every stack 50 mV above VDSAT with the outputs at both ends of the range, at every corner and at both crossings, and puts vcm in the middle of the window that leaves (0.565 vdd on the block sized at eafc498). The swing bench prints the phase margin at both ends.
-     - The phase_margin_swing row in ``signoff run``, and the crossings run outside CI (SKY130 fdota at the corner crossings), where the block sized at eafc498 meets every row at every crossing but the common-mode loop's phase margin at ss_hot_low_rc, 59.61 degrees, which stands on signoff/pending.
+     - The sizer holds every stack 50 mV above VDSAT with the outputs at both ends of the range, at every corner and at both crossings, and puts vcm in the middle of the window that leaves (0.565 vdd on the block sized at a3b9f90). The swing bench prints the phase margin at both ends.
+     - The phase_margin_swing row in ``signoff run``, and the crossings run outside CI (SKY130 fdota at the corner crossings), where the block sized at a3b9f90 meets every row at its ten crossings but the common-mode loop's phase margin at ss_hot_high_vdd_low_rc, 59.84 degrees, which stands on signoff/pending.
 
 Findings of the first cut
 -------------------------
@@ -192,7 +192,12 @@ These came up while the sizer's blocks were checked on their schematics and extr
      - The wiring estimate of the layout with MOS output capacitors, 150 fF on each output, reads the MiM layout's outputs too heavy: signoff's extraction gives 62 fF on outp of the 2030 um2 block below and 85 fF on that of the committed block. With the old estimate the sizer's first round read the phase margin at ff_cold 1.9 degrees high, its 1798 um2 block missed the phase margin at ff_cold on the extracted layout by 1.1 degrees, and the guard band of the second round gave 2030 um2.
      - minor
      - The kit's estimate takes the 62 fF of the 2030 um2 block on the outputs. The folding nodes keep 40 fF, below the 74 fF that the same extraction sums for f1, because with it the phase margin model of the 1820 um2 block of commit 3a94cd6 lies 0.3 to 0.7 degrees below its extracted layout.
-     - designs/fdota_sky130/predicted.tsv, where the model's phase margin lies 0.4 to 1.1 degrees below the extracted layout at every corner.
+     - designs/fdota_sky130/predicted.tsv, where the model's phase margin lies 0.2 to 0.4 degrees below the extracted layout at every corner.
+   * - SB-4
+     - The block of eafc498 missed phase_margin, 59.88 degrees, at ss, -40 C, 1.62 V with the low passives.
+     - minor
+     - Both differential phase margin rows hold at every corner and crossing with the least capacitance.
+     - sizer-7.10.1, and the crossings run.
 
 Findings of the SG13G2 block
 ----------------------------
@@ -212,7 +217,7 @@ These came up while the SG13G2 block was sized, drawn and signed off.
      - With 50 mV held above the table's saturation voltage, no bias stack leaves a vcm window at ss_hot or at the hot crossing: the best NMOS stack needs vcm above 0.61 V at ss_hot and the best PMOS stack allows at most 0.49 V. PSP's saturation voltage lies near four thermal voltages in weak inversion, where sg13_lv_nmos keeps 42 to 52 % of its gm/gds at 0.5 V, while nfet_01v8 keeps 12 to 17 % 50 mV above BSIM4's.
      - serious
      - The kit description sets the headroom above the saturation voltage, zero on SG13G2 and 50 mV on SKY130 (Sizer, section Row models).
-     - runs/headroom_sg13g2 (the windows with both margins and the gm/gds of both kits), the swing rows in ``signoff run signoff/fdota_sg13g2.toml`` and at the four crossings (SG13G2 fdota at the corner crossings).
+     - runs/headroom_sg13g2 (the windows with both margins and the gm/gds of both kits), the swing rows in ``signoff run signoff/fdota_sg13g2.toml`` and at the ten crossings (SG13G2 fdota at the corner crossings).
    * - SG-2
      - SKY130's grid has lengths that SG13G2's tables do not reach (8 to 20 um) and one finger a unit in the sources and sinks, whose current density leaves no headroom at 1.08 V. A grid with four fingers a unit in every mirror and stacks of up to 6 units passed the bound of 10,000 candidates without an end.
      - serious
@@ -258,12 +263,12 @@ These come from the third review of the plan, on the sizer at commit a81c565, an
      - A fine pass that needed more candidates than the bound left ended the sizer with an error, throwing away the coarse pass's block.
      - serious
      - The coarse pass has 8,000 of the bound of 10,000 and the fine pass 2,000. A fine pass that reaches its share returns the coarse block with a note naming the bound (Sizer, section Search and bound).
-     - tests/sizer.test, sizer-6.1, 6.2, 6.4 and 6.5 (each pass's share just enough and one short), and the table with cload 0 in Sizer, section Tables of the form, whose fine pass reached its share and returned the coarse block of 2334 um2.
+     - tests/sizer.test, sizer-6.1, 6.2, 6.4 and 6.5 (each pass's share just enough and one short), and the tables with cload 0.5 pF and 0 in Sizer, section Tables of the form, whose fine passes reached their share and returned the coarse blocks of 2252 and 2380 um2.
    * - R3-6
      - Tables of the locked form with ugbw at least 8 or 10 MHz, or cload 0.5 pF or 0, passed the bound or ended with no row named, and tables with gain at least 94 dB, gain at least 94 dB with ugbw at least 30 MHz, or gain at most 50 dB were refused on the wrong row or not at all.
      - serious
      - The search's ranges come from the table (Sizer, section Ranges from the table), and the first stage bounds the gain and the supply as well as the unity-gain frequency, the noise and the phase margin, each with the best figure at each choice's own worst corner (Sizer, section Refusals).
-     - The runs of Sizer, section Tables of the form, at commit 52c72e8, where the four tables size (1962, 2002, 1922 and 2334 um2) and the three are refused on gain, and tests/sizer.test, sizer-8.1 to 8.9 and 8.12 to 8.17. The tables are kept in tests/cases/tables/.
+     - The runs of Sizer, section Tables of the form, at commit a3b9f90, where the four tables size (2124, 2218, 2252 and 2380 um2) and the three are refused on gain, and tests/sizer.test, sizer-8.1 to 8.9 and 8.12 to 8.17. The tables are kept in tests/cases/tables/.
    * - R3-7
      - A row with neither min nor max crashed after the whole search, two corners of one name merged silently, a limit written as a string and a table of one corner were sized although signoff refuses them, an ugbw of at least 5 and at most 2 MHz ran to the bound, garbled TOML lost the parser's line and column, and an -out that is a file was found after the search.
      - minor

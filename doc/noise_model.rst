@@ -49,7 +49,7 @@ and it is referred to the input by (gm / gm_in)^2, where gm_in is the transcondu
 
 flicker_wl and gamma come from the tables at tt, looked up at each device's length, gm/ID and VDS. The operating points come from an ngspice operating point of the netlisted op bench (build/KIT/tb_op.spice for the command, the tests' own netlist for the tests) at tt, whose control block is replaced by one that prints gm, the drain current and VDS of the eight devices. The tables are swept with the source at the body, while the input pair and the cascodes sit above theirs. Taking gm/ID from the simulated operating point keeps the body effect out of the lookup, but the flicker density at a given gm/ID is still that of a device without body bias. Flicker noise is taken as 1/f from its value at 1 kHz. The tables do not record the models' own flicker exponents, so away from 1 kHz the prediction departs from the models by as much as those exponents differ from 1.
 
-S_i is the shot noise 2q I_g of the input device's gate current from the tables, the mean of the two inputs. The SKY130 models have no gate leakage, so S_i is zero on SKY130. The tables' gate current is swept with the source at the body, while the SG13G2 input pair's sources sit above their body in the schematic. On the SG13G2 block sized at commit eafc498 the predicted S_i is 1.344e-30 A^2/Hz against 2.845e-31 A^2/Hz from 2q times ngspice's gate current of M1, 4.7 times high, and on the block before it, with M1's source 0.39 V above its body, it was 3.2 times low (ota_noise-1.8, a listed miss in tests/misses). With the pair's bodies tied to their sources the prediction and ngspice agree within 5 % (ota_noise-1.7). On the same SG13G2 block the sinks M9 and M10, one finger at L = 4 um, read 35 % low in both their flicker and white parts against ngspice's noise of each device, although their referral factors agree with ngspice's gm within 1 % (ota_noise-1.6 and 1.2). The cause of that shortfall is not found, and the predicted total still lies within the 20 % of ota_noise-1.4.
+S_i is the shot noise 2q I_g of the input device's gate current from the tables, the mean of the two inputs. The SKY130 models have no gate leakage, so S_i is zero on SKY130. The tables' gate current is swept with the source at the body, while the SG13G2 input pair's sources sit above their body in the schematic. On the SG13G2 block sized at commit a3b9f90 the predicted S_i is 1.344e-30 A^2/Hz against 2.847e-31 A^2/Hz from 2q times ngspice's gate current of M1, 4.7 times high, and on the block committed at 11021f1, with M1's source 0.39 V above its body, it was 3.2 times low (ota_noise-1.8, a listed miss in tests/misses). With the pair's bodies tied to their sources the prediction and ngspice agree within 5 % (ota_noise-1.7). On the same SG13G2 block the sinks M9 and M10, one finger at L = 4 um, read 35 % low in both their flicker and white parts against ngspice's noise of each device, although their referral factors agree with ngspice's gm within 1 % (ota_noise-1.6 and 1.2). The cause of that shortfall is not found, and the predicted total still lies within the 20 % of ota_noise-1.4.
 
 Command
 -------

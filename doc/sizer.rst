@@ -186,7 +186,7 @@ The search of ``make sizing``'s first round, with the project's rows of signoff/
 Tables of the form
 ------------------
 
-The failing tables of issue 15 are the locked SKY130 table with one change each, run with ``bin/ronotasizer size TABLE -out FOLDER`` at commit 52c72e8, without a configuration, one at a time on one core while the machine ran other work. The time is that of the whole command, the table loading of about 13 s included.
+The failing tables of issue 15 are the locked SKY130 table with one change each, run with ``bin/ronotasizer size TABLE -out FOLDER`` at commit a3b9f90, without a configuration. The nine runs went at once on six cores, so their times are longer than one at a time would give. The time is that of the whole command, the table loading included.
 
 .. list-table::
    :header-rows: 1
@@ -196,39 +196,41 @@ The failing tables of issue 15 are the locked SKY130 table with one change each,
      - candidates, coarse and fine
      - time
    * - ugbw at least 8 MHz
-     - 1962 um2
-     - 814 and 312
-     - 38 s
+     - 2124 um2
+     - 1,247 and 795
+     - 69 s
    * - ugbw at least 10 MHz
-     - 2002 um2
-     - 537 and 35
-     - 25 s
+     - 2218 um2
+     - 529 and 262
+     - 39 s
    * - cload 0.5 pF at every corner
-     - 1922 um2
-     - 2,657 and 1,209
-     - 94 s
+     - 2252 um2, the coarse block, with the note that the fine pass reached its share of 2,000
+     - 4,930 and 2,000
+     - 189 s
    * - cload 0 at every corner
-     - 2334 um2, the coarse block, with the note that the fine pass reached its share of 2,000
-     - 6,447 and 2,000
-     - 186 s
+     - 2380 um2, the coarse block, with the same note
+     - 7,332 and 2,000
+     - 246 s
    * - gain at least 94 dB
      - refused: the first stage's bounds bind on gain, 588 of 588 choices miss it, best 86.35 dB against at least 94 dB and the slack of 3 dB
      - none
-     - 12 s
+     - 23 s
    * - gain at least 94 dB, ugbw at least 30 MHz
      - refused on gain, 216 of 216 choices, best 85.7 dB; ugbw removed 108 of them, best 39.92 MHz at each choice's worst corner
      - none
-     - 14 s
+     - 23 s
    * - gain at most 50 dB
      - refused on gain, 588 of 588 choices, best 78.26 dB against at most 50 dB
      - none
-     - 15 s
+     - 22 s
    * - ugbw at least 5 MHz and at most 2 MHz
-     - refused: no figure is at least 5 and at most 2 (ugbw)
+     - refused before the search: signoff validate finds the row's min above its max
      - none
-     - 15 s
+     - 3 s
 
-The cload of 0 runs longest and is the one table whose fine pass reached its share. The input pair's flicker area and the unity-gain frequency leave it the same ranges as the locked table, and most of its coarse candidates miss the mismatch row.
+The same tables sized smaller at commit 52c72e8, 1962, 2002, 1922 and 2334 um2, before the phase margin rows were held at the crossings with the least capacitance. The two tables with a lighter load run longest and reach the fine pass's share. The input pair's flicker area and the unity-gain frequency leave them the same ranges as the locked table, and most of their coarse candidates miss the mismatch row. The coarse pass of the table with cload 0 judged 7,332 of its 8,000.
+
+SG13G2's table with ugbw at least 8 MHz, tests/cases/tables/sg13g2_ugbw_8.toml, sized in the same batch to 1058 um2, with 1,027 and 630 candidates in 132 s.
 
 Guard bands
 -----------
@@ -238,7 +240,7 @@ With a configuration, each round sizes, writes the sizing, draws the schematic, 
 Sized SKY130 block
 ------------------
 
-``make sizing`` at commit 52c72e8 gave 1804 um2 of gate area, against 1974 um2 for the block of the grid search before it and 4912 um2 for the hand-sized first cut, in one round: its block met every row on the extracted layout, so no guard band was raised. The input current is 6 units, the folding current 2 and the controlled current 5, which the fine pass found one unit from the coarse block's 6, and the input pair is 24 fingers at L = 4 um. The output capacitors are 28 um by 28 um MiM capacitors over the transistors, which fit over 1800 um2 of gate. The search judged 2,262 candidates in the coarse pass and 568 in the fine one, and the whole of ``make sizing`` took 87 s, the table loading, the layout and signoff sim included. The table gives, for every row and corner, the sizer's model, the guard band and signoff sim on the extracted layout in the sizer's round, from build/sky130/sizer/predicted.tsv of that run. The schematic was not simulated on its own for this block.
+``make sizing`` at commit a3b9f90 gave 1812 um2 of gate area, against 1804 um2 for the block of commit eafc498 and 4912 um2 for the hand-sized first cut, in one round: its block met every row on the extracted layout, so no guard band was raised. The input current is 6 units, the folding current 2 and the controlled current 5, and the input pair is 24 fingers at L = 4 um. The output capacitors are 28 um by 28 um MiM capacitors over the transistors, which fit over 1800 um2 of gate. The coarse pass judged 2,212 candidates and gave 1974 um2, and the fine pass judged 501 and gave this block, in the sizing stage of the CI run of that commit. The whole of ``make sizing`` took 104 s, the table loading, the layout and signoff sim included, in one run on the tree of that commit on a machine that ran other simulations beside it. The table gives, for every row and corner, the sizer's model, the guard band and signoff sim on the extracted layout in the sizer's round, from designs/fdota_sky130/predicted.tsv, which the CI run wrote again. The schematic was not simulated on its own for this block.
 
 .. list-table:: Sized block, every row at every corner
    :header-rows: 1
@@ -251,207 +253,207 @@ Sized SKY130 block
      - limit
    * - gain
      - tt
-     - 86.01
+     - 80.8
      - 0
-     - 87.08
+     - 82.23
      - at least 50
    * - gain
      - ss_hot
-     - 82.53
+     - 79.06
      - 0
-     - 83.92
+     - 80.08
      - at least 50
    * - gain
      - ff_cold
-     - 86.72
+     - 81.18
      - 0
-     - 87.41
+     - 82.96
      - at least 50
    * - ugbw
      - tt
-     - 7.671
+     - 7.662
      - 0
-     - 7.477
+     - 7.475
      - at least 5
    * - ugbw
      - ss_hot
-     - 5.626
+     - 5.619
      - 0
-     - 5.527
+     - 5.537
      - at least 5
    * - ugbw
      - ff_cold
-     - 9.864
+     - 9.852
      - 0
-     - 9.564
+     - 9.559
      - at least 5
    * - phase_margin
      - tt
-     - 63.17
+     - 64.37
      - 0
-     - 63.45
+     - 64.62
      - at least 60
    * - phase_margin
      - ss_hot
-     - 66.01
+     - 67.47
      - 0
-     - 66.35
+     - 67.64
      - at least 60
    * - phase_margin
      - ff_cold
-     - 60.53
+     - 61.66
      - 0
-     - 60.77
+     - 62.08
      - at least 60
    * - noise
      - tt
-     - 85.81
+     - 85.7
      - 0
-     - 85.24
+     - 85.16
      - at most 100
    * - noise
      - ss_hot
-     - 99.37
+     - 99.25
      - 0
-     - 98.19
+     - 98.05
      - at most 100
    * - noise
      - ff_cold
-     - 78.01
+     - 77.95
      - 0
-     - 78.27
+     - 78.22
      - at most 100
    * - cm_error
      - tt
-     - 0.1818
+     - 0.5255
      - 0
-     - 0.2973
+     - 0.6573
      - at most 20
    * - cm_error
      - ss_hot
-     - 0.3456
+     - 0.5293
      - 0
-     - 0.6643
+     - 0.7823
      - at most 20
    * - cm_error
      - ff_cold
-     - 0.335
+     - 0.2758
      - 0
-     - 0.2187
+     - 0.3569
      - at most 20
    * - supply_current
      - tt
      - 28
      - 0
-     - 27.32
+     - 27.38
      - at most 50
    * - supply_current
      - ss_hot
      - 28
      - 0
-     - 27.39
+     - 27.45
      - at most 50
    * - supply_current
      - ff_cold
      - 28
      - 0
-     - 27.39
+     - 27.44
      - at most 50
    * - gain_mismatch
      - tt
-     - 86.01
+     - 80.8
      - 0
-     - 86.69
+     - 81.62
      - at least 50
    * - cm_error_mismatch
      - tt
-     - 18.47
+     - 18.82
      - 0
-     - 13.41
+     - 11.71
      - at most 20
    * - cm_phase_margin
      - tt
-     - 63.56
+     - 63.81
      - 0
-     - 63.25
+     - 63.73
      - at least 60
    * - cm_phase_margin
      - ss_hot
-     - 67.02
-     - 0
-     - 65.86
-     - at least 60
-   * - cm_phase_margin
-     - ff_cold
-     - 60.4
-     - 0
-     - 61.1
-     - at least 60
-   * - cm_error_swing
-     - tt
-     - 0.1818
-     - 0
-     - 0.6094
-     - at most 20
-   * - cm_error_swing
-     - ss_hot
-     - 0.3456
-     - 0
-     - 0.9366
-     - at most 20
-   * - cm_error_swing
-     - ff_cold
-     - 0.335
-     - 0
-     - 0.06577
-     - at most 20
-   * - gain_swing
-     - tt
-     - 85.75
-     - 0
-     - 86.76
-     - at least 50
-   * - gain_swing
-     - ss_hot
-     - 81.49
-     - 0
-     - 81.8
-     - at least 50
-   * - gain_swing
-     - ff_cold
-     - 86.61
-     - 0
-     - 87.29
-     - at least 50
-   * - phase_margin_swing
-     - tt
-     - 63.13
-     - 0
-     - 63.45
-     - at least 60
-   * - phase_margin_swing
-     - ss_hot
-     - 65.87
+     - 67.33
      - 0
      - 66.37
      - at least 60
+   * - cm_phase_margin
+     - ff_cold
+     - 60.6
+     - 0
+     - 61.6
+     - at least 60
+   * - cm_error_swing
+     - tt
+     - 0.5255
+     - 0
+     - 1.003
+     - at most 20
+   * - cm_error_swing
+     - ss_hot
+     - 0.5293
+     - 0
+     - 1.062
+     - at most 20
+   * - cm_error_swing
+     - ff_cold
+     - 0.2758
+     - 0
+     - 0.7135
+     - at most 20
+   * - gain_swing
+     - tt
+     - 80.7
+     - 0
+     - 82.1
+     - at least 50
+   * - gain_swing
+     - ss_hot
+     - 78.57
+     - 0
+     - 79.5
+     - at least 50
+   * - gain_swing
+     - ff_cold
+     - 81.14
+     - 0
+     - 82.89
+     - at least 50
+   * - phase_margin_swing
+     - tt
+     - 64.35
+     - 0
+     - 64.63
+     - at least 60
+   * - phase_margin_swing
+     - ss_hot
+     - 67.42
+     - 0
+     - 67.65
+     - at least 60
    * - phase_margin_swing
      - ff_cold
-     - 60.5
+     - 61.65
      - 0
-     - 60.77
+     - 62.08
      - at least 60
 
-The model reads the phase margin 0.2 to 0.3 degrees below the extracted layout and the noise within 1.2 %. It reads the unity-gain frequency 1.8 to 3.1 % high, the common-mode loop's margin from 0.7 degrees low to 1.2 degrees high and the gain 0.7 to 1.4 dB low. With the random part, four times its sigma, the model gives 18.5 mV on the common-mode error over mismatch, where the worst of the layout's 20 samples is 13.4 mV.
+The model reads the phase margin 0.2 to 0.4 degrees below the extracted layout and the noise within 1.2 %. It reads the unity-gain frequency 1.5 to 3.1 % high, the common-mode loop's margin from 1.0 degree low to 1.0 degree high and the gain 1.0 to 1.8 dB low. With the random part, four times its sigma, the model gives 18.8 mV on the common-mode error over mismatch, where the worst of the layout's 20 samples is 11.7 mV.
 
-The binding rows are the phase margin at ff_cold, 60.8 degrees on the layout against 60, the common-mode loop's margin at ff_cold, 61.1 degrees, the noise at ss_hot, 98.2 nV/rtHz against 100, and the common-mode error over mismatch, which holds four sigma within 20 mV.
+The binding rows in the model are the phase margin at the sizer's cold crossing with the low capacitor corner, 60.68 degrees, and the common-mode loop's margin at ff_cold, 60.60 degrees, which together set the MiM capacitors' side (runs/phase_margin_model/sky130.txt), the noise at ss_hot, 99.25 nV/rtHz against 100, and the common-mode error over mismatch, which holds four sigma within 20 mV. On the layout the phase margin at that crossing is 61.19 degrees (SKY130 fdota at the corner crossings).
 
-The block of 1974 um2 that the grid of fixed currents gave at commit f92760e had a fixed source of 4 units and a controlled source of 4, and signed off. A sizing of commit 3a94cd6 gave 1820 um2 with the resistor and the MiM capacitors at their typical values at every corner. Its degeneration was then taken 11 % too high at tt and 34 % too high at ff_cold, where the library's low resistor corner and -40 C meet, so the steering rule held there only in the model: with the resistor at its corner the CMFB devices of that sizing steer 78 % of their tail current at ff_cold, past the rule's 70 %.
+A sizing of commit 3a94cd6 gave 1820 um2 with the resistor and the MiM capacitors at their typical values at every corner. Its degeneration was then taken 11 % too high at tt and 34 % too high at ff_cold, where the library's low resistor corner and -40 C meet, so the steering rule held there only in the model: with the resistor at its corner the CMFB devices of that sizing steer 78 % of their tail current at ff_cold, past the rule's 70 %.
 
 Sized SG13G2 block
 ------------------
 
-``make sizing KIT=sg13g2`` at commit 52c72e8 gave 1324 um2 of gate area in two rounds, against 1462 um2 for the block of the grid search before it, 26 uA by the model, with MOS output capacitors of 17 fingers at L = 4 um, since no single MiM capacitor of the kit holds the common-mode loop's margin at ff_cold (Design review findings, SG-4). The first round's block of 1076 um2 read the noise at ss_hot 104.4 nV/rtHz on the extracted layout against the model's 98.98, so the second round sized against a guard band of 10.4 nV/rtHz. The block has an input current of 6 units, a folding current of 1 and a controlled current of 4, and an input pair of 72 fingers at L = 1 um. The second round's search judged 1,827 candidates in the coarse pass and 316 in the fine one, and the whole of ``make sizing`` took 347 s, both rounds' layouts and signoff sim included. designs/fdota_sg13g2/predicted.tsv holds the model's figure and signoff sim's on the extracted layout for every row and corner. The model reads the phase margin 6.2 to 9.6 degrees below the layout and the noise 1.6 to 8.3 % low, the common-mode loop's margin 5.2 to 6.6 degrees below it, the unity-gain frequency 15 to 31 % high, the gain 3.5 to 7.5 dB high and the supply current 7.3 to 13.2 % low. The row closest to its limit on the layout is the noise at ss_hot, 97.25 nV/rtHz against 100. The SG13G2 datasheet gives the figures of the block before this one.
+``make sizing KIT=sg13g2`` at commit a3b9f90 gave 1372 um2 of gate area in two rounds, against 1324 um2 for the block of commit eafc498, 26 uA by the model, with MOS output capacitors of 20 fingers at L = 4 um, since no single MiM capacitor of the kit holds the common-mode loop's margin at ff_cold (Design review findings, SG-4). The output capacitors are the least that hold phase_margin_swing at the sizer's cold crossing, 60.51 degrees by the model with 20 fingers and 59.70 with 19 (runs/phase_margin_model/sg13g2.txt), where the layout of the block of eafc498, with 17 fingers, gave 65.31 degrees (SG13G2 fdota at the corner crossings as it stood at commit 8fb0760). The first round's block of 1092 um2 read the noise at ss_hot 104.4 nV/rtHz on the extracted layout against the model's 98.98, so the second round sized against a guard band of 10.4 nV/rtHz. The block has an input current of 6 units, a folding current of 1 and a controlled current of 4, and an input pair of 72 fingers at L = 1 um. In the sizing stage of the CI run of that commit, the second round's search judged 1,914 candidates in the coarse pass and 316 in the fine one. The whole of ``make sizing KIT=sg13g2`` took 359 s, both rounds' layouts and signoff sim included, in one run on the tree of that commit on a machine that ran other simulations beside it. designs/fdota_sg13g2/predicted.tsv holds the model's figure and signoff sim's on the extracted layout for every row and corner. The model reads the phase margin 5.5 to 9.1 degrees below the layout and the noise 1.6 to 8.3 % low, the common-mode loop's margin 4.0 to 5.3 degrees below it, the unity-gain frequency 14 to 30 % high, the gain 3.6 to 8.2 dB high and the supply current 7.3 to 13.2 % low. The row closest to its limit on the layout is the noise at ss_hot, 97.25 nV/rtHz against 100. The SG13G2 datasheet gives the figures of this block.
 
 Predictor
 ---------

@@ -53,7 +53,7 @@ Each table comes from one ngspice run, which holds one row of fingers for every 
      - ff
      - 125 C
 
-The first three are the specification's corners. ss_cold and ff_hot are the crossings that the specification's ranges allow, which the sizer needs for headroom at the cold crossing. Supply voltage does not enter a table, since every terminal voltage is a grid coordinate.
+The first three are the specification's corners. ss_cold and ff_hot are the crossings that the specification's ranges allow, at which the sizer holds headroom and the differential loop's phase margin. Supply voltage does not enter a table, since every terminal voltage is a grid coordinate.
 
 Columns
 -------
