@@ -85,9 +85,9 @@ The sizer evaluates a candidate at every corner of the table, and holds headroom
    * - swing
      - the current through each degeneration resistor with the outputs 0.2 V apart leaves each CMFB device 30 % of its tail current
 
-Each corner of the table names its passives' corner by its res and cap keys, typical where it names none, and the sizer's own crossings take those of the table's corner of the same process. The degeneration resistor R takes that corner and the corner's temperature, and the MiM capacitors that corner.
+Each corner of the table names its passives' corner by its res and cap keys, typical where it names none, and the sizer's own crossings take those of the table's corner of the same process. The degeneration resistor R takes that corner and the corner's temperature, and the MiM capacitors that corner. On SKY130, R of the sized block's 109 um is 110 kOhm at tt, 132 kOhm at ss_hot and 91 kOhm at ff_cold; sizer-5.8.1 compares the resistor with ngspice at ss_hot's and ff_cold's passives and temperatures.
 
-The specification's ranges also pair the transistors of one corner with the passives of another. Less output capacitance raises the differential loop's unity-gain frequency and leaves its folding-node pole where it is, so the least capacitance of the table's passives gives the least phase margin. The output capacitor is therefore chosen so that phase_margin and phase_margin_swing hold at every corner and crossing with the MiM capacitance of the table's capacitor corner that gives the least, the low corner on SKY130, and every phase margin row holds at each corner of the table with its own passives. A MOS capacitor does not move with the capacitor corner. The common-mode loop's row is held at the table's corners only, so a crossing of slow devices with the low resistor and capacitor corners, whose lower R raises the loop's transconductance, is not held for it. On SKY130, R of the sized block's 109 um is 110 kOhm at tt, 132 kOhm at ss_hot and 91 kOhm at ff_cold; sizer-5.8.1 compares the resistor with ngspice at ss_hot's and ff_cold's passives and temperatures.
+The specification's ranges also pair the transistors of one corner with the passives of another. Less output capacitance raises the differential loop's unity-gain frequency and leaves its folding-node pole where it is, so the least capacitance of the table's passives gives the least phase margin. The output capacitor is therefore chosen so that phase_margin and phase_margin_swing hold at every corner and crossing with the MiM capacitance of the table's capacitor corner that gives the least, the low corner on SKY130, and cm_phase_margin at each corner of the table with its own passives. Both loops' margins rise with the capacitance, so the differential rows then hold with each corner's own passives as well. A MOS capacitor does not move with the capacitor corner. The common-mode loop's row is held at the table's corners only, so a crossing of slow devices with the low resistor and capacitor corners, whose lower R raises the loop's transconductance, is not held for it.
 
 Headroom is held above the table's saturation voltage by 50 mV, or by the kit description's own headroom. SG13G2's is zero. PSP's saturation voltage lies near four thermal voltages in weak inversion. At ss_hot and about 0.25 uA per um, sg13_lv_nmos of L = 0.5 and 4 um keeps 52 and 42 % of its gm/gds at 0.5 V there, while nfet_01v8 keeps 17 and 12 % even 50 mV above BSIM4's saturation voltage. With 50 mV on SG13G2 no bias stack leaves a vcm window at ss_hot or at the hot crossing: with the signal path at its lowest current densities, the best NMOS stack needs vcm above 0.61 V at ss_hot and the best PMOS stack allows at most 0.49 V. With no margin the window there is 0.48 to 0.58 V (runs/headroom_sg13g2/run.tcl, whose report is beside it).
 

@@ -921,12 +921,12 @@ proc ::ronotasizer::sizer::leaf {kit corners rows guards candidate} {
         return
     }
 
-    # Least capacitor that holds every phase margin row at the table's corners with their own
-    # passives, and the differential loop's rows at every corner and crossing with the passives
-    # of least capacitance, where its unity-gain frequency is highest. The common-mode loop's
-    # row is held at the table's corners only.
+    # Least capacitor that holds the differential loop's rows at every corner and crossing with
+    # the passives of least capacitance, where its unity-gain frequency is highest, and the
+    # common-mode loop's row at the table's corners with their own passives. Both margins rise
+    # with the capacitance, so the differential rows then hold with each corner's own passives.
     set checks {}
-    foreach {models passives} {{phase_margin phase_margin_swing cm_phase_margin} own {phase_margin phase_margin_swing} least} {
+    foreach {models passives source} {{phase_margin phase_margin_swing} least margins cm_phase_margin own figures} {
         set margin_rows {}
         foreach model $models {
             set value [limit $rows $guards $model min]
@@ -934,7 +934,7 @@ proc ::ronotasizer::sizer::leaf {kit corners rows guards candidate} {
                 lappend margin_rows $model $value
             }
         }
-        dict for {name pair} [expr {$passives eq "own" ? $figures : $margins}] {
+        dict for {name pair} [set $source] {
             dict set checks [list $name $passives] [concat $pair [list $margin_rows]]
         }
     }
