@@ -56,19 +56,18 @@ foreach name [dict keys [dict get $sizing devices]] {
     }
 }
 
-# output capacitor at each corner's own and at the least capacitor corner
+# the sizer's own capacitor steps, at each corner's own and at the least capacitor corner
 proc capacitances {candidate step} {
     global kit corners
-    set own {}
-    dict for {name corner} $corners {
-        if {[dict get $candidate comp_type] eq "mim"} {
-            set side [expr {[dict get $candidate comp_side] + $step}]
-            dict set own $name [::ronotasizer::sizing::mim_capacitance $kit $side $side [dict get $corner cap]]
-        } else {
-            dict set own $name 0.0
-        }
+    if {[dict get $candidate comp_type] ne "mim"} {
+        return [list [dict map {name corner} $corners {expr 0.0}] 0.0]
     }
-    list $own [tcl::mathfunc::min {*}[dict values $own]]
+    lassign [::ronotasizer::sizer::capacitor_steps $kit $corners [dict keys $corners]] - mim sides
+    set index [lsearch -exact -real $sides [expr {[dict get $candidate comp_side] + $step}]]
+    if {$index < 0} {
+        error "the sizer has no MiM step of [expr {[dict get $candidate comp_side] + $step}] um"
+    }
+    lrange [lindex $mim $index] 1 2
 }
 
 puts "# written by runs/phase_margin_model/run.tcl $kit_name: the sizer's phase margins in degrees and unity-gain\
